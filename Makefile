@@ -1,0 +1,77 @@
+# taffeta build and benches
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+SPICE_OUT := $(BUILD)/spice
+
+ANALOG := bias array switches latchdrv rload
+HANDWRITTEN := inreg decoder
+LEVELS := core taffeta
+
+NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spice) \
+	$(SPICE_OUT)/sequencer.spice $(LEVELS:%=$(SPICE_OUT)/%.spice)
+
+STIMULI := $(BUILD)/stim/codes.spice
+
+.PHONY: all netlists schematics stimuli test transfer signoff clean
+all: netlists stimuli
+
+netlists: $(NETLISTS)
+
+# the committed schematics are drawn by these scripts
+schematics:
+	$(PYTHON) xschem/draw_blocks.py
+	$(PYTHON) xschem/draw_latchdrv.py
+
+stimuli: $(STIMULI)
+
+$(STIMULI): taffeta/benches.py
+	$(PYTHON) -m taffeta.benches $(BUILD)/stim
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# static transfer and DNL/INL at typical, with its plot
+transfer: all
+	signoff sim signoff/taffeta.toml ramp --corner tt
+	$(PYTHON) -m taffeta.plots transfer $(BUILD)/signoff/taffeta.sim.ramp/spec/ramp/tt doc/transfer.png
+
+signoff: all
+	signoff run signoff/taffeta.toml
+
+# xschem needs its user folder in a fresh HOME, and bus brackets would clash with
+# ngspice's vector indices in probes
+$(SPICE_OUT)/%.spice: xschem/%.sch
+	@mkdir -p $(SPICE_OUT) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}' \
+		-o $(SPICE_OUT) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt $* into $@"; rm -f $@; exit 1; }
+
+# sequencer: Yosys to sg13g2 cells, then a subcircuit with supplies
+SYNTH_OUT := $(BUILD)/synth
+STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+SEQUENCER_PORTS := VDDD VSS CLK RST_N TEST T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT BUSY
+
+$(SYNTH_OUT)/sg13g2_stubs.v: synth/spice_netlist.py
+	@mkdir -p $(SYNTH_OUT)
+	$(PYTHON) synth/spice_netlist.py stubs $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# abc needs a short TMPDIR
+$(SYNTH_OUT)/sequencer_cells.spice: rtl/sequencer.sv synth/sequencer.tcl $(SYNTH_OUT)/sg13g2_stubs.v
+	SYNTH_OUT=$(SYNTH_OUT) TMPDIR=/tmp yosys -q -l $(SYNTH_OUT)/sequencer.log -c synth/sequencer.tcl
+
+$(SPICE_OUT)/sequencer.spice: $(SYNTH_OUT)/sequencer_cells.spice synth/spice_netlist.py
+	@mkdir -p $(SPICE_OUT)
+	$(PYTHON) synth/spice_netlist.py wrap $(STDCELL)/spice/sg13g2_stdcell.spice $< $@ \
+		--top sequencer --ports "$(SEQUENCER_PORTS)"
+
+$(SPICE_OUT)/%.spice: spice/%.spice
+	@mkdir -p $(SPICE_OUT)
+	cp $< $@
+
+clean:
+	rm -rf $(BUILD)

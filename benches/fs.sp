@@ -1,0 +1,41 @@
+* taffeta fs: full-scale current at the held positive output
+.include $ROOT/spice/core.spice
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Iref vdda iref 1.6u
+
+Vclkl clkl_drive 0 0
+Rclkl clkl_drive clkl 1k
+Roh oh 0 1k
+
+* all bits follow one source: 0x00 at 0, 0xFF at 1
+Vcode code 0 0
+Bcode code_drive 0 V = {vddd} * v(code)
+Rd0 code_drive code0 1k
+Rd1 code_drive code1 1k
+Rd2 code_drive code2 1k
+Rd3 code_drive code3 1k
+Rd4 code_drive code4 1k
+Rd5 code_drive code5 1k
+Rd6 code_drive code6 1k
+Rd7 code_drive code7 1k
+
+* tester holds OUTP 0.13 V below VDDA, then 50 mV either side
+Vhold outp vdda -0.13
+
+Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn core
+
+.control
+set appendwrite
+foreach offset -0.13 -0.18 -0.08
+  alter vhold dc = $offset
+  dc vcode 0 1 1
+  let pin = -i(vhold)
+  let held = v(outp)[0]
+  let low = pin[0]
+  let high = pin[1]
+  wrdata fs.txt held low high
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* taffeta op: headroom of every conducting switch, cascode and unit at 0x00 and 0xFF
+.include $ROOT/spice/core.spice
+.include $ROOT/build/stim/op.spice
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Iref vdda iref 1.6u
+
+Vclkl clkl_drive 0 0
+Rclkl clkl_drive clkl 1k
+Roh oh 0 1k
+
+* all bits follow one source: 0x00 at 0, 0xFF at 1
+Vcode code 0 0
+Bcode code_drive 0 V = {vddd} * v(code)
+Rd0 code_drive code0 1k
+Rd1 code_drive code1 1k
+Rd2 code_drive code2 1k
+Rd3 code_drive code3 1k
+Rd4 code_drive code4 1k
+Rd5 code_drive code5 1k
+Rd6 code_drive code6 1k
+Rd7 code_drive code7 1k
+
+Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn core
+
+.control
+set wr_vecnames
+set wr_singlescale
+dc vcode 0 1 1
+wrdata op.txt all
+.endc
+.end

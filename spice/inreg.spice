@@ -1,0 +1,32 @@
+* taffeta input register and clock buffer
+
+.subckt inreg VDDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT
++ CLKL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 OH
+
+* clock buffer
+XCLKBUF CLKL CLK VDDD VSS sg13g2_buf_8
+
+* code source select
+XSEL0 sel0 D0 T0 TSEL VDDD VSS sg13g2_mux2_1
+XSEL1 sel1 D1 T1 TSEL VDDD VSS sg13g2_mux2_1
+XSEL2 sel2 D2 T2 TSEL VDDD VSS sg13g2_mux2_1
+XSEL3 sel3 D3 T3 TSEL VDDD VSS sg13g2_mux2_1
+XSEL4 sel4 D4 T4 TSEL VDDD VSS sg13g2_mux2_1
+XSEL5 sel5 D5 T5 TSEL VDDD VSS sg13g2_mux2_1
+XSEL6 sel6 D6 T6 TSEL VDDD VSS sg13g2_mux2_1
+XSEL7 sel7 D7 T7 TSEL VDDD VSS sg13g2_mux2_1
+XSELOH seloh ONEHOT TSEL VDDD VSS sg13g2_and2_1
+
+* code register
+XTIE reset_off VDDD VSS sg13g2_tiehi
+XREG0 CODE0 CLKL sel0 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG1 CODE1 CLKL sel1 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG2 CODE2 CLKL sel2 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG3 CODE3 CLKL sel3 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG4 CODE4 CLKL sel4 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG5 CODE5 CLKL sel5 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG6 CODE6 CLKL sel6 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG7 CODE7 CLKL sel7 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREGOH OH CLKL seloh reset_off VDDD VSS sg13g2_dfrbpq_1
+
+.ends

@@ -1,0 +1,372 @@
+import math
+
+import numpy as np
+import pytest
+
+from taffeta import benches
+from taffeta.measure import (
+    ELEMENTS, MeasureError, linearity, read_table, selection_errors, settling_time, walk_errors, window_mean, worst,
+)
+
+
+def write_vectors(path, scale, vectors):
+    with open(path, "w") as stream:
+        for index, value in enumerate(scale):
+            stream.write(" ".join(f"{value:.12e} {vector[index]:.12e}" for vector in vectors) + "\n")
+
+
+# linearity
+
+def ramp_with_step(sign):
+    codes = np.arange(256)
+    volts = 2e-3 * codes + 0.6e-3 * (codes >= 128)
+    return codes, sign * volts
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dnl_of_one_wide_step_rising_and_falling(sign):
+    dnl, inl, lsb = linearity(*ramp_with_step(sign))
+    assert dnl[128] == pytest.approx(0.3, abs=0.005)
+    assert max(abs(value) for code, value in dnl.items() if code != 128) < 0.002
+    assert math.copysign(1, lsb) == sign
+    assert abs(lsb) == pytest.approx((2 * 255 + 0.6) / 255 * 1e-3)
+
+
+def test_inl_of_a_bow():
+    codes = np.arange(256)
+    volts = 2e-3 * (codes + 0.5 * np.sin(np.pi * codes / 255))
+    dnl, inl, lsb = linearity(codes, volts)
+    assert worst(inl.values()) == pytest.approx(0.5, abs=0.002)
+    assert inl[0] == 0 and inl[255] == pytest.approx(0)
+
+
+def test_linearity_of_a_subset_keeps_dnl_to_neighbours():
+    codes = [0, 1, 2, 15, 16, 255]
+    volts = [2e-3 * code + (0.4e-3 if code >= 16 else 0) for code in codes]
+    dnl, inl, lsb = linearity(codes, volts)
+    assert sorted(dnl) == [1, 2, 16]
+    assert dnl[16] == pytest.approx(0.2, abs=0.005)
+
+
+def test_linearity_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        linearity([0, 1, 1], [0, 1, 2])
+    with pytest.raises(MeasureError):
+        linearity([0, 255], [1.0, 1.0])
+    with pytest.raises(MeasureError):
+        linearity([0], [1.0])
+
+
+@pytest.mark.parametrize("values, expected", [([0.1, -0.3], -0.3), ([-0.3, 0.1], -0.3), ([0.3, -0.1], 0.3),
+                                              ([-0.1, 0.3], 0.3)])
+def test_worst_in_both_orders(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+# tables
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_table(tmp_path / "none.txt", 2)
+
+
+@pytest.mark.parametrize("text", ["1 2\n3 x\n", "1 2\n3\n", "", "1 nan\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_table(path, 2)
+
+
+# transients
+
+TAU = 43e-9
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_an_exponential(sign):
+    time = np.linspace(0, 1e-6, 20001)
+    start = 100e-9
+    value = sign * 30e-3 * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
+    settle = settling_time(time, value, start, 1e-6, 1e-3)
+    assert settle == pytest.approx(TAU * math.log(30), rel=0.01)
+
+
+def test_settling_sees_a_late_glitch():
+    time = np.linspace(0, 1e-6, 10001)
+    value = np.where((time > 400e-9) & (time < 410e-9), 5e-3, 0.0)
+    assert settling_time(time, value, 0, 1e-6, 1e-3) == pytest.approx(410e-9, abs=1e-9)
+
+
+def test_settling_that_never_ends_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.where(time > 0.95e-6, 5e-3, 0.0) + np.where(time > 0.99e-6, -5e-3, 0)
+    with pytest.raises(MeasureError):
+        settling_time(time, np.sin(time * 2e8) * 5e-3 + value, 0, 1e-6, 1e-3)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert window_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        window_mean(time, time, 0.5, 1.5)
+
+
+# walk
+
+def walk_inputs(extra):
+    pin = {"off": 1e-6}
+    element = {}
+    for index, name in enumerate(ELEMENTS):
+        element[name] = 50e-9 * (1 << index if index < 4 else 16)
+        pin[name] = pin["off"] + element[name] + extra.get(name, 0)
+    return pin, element
+
+
+@pytest.mark.parametrize("extra", [{"B1": 4e-9, "U7": -2e-9}, {"U7": 4e-9, "B1": -2e-9}])
+def test_walk_error_worst_in_both_orders(extra):
+    pin, element = walk_inputs(extra)
+    errors = walk_errors(pin, element, 50e-9)
+    assert worst(errors.values()) == pytest.approx(0.08)
+    assert errors[min(extra, key=extra.get)] == pytest.approx(-0.04)
+
+
+def test_walk_with_a_missing_step_fails():
+    pin, element = walk_inputs({})
+    del pin["U15"]
+    with pytest.raises(MeasureError, match="U15"):
+        walk_errors(pin, element, 50e-9)
+
+
+def test_selection_catches_a_crossed_element():
+    expected = {"off": None, "U1": "U1", "U2": "U2"}
+    good = {"off": set(), "U1": {"U1"}, "U2": {"U2"}}
+    crossed = {"off": set(), "U1": {"U2"}, "U2": {"U1"}}
+    assert selection_errors(good, expected) == []
+    assert selection_errors(crossed, expected) == ["U1", "U2"]
+    assert selection_errors({"off": {"B0?"}}, {"off": None}) == ["off"]
+
+
+# bench figures from synthetic tables
+
+def test_ramp_figures(tmp_path):
+    codes, volts = ramp_with_step(1)
+    write_vectors(tmp_path / "ramp.txt", codes, [volts])
+    figures = benches.ramp_figures(tmp_path)
+    assert figures["dnl_lsb"] == pytest.approx(0.3, abs=0.005)
+    assert figures["lsb_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_ramp_figures_refuse_a_short_sweep(tmp_path):
+    codes, volts = ramp_with_step(1)
+    write_vectors(tmp_path / "ramp.txt", codes[:200], [volts[:200]])
+    with pytest.raises(MeasureError):
+        benches.ramp_figures(tmp_path)
+
+
+def codes_waveform(bow):
+    time = np.arange(0, benches.codes_stop() + 10e-9, 2e-9)
+    vout = np.zeros_like(time)
+    for index, code in enumerate(benches.CODES):
+        start = (index + 1) * benches.CODE_PERIOD + 5e-9
+        level = 2e-3 * (code + bow * np.sin(np.pi * code / 255))
+        vout[time >= start] = level
+    return time, vout
+
+
+def test_codes_figures(tmp_path):
+    write_vectors(tmp_path / "codes.txt", *codes_waveform(0.4)[:1], [codes_waveform(0.4)[1]])
+    figures = benches.codes_figures(tmp_path)
+    assert figures["inl_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert figures["lsb_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def step_waveforms(race_move):
+    period = benches.CODE_PERIOD
+    time = np.arange(0, benches.STEP_END, 1e-9)
+    clk = np.where((time % period) >= period / 2, 1.2, 0.0)
+    release = (benches.STEP_INDEX + 1) * period
+    vout = 254e-3 + 2e-3 * (time >= release) * (1 - np.exp(-np.clip(time - release, 0, None) / TAU))
+    vout[time >= release + 2 * period] = 254e-3
+    vout[(time > benches.RACE_AT + 50e-9) & (time < benches.RACE_AT + 60e-9)] += race_move
+    line = 0.6 - 0.1 * ((time > release) & (time < release + 20e-9))
+    return time, [vout, clk, line]
+
+
+def test_step_figures(tmp_path):
+    time, vectors = step_waveforms(3e-3)
+    write_vectors(tmp_path / "step.txt", time, vectors)
+    figures = benches.step_figures(tmp_path)
+    assert figures["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
+    assert figures["early_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["cs_dip_mv"] == pytest.approx(100, abs=0.5)
+
+
+def test_fs_figures(tmp_path):
+    write_vectors(tmp_path / "fs.txt", [0, 1] * 3, [[1.07, 1.07, 1.02, 1.02, 1.12, 1.12], [-1e-6] * 6,
+                                                    [11.75e-6, 11.75e-6, 11.76e-6, 11.76e-6, 11.74e-6, 11.74e-6]])
+    figures = benches.fs_figures(tmp_path)
+    assert figures["ifs_ua"] == pytest.approx(12.75)
+    assert figures["hold_shift_pct"] == pytest.approx(100 * 0.01 / 12.75)
+
+
+def test_fs_figures_refuse_a_falling_current(tmp_path):
+    write_vectors(tmp_path / "fs.txt", [0, 1] * 3, [[1.07] * 6, [11e-6] * 6, [1e-6] * 6])
+    with pytest.raises(MeasureError):
+        benches.fs_figures(tmp_path)
+
+
+def test_power_figures(tmp_path):
+    time = np.linspace(0, 23e-6, 2301)
+    write_vectors(tmp_path / "power.txt", time, [np.full_like(time, 13e-6), np.full_like(time, 1e-6),
+                                                 np.full_like(time, 1.6e-6)])
+    assert benches.power_figures(tmp_path)["idd_ua"] == pytest.approx(15.6)
+
+
+def write_named(path, vectors):
+    names = list(vectors)
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for index in range(len(vectors[names[0]])):
+            stream.write(" ".join(f"{vectors[name][index]:.12e}" for name in names) + "\n")
+
+
+def ids(side, index):
+    return benches.device("xdut.xcore.xswitches", f"{side}{index}", "ids")
+
+
+def walk_table(crossed):
+    """A synthetic walk: the sequencer's outputs, the tester's pin and the switches of every step."""
+    clock, vddd = benches.WALK_CLOCK, 1.2
+    steps = [("off", 0, False)] + [(name, *benches.walk_step_code(name)) for name in ELEMENTS]
+    time = np.arange(0, benches.WALK_TEST + (len(steps) + 4) * benches.WALK_HOLD * clock, 5e-9)
+    table = {"time": time, "force": np.full_like(time, 1.07), "outp": np.full_like(time, 1.07 - 1e-6)}
+    names = ["xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]
+    table.update({name: np.zeros_like(time) for name in names})
+    for index in range(19):
+        current = 50e-9 * (1 << index if index < 4 else 16)
+        table[ids("xmp", index)] = np.zeros_like(time)
+        table[ids("xmn", index)] = np.full_like(time, current)
+        table[f"xdut.xcore.gp{index}"] = np.zeros_like(time)
+        table[f"xdut.xcore.gn{index}"] = np.full_like(time, vddd)
+    first = benches.WALK_TEST + 3 * clock
+    for number, (name, code, onehot) in enumerate(steps):
+        start = first + number * benches.WALK_HOLD * clock
+        held = (time >= start) & (time < start + benches.WALK_HOLD * clock)
+        analog = (time >= start + 1.5 * clock) & (time < start + (benches.WALK_HOLD + 1.5) * clock)
+        table["xdut.tsel"][held] = vddd
+        table["xdut.onehot"][held] = vddd * onehot
+        for bit in range(8):
+            table[f"xdut.t{bit}"][held] = vddd * ((code >> bit) & 1)
+        if name == "off":
+            continue
+        index = ELEMENTS.index(name)
+        on = crossed.get(index, index)
+        current = table[ids("xmn", index)][0]
+        table["outp"][analog] -= current + (2e-9 if name == "U3" else 0)
+        table[ids("xmp", index)][analog], table[ids("xmn", index)][analog] = current, 0
+        table[f"xdut.xcore.gp{on}"][analog], table[f"xdut.xcore.gn{on}"][analog] = vddd, 0
+    return table
+
+
+def test_walk_figures(tmp_path):
+    write_named(tmp_path / "walk.txt", walk_table({}))
+    figures = benches.walk_figures(tmp_path)
+    lsb = sum(50e-9 * (1 << index if index < 4 else 16) for index in range(19)) / 255
+    assert figures["err_lsb"] == pytest.approx(2e-9 / lsb, rel=0.01)
+    assert figures["lsb_na"] == pytest.approx(50, rel=0.01)
+    assert figures["select_errors"] == 0
+
+
+def test_walk_figures_catch_crossed_unary_elements(tmp_path):
+    write_named(tmp_path / "walk.txt", walk_table({4: 5, 5: 4}))
+    assert benches.walk_figures(tmp_path)["select_errors"] == 2
+
+
+def test_walk_figures_refuse_a_short_run(tmp_path):
+    table = walk_table({})
+    keep = table["time"] < benches.WALK_TEST + 30 * benches.WALK_CLOCK
+    write_named(tmp_path / "walk.txt", {name: vector[keep] for name, vector in table.items()})
+    with pytest.raises(MeasureError, match="not seen"):
+        benches.walk_figures(tmp_path)
+
+
+def test_walk_figures_refuse_a_missing_probe(tmp_path):
+    table = walk_table({})
+    del table[ids("xmp", 7)]
+    write_named(tmp_path / "walk.txt", table)
+    with pytest.raises(MeasureError, match="missing"):
+        benches.walk_figures(tmp_path)
+
+
+def op_table(worst_switch, worst_unit):
+    table = {"v-sweep": np.array([0.0, 1.0])}
+    for side in ("xmp", "xmn"):
+        for index in range(19):
+            name = f"xdut.xswitches.{side}{index}"
+            path, leaf = name.rsplit(".", 1)
+            table[benches.device(path, leaf, "vds")] = np.array([0.3, 0.3])
+            table[benches.device(path, leaf, "vdss")] = np.array([0.1, 0.1])
+    for unit in range(255):
+        for leaf in (f"xmc_{unit}_", f"xms_{unit}_"):
+            table[benches.device("xdut.xarray", leaf, "vds")] = np.array([0.3, 0.3])
+            table[benches.device("xdut.xarray", leaf, "vdss")] = np.array([0.1, 0.1])
+    # the conducting switch at 0xFF, and an off switch that must be ignored
+    table[benches.device("xdut.xswitches", "xmp5", "vds")] = np.array([0.0, 0.1 + worst_switch])
+    table[benches.device("xdut.xarray", "xms_200_", "vds")] = np.array([0.1 + worst_unit, 0.3])
+    return table
+
+
+@pytest.mark.parametrize("switch, unit", [(0.04, 0.07), (0.07, 0.04)])
+def test_op_margin_in_both_orders(tmp_path, switch, unit):
+    write_named(tmp_path / "op.txt", op_table(switch, unit))
+    figures = benches.op_figures(tmp_path)
+    assert figures["margin_mv"] == pytest.approx(40)
+    assert figures["switch_margin_mv"] == pytest.approx(switch * 1e3)
+    assert figures["unit_margin_mv"] == pytest.approx(unit * 1e3)
+    assert figures["cascode_margin_mv"] == pytest.approx(200)
+
+
+def test_op_refuses_a_missing_device(tmp_path):
+    table = op_table(0.05, 0.05)
+    del table[benches.device("xdut.xarray", "xmc_254_", "vdss")]
+    write_named(tmp_path / "op.txt", table)
+    with pytest.raises(MeasureError, match="xmc_254_"):
+        benches.op_figures(tmp_path)
+
+
+def test_stimuli_are_written(tmp_path):
+    benches.write_stimuli(tmp_path)
+    text = (tmp_path / "codes.spice").read_text()
+    assert text.count("PWL(") == 8 and "VCLK" in text
+    assert "VTEST" in (tmp_path / "walk.spice").read_text()
+    assert (tmp_path / "op.spice").read_text().count(".save") == 2 * 19 + 2 * 255
+
+
+# command line
+
+def test_command_prints_figures(tmp_path, capsys):
+    from taffeta.measure import main
+    codes, volts = ramp_with_step(1)
+    write_vectors(tmp_path / "ramp.txt", codes, [volts])
+    assert main(["ramp", str(tmp_path)]) == 0
+    assert "dnl_lsb = 0.29" in capsys.readouterr().out
+
+
+def test_command_fails_without_a_table(tmp_path, monkeypatch):
+    from taffeta.measure import main
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main(["ramp", str(tmp_path)]) == 1
+    assert main(["ramp"]) == 2
+    assert main(["nobench", str(tmp_path)]) == 2
+
+
+def test_fs_figures_refuse_two_holds(tmp_path):
+    write_vectors(tmp_path / "fs.txt", [0, 1] * 2, [[1.07] * 4, [1e-6] * 4, [13e-6] * 4])
+    with pytest.raises(MeasureError, match="three hold"):
+        benches.fs_figures(tmp_path)
