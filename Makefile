@@ -10,14 +10,14 @@ SPICE_OUT := $(BUILD)/spice
 
 ANALOG := bias array switches latchdrv rload
 HANDWRITTEN := inreg decoder
-LEVELS := core taffeta
+LEVELS := core converter taffeta
 
 NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spice) \
 	$(SPICE_OUT)/sequencer.spice $(LEVELS:%=$(SPICE_OUT)/%.spice)
 
 STIMULI := $(BUILD)/stim/codes.spice
 
-.PHONY: all netlists schematics stimuli test transfer signoff clean
+.PHONY: all netlists schematics stimuli test transfer unit-spread signoff clean
 all: netlists stimuli
 
 netlists: $(NETLISTS)
@@ -39,6 +39,14 @@ test:
 transfer: all
 	signoff sim signoff/taffeta.toml ramp --corner tt
 	$(PYTHON) -m taffeta.plots transfer $(BUILD)/signoff/taffeta.sim.ramp/spec/ramp/tt doc/transfer.png
+
+# one unit's current over 300 mismatch samples, at tt and slow
+unit-spread: all
+	for corner in tt slow; do \
+		signoff sim signoff/taffeta.toml unit --corner $$corner --samples 300 >/dev/null && \
+		echo "unit at $$corner:" && \
+		$(PYTHON) -m taffeta.spread $(BUILD)/signoff/taffeta.sim.unit/spec/unit unit_na || exit 1; \
+	done
 
 signoff: all
 	signoff run signoff/taffeta.toml

@@ -1,13 +1,13 @@
-* taffeta codes: the whole converter at 1 MS/s through every major carry
+* taffeta codes: the converter at 1 MS/s through every major carry
 .include $ROOT/spice/core.spice
-.include $ROOT/spice/taffeta.spice
+.include $ROOT/spice/converter.spice
 .include $ROOT/build/stim/codes.spice
 
 .include $ROOT/benches/converter_fixture.spice
 
 .control
 save v(outp) v(outn)
-tran 1n 39.05u
+tran 10n 39.05u
 let vout = v(outn) - v(outp)
 wrdata codes.txt vout
 .endc

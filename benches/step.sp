@@ -1,13 +1,13 @@
 * taffeta step: 0x7F to 0x80 settling, and the same step with D moving on the clock edge
 .include $ROOT/spice/core.spice
-.include $ROOT/spice/taffeta.spice
+.include $ROOT/spice/converter.spice
 .include $ROOT/build/stim/step.spice
 
 .include $ROOT/benches/converter_fixture.spice
 
 .control
 save v(outp) v(outn) v(clk) v(xdut.xcore.line_u8)
-tran 1n 10u
+tran 5n 10u
 let vout = v(outn) - v(outp)
 let line = v(xdut.xcore.line_u8)
 wrdata step.txt vout v(clk) line

@@ -1,5 +1,6 @@
 * taffeta walk: the test-mode walk read by a force-and-sense tester on OUTP
 .include $ROOT/spice/core.spice
+.include $ROOT/spice/converter.spice
 .include $ROOT/spice/taffeta.spice
 .include $ROOT/build/stim/walk.spice
 
@@ -33,7 +34,7 @@ Cbusy busy 0 10f
 .control
 set wr_vecnames
 set wr_singlescale
-tran 2n 23.2u
+tran 5n 11.8u
 wrdata walk.txt all
 .endc
 .end

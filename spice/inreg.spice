@@ -6,6 +6,11 @@
 * clock buffer
 XCLKBUF CLKL CLK VDDD VSS sg13g2_buf_8
 
+* The register clocks from CLKL through a delay cell, so the latches in the core have closed
+* before a new code leaves the register. On the bare CLKL the decoder's glitches reached the
+* unary latches while they were closing.
+XCLKDLY clk_register CLKL VDDD VSS sg13g2_dlygate4sd3_1
+
 * code source select
 XSEL0 sel0 D0 T0 TSEL VDDD VSS sg13g2_mux2_1
 XSEL1 sel1 D1 T1 TSEL VDDD VSS sg13g2_mux2_1
@@ -19,14 +24,14 @@ XSELOH seloh ONEHOT TSEL VDDD VSS sg13g2_and2_1
 
 * code register
 XTIE reset_off VDDD VSS sg13g2_tiehi
-XREG0 CODE0 CLKL sel0 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG1 CODE1 CLKL sel1 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG2 CODE2 CLKL sel2 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG3 CODE3 CLKL sel3 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG4 CODE4 CLKL sel4 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG5 CODE5 CLKL sel5 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG6 CODE6 CLKL sel6 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG7 CODE7 CLKL sel7 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREGOH OH CLKL seloh reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG0 CODE0 clk_register sel0 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG1 CODE1 clk_register sel1 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG2 CODE2 clk_register sel2 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG3 CODE3 clk_register sel3 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG4 CODE4 clk_register sel4 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG5 CODE5 clk_register sel5 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG6 CODE6 clk_register sel6 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG7 CODE7 clk_register sel7 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREGOH OH clk_register seloh reset_off VDDD VSS sg13g2_dfrbpq_1
 
 .ends

@@ -21,6 +21,10 @@ AVERAGE = 100e-9     # end of each code averaged by the codes bench
 BAND = 1e-3          # 0.5 LSB of the differential output
 LSB_NOMINAL = 50e-9
 
+# ramp bench: a binary counter, one code every RAMP_PERIOD, the end of each code averaged
+RAMP_PERIOD = 100e-9
+RAMP_AVERAGE = (25e-9, 3e-9)
+
 # codes bench: every major carry, the binary carries and both ends
 CODES = sorted({0, 1, 2, 3, 4, 7, 8, 255} | {16 * k - 1 for k in range(1, 16)} | {16 * k for k in range(1, 16)})
 
@@ -31,10 +35,10 @@ RACE_CODE = 0x80
 RACE_AT = 8.5 * CODE_PERIOD
 STEP_END = 10 * CODE_PERIOD
 
-# walk bench: the tester runs the clock at 4 MHz and raises TEST after reset
-WALK_CLOCK = 250e-9
-WALK_RESET = 0.4e-6
-WALK_TEST = 1.1e-6
+# walk bench: the tester runs the clock at 8 MHz and raises TEST after reset
+WALK_CLOCK = 125e-9
+WALK_RESET = 0.3e-6
+WALK_TEST = 0.6e-6
 WALK_HOLD = 4
 WALK_END = WALK_TEST + (20 * WALK_HOLD + 8) * WALK_CLOCK
 
@@ -63,8 +67,11 @@ def op_saves():
     return "\n".join(lines) + "\n"
 
 
+WALK_CORE = "xdut.xconverter.xcore"
+
+
 def walk_saves():
-    core = "xdut.xcore"
+    core = WALK_CORE
     names = ["force", "outp", "xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]
     names += [f"{core}.gp{index}" for index in range(len(ELEMENTS))]
     names += [f"{core}.gn{index}" for index in range(len(ELEMENTS))]
@@ -107,6 +114,16 @@ def clock_source(period):
             f"{period / 2 - EDGE:.6g} {period:.6g})\n")
 
 
+def ramp_stimulus():
+    """D0..D7 as the bits of a counter that starts at 0x00 and steps every RAMP_PERIOD."""
+    text = ""
+    for bit in range(8):
+        half = (1 << bit) * RAMP_PERIOD
+        text += (f"VD{bit} d{bit}_drive 0 PULSE(0 {{vddd}} {half - EDGE / 2:.6g} {EDGE} {EDGE} "
+                 f"{half - EDGE:.6g} {2 * half:.6g})\n")
+    return text
+
+
 def codes_stimulus():
     times = [index * CODE_PERIOD for index in range(len(CODES))]
     return code_sources(CODES, times) + clock_source(CODE_PERIOD)
@@ -135,7 +152,7 @@ def walk_stimulus():
     return clock + reset + test + walk_saves()
 
 
-STIMULI = {"codes": codes_stimulus, "step": step_stimulus, "power": power_stimulus, "walk": walk_stimulus,
+STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "power": power_stimulus, "walk": walk_stimulus,
            "op": op_saves}
 
 
@@ -149,13 +166,17 @@ def write_stimuli(folder):
 
 # figures
 
+def ramp_transfer(folder):
+    """The output at the end of each of the 256 codes of the ramp."""
+    time, (vout,) = read_vectors(folder / "ramp.txt", 1)
+    early, late = RAMP_AVERAGE
+    return [window_mean(time, vout, (code + 1) * RAMP_PERIOD - early, (code + 1) * RAMP_PERIOD - late)
+            for code in range(256)]
+
+
 def ramp_figures(folder):
-    """Static transfer of all 256 codes, swept by the code source."""
-    sweep, (vout,) = read_vectors(folder / "ramp.txt", 1)
-    codes = [round(value) for value in sweep]
-    if codes != list(range(256)):
-        raise MeasureError("the ramp does not hold exactly the codes 0 to 255")
-    dnl, inl, lsb = linearity(codes, vout)
+    """Static transfer of all 256 codes."""
+    dnl, inl, lsb = linearity(range(256), ramp_transfer(folder))
     return {"dnl_lsb": abs(worst(dnl.values())), "inl_lsb": abs(worst(inl.values())), "lsb_mv": lsb * 1e3}
 
 
@@ -263,7 +284,7 @@ def walk_figures(folder):
     """Walk error against the probed element currents, and the switch states of every step."""
     vectors = read_named(folder / "walk.txt")
     time = vectors["scale"]
-    core = "xdut.xcore"
+    core = WALK_CORE
     switches = core + ".xswitches"
     # the tester's 1 Ohm sense resistor
     pin = pick(vectors, "force") - pick(vectors, "outp")

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from taffeta.measure import MeasureError, linearity, read_vectors
+from taffeta.benches import ramp_transfer
+from taffeta.measure import MeasureError, linearity
 
 
 def transfer(folder, output, label):
@@ -13,8 +14,8 @@ def transfer(folder, output, label):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    sweep, (vout,) = read_vectors(Path(folder) / "ramp.txt", 1)
-    codes = np.rint(sweep).astype(int)
+    vout = np.array(ramp_transfer(Path(folder)))
+    codes = np.arange(256)
     dnl, inl, lsb = linearity(codes, vout)
 
     figure, axes = plt.subplots(3, 1, figsize=(6, 7), sharex=True)

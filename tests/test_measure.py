@@ -154,17 +154,28 @@ def test_selection_catches_a_crossed_element():
 
 # bench figures from synthetic tables
 
+def ramp_waveform(volts):
+    """The ramp bench's output: each code held for a period, reached with a 10 ns time constant."""
+    time = np.arange(0, 256 * benches.RAMP_PERIOD + 10e-9, 1e-9)
+    index = np.minimum((time // benches.RAMP_PERIOD).astype(int), 255)
+    since = time - index * benches.RAMP_PERIOD
+    previous = np.concatenate(([volts[0]], volts[:-1]))[index]
+    return time, previous + (volts[index] - previous) * (1 - np.exp(-since / 10e-9))
+
+
 def test_ramp_figures(tmp_path):
     codes, volts = ramp_with_step(1)
-    write_vectors(tmp_path / "ramp.txt", codes, [volts])
+    write_vectors(tmp_path / "ramp.txt", *ramp_waveform(volts)[:1], [ramp_waveform(volts)[1]])
     figures = benches.ramp_figures(tmp_path)
     assert figures["dnl_lsb"] == pytest.approx(0.3, abs=0.005)
     assert figures["lsb_mv"] == pytest.approx(2.0, abs=0.01)
 
 
-def test_ramp_figures_refuse_a_short_sweep(tmp_path):
+def test_ramp_figures_refuse_a_short_run(tmp_path):
     codes, volts = ramp_with_step(1)
-    write_vectors(tmp_path / "ramp.txt", codes[:200], [volts[:200]])
+    time, vout = ramp_waveform(volts)
+    keep = time < 200 * benches.RAMP_PERIOD
+    write_vectors(tmp_path / "ramp.txt", time[keep], [vout[keep]])
     with pytest.raises(MeasureError):
         benches.ramp_figures(tmp_path)
 
@@ -237,7 +248,7 @@ def write_named(path, vectors):
 
 
 def ids(side, index):
-    return benches.device("xdut.xcore.xswitches", f"{side}{index}", "ids")
+    return benches.device(benches.WALK_CORE + ".xswitches", f"{side}{index}", "ids")
 
 
 def walk_table(crossed):
@@ -252,8 +263,8 @@ def walk_table(crossed):
         current = 50e-9 * (1 << index if index < 4 else 16)
         table[ids("xmp", index)] = np.zeros_like(time)
         table[ids("xmn", index)] = np.full_like(time, current)
-        table[f"xdut.xcore.gp{index}"] = np.zeros_like(time)
-        table[f"xdut.xcore.gn{index}"] = np.full_like(time, vddd)
+        table[f"{benches.WALK_CORE}.gp{index}"] = np.zeros_like(time)
+        table[f"{benches.WALK_CORE}.gn{index}"] = np.full_like(time, vddd)
     first = benches.WALK_TEST + 3 * clock
     for number, (name, code, onehot) in enumerate(steps):
         start = first + number * benches.WALK_HOLD * clock
@@ -270,7 +281,7 @@ def walk_table(crossed):
         current = table[ids("xmn", index)][0]
         table["outp"][analog] -= current + (2e-9 if name == "U3" else 0)
         table[ids("xmp", index)][analog], table[ids("xmn", index)][analog] = current, 0
-        table[f"xdut.xcore.gp{on}"][analog], table[f"xdut.xcore.gn{on}"][analog] = vddd, 0
+        table[f"{benches.WALK_CORE}.gp{on}"][analog], table[f"{benches.WALK_CORE}.gn{on}"][analog] = vddd, 0
     return table
 
 
@@ -353,7 +364,8 @@ def test_stimuli_are_written(tmp_path):
 def test_command_prints_figures(tmp_path, capsys):
     from taffeta.measure import main
     codes, volts = ramp_with_step(1)
-    write_vectors(tmp_path / "ramp.txt", codes, [volts])
+    time, vout = ramp_waveform(volts)
+    write_vectors(tmp_path / "ramp.txt", time, [vout])
     assert main(["ramp", str(tmp_path)]) == 0
     assert "dnl_lsb = 0.29" in capsys.readouterr().out
 

@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each entry is a failure we met while building the first cut, with its cause and the fix.
+Figures are from schematic simulations at the corner named.
+
+Bias
+----
+
+VBN floating
+   The first bias kept IREF and VBN as separate ports with nothing between them, so the
+   reference sinks had no gate drive. A short rppd (0.5 um by 2 um) now ties the diode
+   connection at IREF to VBN. It carries only gate current, so it drops no DC voltage.
+
+Unit VDS too large
+   With a 1u/40u VBC diode the array units sat at VDSAT + 180 mV, which takes headroom from
+   the switches. An 18 um long diode brings them to VDSAT + 72 to 89 mV over the three corners.
+
+Switches
+--------
+
+Switch headroom below 50 mV
+   The first switches (L 20u, W 2.4u for a unary element scaled down to 0.15u for B0) left
+   the conducting switch with VDS - VDSAT of -19 mV at tt, +16 mV at slow and -90 mV at fast
+   (B0 worst, the 0.15u device loses threshold to the narrow-width effect). The margin is
+   roughly Vout_low - VDDD + (VGS - VDSAT). The first term is fixed by the loads at -0.23 to
+   -0.28 V, and VGS - VDSAT grows only slowly with overdrive. Three sizings were tried:
+
+   ==========  ==============================================  =====  =====  =====
+   attempt     sizes                                           tt     slow   fast
+   ==========  ==============================================  =====  =====  =====
+   1           same W/L per unit current, B0 0.3u/213u         +31    +44    -6
+   2           bit gates near 20 um2, B0 and B1 0.3u/67u       +1     +23    -45
+   3 (kept)    U 0.9u/40u, B3 0.6u/40u, B2 0.45u/50u,          +6     +26    -38
+               B1 0.3u/80u, B0 0.3u/85u
+   ==========  ==============================================  =====  =====  =====
+
+   Attempt 1 failed on output resistance instead (B0 0.42 GOhm at fast), because the PSP
+   model's gate tunnelling current grows with gate area and its gate-drain part moves with
+   VDS. That caps the binary gates near 25 um2. The unary switches of attempt 3 reach
+   +61, +68 and +34 mV. Closing the last 90 mV at fast needs a change outside the switches
+   (a gate level below VDDD, a smaller output swing or less cascode headroom at slow), so the
+   headroom row stays open.
+
+Latch-driver
+------------
+
+Crossing too high
+   The first driver crossed at 0.94 VDDD with a 0.77 ns fall. Widening the pull-down stacks
+   alone reached 0.87 VDDD. Halving the pull-up from the latch node (2 um to 1 um) and
+   widening the stacks to 1 um gives 0.80 to 0.85 VDDD over the corners.
+
+Undefined latch at power-up
+   With CLKL high at the operating point the latch lands on its metastable point (0.62 V and
+   0.57 V at tt). Every bench starts with CLKL low, so the latch is transparent and follows D.
+
+Sequencer
+---------
+
+Hold violations on the synchronised TEST
+   The gated clock reaches the walk flops 0.3 to 0.65 ns after CLK reaches the synchroniser,
+   and OpenSTA showed hold slack of -0.05 ns at slow. The walk logic now reads the
+   synchronised TEST through one sg13g2_dlygate4sd3_1 (worst hold slack +0.15 ns at fast).
+
+Slow reset deck
+   The first reset deck took 19 minutes and 1.4 GB, because a 0.5 ns print step also caps the
+   transient step in ngspice and every node was saved. A 5 ns step and saving only the ports
+   brought it to 200 s.
+
+Gear integration stalls the sequencer
+   With method=gear for every deck, the reset deck stopped at 8.5 us with "timestep too small"
+   on the delay cell's output. The trapezoidal default runs it cleanly, so gear is no longer set
+   for all decks.
+
+Simulation set-up
+-----------------
+
+Bus names break probes
+   xschem writes vector instances as XMC[0], and ngspice reads the brackets as a vector index in
+   @device[parameter] and node names. The netlister now replaces them (XMC_0_).
+
+Instance-port probes ignored
+   ngspice 45 ignores ``.probe i(instance,port)`` on an instance inside a subcircuit ("will be
+   ignored"), so the walk takes the element current as the sum of the switch pair's drain
+   currents, which is the current at the array's port.
+
+Kit variable from the shell
+   A shell with PDK set to another kit made xschem netlist every device as missing. The
+   Makefile now sets PDK itself.
+
+Ramp as a DC sweep
+   The static ramp first ran as a 256-point DC sweep. Newton never converged from the previous
+   code, so ngspice fell back to gmin stepping at every point (about 9 s a point, 40 minutes a
+   sample). The ramp now steps the codes in a transient, one code every 200 ns, and averages
+   the end of each code.

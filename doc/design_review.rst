@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the
+plan, and who worked concrete failing cases through it. A second reading of the plan added the
+case marked W1. The table keeps each finding, its severity, the fix and the test or run that
+covers it. A finding whose test is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - D launched on CLK's rising edge reaches the binary bits through the input mux before the
+       latches close, while U8 waits for the falling edge, so 0x7F to 0x80 sits at 0x70 for
+       half a period.
+     - serious
+     - inreg registers the code on CLKL's rising edge, the net that closes the latches.
+     - step bench, second half: D switches at CLK's rising 50 % point and ``early_mv`` must stay
+       below 1 mV until CLK falls (row ``code_race``, tt and fast).
+   * - R2
+     - TEST falls during the unary walk and ONEHOT outlives TSEL, so firmware's code is decoded
+       one-hot (19 LSB instead of 195).
+     - serious
+     - onehot = ONEHOT and TSEL, registered in inreg; TSEL and ONEHOT come from one register
+       of the sequencer; TEST falling ends the walk within three clocks.
+     - Not covered in the project yet. The self-checking sequencer bench (TEST dropped in every
+       phase, short pulses) and a transistor walk with TEST falling mid-walk are not built.
+   * - R3
+     - A cascode leaving saturation over the top quarter at slow gives 2.7 LSB of INL that
+       nominal DNL, full scale and settling all miss.
+     - serious
+     - The function rows hold INL at every corner over codes that span the range, and the
+       project row ``headroom`` holds VDS - VDSAT of every conducting switch, cascode and unit.
+     - codes bench at tt, slow and fast; op bench at all three corners. The planted fault that
+       raises VBC by 150 mV is not built yet.
+   * - R4
+     - Holding OUTP at its own operating voltage at 0xFF makes the holding source carry 0 uA.
+     - serious
+     - Full scale is the change in the held pin's current between 0x00 and 0xFF at one
+       voltage.
+     - fs bench, and row ``fs_hold``: the figure moves less than 0.1 % when the hold voltage
+       moves 50 mV either side.
+   * - R5
+     - A 100 Ohm tester source passes only 20k/20.1k of each change, most of the walk's
+       0.1 LSB.
+     - serious
+     - Force-and-sense tester (1 Ohm, 50 pF) on OUTP; the element current is probed in the
+       same run.
+     - walk bench at 1 Ohm. The 100 Ohm comparison run is not made yet, and the probe on the
+       extracted netlist waits for the layout.
+   * - R6
+     - The kit's Verilog has no supply pins, so write_spice leaves every cell two nodes short.
+     - serious
+     - Blackbox stubs in the kit's SPICE port order, no fill cells.
+     - seqreset bench: the synthesised netlist in ngspice, every output at a rail after reset
+       (row ``seq_spice_reset``) and the B0 step of the walk.
+   * - R7
+     - V(OUTP) - V(OUTN) falls with the code, so a measurement that assumes a rising output
+       reports -2 LSB of DNL everywhere.
+     - minor
+     - The output is V(OUTN) - V(OUTP) in every bench, and the LSB is the signed endpoint fit.
+     - measurement tests with rising and falling ramps of known DNL (tests/test_measure.py).
+   * - R8
+     - A 256-code transient of the whole circuit, run at every corner and sample, takes far
+       past 30 minutes.
+     - serious
+     - Static mismatch rows use the core alone, the function rows 38 codes at speed, the walk
+       one nominal run at 4 MHz. Every bench is timed once.
+     - bench times in the README's table of runs.
+   * - R9
+     - At W/L = 1/13 the unit's sigma(I)/I is 2.3 %, too much for the stretch DNL.
+     - serious for the stretch row
+     - Unit W 1 um, L 40 um.
+     - ``make unit-spread`` runs 300 samples of one unit at tt and slow (results in the
+       README).
+   * - R10
+     - A wide switch leaves VDS of 0.04 to 0.12 V at fast against 4 UT.
+     - minor
+     - Longer switches.
+     - op bench at fast. VDS clears 4 UT + 30 mV, but VDS - VDSAT misses the project's 50 mV
+       (design notes, three attempts).
+   * - R11
+     - VBN noise adds coherently at full scale, 0.044 LSB in 500 kHz.
+     - minor
+     - Budget of 0.05 LSB; an RC filter on VBN if exceeded.
+     - Not covered yet: the model bench with .noise is not built.
+   * - R12
+     - The common-source node sits one VGS below VDDD, so a crossing at VDDD/2 turns both
+       switches off.
+     - minor
+     - The drivers cross near 0.8 VDDD.
+     - latch-driver block run: 0.82 VDDD at tt, 0.85 at slow, 0.80 at fast. The step bench
+       prints the U8 element line's dip (``cs_dip_mv``).
+   * - W1
+     - T[4] and T[5] crossed at inreg's test input: the U1 step turns on U2 alone, and the
+       walk still reads 0 LSB of error because the row runs nominal devices.
+     - serious
+     - The walk bench checks at every step that GP is high only for the element under test and
+       GN high for every other.
+     - row ``walk_select`` (0 steps wrong), with a crossed-element case in the measurement
+       tests.
