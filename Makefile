@@ -37,7 +37,7 @@ test:
 
 # static transfer and DNL/INL at typical, with its plot
 transfer: all
-	signoff sim signoff/taffeta.toml ramp --corner tt
+	signoff sim signoff/taffeta.toml ramp --corner tt --samples 0
 	$(PYTHON) -m taffeta.plots transfer $(BUILD)/signoff/taffeta.sim.ramp/spec/ramp/tt doc/transfer.png
 
 # one unit's current over 300 mismatch samples, at tt and slow

@@ -3,11 +3,12 @@
 .include $ROOT/spice/converter.spice
 .include $ROOT/build/stim/codes.spice
 
+.include $ROOT/benches/supplies_fixture.spice
 .include $ROOT/benches/converter_fixture.spice
 
 .control
 save v(outp) v(outn)
-tran 10n 39.05u
+tran 20n 39.05u
 let vout = v(outn) - v(outp)
 wrdata codes.txt vout
 .endc

@@ -3,7 +3,9 @@
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
+* reference current with a 1 GOhm source resistance
 Iref vdda iref 1.6u
+Riref vdda iref 1G
 
 Vclkl clkl_drive 0 0
 Rclkl clkl_drive clkl 1k

@@ -1,13 +1,21 @@
-* taffeta power: supply current with the code toggling 0x00 and 0xFF at 1 MS/s
+* taffeta power: supply current of the whole IP with the code toggling 0x00 and 0xFF at 1 MS/s
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/converter.spice
+.include $ROOT/spice/taffeta.spice
 .include $ROOT/build/stim/power.spice
 
-.include $ROOT/benches/converter_fixture.spice
+.include $ROOT/benches/supplies_fixture.spice
+
+* the whole IP, held in normal operation: reset released, TEST low
+Vrst rst_drive 0 PWL(0 0 200n 0 202n {vddd})
+Rrst rst_drive rst_n 1k
+Rtest test 0 1k
+Xdut vdda vddd 0 iref clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 outp outn busy taffeta
+Cbusy busy 0 10f
 
 .control
 save vdda#branch vddd#branch viref#branch
-tran 10n 22.05u
+tran 20n 22.05u
 let idda = -i(vdda)
 let iddd = -i(vddd)
 let iiref = -i(viref)

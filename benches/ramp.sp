@@ -5,7 +5,9 @@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Viref iref_supply 0 {vdd}
+* reference current with a 1 GOhm source resistance
 Iref iref_supply iref 1.6u
+Riref iref_supply iref 1G
 
 * latches held transparent
 Vclkl clkl_drive 0 0
@@ -25,10 +27,11 @@ Rd7 d7_drive code7 1k
 Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn core
 
 * A DC sweep of the codes fell back to gmin stepping at every point, so the codes are stepped
-* in time and each is held until the output has settled.
+* in time. Each is held for 1 us because the cascode bias recovers from a major carry with a
+* time constant near 90 ns, and the 100 ns step cap keeps the quiet part cheap.
 .control
 save v(outp) v(outn)
-tran 10n 25.62u
+tran 100n 256.05u
 let vout = v(outn) - v(outp)
 wrdata ramp.txt vout
 .endc

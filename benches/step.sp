@@ -3,11 +3,12 @@
 .include $ROOT/spice/converter.spice
 .include $ROOT/build/stim/step.spice
 
+.include $ROOT/benches/supplies_fixture.spice
 .include $ROOT/benches/converter_fixture.spice
 
 .control
 save v(outp) v(outn) v(clk) v(xdut.xcore.line_u8)
-tran 5n 10u
+tran 5n 14u
 let vout = v(outn) - v(outp)
 let line = v(xdut.xcore.line_u8)
 wrdata step.txt vout v(clk) line

@@ -1,7 +1,9 @@
 * taffeta unit: one unit's current (B0) in the array, element lines held at 0.6 V
 Vdda vdda 0 {vdd}
 Viref iref_supply 0 {vdd}
+* reference current with a 1 GOhm source resistance
 Iref iref_supply iref 1.6u
+Riref iref_supply iref 1G
 Vline line 0 0.6
 
 Xbias vdda 0 iref vbn vbc bias

@@ -7,7 +7,9 @@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Viref iref_supply 0 {vdd}
+* reference current with a 1 GOhm source resistance
 Iref iref_supply iref 1.6u
+Riref iref_supply iref 1G
 
 * tester: clock, reset and TEST through 1 kOhm, D held at 0x00
 Rclk clk_drive clk 1k
@@ -34,7 +36,7 @@ Cbusy busy 0 10f
 .control
 set wr_vecnames
 set wr_singlescale
-tran 5n 11.8u
+tran 20n 11.8u
 wrdata walk.txt all
 .endc
 .end

@@ -50,6 +50,13 @@ Crossing too high
    alone reached 0.87 VDDD. Halving the pull-up from the latch node (2 um to 1 um) and
    widening the stacks to 1 um gives 0.80 to 0.85 VDDD over the corners.
 
+Decoder glitches caught by closing latches
+   In the first transistor step run the output took wrong codes during the CLK-high phase, for
+   example code 64 between 0x80 and 0x7F. The register launched the new code on the same CLKL edge
+   that closes the latches, and the decoder's glitches reached the unary latches before they had
+   closed. The register now clocks from CLKL through one sg13g2_dlygate4sd3_1, so the latches close
+   first. D's hold time at CLK's rising edge grows by that delay.
+
 Undefined latch at power-up
    With CLKL high at the operating point the latch lands on its metastable point (0.62 V and
    0.57 V at tt). Every bench starts with CLKL low, so the latch is transparent and follows D.
@@ -62,15 +69,28 @@ Hold violations on the synchronised TEST
    and OpenSTA showed hold slack of -0.05 ns at slow. The walk logic now reads the
    synchronised TEST through one sg13g2_dlygate4sd3_1 (worst hold slack +0.15 ns at fast).
 
+Sequencer against the delayed register clock
+   With the register clock delayed, the sequencer's outputs (launched on CLK's rising edge through
+   the clock gate, 0.6 to 0.95 ns after CLK) arrived as late as the register's sampling edge. The
+   sequencer now works on CLK's falling edge, half a period away.
+
 Slow reset deck
    The first reset deck took 19 minutes and 1.4 GB, because a 0.5 ns print step also caps the
    transient step in ngspice and every node was saved. A 5 ns step and saving only the ports
    brought it to 200 s.
 
-Gear integration stalls the sequencer
-   With method=gear for every deck, the reset deck stopped at 8.5 us with "timestep too small"
-   on the delay cell's output. The trapezoidal default runs it cleanly, so gear is no longer set
-   for all decks.
+Latches flipped by the integration method
+   With the trapezoidal rule and a 5 ns step cap, a step run showed every element switching off at
+   some CLK rising edges while the latches should hold. The same deck at 1 ns steps, or with gear
+   integration at 5 ns, held the code, so the flip was numerical ringing on the latch nodes, not
+   the circuit. Every deck now runs with gear.
+
+Timestep too small at clock edges
+   Whole-circuit transients stopped with "timestep too small" on the reference input or the clock
+   node at a clock edge (gear alone stalled the sequencer's delay cell the same way). A longer
+   iteration limit (itl4 = 100) and a 1 TOhm shunt on every node (rshunt) carry them through, and
+   the bench's reference current now has a 1 GOhm source resistance. Gear set from a deck's control
+   block did not take effect, so the options are set for every deck in the sign-off configuration.
 
 Simulation set-up
 -----------------
@@ -91,5 +111,5 @@ Kit variable from the shell
 Ramp as a DC sweep
    The static ramp first ran as a 256-point DC sweep. Newton never converged from the previous
    code, so ngspice fell back to gmin stepping at every point (about 9 s a point, 40 minutes a
-   sample). The ramp now steps the codes in a transient, one code every 200 ns, and averages
-   the end of each code.
+   sample). The ramp now steps the codes in a transient, one code every 60 ns, and averages the
+   end of each code.

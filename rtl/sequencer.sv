@@ -4,6 +4,8 @@
 // one unary element) and the full code ramp, each step lasting HOLD clocks. TEST falling at any
 // point returns the sequencer to idle, and after the ramp it waits for TEST to fall and rise again.
 // Everything except the TEST synchroniser runs on a gated clock that stops while TEST is low.
+// The sequencer works on CLK's falling edge, half a period away from the input register, which
+// samples T on the rising edge through its own clock delay.
 module sequencer #(
   parameter int HOLD = 4
 ) (
@@ -22,11 +24,16 @@ module sequencer #(
   localparam logic [8:0] LAST_STEP = RAMP_FIRST + 9'd255;
   localparam int HOLD_WIDTH = HOLD > 1 ? $clog2(HOLD) : 1;
 
+  // Falling-edge clock
+  logic clock_n;
+
+  assign clock_n = ~CLK;
+
   // TEST synchroniser
   logic test_meta;
   logic test_sync;
 
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge clock_n or negedge RST_N) begin
     if (!RST_N) begin
       test_meta <= 1'b0;
       test_sync <= 1'b0;
@@ -37,8 +44,8 @@ module sequencer #(
   end
 
   // Hold delay
-  // The walk registers are clocked through the clock gate, so their clock arrives later than CLK
-  // at the synchroniser (no clock tree is built). We pass test_sync through a delay cell to keep
+  // The walk registers are clocked through the clock gate, so their clock arrives later than
+  // clock_n at the synchroniser (no clock tree is built). We pass test_sync through a delay cell to keep
   // these paths clear of hold.
   logic test_delayed;
 
@@ -58,7 +65,7 @@ module sequencer #(
 
   sg13g2_lgcp_1 u_clock_gate (
     .GCLK(gated_clk),
-    .CLK (CLK),
+    .CLK (clock_n),
     .GATE(clock_enable)
   );
 

@@ -51,7 +51,8 @@ cwire_line_u12 line_u12 VSS 50f
 cwire_line_u13 line_u13 VSS 50f
 cwire_line_u14 line_u14 VSS 50f
 cwire_line_u15 line_u15 VSS 50f
-* bias rails run over all 16 rows of the array
+* reference input from its pin, and the bias rails over all 16 rows of the array
+cwire_iref IREF VSS 200f
 cwire_vbn vbn VSS 200f
 cwire_vbc vbc VSS 200f
 * outputs along the switch row to the pins

@@ -6,10 +6,6 @@
 * clock buffer
 XCLKBUF CLKL CLK VDDD VSS sg13g2_buf_8
 
-* The register clocks from CLKL through a delay cell, so the latches in the core have closed
-* before a new code leaves the register. On the bare CLKL the decoder's glitches reached the
-* unary latches while they were closing.
-XCLKDLY clk_register CLKL VDDD VSS sg13g2_dlygate4sd3_1
 
 * code source select
 XSEL0 sel0 D0 T0 TSEL VDDD VSS sg13g2_mux2_1
@@ -24,14 +20,27 @@ XSELOH seloh ONEHOT TSEL VDDD VSS sg13g2_and2_1
 
 * code register
 XTIE reset_off VDDD VSS sg13g2_tiehi
-XREG0 CODE0 clk_register sel0 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG1 CODE1 clk_register sel1 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG2 CODE2 clk_register sel2 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG3 CODE3 clk_register sel3 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG4 CODE4 clk_register sel4 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG5 CODE5 clk_register sel5 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG6 CODE6 clk_register sel6 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREG7 CODE7 clk_register sel7 reset_off VDDD VSS sg13g2_dfrbpq_1
-XREGOH OH clk_register seloh reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG0 reg0 CLKL sel0 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG1 reg1 CLKL sel1 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG2 reg2 CLKL sel2 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG3 reg3 CLKL sel3 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG4 reg4 CLKL sel4 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG5 reg5 CLKL sel5 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG6 reg6 CLKL sel6 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREG7 reg7 CLKL sel7 reset_off VDDD VSS sg13g2_dfrbpq_1
+XREGOH reg_oh CLKL seloh reset_off VDDD VSS sg13g2_dfrbpq_1
+
+* The code leaves through a delay cell, so the latches in the core have closed before it changes.
+* Without it the decoder's glitches reached the unary latches while they were closing, and a
+* delay on the register clock instead would have lengthened D's hold time at the pin.
+XDLY0 CODE0 reg0 VDDD VSS sg13g2_dlygate4sd3_1
+XDLY1 CODE1 reg1 VDDD VSS sg13g2_dlygate4sd3_1
+XDLY2 CODE2 reg2 VDDD VSS sg13g2_dlygate4sd3_1
+XDLY3 CODE3 reg3 VDDD VSS sg13g2_dlygate4sd3_1
+XDLY4 CODE4 reg4 VDDD VSS sg13g2_dlygate4sd3_1
+XDLY5 CODE5 reg5 VDDD VSS sg13g2_dlygate4sd3_1
+XDLY6 CODE6 reg6 VDDD VSS sg13g2_dlygate4sd3_1
+XDLY7 CODE7 reg7 VDDD VSS sg13g2_dlygate4sd3_1
+XDLYOH OH reg_oh VDDD VSS sg13g2_dlygate4sd3_1
 
 .ends

@@ -22,18 +22,20 @@ BAND = 1e-3          # 0.5 LSB of the differential output
 LSB_NOMINAL = 50e-9
 
 # ramp bench: a binary counter, one code every RAMP_PERIOD, the end of each code averaged
-RAMP_PERIOD = 100e-9
-RAMP_AVERAGE = (25e-9, 3e-9)
+RAMP_PERIOD = 1e-6
+RAMP_AVERAGE = (100e-9, 5e-9)
 
 # codes bench: every major carry, the binary carries and both ends
 CODES = sorted({0, 1, 2, 3, 4, 7, 8, 255} | {16 * k - 1 for k in range(1, 16)} | {16 * k for k in range(1, 16)})
 
-# step bench: settle 0x7F to 0x80, then the same step with D moving on CLK's rising edge
+# step bench: settle 0x7F to 0x80, the same step with D moving on CLK's rising edge, and a step
+# with D moving just after that edge, which the register must not take until the next edge
 STEP_CODES = [0x7F, 0x7F, 0x7F, 0x80, 0x80, 0x7F, 0x7F, 0x7F]
 STEP_INDEX = 3
 RACE_CODE = 0x80
 RACE_AT = 8.5 * CODE_PERIOD
-STEP_END = 10 * CODE_PERIOD
+HOLD_AT = 12.5 * CODE_PERIOD + 0.3e-9
+STEP_END = 14 * CODE_PERIOD
 
 # walk bench: the tester runs the clock at 8 MHz and raises TEST after reset
 WALK_CLOCK = 125e-9
@@ -72,10 +74,10 @@ WALK_CORE = "xdut.xconverter.xcore"
 
 def walk_saves():
     core = WALK_CORE
-    names = ["force", "outp", "xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]
+    names = ["xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]
     names += [f"{core}.gp{index}" for index in range(len(ELEMENTS))]
     names += [f"{core}.gn{index}" for index in range(len(ELEMENTS))]
-    lines = [".save " + " ".join(f"v({name})" for name in names)]
+    lines = [".save vforce#branch " + " ".join(f"v({name})" for name in names)]
     for index in range(len(ELEMENTS)):
         lines.append(f".save {device(core + '.xswitches', f'xmp{index}', 'ids')} "
                      f"{device(core + '.xswitches', f'xmn{index}', 'ids')}")
@@ -134,8 +136,8 @@ def codes_stop():
 
 
 def step_stimulus():
-    codes = STEP_CODES + [RACE_CODE]
-    times = [index * CODE_PERIOD for index in range(len(STEP_CODES))] + [RACE_AT]
+    codes = STEP_CODES + [RACE_CODE, 0x7F, 0x80]
+    times = [index * CODE_PERIOD for index in range(len(STEP_CODES))] + [RACE_AT, 10 * CODE_PERIOD, HOLD_AT]
     return code_sources(codes, times) + clock_source(CODE_PERIOD)
 
 
@@ -201,10 +203,15 @@ def step_figures(folder):
     race_edge = crossing(time, clk, vddd / 2, RACE_AT - CODE_PERIOD / 4, rising=True)
     race_release = crossing(time, clk, vddd / 2, race_edge, rising=False)
     early = largest_excursion(time, vout, race_edge, race_release)
+    hold_edge = crossing(time, clk, vddd / 2, HOLD_AT - CODE_PERIOD / 4, rising=True)
+    hold_release = crossing(time, clk, vddd / 2, hold_edge, rising=False)
+    before = window_mean(time, vout, hold_edge - 0.1 * CODE_PERIOD, hold_edge)
+    after = window_mean(time, vout, hold_release + 0.4 * CODE_PERIOD, hold_release + 0.49 * CODE_PERIOD)
     settled_line = window_mean(time, line, stop - 0.1 * CODE_PERIOD, stop)
     inside = (time >= release) & (time <= release + 0.3 * CODE_PERIOD)
     dip = settled_line - float(line[inside].min())
-    return {"settle_ns": settle * 1e9, "early_mv": early * 1e3, "cs_dip_mv": dip * 1e3}
+    return {"settle_ns": settle * 1e9, "early_mv": early * 1e3, "hold_mv": abs(after - before) * 1e3,
+            "cs_dip_mv": dip * 1e3}
 
 
 def fs_figures(folder):
@@ -286,8 +293,8 @@ def walk_figures(folder):
     time = vectors["scale"]
     core = WALK_CORE
     switches = core + ".xswitches"
-    # the tester's 1 Ohm sense resistor
-    pin = pick(vectors, "force") - pick(vectors, "outp")
+    # the tester sources the pin current into OUTP
+    pin = -pick(vectors, "i(vforce)" if "i(vforce)" in vectors else "vforce#branch")
     sequencer = [pick(vectors, name) for name in ["xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]]
     elements = [pick(vectors, device(switches, f"xmp{index}", "ids")) + pick(vectors, device(switches, f"xmn{index}", "ids"))
                 for index in range(len(ELEMENTS))]

@@ -197,7 +197,7 @@ def test_codes_figures(tmp_path):
     assert figures["lsb_mv"] == pytest.approx(2.0, abs=0.01)
 
 
-def step_waveforms(race_move):
+def step_waveforms(race_move, hold_move=0.0):
     period = benches.CODE_PERIOD
     time = np.arange(0, benches.STEP_END, 1e-9)
     clk = np.where((time % period) >= period / 2, 1.2, 0.0)
@@ -205,14 +205,17 @@ def step_waveforms(race_move):
     vout = 254e-3 + 2e-3 * (time >= release) * (1 - np.exp(-np.clip(time - release, 0, None) / TAU))
     vout[time >= release + 2 * period] = 254e-3
     vout[(time > benches.RACE_AT + 50e-9) & (time < benches.RACE_AT + 60e-9)] += race_move
+    vout[time > 13 * period + 10e-9] += hold_move
     line = 0.6 - 0.1 * ((time > release) & (time < release + 20e-9))
     return time, [vout, clk, line]
 
 
-def test_step_figures(tmp_path):
-    time, vectors = step_waveforms(3e-3)
+@pytest.mark.parametrize("hold_move", [0.0, -2e-3])
+def test_step_figures(tmp_path, hold_move):
+    time, vectors = step_waveforms(3e-3, hold_move)
     write_vectors(tmp_path / "step.txt", time, vectors)
     figures = benches.step_figures(tmp_path)
+    assert figures["hold_mv"] == pytest.approx(abs(hold_move) * 1e3, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
     assert figures["early_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["cs_dip_mv"] == pytest.approx(100, abs=0.5)
@@ -256,7 +259,7 @@ def walk_table(crossed):
     clock, vddd = benches.WALK_CLOCK, 1.2
     steps = [("off", 0, False)] + [(name, *benches.walk_step_code(name)) for name in ELEMENTS]
     time = np.arange(0, benches.WALK_TEST + (len(steps) + 4) * benches.WALK_HOLD * clock, 5e-9)
-    table = {"time": time, "force": np.full_like(time, 1.07), "outp": np.full_like(time, 1.07 - 1e-6)}
+    table = {"time": time, "vforce#branch": np.full_like(time, -1e-6)}
     names = ["xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]
     table.update({name: np.zeros_like(time) for name in names})
     for index in range(19):
@@ -279,7 +282,7 @@ def walk_table(crossed):
         index = ELEMENTS.index(name)
         on = crossed.get(index, index)
         current = table[ids("xmn", index)][0]
-        table["outp"][analog] -= current + (2e-9 if name == "U3" else 0)
+        table["vforce#branch"][analog] -= current + (2e-9 if name == "U3" else 0)
         table[ids("xmp", index)][analog], table[ids("xmn", index)][analog] = current, 0
         table[f"{benches.WALK_CORE}.gp{on}"][analog], table[f"{benches.WALK_CORE}.gn{on}"][analog] = vddd, 0
     return table
