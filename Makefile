@@ -10,7 +10,7 @@ SPICE_OUT := $(BUILD)/spice
 
 ANALOG := bias array switches latchdrv rload
 HANDWRITTEN := inreg decoder
-LEVELS := core converter taffeta
+LEVELS := analog core converter taffeta
 
 NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spice) \
 	$(SPICE_OUT)/sequencer.spice $(LEVELS:%=$(SPICE_OUT)/%.spice)

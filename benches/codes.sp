@@ -1,4 +1,5 @@
 * taffeta codes: the converter at 1 MS/s through every major carry
+.include $ROOT/spice/analog.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/converter.spice
 .include $ROOT/build/stim/codes.spice
@@ -8,7 +9,7 @@
 
 .control
 save v(outp) v(outn)
-tran 20n 39.05u
+tran 5n 39.05u
 let vout = v(outn) - v(outp)
 wrdata codes.txt vout
 .endc

@@ -1,4 +1,5 @@
 * taffeta fs: full-scale current at the held positive output
+.include $ROOT/spice/analog.spice
 .include $ROOT/spice/core.spice
 
 Vdda vdda 0 {vdd}

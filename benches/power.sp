@@ -1,4 +1,5 @@
 * taffeta power: supply current of the whole IP with the code toggling 0x00 and 0xFF at 1 MS/s
+.include $ROOT/spice/analog.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/converter.spice
 .include $ROOT/spice/taffeta.spice
@@ -15,7 +16,7 @@ Cbusy busy 0 10f
 
 .control
 save vdda#branch vddd#branch viref#branch
-tran 20n 22.05u
+tran 10n 22.05u
 let idda = -i(vdda)
 let iddd = -i(vddd)
 let iiref = -i(viref)

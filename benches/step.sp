@@ -1,4 +1,5 @@
 * taffeta step: 0x7F to 0x80 settling, and the same step with D moving on the clock edge
+.include $ROOT/spice/analog.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/converter.spice
 .include $ROOT/build/stim/step.spice
@@ -7,10 +8,10 @@
 .include $ROOT/benches/converter_fixture.spice
 
 .control
-save v(outp) v(outn) v(clk) v(xdut.xcore.line_u8)
+save v(outp) v(outn) v(clk) v(xdut.xcore.xanalog.line_u8)
 tran 5n 14u
 let vout = v(outn) - v(outp)
-let line = v(xdut.xcore.line_u8)
+let line = v(xdut.xcore.xanalog.line_u8)
 wrdata step.txt vout v(clk) line
 .endc
 .end

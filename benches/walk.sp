@@ -1,4 +1,5 @@
 * taffeta walk: the test-mode walk read by a force-and-sense tester on OUTP
+.include $ROOT/spice/analog.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/converter.spice
 .include $ROOT/spice/taffeta.spice
@@ -36,7 +37,7 @@ Cbusy busy 0 10f
 .control
 set wr_vecnames
 set wr_singlescale
-tran 20n 11.8u
+tran 10n 11.8u
 wrdata walk.txt all
 .endc
 .end

@@ -111,5 +111,8 @@ Kit variable from the shell
 Ramp as a DC sweep
    The static ramp first ran as a 256-point DC sweep. Newton never converged from the previous
    code, so ngspice fell back to gmin stepping at every point (about 9 s a point, 40 minutes a
-   sample). The ramp now steps the codes in a transient, one code every 60 ns, and averages the
-   end of each code.
+   sample). A transient at 60 ns a code was not settled either: a major carry kicks the cascode
+   bias, which recovers with a time constant near 90 ns, and nominal devices showed 0.39 LSB of
+   DNL. The ramp now holds each code 1 us with a 100 ns step cap and drives the switch gates of
+   the analog core directly, which takes about 4 minutes a sample instead of 13 with the decoder
+   and latch-drivers in the run.

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the specification and the
-plan, and who worked concrete failing cases through it. A second reading of the plan added the
-case marked W1. The table keeps each finding, its severity, the fix and the test or run that
-covers it. A finding whose test is not built yet says so.
+plan, and who worked concrete failing cases through it (R1 to R12). A second reading of the plan
+added the case marked W1. The changes made during the first cut (the code delay in the input
+register, the sequencer on CLK's falling edge, the converter level, the ramp in time, the walk at
+8 MHz and the switch sizes) were reviewed the same way by a reader given only the specification
+and the changed plan (C1 to C7). The table keeps each finding, its severity, the fix and the test
+or run that covers it. A finding whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +108,59 @@ covers it. A finding whose test is not built yet says so.
        GN high for every other.
      - row ``walk_select`` (0 steps wrong), with a crossed-element case in the measurement
        tests.
+   * - C1
+     - With the register clocked from CLKL through a delay cell, a D word launched by a flop on
+       the same CLK edge (0.11 to 0.46 ns clock-to-Q) arrives before the register samples, so
+       it is taken one cycle early or as a mix of two words.
+     - serious
+     - The register clocks from the bare CLKL again, and the delay cell now sits on each of the
+       nine register outputs, so the latches still close before the code changes.
+     - step bench, third part: D moves 0.3 ns after CLK's rising edge and the output after the
+       next fall must keep the old code (``hold_mv``, row ``code_hold`` at tt and fast).
+   * - C2
+     - If the clock gate's enable were the synchronised TEST alone, the walk would read TEST
+       through its delay cell as still high on the last gated edge and freeze with TSEL and
+       ONEHOT high.
+     - serious
+     - Already handled: the enable is the synchronised TEST or BUSY or the finished flag, so the
+       edge that returns the walk to idle is clocked.
+     - RTL run in Icarus with TEST dropped in every phase (not in the project yet); the
+       self-checking sequencer bench is not built.
+   * - C3
+     - With long switches in strong inversion the common-source node at slow sits near 0.38 V,
+       and a VBC branch of one unit current or of the full IREF leaves the unit or the cascode
+       below saturation.
+     - serious
+     - Already handled: the VBC branch runs at 0.55 to 0.7 uA into its 1u/18u diode.
+     - op bench at slow: cascode 65 mV and unit 68 mV above VDSAT.
+   * - C4
+     - The codes and step benches leave the sequencer out, although its synchroniser and clock
+       gate clock on every cycle while TEST is low, so the synthesised netlist never runs at slow
+       or fast.
+     - serious
+     - The power bench now runs the whole IP, and the sequencer's reset bench runs at all three
+       corners. codes and step keep the converter level, with T, TSEL and ONEHOT tied to VSS,
+       which is what the idle sequencer drives.
+     - power bench on ``taffeta``; seqreset at tt, slow and fast (row ``seq_spice_reset``).
+   * - C5
+     - The common-source nodes differ by 0.15 to 0.21 V across elements, and B0's output
+       resistance falls to about 0.41 GOhm at fast (about 0.015 LSB).
+     - minor
+     - None yet. The switch sizing note gives B0 1.19 GOhm at fast, and the figures disagree.
+     - Not covered: the model bench, which will report each element's output resistance, is not
+       built.
+   * - C6
+     - The switch gates alone draw about 2.6 uA at 1 MS/s with the code toggling 0x00 and 0xFF,
+       above the plan's 2 uA digital budget.
+     - minor
+     - The digital budget is read as about 4 uA. The 40 uA row keeps a wide margin.
+     - power bench at tt (``idd_ua`` with ``iddd_ua`` printed apart).
+   * - C7
+     - A ramp sample takes over ten minutes and the walk over twenty, so 16 samples and the walk
+       cannot fit a 30 minute CI on 8 cores.
+     - minor
+     - The ramp runs on the analog core with the switch gates driven by the bench (the decoder
+       and latch-drivers only set the gates to the rails in a static transfer), each code held
+       1 us with a 100 ns step cap. The walk runs once at typical. This bench change was not
+       given a separate review.
+     - bench times in the README, where the CI time over 30 minutes is recorded.

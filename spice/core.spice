@@ -1,11 +1,8 @@
-* taffeta core: decoder, latch-drivers, switches, array, bias and loads
+* taffeta core: decoder, latch-drivers and the analog core
 .subckt core VDDA VDDD VSS IREF CLKL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 OH OUTP OUTN
 
-* analog first, in the same order as the model's block runs, so both draw the same mismatch
-xbias VDDA VSS IREF vbn vbc bias
-xarray VSS vbn vbc line_b0 line_b1 line_b2 line_b3 line_u1 line_u2 line_u3 line_u4 line_u5 line_u6 line_u7 line_u8 line_u9 line_u10 line_u11 line_u12 line_u13 line_u14 line_u15 array
-xswitches VSS OUTP OUTN line_b0 line_b1 line_b2 line_b3 line_u1 line_u2 line_u3 line_u4 line_u5 line_u6 line_u7 line_u8 line_u9 line_u10 line_u11 line_u12 line_u13 line_u14 line_u15 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 switches
-xrload VDDA VSS OUTP OUTN rload
+* analog first, so its mismatch draws match the ramp bench's
+xanalog VDDA VSS IREF OUTP OUTN gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 analog
 
 * latch-drivers, B0 B1 B2 B3 U1 to U15
 xlatch0 VDDD VSS CLKL dec_b0 gp0 gn0 latchdrv
@@ -30,35 +27,7 @@ xlatch18 VDDD VSS CLKL dec_u15 gp18 gn18 latchdrv
 
 xdecoder VDDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 OH dec_b0 dec_b1 dec_b2 dec_b3 dec_u1 dec_u2 dec_u3 dec_u4 dec_u5 dec_u6 dec_u7 dec_u8 dec_u9 dec_u10 dec_u11 dec_u12 dec_u13 dec_u14 dec_u15 decoder
 
-* estimated wire loads until the core is drawn
-* element lines cross the array (about 400 um of metal 2 and 3)
-cwire_line_b0 line_b0 VSS 50f
-cwire_line_b1 line_b1 VSS 50f
-cwire_line_b2 line_b2 VSS 50f
-cwire_line_b3 line_b3 VSS 50f
-cwire_line_u1 line_u1 VSS 50f
-cwire_line_u2 line_u2 VSS 50f
-cwire_line_u3 line_u3 VSS 50f
-cwire_line_u4 line_u4 VSS 50f
-cwire_line_u5 line_u5 VSS 50f
-cwire_line_u6 line_u6 VSS 50f
-cwire_line_u7 line_u7 VSS 50f
-cwire_line_u8 line_u8 VSS 50f
-cwire_line_u9 line_u9 VSS 50f
-cwire_line_u10 line_u10 VSS 50f
-cwire_line_u11 line_u11 VSS 50f
-cwire_line_u12 line_u12 VSS 50f
-cwire_line_u13 line_u13 VSS 50f
-cwire_line_u14 line_u14 VSS 50f
-cwire_line_u15 line_u15 VSS 50f
-* reference input from its pin, and the bias rails over all 16 rows of the array
-cwire_iref IREF VSS 200f
-cwire_vbn vbn VSS 200f
-cwire_vbc vbc VSS 200f
-* outputs along the switch row to the pins
-cwire_outp OUTP VSS 30f
-cwire_outn OUTN VSS 30f
-* latch-driver to switch gates
+* estimated wire loads from the latch-drivers to the switch gates
 cwire_gp0 gp0 VSS 10f
 cwire_gn0 gn0 VSS 10f
 cwire_gp1 gp1 VSS 10f

@@ -54,9 +54,12 @@ def device(path, name, parameter):
     return f"@n.{path}.{name}.{PSP}[{parameter}]"
 
 
+OP_ANALOG = "xdut.xanalog"
+
+
 def op_saves():
     """.save lines for VDS and VDSAT of every switch, cascode and unit sink of the core under test."""
-    core = "xdut"
+    core = OP_ANALOG
     names = []
     for index in range(len(ELEMENTS)):
         names += [f"{core}.xswitches.xmp{index}", f"{core}.xswitches.xmn{index}"]
@@ -70,6 +73,7 @@ def op_saves():
 
 
 WALK_CORE = "xdut.xconverter.xcore"
+WALK_SWITCHES = WALK_CORE + ".xanalog.xswitches"
 
 
 def walk_saves():
@@ -79,8 +83,8 @@ def walk_saves():
     names += [f"{core}.gn{index}" for index in range(len(ELEMENTS))]
     lines = [".save vforce#branch " + " ".join(f"v({name})" for name in names)]
     for index in range(len(ELEMENTS)):
-        lines.append(f".save {device(core + '.xswitches', f'xmp{index}', 'ids')} "
-                     f"{device(core + '.xswitches', f'xmn{index}', 'ids')}")
+        lines.append(f".save {device(WALK_SWITCHES, f'xmp{index}', 'ids')} "
+                     f"{device(WALK_SWITCHES, f'xmn{index}', 'ids')}")
     return "\n".join(lines) + "\n"
 
 
@@ -117,12 +121,21 @@ def clock_source(period):
 
 
 def ramp_stimulus():
-    """D0..D7 as the bits of a counter that starts at 0x00 and steps every RAMP_PERIOD."""
+    """Switch gates (nodes gp_drive and gn_drive) of a code counter from 0x00, one code every RAMP_PERIOD.
+
+    B0..B3 follow the counter's low bits, and U_k turns on at code 16 k, as the decoder does.
+    """
     text = ""
-    for bit in range(8):
-        half = (1 << bit) * RAMP_PERIOD
-        text += (f"VD{bit} d{bit}_drive 0 PULSE(0 {{vddd}} {half - EDGE / 2:.6g} {EDGE} {EDGE} "
-                 f"{half - EDGE:.6g} {2 * half:.6g})\n")
+    for index, element in enumerate(ELEMENTS):
+        if element.startswith("B"):
+            half = (1 << index) * RAMP_PERIOD
+            timing = f"{half - EDGE / 2:.6g} {EDGE} {EDGE} {half - EDGE:.6g} {2 * half:.6g}"
+            text += f"VGP{index} gp{index}_drive 0 PULSE(0 {{vddd}} {timing})\n"
+            text += f"VGN{index} gn{index}_drive 0 PULSE({{vddd}} 0 {timing})\n"
+        else:
+            on = 16 * int(element[1:]) * RAMP_PERIOD
+            text += pwl(f"VGP{index}", f"gp{index}_drive", [(0, 0), (on - EDGE / 2, 0), (on + EDGE / 2, "{vddd}")])
+            text += pwl(f"VGN{index}", f"gn{index}_drive", [(0, "{vddd}"), (on - EDGE / 2, "{vddd}"), (on + EDGE / 2, 0)])
     return text
 
 
@@ -244,7 +257,7 @@ def op_figures(folder):
     sweep = vectors["scale"]
     if sorted(np.rint(sweep).tolist()) != [0.0, 1.0]:
         raise MeasureError("op needs exactly the points 0x00 and 0xFF")
-    core = "xdut"
+    core = OP_ANALOG
     margins = {"switch": [], "cascode": [], "unit": []}
     for point, full in enumerate(np.rint(sweep) == 1):
         for index in range(len(ELEMENTS)):
@@ -292,7 +305,7 @@ def walk_figures(folder):
     vectors = read_named(folder / "walk.txt")
     time = vectors["scale"]
     core = WALK_CORE
-    switches = core + ".xswitches"
+    switches = WALK_SWITCHES
     # the tester sources the pin current into OUTP
     pin = -pick(vectors, "i(vforce)" if "i(vforce)" in vectors else "vforce#branch")
     sequencer = [pick(vectors, name) for name in ["xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]]

@@ -251,7 +251,7 @@ def write_named(path, vectors):
 
 
 def ids(side, index):
-    return benches.device(benches.WALK_CORE + ".xswitches", f"{side}{index}", "ids")
+    return benches.device(benches.WALK_SWITCHES, f"{side}{index}", "ids")
 
 
 def walk_table(crossed):
@@ -322,17 +322,17 @@ def op_table(worst_switch, worst_unit):
     table = {"v-sweep": np.array([0.0, 1.0])}
     for side in ("xmp", "xmn"):
         for index in range(19):
-            name = f"xdut.xswitches.{side}{index}"
+            name = f"{benches.OP_ANALOG}.xswitches.{side}{index}"
             path, leaf = name.rsplit(".", 1)
             table[benches.device(path, leaf, "vds")] = np.array([0.3, 0.3])
             table[benches.device(path, leaf, "vdss")] = np.array([0.1, 0.1])
     for unit in range(255):
         for leaf in (f"xmc_{unit}_", f"xms_{unit}_"):
-            table[benches.device("xdut.xarray", leaf, "vds")] = np.array([0.3, 0.3])
-            table[benches.device("xdut.xarray", leaf, "vdss")] = np.array([0.1, 0.1])
+            table[benches.device(benches.OP_ANALOG + ".xarray", leaf, "vds")] = np.array([0.3, 0.3])
+            table[benches.device(benches.OP_ANALOG + ".xarray", leaf, "vdss")] = np.array([0.1, 0.1])
     # the conducting switch at 0xFF, and an off switch that must be ignored
-    table[benches.device("xdut.xswitches", "xmp5", "vds")] = np.array([0.0, 0.1 + worst_switch])
-    table[benches.device("xdut.xarray", "xms_200_", "vds")] = np.array([0.1 + worst_unit, 0.3])
+    table[benches.device(benches.OP_ANALOG + ".xswitches", "xmp5", "vds")] = np.array([0.0, 0.1 + worst_switch])
+    table[benches.device(benches.OP_ANALOG + ".xarray", "xms_200_", "vds")] = np.array([0.1 + worst_unit, 0.3])
     return table
 
 
@@ -348,7 +348,7 @@ def test_op_margin_in_both_orders(tmp_path, switch, unit):
 
 def test_op_refuses_a_missing_device(tmp_path):
     table = op_table(0.05, 0.05)
-    del table[benches.device("xdut.xarray", "xmc_254_", "vdss")]
+    del table[benches.device(benches.OP_ANALOG + ".xarray", "xmc_254_", "vdss")]
     write_named(tmp_path / "op.txt", table)
     with pytest.raises(MeasureError, match="xmc_254_"):
         benches.op_figures(tmp_path)

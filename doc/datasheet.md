@@ -1,0 +1,53 @@
+# taffeta datasheet
+
+taffeta is an 8-bit, 4+4 segmented current-steering DAC for IHP SG13G2, with an LSB of 50 nA and a
+full scale of 12.75 uA into two on-chip 20 kOhm rppd loads. Every figure here comes from the
+schematic (no block is drawn yet) and names the run that made it.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA | supply | analog supply and load return, 1.08 to 1.32 V |
+| VDDD | supply | digital supply, same range as VDDA |
+| VSS | supply | ground |
+| IREF | input | reference current, 1.6 uA into the pin |
+| CLK | input | code clock, up to 1 MHz in normal operation |
+| D[7:0] | input | code, synchronous to CLK |
+| RST_N | input | asynchronous reset of the sequencer, active low |
+| TEST | input | test mode: a rising edge starts the element walk |
+| OUTP, OUTN | output | differential output, V(OUTN) - V(OUTP) = (code - 127.5) x 2 mV |
+| BUSY | output | high while the walk runs |
+
+## Operation
+
+D is registered on CLK's rising edge and reaches the current switches on the following falling
+edge, so a code written at edge n appears half a period later and holds for one period. The
+output is V(OUTN) - V(OUTP). An element that is on sinks its current from OUTP, so the output rises
+with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
+
+| parameter | value | condition |
+|---|---|---|
+| D setup to CLK rising | not characterised | the benches present D half a period before the edge |
+| D hold after CLK rising | 0.3 ns | step bench, row ``code_hold`` at tt and fast |
+| CLK high and low time | 100 ns or more | walk bench at 8 MHz |
+
+## Test mode
+
+When TEST rises, the sequencer takes over the code after two synchroniser clocks. It holds all
+elements off, then B0 to B3 alone, then U1 to U15 alone, then steps the codes 0 to 255, each step for
+four clocks. The tester holds OUTP and reads the change of the pin current from the all-off step.
+TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D returns.
+
+| step | T | ONEHOT | element on OUTP |
+|---|---|---|---|
+| 0 | 0x00 | low | none |
+| 1 to 4 | 0x01, 0x02, 0x04, 0x08 | low | B0 to B3 |
+| 5 to 19 | 0x10 to 0xF0 | high | U1 to U15 |
+| 20 to 275 | 0x00 to 0xFF | low | the code |
+
+## Characteristics
+
+CHARACTERISTICS_TABLE
+
+![Static transfer, DNL and INL at tt](transfer.png)
