@@ -211,7 +211,8 @@ def step_figures(folder):
     time, (vout, clk, line) = read_vectors(folder / "step.txt", 3)
     vddd = float(clk.max())
     release = crossing(time, clk, vddd / 2, (STEP_INDEX + 0.75) * CODE_PERIOD, rising=False)
-    stop = release + 2 * CODE_PERIOD - 0.1 * CODE_PERIOD
+    # the step is judged up to the next clock edge, whose own feedthrough is no part of it
+    stop = release + 0.45 * CODE_PERIOD
     settle = settling_time(time, vout, release, stop, BAND)
     race_edge = crossing(time, clk, vddd / 2, RACE_AT - CODE_PERIOD / 4, rising=True)
     race_release = crossing(time, clk, vddd / 2, race_edge, rising=False)
@@ -220,7 +221,7 @@ def step_figures(folder):
     hold_release = crossing(time, clk, vddd / 2, hold_edge, rising=False)
     before = window_mean(time, vout, hold_edge - 0.1 * CODE_PERIOD, hold_edge)
     after = window_mean(time, vout, hold_release + 0.4 * CODE_PERIOD, hold_release + 0.49 * CODE_PERIOD)
-    settled_line = window_mean(time, line, stop - 0.1 * CODE_PERIOD, stop)
+    settled_line = window_mean(time, line, stop - 0.05 * CODE_PERIOD, stop)
     inside = (time >= release) & (time <= release + 0.3 * CODE_PERIOD)
     dip = settled_line - float(line[inside].min())
     return {"settle_ns": settle * 1e9, "early_mv": early * 1e3, "hold_mv": abs(after - before) * 1e3,

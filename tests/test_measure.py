@@ -385,3 +385,11 @@ def test_fs_figures_refuse_two_holds(tmp_path):
     write_vectors(tmp_path / "fs.txt", [0, 1] * 2, [[1.07] * 4, [1e-6] * 4, [13e-6] * 4])
     with pytest.raises(MeasureError, match="three hold"):
         benches.fs_figures(tmp_path)
+
+
+def test_step_ignores_the_next_clock_edge(tmp_path):
+    time, vectors = step_waveforms(0.0)
+    next_edge = (benches.STEP_INDEX + 2) * benches.CODE_PERIOD
+    vectors[0][(time > next_edge) & (time < next_edge + 5e-9)] += 3e-3
+    write_vectors(tmp_path / "step.txt", time, vectors)
+    assert benches.step_figures(tmp_path)["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
