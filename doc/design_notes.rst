@@ -9,8 +9,14 @@ Bias
 
 VBN floating
    The first bias kept IREF and VBN as separate ports with nothing between them, so the
-   reference sinks had no gate drive. A short rppd (0.5 um by 2 um) now ties the diode
-   connection at IREF to VBN. It carries only gate current, so it drops no DC voltage.
+   reference sinks had no gate drive. A short rppd (0.5 um by 2 um) tied the diode connection at
+   IREF to VBN. It carries only gate current, so it drops no DC voltage.
+
+Poly link stalls transients
+   Whole-circuit transients at every corner stopped with "timestep too small" on IREF at a clock
+   edge, with gear, a longer iteration limit, a node shunt and 200 fF on IREF in place. With the
+   rppd link replaced by an always-on NMOS (0.5u/1u, gate at VDDA), or by a short for comparison,
+   the same codes run at fast passed the failing edge. The link is now that NMOS.
 
 Unit VDS too large
    With a 1u/40u VBC diode the array units sat at VDSAT + 180 mV, which takes headroom from

@@ -75,9 +75,9 @@ sh.nmos(0, -180, "MRC[0:31]", "IREF", "VBC", "REFTAIL[0:31]", "VSS", CASC_W, CAS
 sh.nmos(0, -80, "MRS[0:31]", "REFTAIL[0:31]", "VBN", "VSS", "VSS", UNIT_W, UNIT_L)
 sh.text(60, -190, "same cascode as the array unit")
 sh.text(60, -90, "same sink as the array unit")
-sh.rppd(-120, -140, "RLINK", "IREF", "VBN", "VSS", "0.5e-6", "2e-6")
-sh.text(-330, -120, "ties the diode connection to VBN; it carries only gate current")
-sh.text(-330, -100, "and keeps IREF and VBN as separate ports")
+sh.nmos(-120, -140, "MLINK", "IREF", "VDDA", "VBN", "VSS", "0.5u", "1u")
+sh.text(-330, -120, "always-on link from the diode connection to VBN, carrying only gate current")
+sh.text(-330, -100, "a poly resistor here stalled transients at clock edges (timestep too small on IREF)")
 
 sh.text(300, -300, "cascode gate branch, 0.55 to 0.7 uA per leg")
 sh.nmos(320, -80, "MMIRROR", "MIRROR", "VBN", "VSS", "VSS", "8u", UNIT_L)
