@@ -1,4 +1,4 @@
-* taffeta ramp: static transfer of the analog core over all 256 codes
+* taffeta ramp: static transfer of the analog core over all 256 codes, as a DC sweep
 .include $ROOT/spice/analog.spice
 .include $ROOT/build/stim/ramp.spice
 
@@ -50,13 +50,13 @@ Rgn18 gn18_drive gn18 1k
 Xdut vdda 0 iref outp outn gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 analog
 
 * The decoder and latch-drivers only set the switch gates to the rails in a static transfer, and
-* they doubled the run time, so the bench drives the gates of a code counter directly. The codes
-* bench runs them at speed. A DC sweep fell back to gmin stepping at every point, so the codes
-* are stepped in time, each held 1 us because the cascode bias recovers from a major carry with a
-* time constant near 90 ns. The 100 ns step cap keeps the quiet part cheap.
+* they doubled the run time, so the bench drives the gates of a code counter directly; the codes
+* bench runs them at speed. The transfer is static, so it is a DC sweep of the code: the gates move
+* from one code to the next over 8 points (a whole-code step left Newton to gmin stepping at every
+* point), and the measurement reads the 256 integer points.
 .control
 save v(outp) v(outn)
-tran 100n 256.05u
+dc vcode 0 255 0.125
 let vout = v(outn) - v(outp)
 wrdata ramp.txt vout
 .endc

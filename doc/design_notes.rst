@@ -115,10 +115,13 @@ Kit variable from the shell
    Makefile now sets PDK itself.
 
 Ramp as a DC sweep
-   The static ramp first ran as a 256-point DC sweep. Newton never converged from the previous
-   code, so ngspice fell back to gmin stepping at every point (about 9 s a point, 40 minutes a
-   sample). A transient at 60 ns a code was not settled either: a major carry kicks the cascode
-   bias, which recovers with a time constant near 90 ns, and nominal devices showed 0.39 LSB of
-   DNL. The ramp now holds each code 1 us with a 100 ns step cap and drives the switch gates of
-   the analog core directly, which takes about 4 minutes a sample instead of 13 with the decoder
-   and latch-drivers in the run.
+   The static ramp first ran as a 256-point DC sweep with whole-code steps. Newton never converged
+   from the previous code, so ngspice fell back to gmin stepping at every point (about 9 s a point,
+   40 minutes a sample). A transient at 60 ns a code was not settled either: a major carry kicks
+   the cascode bias, which recovers with a time constant near 90 ns, and nominal devices showed
+   0.39 LSB of DNL. Holding each code 1 us in a transient settled it (DNL 0.006 LSB at tt) but took
+   3.5 minutes a sample, 48 samples in all. The ramp is now a DC sweep again, with the switch gates
+   moving from one code to the next over 8 points of the sweep, so Newton starts each point close
+   to its answer: one gmin-stepped operating point, then 2041 points in about 60 s, DNL 0.0054 and
+   INL 0.0041 LSB at tt with nominal devices. A step of a quarter code fell back to gmin stepping
+   17 times and took 106 s.

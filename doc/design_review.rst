@@ -73,8 +73,8 @@ or run that covers it. A finding whose test is not built yet says so.
      - A 256-code transient of the whole circuit, run at every corner and sample, takes far
        past 30 minutes.
      - serious
-     - Static mismatch rows use the core alone, the function rows 38 codes at speed, the walk
-       one nominal run at 4 MHz. Every bench is timed once.
+     - Static mismatch rows use the analog core alone as a DC sweep, the function rows 38 codes at
+       speed, the walk one nominal run at 8 MHz. Every bench is timed once.
      - bench times in the README's table of runs.
    * - R9
      - At W/L = 1/13 the unit's sigma(I)/I is 2.3 %, too much for the stretch DNL.
@@ -160,7 +160,7 @@ or run that covers it. A finding whose test is not built yet says so.
        cannot fit a 30 minute CI on 8 cores.
      - minor
      - The ramp runs on the analog core with the switch gates driven by the bench (the decoder
-       and latch-drivers only set the gates to the rails in a static transfer), each code held
-       1 us with a 100 ns step cap. The walk runs once at typical. This bench change was not
-       given a separate review.
+       and latch-drivers only set the gates to the rails in a static transfer), as a DC sweep
+       with eight points between codes (about 1 minute a sample). The walk runs once at typical.
+       These bench changes were not given a separate review.
      - bench times in the README, where the CI time over 30 minutes is recorded.

@@ -21,9 +21,9 @@ AVERAGE = 100e-9     # end of each code averaged by the codes bench
 BAND = 1e-3          # 0.5 LSB of the differential output
 LSB_NOMINAL = 50e-9
 
-# ramp bench: a binary counter, one code every RAMP_PERIOD, the end of each code averaged
-RAMP_PERIOD = 1e-6
-RAMP_AVERAGE = (100e-9, 5e-9)
+# ramp bench: a DC sweep of a code counter. The switch gates move from one code to the next over
+# RAMP_SUBSTEPS points, so Newton starts each point close to its answer; the integer points are read.
+RAMP_SUBSTEPS = 8
 
 # codes bench: every major carry, the binary carries and both ends
 CODES = sorted({0, 1, 2, 3, 4, 7, 8, 255} | {16 * k - 1 for k in range(1, 16)} | {16 * k for k in range(1, 16)})
@@ -120,22 +120,34 @@ def clock_source(period):
             f"{period / 2 - EDGE:.6g} {period:.6g})\n")
 
 
-def ramp_stimulus():
-    """Switch gates (nodes gp_drive and gn_drive) of a code counter from 0x00, one code every RAMP_PERIOD.
+def gate_pwl(levels):
+    """pwl() points of a switch gate against the swept code: levels[c] at each integer code c,
+    written only where the level changes, so the gate moves linearly between neighbouring codes."""
+    points = [(0, levels[0])]
+    for code in range(1, len(levels)):
+        if levels[code] != levels[code - 1]:
+            if points[-1][0] != code - 1:
+                points.append((code - 1, levels[code - 1]))
+            points.append((code, levels[code]))
+    if points[-1][0] != len(levels) - 1:
+        points.append((len(levels) - 1, levels[-1]))
+    return ", ".join(f"{code}, {level}" for code, level in points)
 
-    B0..B3 follow the counter's low bits, and U_k turns on at code 16 k, as the decoder does.
+
+def ramp_stimulus():
+    """Switch gates (nodes gp_drive and gn_drive) as functions of the swept code V(code), 0 to 255.
+
+    B0..B3 follow the code's low bits, and U_k turns on at code 16 k, as the decoder does.
     """
-    text = ""
+    text = "Vcode code 0 0\n"
     for index, element in enumerate(ELEMENTS):
         if element.startswith("B"):
-            half = (1 << index) * RAMP_PERIOD
-            timing = f"{half - EDGE / 2:.6g} {EDGE} {EDGE} {half - EDGE:.6g} {2 * half:.6g}"
-            text += f"VGP{index} gp{index}_drive 0 PULSE(0 {{vddd}} {timing})\n"
-            text += f"VGN{index} gn{index}_drive 0 PULSE({{vddd}} 0 {timing})\n"
+            levels = [(code >> index) & 1 for code in range(256)]
         else:
-            on = 16 * int(element[1:]) * RAMP_PERIOD
-            text += pwl(f"VGP{index}", f"gp{index}_drive", [(0, 0), (on - EDGE / 2, 0), (on + EDGE / 2, "{vddd}")])
-            text += pwl(f"VGN{index}", f"gn{index}_drive", [(0, "{vddd}"), (on - EDGE / 2, "{vddd}"), (on + EDGE / 2, 0)])
+            levels = [int(code >= 16 * int(element[1:])) for code in range(256)]
+        on = gate_pwl(levels)
+        text += f"BGP{index} gp{index}_drive 0 V = vddd * pwl(v(code), {on})\n"
+        text += f"BGN{index} gn{index}_drive 0 V = vddd * (1 - pwl(v(code), {on}))\n"
     return text
 
 
@@ -182,11 +194,15 @@ def write_stimuli(folder):
 # figures
 
 def ramp_transfer(folder):
-    """The output at the end of each of the 256 codes of the ramp."""
-    time, (vout,) = read_vectors(folder / "ramp.txt", 1)
-    early, late = RAMP_AVERAGE
-    return [window_mean(time, vout, (code + 1) * RAMP_PERIOD - early, (code + 1) * RAMP_PERIOD - late)
-            for code in range(256)]
+    """The output at each of the 256 codes of the ramp's DC sweep (the sweep's integer points)."""
+    code, (vout,) = read_vectors(folder / "ramp.txt", 1)
+    volts = []
+    for value in range(256):
+        at = np.flatnonzero(np.abs(code - value) < 0.25 / RAMP_SUBSTEPS)
+        if at.size != 1:
+            raise MeasureError(f"the ramp sweep has {at.size} points at code {value}, expected 1")
+        volts.append(float(vout[at[0]]))
+    return volts
 
 
 def ramp_figures(folder):

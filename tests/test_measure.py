@@ -154,30 +154,51 @@ def test_selection_catches_a_crossed_element():
 
 # bench figures from synthetic tables
 
-def ramp_waveform(volts):
-    """The ramp bench's output: each code held for a period, reached with a 10 ns time constant."""
-    time = np.arange(0, 256 * benches.RAMP_PERIOD + 10e-9, 1e-9)
-    index = np.minimum((time // benches.RAMP_PERIOD).astype(int), 255)
-    since = time - index * benches.RAMP_PERIOD
-    previous = np.concatenate(([volts[0]], volts[:-1]))[index]
-    return time, previous + (volts[index] - previous) * (1 - np.exp(-since / 10e-9))
+def ramp_sweep(volts):
+    """The ramp bench's DC sweep: the code in steps of 1/RAMP_SUBSTEPS, the output linear between codes."""
+    code = np.arange(0, 255 * benches.RAMP_SUBSTEPS + 1) / benches.RAMP_SUBSTEPS
+    return code, np.interp(code, np.arange(256), volts)
 
 
 def test_ramp_figures(tmp_path):
     codes, volts = ramp_with_step(1)
-    write_vectors(tmp_path / "ramp.txt", *ramp_waveform(volts)[:1], [ramp_waveform(volts)[1]])
+    code, vout = ramp_sweep(volts)
+    write_vectors(tmp_path / "ramp.txt", code, [vout])
     figures = benches.ramp_figures(tmp_path)
     assert figures["dnl_lsb"] == pytest.approx(0.3, abs=0.005)
     assert figures["lsb_mv"] == pytest.approx(2.0, abs=0.01)
 
 
+def test_ramp_transfer_reads_the_integer_points(tmp_path):
+    codes, volts = ramp_with_step(-1)
+    code, vout = ramp_sweep(volts)
+    vout[code != np.round(code)] = 5.0   # points between codes must not be read
+    write_vectors(tmp_path / "ramp.txt", code, [vout])
+    assert benches.ramp_transfer(tmp_path) == pytest.approx(list(volts))
+
+
 def test_ramp_figures_refuse_a_short_run(tmp_path):
     codes, volts = ramp_with_step(1)
-    time, vout = ramp_waveform(volts)
-    keep = time < 200 * benches.RAMP_PERIOD
-    write_vectors(tmp_path / "ramp.txt", time[keep], [vout[keep]])
+    code, vout = ramp_sweep(volts)
+    keep = code < 200
+    write_vectors(tmp_path / "ramp.txt", code[keep], [vout[keep]])
     with pytest.raises(MeasureError):
         benches.ramp_figures(tmp_path)
+
+
+def test_ramp_figures_refuse_a_time_axis(tmp_path):
+    codes, volts = ramp_with_step(1)
+    write_vectors(tmp_path / "ramp.txt", codes * 1e-6, [volts])
+    with pytest.raises(MeasureError):
+        benches.ramp_figures(tmp_path)
+
+
+def test_ramp_gates_follow_the_code():
+    text = benches.ramp_stimulus()
+    b1 = next(line for line in text.splitlines() if line.startswith("BGP1 "))
+    u4 = next(line for line in text.splitlines() if line.startswith("BGP7 "))
+    assert "pwl(v(code), 0, 0, 1, 0, 2, 1, 3, 1, 4, 0, 5, 0, 6, 1," in b1
+    assert u4.endswith("pwl(v(code), 0, 0, 63, 0, 64, 1, 255, 1)")
 
 
 def codes_waveform(bow):
@@ -367,8 +388,8 @@ def test_stimuli_are_written(tmp_path):
 def test_command_prints_figures(tmp_path, capsys):
     from taffeta.measure import main
     codes, volts = ramp_with_step(1)
-    time, vout = ramp_waveform(volts)
-    write_vectors(tmp_path / "ramp.txt", time, [vout])
+    code, vout = ramp_sweep(volts)
+    write_vectors(tmp_path / "ramp.txt", code, [vout])
     assert main(["ramp", str(tmp_path)]) == 0
     assert "dnl_lsb = 0.29" in capsys.readouterr().out
 
