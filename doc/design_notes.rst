@@ -101,6 +101,22 @@ Timestep too small at clock edges
 Simulation set-up
 -----------------
 
+NaN from the transistor model at clock edges
+   The first whole sign-off run on this cut stopped codes (tt), step (slow), power (tt) and the
+   walk with "timestep too small" at a CLK edge, although each had passed short runs before.
+   After such a stop every device shows nan in ngspice's ``show``. With floating-point traps
+   armed after set-up, the first invalid operation came inside the kit's compiled PSP103 model
+   (once inside the r3_cmc resistor model), in the failing step, with NaN already among its
+   inputs; ngspice then retries smaller steps from the NaN solution and never recovers. The
+   point of failure moves with any change in the step history (the stop time, 1 fF on one
+   node) and not with the iteration limit (10, 20, 100 or 500 gave the same time). It stayed
+   with ideal MIM capacitors, ideal loads, or IREF tied to VBN by a short. The walk, where the
+   sequencer clocks every flop, failed about once in 20 clock edges, with gear or trap, at
+   reltol 1e-3 or 1e-4, and with KLU. A relative tolerance of 1e-4, known to help this model with
+   gear, carried codes at tt, step at slow and power at tt through whole runs, so every deck now runs
+   with it. The walk still stopped at 1.5 us at that tolerance, and at 270 s of CPU per simulated
+   us it would need about 53 minutes, so the walk rows stay on the pending list.
+
 Bus names break probes
    xschem writes vector instances as XMC[0], and ngspice reads the brackets as a vector index in
    @device[parameter] and node names. The netlister now replaces them (XMC_0_).

@@ -55,8 +55,9 @@ or run that covers it. A finding whose test is not built yet says so.
      - serious
      - Force-and-sense tester (1 Ohm, 50 pF) on OUTP; the element current is probed in the
        same run.
-     - walk bench at 1 Ohm. The 100 Ohm comparison run is not made yet, and the probe on the
-       extracted netlist waits for the layout.
+     - walk bench at 1 Ohm (built; its transistor run stops in ngspice at 1.5 us and is on the
+       pending list, see the design notes). The 100 Ohm comparison run is not made yet, and the
+       probe on the extracted netlist waits for the layout.
    * - R6
      - The kit's Verilog has no supply pins, so write_spice leaves every cell two nodes short.
      - serious
@@ -107,7 +108,8 @@ or run that covers it. A finding whose test is not built yet says so.
      - The walk bench checks at every step that GP is high only for the element under test and
        GN high for every other.
      - row ``walk_select`` (0 steps wrong), with a crossed-element case in the measurement
-       tests.
+       tests, which passes. The transistor walk stops in ngspice at 1.5 us, before the first
+       element step, so the row has no figure yet and is on the pending list.
    * - C1
      - With the register clocked from CLKL through a delay cell, a D word launched by a flop on
        the same CLK edge (0.11 to 0.46 ns clock-to-Q) arrives before the register samples, so
