@@ -30,7 +30,51 @@ Every figure below is from the schematic (no block is drawn yet), simulated in n
 kit's PSP models, junction areas and estimated wire loads. The run that made each figure is named
 in the last column; "CI" means `signoff run signoff/taffeta.toml` in `.ci/run`.
 
-RESULTS_TABLE
+| row | limit | figure | corner or sample | run |
+|---|---|---|---|---|
+| function_tt: INL over the 38-code sequence at 1 MS/s, whole converter | at most 1 LSB | 0.0060 LSB | tt | CI, codes |
+| function: the same at every corner | at most 1 LSB | 0.0060 / 0.0066 / 0.028 LSB | tt / slow / fast | CI, codes |
+| dnl: worst DNL, 16 mismatch samples, analog core DC sweep | at most 0.5 LSB (stretch 0.25) | 0.165 LSB | tt sample 7 | CI, ramp |
+| inl: worst INL, 16 mismatch samples | at most 1 LSB | 0.205 LSB | tt sample 6 | CI, ramp |
+| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 159 / 171 / 151 ns | tt / slow / fast | CI, step |
+| fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.763 / 12.755 / 12.828 uA | tt / slow / fast | CI, fs |
+| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 20.18 uA (VDDA 14.01, VDDD 4.57) | tt | CI, power |
+| walk: element error in the test walk | at most 0.1 LSB | not measured: the run stops at 1.5 us (pending) | tt | CI, walk |
+| headroom (project): smallest VDS - VDSAT of switch, cascode, unit | at least 50 mV | 6.2 / 25.7 / -37.8 mV, B0 switch (pending) | tt / slow / fast | CI, op |
+| code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | 0.027 / 0.024 mV | tt / fast | CI, step |
+| code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | 6.5e-5 / 6.1e-5 mV | tt / fast | CI, step |
+| fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | 0.0023 % | fast | CI, fs |
+| walk_select (project): walk steps with the wrong switch gates | 0 | not measured: the run stops at 1.5 us (pending) | tt | CI, walk |
+| seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | all three | CI, seqreset |
+| one unit's sigma(I)/I, 300 samples | at most 1.3 % (plan) | 1.02 % (tt), 1.10 % (slow); mean 50.12 and 50.11 nA | tt, slow | make unit-spread |
+
+The rows sfdr, model_agree, seq_bench, seq_reset, seq_route and the sequencer's slack rows have
+no bench yet; signoff/pending lists them with everything else that is not met. The static
+transfer at tt with nominal devices (`make transfer`, ramp bench) gives DNL 0.0054 LSB, INL
+0.0041 LSB and an LSB of 2.0016 mV; doc/transfer.png is its plot.
+
+"CI" is the `.ci/run` of 2026-12-23 on a fresh clone, all schematic. The last line of that
+sign-off was SIGNOFF OPEN: every failed item is on the pending list.
+
+### Run times
+
+Wall time of one run of each bench in that CI run, eight runs at a time on eight cores (a run
+alone takes about half as long for the short benches), and the `minutes` set for it:
+
+| bench | level | time of one run | minutes |
+|---|---|---|---|
+| codes | converter, 39 us at 1 MS/s | 22 to 24 min | 40 |
+| power | whole IP, 22 us | 20 min | 30 |
+| step | converter, 14 us | 8.5 min | 15 |
+| walk | whole IP at 8 MHz | stops after 9 min at 1.5 us; a whole run would take about 53 min alone | 15 |
+| seqreset | sequencer, 12.5 us | 4 min | 15 |
+| ramp | analog core, 2041-point DC sweep | 2 to 2.5 min (1 min alone) | 10 |
+| fs | analog core | 1.5 min | 10 |
+| op | analog core | 0.3 min | 10 |
+| unit | bias and array, one operating point a sample | 600 samples (tt and slow) in 11 min, beside a CI run | 5 |
+
+CI_TIME
+
 
 ## Use
 

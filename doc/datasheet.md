@@ -30,7 +30,7 @@ with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
 |---|---|---|
 | D setup to CLK rising | not characterised | the benches present D half a period before the edge |
 | D hold after CLK rising | 0.3 ns | step bench, row ``code_hold`` at tt and fast |
-| CLK high and low time | 100 ns or more | walk bench at 8 MHz |
+| CLK high and low time | not characterised | codes, step and power run at 500 ns; the walk at 62.5 ns stops in the simulator at 1.5 us |
 
 ## Test mode
 
@@ -48,6 +48,28 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+From the sign-off run of 2026-12-23 (`.ci/run`, schematic, nominal devices unless a sample is
+named); tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C, fast is ff at 1.32 V and 85 C.
+
+| parameter | tt | slow | fast | unit | bench |
+|---|---|---|---|---|---|
+| resolution | 8 | 8 | 8 | bit | |
+| LSB of V(OUTN) - V(OUTP) | 2.0016 | 2.1898 | 1.8311 | mV | codes |
+| full-scale current (pin held, 0x00 to 0xFF) | 12.763 | 12.755 | 12.828 | uA | fs |
+| full-scale change for +-50 mV at the held pin | 0.00056 | 0.00043 | 0.0023 | % | fs |
+| INL, 38 codes at 1 MS/s | 0.0060 | 0.0066 | 0.028 | LSB | codes |
+| DNL, 38 codes at 1 MS/s | 0.0061 | 0.0043 | 0.030 | LSB | codes |
+| DNL, worst of 16 mismatch samples | 0.165 | | | LSB | ramp |
+| INL, worst of 16 mismatch samples | 0.205 | | | LSB | ramp |
+| unit current sigma/mean, 300 samples | 1.02 | 1.10 | | % | unit |
+| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 159 | 171 | 151 | ns | step |
+| supply current at 1 MS/s, 0x00 and 0xFF alternating | 20.18 | | | uA | power |
+| of which VDDA / VDDD | 14.01 / 4.57 | | | uA | power |
+| smallest VDS - VDSAT of a conducting switch (B0) | 6.2 | 25.7 | -37.8 | mV | op |
+| smallest VDS - VDSAT of a cascode / a unit | 163 / 74 | 65 / 68 | 210 / 83 | mV | op |
+
+The switch headroom is below the project's 50 mV at every corner and negative at fast, where the
+B0 switch leaves saturation at 0xFF; INL at fast is still 0.028 LSB. The element walk on
+transistors has no figure yet (its run stops in the simulator), see the pending list.
 
 ![Static transfer, DNL and INL at tt](transfer.png)
