@@ -58,22 +58,24 @@ sign-off was SIGNOFF OPEN: every failed item is on the pending list.
 
 ### Run times
 
-Wall time of one run of each bench in that CI run, eight runs at a time on eight cores (a run
-alone takes about half as long for the short benches), and the `minutes` set for it:
+Wall time of one run of each bench in that CI run, up to eight runs at a time on eight cores,
+and the `minutes` set for it:
 
 | bench | level | time of one run | minutes |
 |---|---|---|---|
-| codes | converter, 39 us at 1 MS/s | 22 to 24 min | 40 |
-| power | whole IP, 22 us | 20 min | 30 |
-| step | converter, 14 us | 8.5 min | 15 |
-| walk | whole IP at 8 MHz | stops after 9 min at 1.5 us; a whole run would take about 53 min alone | 15 |
+| codes | converter, 39 us at 1 MS/s | 15 to 17 min | 40 |
+| power | whole IP, 22 us | 19.5 min | 30 |
+| step | converter, 14 us | 5 to 5.5 min | 15 |
+| walk | whole IP at 8 MHz | stops after 8 min at 1.5 us; a whole run would take about 53 min | 15 |
 | seqreset | sequencer, 12.5 us | 4 min | 15 |
-| ramp | analog core, 2041-point DC sweep | 2 to 2.5 min (1 min alone) | 10 |
-| fs | analog core | 1.5 min | 10 |
+| ramp | analog core, 2041-point DC sweep | 0.8 to 1.1 min a sample, 16 samples | 10 |
+| fs | analog core | 0.5 to 0.8 min | 10 |
 | op | analog core | 0.3 min | 10 |
-| unit | bias and array, one operating point a sample | 600 samples (tt and slow) in 11 min, beside a CI run | 5 |
+| unit | bias and array, one operating point a sample | 600 samples (tt and slow) in 11 min, beside another run | 5 |
 
-CI_TIME
+The whole `.ci/run` (install, build, tests and sign-off) took 23 min 51 s on eight cores, within
+the 30 minute aim only because the walk stops early; power, the longest run that completes, sets
+the time.
 
 
 ## Use
