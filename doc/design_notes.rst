@@ -118,7 +118,8 @@ NaN from the transistor model at clock edges
    us it would need about 53 minutes, so the walk rows stay on the pending list. Two whole walks
    outside the sign-off run, at that tolerance with 1 pF on CLK or with a 10 GOhm node shunt in
    place of 1 TOhm, stopped the same way at 3.4 us and 4.5 us, and one with a 2 ns step cap at
-   6.3 us after 32 minutes.
+   6.3 us after 32 minutes. One at reltol 1e-5 had reached 8.4 us after 70 minutes, too slow for
+   the sign-off run either way.
 
 Bus names break probes
    xschem writes vector instances as XMC[0], and ngspice reads the brackets as a vector index in
