@@ -61,7 +61,7 @@ named); tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C, fast is ff at 1.32 V
 | DNL, 38 codes at 1 MS/s | 0.0061 | 0.0043 | 0.030 | LSB | codes |
 | DNL, worst of 16 mismatch samples | 0.165 | | | LSB | ramp |
 | INL, worst of 16 mismatch samples | 0.205 | | | LSB | ramp |
-| unit current sigma/mean, 300 samples | 1.02 | 1.10 | | % | unit |
+| unit current sigma/mean, 300 samples (`make unit-spread`, not the sign-off run) | 1.02 | 1.10 | | % | unit |
 | settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 159 | 171 | 151 | ns | step |
 | supply current at 1 MS/s, 0x00 and 0xFF alternating | 20.18 | | | uA | power |
 | of which VDDA / VDDD | 14.01 / 4.57 | | | uA | power |
