@@ -106,8 +106,8 @@ NaN from the transistor model at clock edges
    walk with "timestep too small" at a CLK edge, although each had passed short runs before.
    After such a stop every device shows nan in ngspice's ``show``. With floating-point traps
    armed after set-up, the first invalid operation came inside the kit's compiled PSP103 model
-   (once inside the r3_cmc resistor model), in the failing step, with NaN already among its
-   inputs; ngspice then retries smaller steps from the NaN solution and never recovers. The
+   in the failing step (in one run inside the r3_cmc resistor model instead, with NaN already
+   among its inputs); ngspice then retries smaller steps from the NaN solution and never recovers. The
    point of failure moves with any change in the step history (the stop time, 1 fF on one
    node) and not with the iteration limit (10, 20, 100 or 500 gave the same time). It stayed
    with ideal MIM capacitors, ideal loads, or IREF tied to VBN by a short. The walk, where the
@@ -140,7 +140,7 @@ Ramp as a DC sweep
    40 minutes a sample). A transient at 60 ns a code was not settled either: a major carry kicks
    the cascode bias, which recovers with a time constant near 90 ns, and nominal devices showed
    0.39 LSB of DNL. Holding each code 1 us in a transient settled it (DNL 0.006 LSB at tt) but took
-   3.5 minutes a sample, 48 samples in all. The ramp is now a DC sweep again, with the switch gates
+   3.5 minutes a sample, 16 samples in all. The ramp is now a DC sweep again, with the switch gates
    moving from one code to the next over 8 points of the sweep, so Newton starts each point close
    to its answer: one gmin-stepped operating point, then 2041 points in about 60 s, DNL 0.0054 and
    INL 0.0041 LSB at tt with nominal devices. A step of a quarter code fell back to gmin stepping
