@@ -3,7 +3,9 @@
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
-PYTHON ?= python3
+# the README's commands run in a virtual environment made from requirements.txt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 SPICE_OUT := $(BUILD)/spice
@@ -17,31 +19,33 @@ NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spic
 
 STIMULI := $(BUILD)/stim/codes.spice
 
-.PHONY: all netlists schematics stimuli test transfer unit-spread signoff clean
+.PHONY: all netlists stimuli venv test transfer unit-spread signoff clean
 all: netlists stimuli
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
-# the committed schematics are drawn by these scripts
-schematics:
-	$(PYTHON) xschem/draw_blocks.py
-	$(PYTHON) xschem/draw_latchdrv.py
-
 stimuli: $(STIMULI)
 
-$(STIMULI): taffeta/benches.py
-	$(PYTHON) -m taffeta.benches $(BUILD)/stim
+$(STIMULI): taffeta/benches.py taffeta/measure.py
+	python3 -m taffeta.benches $(BUILD)/stim
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # static transfer and DNL/INL at typical, with its plot
-transfer: all
+transfer: all venv
 	signoff sim signoff/taffeta.toml ramp --corner tt --samples 0
 	$(PYTHON) -m taffeta.plots transfer $(BUILD)/signoff/taffeta.sim.ramp/spec/ramp/tt doc/transfer.png
 
 # one unit's current over 300 mismatch samples, at tt and slow
-unit-spread: all
+unit-spread: all venv
 	for corner in tt slow; do \
 		signoff sim signoff/taffeta.toml unit --corner $$corner --samples 300 >/dev/null && \
 		echo "unit at $$corner:" && \
@@ -66,7 +70,7 @@ SEQUENCER_PORTS := VDDD VSS CLK RST_N TEST T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT B
 
 $(SYNTH_OUT)/sg13g2_stubs.v: synth/spice_netlist.py
 	@mkdir -p $(SYNTH_OUT)
-	$(PYTHON) synth/spice_netlist.py stubs $(STDCELL)/spice/sg13g2_stdcell.spice $@
+	python3 synth/spice_netlist.py stubs $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # abc needs a short TMPDIR
 $(SYNTH_OUT)/sequencer_cells.spice: rtl/sequencer.sv synth/sequencer.tcl $(SYNTH_OUT)/sg13g2_stubs.v
@@ -74,7 +78,7 @@ $(SYNTH_OUT)/sequencer_cells.spice: rtl/sequencer.sv synth/sequencer.tcl $(SYNTH
 
 $(SPICE_OUT)/sequencer.spice: $(SYNTH_OUT)/sequencer_cells.spice synth/spice_netlist.py
 	@mkdir -p $(SPICE_OUT)
-	$(PYTHON) synth/spice_netlist.py wrap $(STDCELL)/spice/sg13g2_stdcell.spice $< $@ \
+	python3 synth/spice_netlist.py wrap $(STDCELL)/spice/sg13g2_stdcell.spice $< $@ \
 		--top sequencer --ports "$(SEQUENCER_PORTS)"
 
 $(SPICE_OUT)/%.spice: spice/%.spice

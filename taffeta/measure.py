@@ -213,32 +213,3 @@ def selection_errors(gates_high, expected):
         if set(high) != want:
             errors.append(step)
     return errors
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-def main(argv=None):
-    """Print one bench's figures from the run folder given, or from $SIGNOFF_DIR."""
-    import os
-
-    from taffeta import benches
-
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if len(argv) not in (1, 2) or argv[0] not in benches.POST or not folder:
-        print(f"usage: python3 -m taffeta.measure {{{','.join(benches.POST)}}} [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    try:
-        figures = benches.POST[argv[0]](Path(folder))
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

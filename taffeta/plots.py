@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from taffeta.benches import ramp_transfer
+from taffeta.figures import ramp_transfer
 from taffeta.measure import MeasureError, linearity
 
 

@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from taffeta import benches
+from taffeta import benches, figures
 from taffeta.measure import (
-    ELEMENTS, MeasureError, linearity, read_table, selection_errors, settling_time, walk_errors, window_mean, worst,
+    ELEMENTS, MeasureError, linearity, read_table, selection_errors, settling_time, walk_errors, walk_step_code,
+    window_mean, worst,
 )
 
 
@@ -164,9 +165,9 @@ def test_ramp_figures(tmp_path):
     codes, volts = ramp_with_step(1)
     code, vout = ramp_sweep(volts)
     write_vectors(tmp_path / "ramp.txt", code, [vout])
-    figures = benches.ramp_figures(tmp_path)
-    assert figures["dnl_lsb"] == pytest.approx(0.3, abs=0.005)
-    assert figures["lsb_mv"] == pytest.approx(2.0, abs=0.01)
+    values = figures.ramp_figures(tmp_path)
+    assert values["dnl_lsb"] == pytest.approx(0.3, abs=0.005)
+    assert values["lsb_mv"] == pytest.approx(2.0, abs=0.01)
 
 
 def test_ramp_transfer_reads_the_integer_points(tmp_path):
@@ -174,7 +175,7 @@ def test_ramp_transfer_reads_the_integer_points(tmp_path):
     code, vout = ramp_sweep(volts)
     vout[code != np.round(code)] = 5.0   # points between codes must not be read
     write_vectors(tmp_path / "ramp.txt", code, [vout])
-    assert benches.ramp_transfer(tmp_path) == pytest.approx(list(volts))
+    assert figures.ramp_transfer(tmp_path) == pytest.approx(list(volts))
 
 
 def test_ramp_figures_refuse_a_short_run(tmp_path):
@@ -183,14 +184,14 @@ def test_ramp_figures_refuse_a_short_run(tmp_path):
     keep = code < 200
     write_vectors(tmp_path / "ramp.txt", code[keep], [vout[keep]])
     with pytest.raises(MeasureError):
-        benches.ramp_figures(tmp_path)
+        figures.ramp_figures(tmp_path)
 
 
 def test_ramp_figures_refuse_a_time_axis(tmp_path):
     codes, volts = ramp_with_step(1)
     write_vectors(tmp_path / "ramp.txt", codes * 1e-6, [volts])
     with pytest.raises(MeasureError):
-        benches.ramp_figures(tmp_path)
+        figures.ramp_figures(tmp_path)
 
 
 def test_ramp_gates_follow_the_code():
@@ -213,9 +214,9 @@ def codes_waveform(bow):
 
 def test_codes_figures(tmp_path):
     write_vectors(tmp_path / "codes.txt", *codes_waveform(0.4)[:1], [codes_waveform(0.4)[1]])
-    figures = benches.codes_figures(tmp_path)
-    assert figures["inl_lsb"] == pytest.approx(0.4, abs=0.01)
-    assert figures["lsb_mv"] == pytest.approx(2.0, abs=0.01)
+    values = figures.codes_figures(tmp_path)
+    assert values["inl_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert values["lsb_mv"] == pytest.approx(2.0, abs=0.01)
 
 
 def step_waveforms(race_move, hold_move=0.0):
@@ -235,32 +236,32 @@ def step_waveforms(race_move, hold_move=0.0):
 def test_step_figures(tmp_path, hold_move):
     time, vectors = step_waveforms(3e-3, hold_move)
     write_vectors(tmp_path / "step.txt", time, vectors)
-    figures = benches.step_figures(tmp_path)
-    assert figures["hold_mv"] == pytest.approx(abs(hold_move) * 1e3, abs=0.01)
-    assert figures["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
-    assert figures["early_mv"] == pytest.approx(3.0, abs=0.01)
-    assert figures["cs_dip_mv"] == pytest.approx(100, abs=0.5)
+    values = figures.step_figures(tmp_path)
+    assert values["hold_mv"] == pytest.approx(abs(hold_move) * 1e3, abs=0.01)
+    assert values["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
+    assert values["early_mv"] == pytest.approx(3.0, abs=0.01)
+    assert values["cs_dip_mv"] == pytest.approx(100, abs=0.5)
 
 
 def test_fs_figures(tmp_path):
     write_vectors(tmp_path / "fs.txt", [0, 1] * 3, [[1.07, 1.07, 1.02, 1.02, 1.12, 1.12], [-1e-6] * 6,
                                                     [11.75e-6, 11.75e-6, 11.76e-6, 11.76e-6, 11.74e-6, 11.74e-6]])
-    figures = benches.fs_figures(tmp_path)
-    assert figures["ifs_ua"] == pytest.approx(12.75)
-    assert figures["hold_shift_pct"] == pytest.approx(100 * 0.01 / 12.75)
+    values = figures.fs_figures(tmp_path)
+    assert values["ifs_ua"] == pytest.approx(12.75)
+    assert values["hold_shift_pct"] == pytest.approx(100 * 0.01 / 12.75)
 
 
 def test_fs_figures_refuse_a_falling_current(tmp_path):
     write_vectors(tmp_path / "fs.txt", [0, 1] * 3, [[1.07] * 6, [11e-6] * 6, [1e-6] * 6])
     with pytest.raises(MeasureError):
-        benches.fs_figures(tmp_path)
+        figures.fs_figures(tmp_path)
 
 
 def test_power_figures(tmp_path):
     time = np.linspace(0, 23e-6, 2301)
     write_vectors(tmp_path / "power.txt", time, [np.full_like(time, 13e-6), np.full_like(time, 1e-6),
                                                  np.full_like(time, 1.6e-6)])
-    assert benches.power_figures(tmp_path)["idd_ua"] == pytest.approx(15.6)
+    assert figures.power_figures(tmp_path)["idd_ua"] == pytest.approx(15.6)
 
 
 def write_named(path, vectors):
@@ -278,7 +279,7 @@ def ids(side, index):
 def walk_table(crossed):
     """A synthetic walk: the sequencer's outputs, the tester's pin and the switches of every step."""
     clock, vddd = benches.WALK_CLOCK, 1.2
-    steps = [("off", 0, False)] + [(name, *benches.walk_step_code(name)) for name in ELEMENTS]
+    steps = [("off", 0, False)] + [(name, *walk_step_code(name)) for name in ELEMENTS]
     time = np.arange(0, benches.WALK_TEST + (len(steps) + 4) * benches.WALK_HOLD * clock, 5e-9)
     table = {"time": time, "vforce#branch": np.full_like(time, -1e-6)}
     names = ["xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]
@@ -311,16 +312,16 @@ def walk_table(crossed):
 
 def test_walk_figures(tmp_path):
     write_named(tmp_path / "walk.txt", walk_table({}))
-    figures = benches.walk_figures(tmp_path)
+    values = figures.walk_figures(tmp_path)
     lsb = sum(50e-9 * (1 << index if index < 4 else 16) for index in range(19)) / 255
-    assert figures["err_lsb"] == pytest.approx(2e-9 / lsb, rel=0.01)
-    assert figures["lsb_na"] == pytest.approx(50, rel=0.01)
-    assert figures["select_errors"] == 0
+    assert values["err_lsb"] == pytest.approx(2e-9 / lsb, rel=0.01)
+    assert values["lsb_na"] == pytest.approx(50, rel=0.01)
+    assert values["select_errors"] == 0
 
 
 def test_walk_figures_catch_crossed_unary_elements(tmp_path):
     write_named(tmp_path / "walk.txt", walk_table({4: 5, 5: 4}))
-    assert benches.walk_figures(tmp_path)["select_errors"] == 2
+    assert figures.walk_figures(tmp_path)["select_errors"] == 2
 
 
 def test_walk_figures_refuse_a_short_run(tmp_path):
@@ -328,7 +329,7 @@ def test_walk_figures_refuse_a_short_run(tmp_path):
     keep = table["time"] < benches.WALK_TEST + 30 * benches.WALK_CLOCK
     write_named(tmp_path / "walk.txt", {name: vector[keep] for name, vector in table.items()})
     with pytest.raises(MeasureError, match="not seen"):
-        benches.walk_figures(tmp_path)
+        figures.walk_figures(tmp_path)
 
 
 def test_walk_figures_refuse_a_missing_probe(tmp_path):
@@ -336,7 +337,7 @@ def test_walk_figures_refuse_a_missing_probe(tmp_path):
     del table[ids("xmp", 7)]
     write_named(tmp_path / "walk.txt", table)
     with pytest.raises(MeasureError, match="missing"):
-        benches.walk_figures(tmp_path)
+        figures.walk_figures(tmp_path)
 
 
 def op_table(worst_switch, worst_unit):
@@ -360,11 +361,11 @@ def op_table(worst_switch, worst_unit):
 @pytest.mark.parametrize("switch, unit", [(0.04, 0.07), (0.07, 0.04)])
 def test_op_margin_in_both_orders(tmp_path, switch, unit):
     write_named(tmp_path / "op.txt", op_table(switch, unit))
-    figures = benches.op_figures(tmp_path)
-    assert figures["margin_mv"] == pytest.approx(40)
-    assert figures["switch_margin_mv"] == pytest.approx(switch * 1e3)
-    assert figures["unit_margin_mv"] == pytest.approx(unit * 1e3)
-    assert figures["cascode_margin_mv"] == pytest.approx(200)
+    values = figures.op_figures(tmp_path)
+    assert values["margin_mv"] == pytest.approx(40)
+    assert values["switch_margin_mv"] == pytest.approx(switch * 1e3)
+    assert values["unit_margin_mv"] == pytest.approx(unit * 1e3)
+    assert values["cascode_margin_mv"] == pytest.approx(200)
 
 
 def test_op_refuses_a_missing_device(tmp_path):
@@ -372,7 +373,7 @@ def test_op_refuses_a_missing_device(tmp_path):
     del table[benches.device(benches.OP_ANALOG + ".xarray", "xmc_254_", "vdss")]
     write_named(tmp_path / "op.txt", table)
     with pytest.raises(MeasureError, match="xmc_254_"):
-        benches.op_figures(tmp_path)
+        figures.op_figures(tmp_path)
 
 
 def test_stimuli_are_written(tmp_path):
@@ -386,7 +387,7 @@ def test_stimuli_are_written(tmp_path):
 # command line
 
 def test_command_prints_figures(tmp_path, capsys):
-    from taffeta.measure import main
+    from taffeta.figures import main
     codes, volts = ramp_with_step(1)
     code, vout = ramp_sweep(volts)
     write_vectors(tmp_path / "ramp.txt", code, [vout])
@@ -395,7 +396,7 @@ def test_command_prints_figures(tmp_path, capsys):
 
 
 def test_command_fails_without_a_table(tmp_path, monkeypatch):
-    from taffeta.measure import main
+    from taffeta.figures import main
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert main(["ramp", str(tmp_path)]) == 1
     assert main(["ramp"]) == 2
@@ -405,7 +406,7 @@ def test_command_fails_without_a_table(tmp_path, monkeypatch):
 def test_fs_figures_refuse_two_holds(tmp_path):
     write_vectors(tmp_path / "fs.txt", [0, 1] * 2, [[1.07] * 4, [1e-6] * 4, [13e-6] * 4])
     with pytest.raises(MeasureError, match="three hold"):
-        benches.fs_figures(tmp_path)
+        figures.fs_figures(tmp_path)
 
 
 def test_step_ignores_the_next_clock_edge(tmp_path):
@@ -413,4 +414,4 @@ def test_step_ignores_the_next_clock_edge(tmp_path):
     next_edge = (benches.STEP_INDEX + 2) * benches.CODE_PERIOD
     vectors[0][(time > next_edge) & (time < next_edge + 5e-9)] += 3e-3
     write_vectors(tmp_path / "step.txt", time, vectors)
-    assert benches.step_figures(tmp_path)["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
+    assert figures.step_figures(tmp_path)["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
