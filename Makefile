@@ -55,6 +55,24 @@ unit-spread: all venv
 signoff: all
 	signoff run signoff/taffeta.toml
 
+
+# layout: the array and switch row from one Magic script, and their picture
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_OUT := $(BUILD)/layout
+
+.PHONY: layout
+all: layout
+layout: $(LAYOUT_OUT)/array.gds
+
+# Magic carries on after a script error, so the rule checks for every GDS it should write
+$(LAYOUT_OUT)/array.gds: layout/array.tcl layout/placement.txt
+	@rm -rf $(LAYOUT_OUT) && mkdir -p $(LAYOUT_OUT)
+	LAYOUT_OUT=$(LAYOUT_OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl </dev/null >$(LAYOUT_OUT)/magic.log 2>&1
+	@for cell in switches steering array; do test -s $(LAYOUT_OUT)/$$cell.gds || { tail -5 $(LAYOUT_OUT)/magic.log; exit 1; }; done
+
+doc/layout.png: $(LAYOUT_OUT)/array.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_OUT)/steering.gds -rd cell=steering -rd png=$@
+
 # xschem needs its user folder in a fresh HOME, and bus brackets would clash with
 # ngspice's vector indices in probes
 $(SPICE_OUT)/%.spice: xschem/%.sch

@@ -43,13 +43,12 @@ T {instance k feeds element line k of the drain list (B0 gets 1 unit, B1 2, B2 4
 T {every unit is its own instance, never m, so each draws its own mismatch} -100 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MCDUMMY l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l9 lab=VSS}
-C {lab_pin.sym} -20 120 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 20 150 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} -20 120 0 0 {name=l10 lab=VBC}
+C {lab_pin.sym} 20 150 0 1 {name=l11 lab=TAIL_DUMMY}
 C {lab_pin.sym} 20 120 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MSDUMMY l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l13 lab=VSS}
-C {lab_pin.sym} -20 220 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 20 190 0 1 {name=l13 lab=TAIL_DUMMY}
+C {lab_pin.sym} -20 220 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 250 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 220 0 1 {name=l16 lab=VSS}
-T {dummy unit fills the 256th grid site} 60 160 0 0 0.2 0.2 {}
-T {written by xschem/draw_blocks.py} -400 -440 0 0 0.2 0.2 {}
+T {dummy unit fills the 256th grid site: it shares the column's gate poly, so its gates sit on VBC and VBN, and its drain on VSS keeps it off} 60 160 0 0 0.2 0.2 {}

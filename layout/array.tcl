@@ -1,0 +1,360 @@
+# Current-source array and switch row of the taffeta core, drawn in Magic
+
+set here [file dirname [file normalize [info script]]]
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+
+set elements {B0 B1 B2 B3 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15}
+
+# switch sizes (um), the same as the switches schematic
+set switch_sizes {
+    B0 {0.3 85} B1 {0.3 80} B2 {0.45 50} B3 {0.6 40}
+    U1 {0.9 40} U2 {0.9 40} U3 {0.9 40} U4 {0.9 40} U5 {0.9 40}
+    U6 {0.9 40} U7 {0.9 40} U8 {0.9 40} U9 {0.9 40} U10 {0.9 40}
+    U11 {0.9 40} U12 {0.9 40} U13 {0.9 40} U14 {0.9 40} U15 {0.9 40}
+}
+
+# unit: one diffusion strip, drain | cascode | tail | sink | source along x
+set unit_width 1.0
+set cascode_length 4.0
+set sink_length 40.0
+set end_length 0.40
+set tail_length 0.40
+set unit_length [expr {2 * $end_length + $cascode_length + $tail_length + $sink_length}]
+set row_pitch 2.0
+set stub_offset 0.7
+
+# column pairs share a substrate tie between their sources and face the next pair with their drains
+set tie_gap 0.40
+set tie_width 0.40
+set drain_gap 0.60
+set pair_pitch [expr {2 * $unit_length + 2 * $tie_gap + $tie_width + $drain_gap}]
+set track_pitch 1.0
+set bus_pitch 1.5
+set switch_pitch 6.0
+
+proc f {value} { format %.3f $value }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# substrate tie ring on metal 1, contacts all round
+proc guard_ring {x1 y1 x2 y2} {
+    set sides [list $x1 $y1 $x2 [expr {$y1 + 0.6}]  $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+                    $x1 $y1 [expr {$x1 + 0.6}] $y2  [expr {$x2 - 0.6}] $y1 $x2 $y2]
+    foreach {a b c d} $sides {
+        rect psd $a $b $c $d
+        rect m1 $a $b $c $d
+    }
+    foreach {a b c d} $sides {
+        rect psc [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
+    }
+}
+
+# unit cell
+# Its poly spans the whole row pitch, so the units of a column join into one gate sheet
+# for the sinks and one for the cascodes.
+cellname rename (UNNAMED) unit
+set half [expr {($row_pitch - $unit_width) / 2}]
+set cascode_start $end_length
+set sink_start [expr {$end_length + $cascode_length + $tail_length}]
+set sink_end [expr {$sink_start + $sink_length}]
+rect ndiff 0 0 $unit_length $unit_width
+rect poly $cascode_start -$half [expr {$cascode_start + $cascode_length}] [expr {$unit_width + $half}]
+rect poly $sink_start -$half $sink_end [expr {$unit_width + $half}]
+rect ndc 0.07 0.07 0.27 [expr {$unit_width - 0.07}]
+rect m1 0.02 0.07 0.32 [expr {$unit_width - 0.07}]
+set tail_middle [expr {$end_length + $cascode_length + $tail_length / 2}]
+rect ndc [expr {$tail_middle - 0.08}] 0.1 [expr {$tail_middle + 0.08}] 0.26
+rect m1 [expr {$tail_middle - 0.15}] 0.03 [expr {$tail_middle + 0.15}] 0.35
+set source_contact [expr {$unit_length - 0.27}]
+rect ndc $source_contact 0.07 [expr {$source_contact + 0.2}] [expr {$unit_width - 0.07}]
+rect m1 [expr {$source_contact - 0.05}] 0.07 [expr {$source_contact + 0.25}] [expr {$unit_width - 0.07}]
+save unit
+
+# placement table: first line is the top row
+set table {}
+set file [open $here/placement.txt]
+foreach line [split [read $file] "\n"] {
+    if {[llength $line]} { set table [linsert $table 0 $line] }
+}
+close $file
+if {[llength $table] != 16} { error "placement.txt needs 16 rows" }
+
+# column geometry: even columns have the drain on the left, odd ones are mirrored
+proc column_x {column} {
+    global pair_pitch unit_length tie_gap tie_width
+    set x [expr {($column / 2) * $pair_pitch}]
+    if {$column % 2} { set x [expr {$x + $unit_length + 2 * $tie_gap + $tie_width}] }
+    return $x
+}
+
+# x of a point that lies at distance d from the column's drain end
+proc from_drain {column d} {
+    global unit_length
+    set x [column_x $column]
+    expr {$column % 2 ? $x + $unit_length - $d : $x + $d}
+}
+
+proc span {column d1 d2} {
+    set a [from_drain $column $d1]
+    set b [from_drain $column $d2]
+    expr {$a < $b ? [list $a $b] : [list $b $a]}
+}
+
+proc tail_label {name column row} {
+    global tail_middle row_pitch
+    set x [from_drain $column $tail_middle]
+    set y [expr {$row * $row_pitch + 0.19}]
+    box values [f [expr {$x - 0.05}]] [f [expr {$y - 0.05}]] [f [expr {$x + 0.05}]] [f [expr {$y + 0.05}]]
+    label $name c m1
+}
+
+cellname create array
+load array
+set columns 16
+set rows 16
+set top_row [expr {($rows - 1) * $row_pitch + $unit_width}]
+set right [from_drain 15 0]
+
+# units
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows} {incr row} {
+        set x [f [column_x $column]]
+        set y [f [expr {$row * $row_pitch - $half}]]
+        box values $x $y $x $y
+        if {$column % 2} { getcell unit h } else { getcell unit }
+    }
+}
+
+# gate sheets up to the bias straps
+set cascode_strap [expr {$top_row + 1.0}]
+set sink_strap [expr {$cascode_strap + 1.2}]
+for {set column 0} {$column < $columns} {incr column} {
+    lassign [span $column $cascode_start [expr {$cascode_start + $cascode_length}]] a b
+    rect poly $a [expr {$top_row + $half}] $b [expr {$cascode_strap + 0.4}]
+    rect pc [expr {$a + 0.2}] [expr {$cascode_strap - 0.2}] [expr {$b - 0.2}] [expr {$cascode_strap + 0.2}]
+    rect m1 [expr {$a + 0.15}] [expr {$cascode_strap - 0.2}] [expr {$b - 0.15}] [expr {$cascode_strap + 0.2}]
+    rect via1 [expr {$a + 0.3}] [expr {$cascode_strap - 0.1}] [expr {$b - 0.3}] [expr {$cascode_strap + 0.1}]
+    lassign [span $column $sink_start $sink_end] a b
+    rect poly $a [expr {$top_row + $half}] $b [expr {$sink_strap + 0.4}]
+    rect pc [expr {$a + 0.2}] [expr {$sink_strap - 0.2}] [expr {$b - 0.2}] [expr {$sink_strap + 0.2}]
+    rect m1 [expr {$a + 0.15}] [expr {$sink_strap - 0.2}] [expr {$b - 0.15}] [expr {$sink_strap + 0.2}]
+    rect via1 [expr {$a + 0.3}] [expr {$sink_strap - 0.1}] [expr {$b - 0.3}] [expr {$sink_strap + 0.1}]
+}
+
+# dummy poly frame, 1.4 um from the outer cascodes as from the cascodes of the next pair
+set frame_left -2.0
+set frame_right [expr {$right + 1.4 + 1.0}]
+set frame_bottom [expr {-$half - 1.2}]
+set frame_top [expr {$sink_strap + 1.6}]
+rect poly $frame_left $frame_bottom $frame_right [expr {$frame_bottom + 1.0}]
+rect poly $frame_left [expr {$frame_top - 1.0}] $frame_right $frame_top
+rect poly $frame_left $frame_bottom [expr {$frame_left + 1.0}] $frame_top
+rect poly [expr {$frame_right - 1.0}] $frame_bottom $frame_right $frame_top
+
+# guard ring, and the frame tied to it
+set ring_left [expr {$frame_left - 1.1}]
+set ring_right [expr {$frame_right + 1.1}]
+set ring_bottom [expr {$frame_bottom - 1.1}]
+set ring_top [expr {$frame_top + 1.1}]
+guard_ring $ring_left $ring_bottom $ring_right $ring_top
+set middle [expr {$top_row / 2}]
+rect pc [expr {$frame_left + 0.3}] [expr {$middle - 0.2}] [expr {$frame_left + 0.7}] [expr {$middle + 0.2}]
+rect m1 $ring_left [expr {$middle - 0.2}] [expr {$frame_left + 0.75}] [expr {$middle + 0.2}]
+
+# substrate ties and VSS rails between the sources of each pair
+for {set pair 0} {$pair < $columns / 2} {incr pair} {
+    set x [expr {$pair * $pair_pitch + $unit_length + $tie_gap}]
+    rect psd $x [expr {-$half + 0.2}] [expr {$x + $tie_width}] [expr {$top_row + $half - 0.2}]
+    rect psc [expr {$x + 0.07}] [expr {-$half + 0.27}] [expr {$x + $tie_width - 0.07}] [expr {$top_row + $half - 0.27}]
+    rect m1 [expr {$x - $tie_gap - 0.32}] $ring_bottom [expr {$x + $tie_width + $tie_gap + 0.32}] $ring_top
+}
+
+# bias straps on metal 2
+pin VBC m2 [expr {$ring_left - 1.0}] [expr {$cascode_strap - 0.3}] $frame_right [expr {$cascode_strap + 0.3}]
+pin VBN m2 [expr {$ring_left - 1.0}] [expr {$sink_strap - 0.3}] $frame_right [expr {$sink_strap + 0.3}]
+pin VSS m1 $ring_left $ring_bottom [expr {$ring_left + 0.6}] $ring_top
+
+# element lines: a metal 2 track over the sink sheet for each element of a column,
+# dropping to a metal 3 bus below the ring
+set bus_top [expr {$ring_bottom - 1.2}]
+set lowest [expr {$bus_top - 18 * $bus_pitch}]
+foreach element $elements { set reach($element) {} }
+set center_x [expr {$right / 2}]
+for {set k 0} {$k < 19} {incr k} {
+    set switch_x([lindex $elements $k]) [expr {$center_x + ($k - 9) * $switch_pitch}]
+}
+
+for {set column 0} {$column < $columns} {incr column} {
+    set names {}
+    for {set row 0} {$row < $rows} {incr row} { lappend names [lindex $table $row $column] }
+    set track 0
+    foreach name $elements {
+        if {$name ni $names} continue
+        set d [expr {$sink_start + 0.3 + $track * $track_pitch}]
+        set x [from_drain $column $d]
+        set bus_y [expr {$bus_top - [lsearch $elements $name] * $bus_pitch}]
+        set highest $bus_y
+        for {set row 0} {$row < $rows} {incr row} {
+            if {[lindex $names $row] ne $name} continue
+            set y [expr {$row * $row_pitch + $stub_offset}]
+            lassign [span $column 0.32 [expr {$d + 0.15}]] a b
+            rect m1 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
+            via via1 $x $y
+            set highest $y
+        }
+        rect m2 [expr {$x - 0.13}] [expr {$bus_y - 0.15}] [expr {$x + 0.13}] [expr {$highest + 0.15}]
+        via via2 $x $bus_y
+        lappend reach($name) $x
+        incr track
+    }
+}
+
+# tail labels give the extracted netlist the schematic's names; unit k of the schematic
+# drains into the k-th place of the list B0, 2 B1, 4 B2, 8 B3, 16 U1 ... 16 U15
+set unit 0
+foreach name $elements {
+    for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {[lindex $table $row $column] eq $name} {
+                tail_label TAIL_${unit}_ $column $row
+                incr unit
+            }
+        }
+    }
+}
+if {$unit != 255} { error "placement.txt holds $unit units, not 255" }
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        if {[lindex $table $row $column] eq "DUMMY"} { tail_label TAIL_DUMMY $column $row }
+    }
+}
+
+# the dummy's drain goes to its own source, on VSS
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows} {incr row} {
+        if {[lindex $table $row $column] ne "DUMMY"} continue
+        set y [expr {$row * $row_pitch + $stub_offset}]
+        lassign [span $column 0.02 [expr {$unit_length - 0.02}]] a b
+        rect m1 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
+    }
+}
+
+# bus, and a metal 4 drop from each bus track to its switch pair below
+# Metal 4 passes over the metal 2 drops of the columns, which cross the bus at any x.
+set edge [expr {$lowest - 1.6}]
+for {set k 0} {$k < 19} {incr k} {
+    set name [lindex $elements $k]
+    set y [expr {$bus_top - $k * $bus_pitch}]
+    set x $switch_x($name)
+    set xs [concat $reach($name) $x]
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+    via via3 $x $y
+    set foot [expr {$lowest - 0.8}]
+    rect m4 [expr {$x - 0.15}] [expr {$foot - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via3 $x $foot
+    rect m3 [expr {$x - 0.2}] [expr {$foot - 0.2}] [expr {$x + 0.2}] [expr {$foot + 0.2}]
+    via via2 $x $foot
+    rect m2 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$foot + 0.2}]
+    pin $name m2 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$edge + 0.3}]
+}
+save array
+
+# switch row: per element an NMOS pair, sources up to the line, drains down to OUTP and OUTN
+cellname create switches
+load switches
+set top [expr {$edge - 1.6}]
+set longest 0
+foreach {name size} $switch_sizes { set longest [expr {max($longest, [lindex $size 1])}] }
+set outp_y [expr {$top - 0.8 - $longest - 1.4}]
+set outn_y [expr {$outp_y - 1.0}]
+set gate_end [expr {$outn_y - 2.6}]
+
+proc switch_device {x width length side top rail gate_name} {
+    global gate_end
+    set source_bottom [expr {$top - 0.40}]
+    set gate_bottom [expr {$source_bottom - $length}]
+    set bottom [expr {$gate_bottom - 0.40}]
+    rect ndiff $x $bottom [expr {$x + $width}] $top
+    rect poly [expr {$x - 0.18}] $gate_bottom [expr {$x + $width + 0.18}] $source_bottom
+    rect ndc [expr {$x + 0.07}] [expr {$top - 0.27}] [expr {$x + $width - 0.07}] [expr {$top - 0.07}]
+    rect ndc [expr {$x + 0.07}] [expr {$bottom + 0.07}] [expr {$x + $width - 0.07}] [expr {$bottom + 0.27}]
+
+    # gate contact on the outer side, lead down to the row's edge
+    set pad [expr {$side < 0 ? $x - 0.18 : $x + $width + 0.18}]
+    set outer [expr {$pad + $side * 0.6}]
+    set lead [expr {($pad + $outer) / 2}]
+    rect poly [expr {min($pad, $outer)}] $gate_bottom [expr {max($pad, $outer)}] [expr {$gate_bottom + 0.4}]
+    rect pc [expr {min($pad, $outer) + 0.07}] [expr {$gate_bottom + 0.07}] [expr {max($pad, $outer) - 0.07}] [expr {$gate_bottom + 0.33}]
+    rect m1 [expr {min($pad, $outer) + 0.02}] [expr {$gate_bottom + 0.07}] [expr {max($pad, $outer) - 0.02}] [expr {$gate_bottom + 0.33}]
+    via via1 $lead [expr {$gate_bottom + 0.2}]
+    rect m2 [expr {$lead - 0.15}] $gate_end [expr {$lead + 0.15}] [expr {$gate_bottom + 0.35}]
+    pin $gate_name m2 [expr {$lead - 0.15}] $gate_end [expr {$lead + 0.15}] [expr {$gate_end + 0.3}]
+
+    # drain pad below the diffusion, stub down to the rail
+    set middle [expr {$x + $width / 2}]
+    rect m1 [expr {$x + 0.02}] [expr {$bottom - 0.45}] [expr {$x + $width - 0.02}] [expr {$bottom + 0.27}]
+    rect m1 [expr {$middle - 0.15}] [expr {$bottom - 0.45}] [expr {$middle + 0.15}] [expr {$bottom - 0.05}]
+    via via1 $middle [expr {$bottom - 0.25}]
+    rect m2 [expr {$middle - 0.15}] [expr {$rail - 0.25}] [expr {$middle + 0.15}] [expr {$bottom - 0.1}]
+    via via2 $middle $rail
+    return [list [expr {$x + 0.02}] [expr {$x + $width - 0.02}]]
+}
+
+set first_x [expr {$switch_x(B0) - 3.0}]
+set last_x [expr {$switch_x(U15) + 3.0}]
+for {set k 0} {$k < 19} {incr k} {
+    set name [lindex $elements $k]
+    lassign [dict get $switch_sizes $name] width length
+    set x $switch_x($name)
+    lassign [switch_device [expr {$x - 0.5 - $width}] $width $length -1 $top $outp_y GP$k] a1 b1
+    lassign [switch_device [expr {$x + 0.5}] $width $length 1 $top $outn_y GN$k] a2 b2
+    rect m1 $a1 [expr {$top - 0.27}] $b2 [expr {$top - 0.07}]
+    rect m1 [expr {$x - 0.15}] [expr {$top - 0.3}] [expr {$x + 0.15}] [expr {$top + 0.35}]
+    via via1 $x [expr {$top + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$top + 0.05}] [expr {$x + 0.15}] [expr {$edge + 0.3}]
+    pin $name m2 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$edge + 0.3}]
+}
+
+set ring_top [expr {$top + 1.2}]
+set ring_bottom [expr {$outn_y - 1.2}]
+
+# substrate ties between the pairs keep every switch within reach of a tap
+for {set k -1} {$k < 19} {incr k} {
+    set x [expr {$center_x + ($k - 8.5) * $switch_pitch}]
+    rect psd [expr {$x - 0.2}] [expr {$ring_bottom + 0.3}] [expr {$x + 0.2}] [expr {$ring_top - 0.3}]
+    rect psc [expr {$x - 0.13}] [expr {$ring_bottom + 0.37}] [expr {$x + 0.13}] [expr {$ring_top - 0.37}]
+    rect m1 [expr {$x - 0.2}] [expr {$ring_bottom + 0.3}] [expr {$x + 0.2}] [expr {$ring_top - 0.3}]
+}
+pin OUTP m3 [expr {$first_x - 3.0}] [expr {$outp_y - 0.25}] [expr {$last_x + 1.0}] [expr {$outp_y + 0.25}]
+pin OUTN m3 [expr {$first_x - 3.0}] [expr {$outn_y - 0.25}] [expr {$last_x + 1.0}] [expr {$outn_y + 0.25}]
+guard_ring [expr {$first_x - 1.2}] $ring_bottom [expr {$last_x + 1.2}] $ring_top
+pin VSS m1 [expr {$first_x - 1.2}] $ring_bottom [expr {$first_x - 0.6}] $ring_top
+save switches
+
+# both together, for the picture and the core
+cellname create steering
+load steering
+getcell array child 0 0 parent 0 0
+getcell switches child 0 0 parent 0 0
+save steering
+
+foreach cell {array switches steering} {
+    load $cell
+    select top cell
+    gds write $cell.gds
+}
+quit -noprompt
