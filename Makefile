@@ -71,7 +71,7 @@ $(LAYOUT_OUT)/array.gds: layout/array.tcl layout/placement.txt
 	@for cell in switches steering array; do test -s $(LAYOUT_OUT)/$$cell.gds || { tail -5 $(LAYOUT_OUT)/magic.log; exit 1; }; done
 
 doc/layout.png: $(LAYOUT_OUT)/array.gds layout/picture.py
-	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_OUT)/steering.gds -rd cell=steering -rd png=$@
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_OUT)/steering.gds -rd cell=steering -rd png=$@ -rd size=1800x360
 
 # xschem needs its user folder in a fresh HOME, and bus brackets would clash with
 # ngspice's vector indices in probes

@@ -305,7 +305,7 @@ proc switch_device {x width length side top rail gate_name} {
     pin $gate_name m2 [expr {$lead - 0.15}] $gate_end [expr {$lead + 0.15}] [expr {$gate_end + 0.3}]
 
     # drain pad below the diffusion, stub down to the rail
-    set middle [expr {$x + $width / 2}]
+    set middle [expr {$x + 0.5 * $width}]
     rect m1 [expr {$x + 0.02}] [expr {$bottom - 0.45}] [expr {$x + $width - 0.02}] [expr {$bottom + 0.27}]
     rect m1 [expr {$middle - 0.15}] [expr {$bottom - 0.45}] [expr {$middle + 0.15}] [expr {$bottom - 0.05}]
     via via1 $middle [expr {$bottom - 0.25}]
