@@ -25,11 +25,10 @@ set unit_length [expr {2 * $end_length + $cascode_length + $tail_length + $sink_
 set row_pitch 2.0
 set stub_offset 0.7
 
-# column pairs share a substrate tie between their sources and face the next pair with their drains
+# every column the same way round, source on the left; a substrate tie runs left of each source
 set tie_gap 0.40
 set tie_width 0.40
-set drain_gap 0.60
-set pair_pitch [expr {2 * $unit_length + 2 * $tie_gap + $tie_width + $drain_gap}]
+set column_pitch [expr {$unit_length + 3 * $tie_gap + $tie_width}]
 set track_pitch 1.0
 set bus_pitch 1.5
 set switch_pitch 6.0
@@ -93,19 +92,16 @@ foreach line [split [read $file] "\n"] {
 close $file
 if {[llength $table] != 16} { error "placement.txt needs 16 rows" }
 
-# column geometry: even columns have the drain on the left, odd ones are mirrored
+# column geometry, from each column's drain end: Magic names the right-hand diffusion of a
+# horizontal device its drain, so drains on the right keep the schematic's drain and source
 proc column_x {column} {
-    global pair_pitch unit_length tie_gap tie_width
-    set x [expr {($column / 2) * $pair_pitch}]
-    if {$column % 2} { set x [expr {$x + $unit_length + 2 * $tie_gap + $tie_width}] }
-    return $x
+    global column_pitch tie_gap tie_width
+    expr {$column * $column_pitch + 2 * $tie_gap + $tie_width}
 }
 
-# x of a point that lies at distance d from the column's drain end
 proc from_drain {column d} {
     global unit_length
-    set x [column_x $column]
-    expr {$column % 2 ? $x + $unit_length - $d : $x + $d}
+    expr {[column_x $column] + $unit_length - $d}
 }
 
 proc span {column d1 d2} {
@@ -135,7 +131,7 @@ for {set column 0} {$column < $columns} {incr column} {
         set x [f [column_x $column]]
         set y [f [expr {$row * $row_pitch - $half}]]
         box values $x $y $x $y
-        if {$column % 2} { getcell unit h } else { getcell unit }
+        getcell unit h
     }
 }
 
@@ -155,9 +151,10 @@ for {set column 0} {$column < $columns} {incr column} {
     rect via1 [expr {$a + 0.3}] [expr {$sink_strap - 0.1}] [expr {$b - 0.3}] [expr {$sink_strap + 0.1}]
 }
 
-# dummy poly frame, 1.4 um from the outer cascodes as from the cascodes of the next pair
-set frame_left -2.0
-set frame_right [expr {$right + 1.4 + 1.0}]
+# dummy poly frame, as far from the outer gates as the gates of neighbouring columns are
+set neighbour [expr {$column_pitch - $unit_length + 2 * $end_length}]
+set frame_left [expr {[column_x 0] + $end_length - $neighbour - 1.0}]
+set frame_right [expr {$right - $end_length + $neighbour + 1.0}]
 set frame_bottom [expr {-$half - 1.2}]
 set frame_top [expr {$sink_strap + 1.6}]
 rect poly $frame_left $frame_bottom $frame_right [expr {$frame_bottom + 1.0}]
@@ -175,12 +172,12 @@ set middle [expr {$top_row / 2}]
 rect pc [expr {$frame_left + 0.3}] [expr {$middle - 0.2}] [expr {$frame_left + 0.7}] [expr {$middle + 0.2}]
 rect m1 $ring_left [expr {$middle - 0.2}] [expr {$frame_left + 0.75}] [expr {$middle + 0.2}]
 
-# substrate ties and VSS rails between the sources of each pair
-for {set pair 0} {$pair < $columns / 2} {incr pair} {
-    set x [expr {$pair * $pair_pitch + $unit_length + $tie_gap}]
+# substrate ties and VSS rails at the sources
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {[column_x $column] - $tie_gap - $tie_width}]
     rect psd $x [expr {-$half + 0.2}] [expr {$x + $tie_width}] [expr {$top_row + $half - 0.2}]
     rect psc [expr {$x + 0.07}] [expr {-$half + 0.27}] [expr {$x + $tie_width - 0.07}] [expr {$top_row + $half - 0.27}]
-    rect m1 [expr {$x - $tie_gap - 0.32}] $ring_bottom [expr {$x + $tie_width + $tie_gap + 0.32}] $ring_top
+    rect m1 [expr {$x - 0.05}] $ring_bottom [expr {[column_x $column] + 0.32}] $ring_top
 }
 
 # bias straps on metal 2
@@ -193,7 +190,7 @@ pin VSS m1 $ring_left $ring_bottom [expr {$ring_left + 0.6}] $ring_top
 set bus_top [expr {$ring_bottom - 1.2}]
 set lowest [expr {$bus_top - 18 * $bus_pitch}]
 foreach element $elements { set reach($element) {} }
-set center_x [expr {$right / 2}]
+set center_x [expr {([column_x 0] + $right) / 2}]
 for {set k 0} {$k < 19} {incr k} {
     set switch_x([lindex $elements $k]) [expr {$center_x + ($k - 9) * $switch_pitch}]
 }
@@ -273,68 +270,72 @@ for {set k 0} {$k < 19} {incr k} {
 }
 save array
 
-# switch row: per element an NMOS pair, sources up to the line, drains down to OUTP and OUTN
+# switch row: per element an NMOS pair, drains up to OUTP and OUTN, sources down to the line
+# Drains on top keep the schematic's drain and source, and the gate leads leave downwards
+# without crossing the outputs.
 cellname create switches
 load switches
-set top [expr {$edge - 1.6}]
+set ring_top [expr {$edge - 0.4}]
+set outn_y [expr {$ring_top - 1.4}]
+set outp_y [expr {$outn_y - 1.0}]
+set top [expr {$outp_y - 1.2}]
 set longest 0
 foreach {name size} $switch_sizes { set longest [expr {max($longest, [lindex $size 1])}] }
-set outp_y [expr {$top - 0.8 - $longest - 1.4}]
-set outn_y [expr {$outp_y - 1.0}]
-set gate_end [expr {$outn_y - 2.6}]
+set ring_bottom [expr {$top - $longest - 2.1}]
+set gate_end [expr {$ring_bottom - 1.2}]
 
-proc switch_device {x width length side top rail gate_name} {
-    global gate_end
-    set source_bottom [expr {$top - 0.40}]
-    set gate_bottom [expr {$source_bottom - $length}]
+proc switch_device {x width length side rail gate_name} {
+    global top gate_end
+    set gate_top [expr {$top - 0.40}]
+    set gate_bottom [expr {$gate_top - $length}]
     set bottom [expr {$gate_bottom - 0.40}]
     rect ndiff $x $bottom [expr {$x + $width}] $top
-    rect poly [expr {$x - 0.18}] $gate_bottom [expr {$x + $width + 0.18}] $source_bottom
+    rect poly [expr {$x - 0.18}] $gate_bottom [expr {$x + $width + 0.18}] $gate_top
     rect ndc [expr {$x + 0.07}] [expr {$top - 0.27}] [expr {$x + $width - 0.07}] [expr {$top - 0.07}]
     rect ndc [expr {$x + 0.07}] [expr {$bottom + 0.07}] [expr {$x + $width - 0.07}] [expr {$bottom + 0.27}]
 
-    # gate contact on the outer side, lead down to the row's edge
+    # drain pad above the diffusion, stub up to the rail
+    set middle [expr {$x + 0.5 * $width}]
+    rect m1 [expr {$x + 0.02}] [expr {$top - 0.27}] [expr {$x + $width - 0.02}] [expr {$top + 0.45}]
+    rect m1 [expr {$middle - 0.15}] [expr {$top + 0.05}] [expr {$middle + 0.15}] [expr {$top + 0.45}]
+    via via1 $middle [expr {$top + 0.25}]
+    rect m2 [expr {$middle - 0.15}] [expr {$top + 0.1}] [expr {$middle + 0.15}] [expr {$rail + 0.25}]
+    via via2 $middle $rail
+
+    # gate contact on the outer side at the source end, lead down to the row's edge
     set pad [expr {$side < 0 ? $x - 0.18 : $x + $width + 0.18}]
     set outer [expr {$pad + $side * 0.6}]
-    set lead [expr {($pad + $outer) / 2}]
-    rect poly [expr {min($pad, $outer)}] $gate_bottom [expr {max($pad, $outer)}] [expr {$gate_bottom + 0.4}]
-    rect pc [expr {min($pad, $outer) + 0.07}] [expr {$gate_bottom + 0.07}] [expr {max($pad, $outer) - 0.07}] [expr {$gate_bottom + 0.33}]
-    rect m1 [expr {min($pad, $outer) + 0.02}] [expr {$gate_bottom + 0.07}] [expr {max($pad, $outer) - 0.02}] [expr {$gate_bottom + 0.33}]
+    set a [expr {min($pad, $outer)}]
+    set b [expr {max($pad, $outer)}]
+    set lead [expr {($a + $b) / 2}]
+    rect poly $a $gate_bottom $b [expr {$gate_bottom + 0.4}]
+    rect pc [expr {$a + 0.07}] [expr {$gate_bottom + 0.07}] [expr {$b - 0.07}] [expr {$gate_bottom + 0.33}]
+    rect m1 [expr {$a + 0.02}] [expr {$gate_bottom + 0.07}] [expr {$b - 0.02}] [expr {$gate_bottom + 0.33}]
     via via1 $lead [expr {$gate_bottom + 0.2}]
     rect m2 [expr {$lead - 0.15}] $gate_end [expr {$lead + 0.15}] [expr {$gate_bottom + 0.35}]
     pin $gate_name m2 [expr {$lead - 0.15}] $gate_end [expr {$lead + 0.15}] [expr {$gate_end + 0.3}]
-
-    # drain pad below the diffusion, stub down to the rail
-    set middle [expr {$x + 0.5 * $width}]
-    rect m1 [expr {$x + 0.02}] [expr {$bottom - 0.45}] [expr {$x + $width - 0.02}] [expr {$bottom + 0.27}]
-    rect m1 [expr {$middle - 0.15}] [expr {$bottom - 0.45}] [expr {$middle + 0.15}] [expr {$bottom - 0.05}]
-    via via1 $middle [expr {$bottom - 0.25}]
-    rect m2 [expr {$middle - 0.15}] [expr {$rail - 0.25}] [expr {$middle + 0.15}] [expr {$bottom - 0.1}]
-    via via2 $middle $rail
-    return [list [expr {$x + 0.02}] [expr {$x + $width - 0.02}]]
+    return $bottom
 }
 
-set first_x [expr {$switch_x(B0) - 3.0}]
-set last_x [expr {$switch_x(U15) + 3.0}]
+# the pair's sources are strapped below the diffusions; the line comes down between them
 for {set k 0} {$k < 19} {incr k} {
     set name [lindex $elements $k]
     lassign [dict get $switch_sizes $name] width length
     set x $switch_x($name)
-    lassign [switch_device [expr {$x - 0.5 - $width}] $width $length -1 $top $outp_y GP$k] a1 b1
-    lassign [switch_device [expr {$x + 0.5}] $width $length 1 $top $outn_y GN$k] a2 b2
-    rect m1 $a1 [expr {$top - 0.27}] $b2 [expr {$top - 0.07}]
-    rect m1 [expr {$x - 0.15}] [expr {$top - 0.3}] [expr {$x + 0.15}] [expr {$top + 0.35}]
-    via via1 $x [expr {$top + 0.15}]
-    rect m2 [expr {$x - 0.15}] [expr {$top + 0.05}] [expr {$x + 0.15}] [expr {$edge + 0.3}]
+    switch_device [expr {$x - 0.5 - $width}] $width $length -1 $outp_y GP$k
+    set bottom [switch_device [expr {$x + 0.5}] $width $length 1 $outn_y GN$k]
+    rect m1 [expr {$x - 0.48 - $width}] [expr {$bottom + 0.07}] [expr {$x + 0.48 + $width}] [expr {$bottom + 0.27}]
+    rect m1 [expr {$x - 0.15}] [expr {$bottom - 0.3}] [expr {$x + 0.15}] [expr {$bottom + 0.27}]
+    via via1 $x [expr {$bottom - 0.1}]
+    rect m2 [expr {$x - 0.15}] [expr {$bottom - 0.25}] [expr {$x + 0.15}] [expr {$edge + 0.3}]
     pin $name m2 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$edge + 0.3}]
 }
 
-set ring_top [expr {$top + 1.2}]
-set ring_bottom [expr {$outn_y - 1.2}]
-
 # substrate ties between the pairs keep every switch within reach of a tap
-for {set k -1} {$k < 19} {incr k} {
-    set x [expr {$center_x + ($k - 8.5) * $switch_pitch}]
+set first_x [expr {$switch_x(B0) - 0.5 * $switch_pitch}]
+set last_x [expr {$switch_x(U15) + 0.5 * $switch_pitch}]
+for {set k 0} {$k <= 19} {incr k} {
+    set x [expr {$first_x + $k * $switch_pitch}]
     rect psd [expr {$x - 0.2}] [expr {$ring_bottom + 0.3}] [expr {$x + 0.2}] [expr {$ring_top - 0.3}]
     rect psc [expr {$x - 0.13}] [expr {$ring_bottom + 0.37}] [expr {$x + 0.13}] [expr {$ring_top - 0.37}]
     rect m1 [expr {$x - 0.2}] [expr {$ring_bottom + 0.3}] [expr {$x + 0.2}] [expr {$ring_top - 0.3}]
