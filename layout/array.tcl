@@ -15,13 +15,18 @@ set switch_sizes {
     U11 {0.9 40} U12 {0.9 40} U13 {0.9 40} U14 {0.9 40} U15 {0.9 40}
 }
 
-# unit: one diffusion strip, drain | cascode | tail | sink | source along x
+# unit: one diffusion strip, source | sink | tail | cascode | drain along x
+# Lengths along the strip are taken from the drain end.
 set unit_width 1.0
 set cascode_length 4.0
 set sink_length 40.0
 set end_length 0.40
 set tail_length 0.40
 set unit_length [expr {2 * $end_length + $cascode_length + $tail_length + $sink_length}]
+set cascode_start $end_length
+set tail_middle [expr {$end_length + $cascode_length + $tail_length / 2}]
+set sink_start [expr {$end_length + $cascode_length + $tail_length}]
+set sink_end [expr {$sink_start + $sink_length}]
 set row_pitch 2.0
 set stub_offset 0.7
 
@@ -67,20 +72,17 @@ proc guard_ring {x1 y1 x2 y2} {
 # for the sinks and one for the cascodes.
 cellname rename (UNNAMED) unit
 set half [expr {($row_pitch - $unit_width) / 2}]
-set cascode_start $end_length
-set sink_start [expr {$end_length + $cascode_length + $tail_length}]
-set sink_end [expr {$sink_start + $sink_length}]
+set top_edge [expr {$unit_width + $half}]
+proc local {d} { global unit_length; expr {$unit_length - $d} }
 rect ndiff 0 0 $unit_length $unit_width
-rect poly $cascode_start -$half [expr {$cascode_start + $cascode_length}] [expr {$unit_width + $half}]
-rect poly $sink_start -$half $sink_end [expr {$unit_width + $half}]
+rect poly [local [expr {$cascode_start + $cascode_length}]] -$half [local $cascode_start] $top_edge
+rect poly [local $sink_end] -$half [local $sink_start] $top_edge
+rect ndc [local 0.27] 0.07 [local 0.07] [expr {$unit_width - 0.07}]
+rect m1 [local 0.32] 0.07 [local 0.02] [expr {$unit_width - 0.07}]
+rect ndc [local [expr {$tail_middle + 0.08}]] 0.1 [local [expr {$tail_middle - 0.08}]] 0.26
+rect m1 [local [expr {$tail_middle + 0.15}]] 0.03 [local [expr {$tail_middle - 0.15}]] 0.35
 rect ndc 0.07 0.07 0.27 [expr {$unit_width - 0.07}]
 rect m1 0.02 0.07 0.32 [expr {$unit_width - 0.07}]
-set tail_middle [expr {$end_length + $cascode_length + $tail_length / 2}]
-rect ndc [expr {$tail_middle - 0.08}] 0.1 [expr {$tail_middle + 0.08}] 0.26
-rect m1 [expr {$tail_middle - 0.15}] 0.03 [expr {$tail_middle + 0.15}] 0.35
-set source_contact [expr {$unit_length - 0.27}]
-rect ndc $source_contact 0.07 [expr {$source_contact + 0.2}] [expr {$unit_width - 0.07}]
-rect m1 [expr {$source_contact - 0.05}] 0.07 [expr {$source_contact + 0.25}] [expr {$unit_width - 0.07}]
 save unit
 
 # placement table: first line is the top row
@@ -131,7 +133,7 @@ for {set column 0} {$column < $columns} {incr column} {
         set x [f [column_x $column]]
         set y [f [expr {$row * $row_pitch - $half}]]
         box values $x $y $x $y
-        getcell unit h
+        getcell unit
     }
 }
 
