@@ -236,16 +236,12 @@ foreach name $elements {
     }
 }
 if {$unit != 255} { error "placement.txt holds $unit units, not 255" }
-for {set row 0} {$row < $rows} {incr row} {
-    for {set column 0} {$column < $columns} {incr column} {
-        if {[lindex $table $row $column] eq "DUMMY"} { tail_label TAIL_DUMMY $column $row }
-    }
-}
 
 # the dummy's drain goes to its own source, on VSS
 for {set column 0} {$column < $columns} {incr column} {
     for {set row 0} {$row < $rows} {incr row} {
         if {[lindex $table $row $column] ne "DUMMY"} continue
+        tail_label TAIL_DUMMY $column $row
         set y [expr {$row * $row_pitch + $stub_offset}]
         lassign [span $column 0.02 [expr {$unit_length - 0.02}]] a b
         rect m1 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
