@@ -145,3 +145,49 @@ Ramp as a DC sweep
    to its answer: one gmin-stepped operating point, then 2041 points in about 60 s, DNL 0.0054 and
    INL 0.0041 LSB at tt with nominal devices. A step of a quarter code fell back to gmin stepping
    17 times and took 106 s.
+
+Layout
+------
+
+Dummy poly shorted VBN to VSS
+   The dummy poly frame around the grid touched the contact extensions of the sink gate sheets,
+   and the frame is tied to VSS. Magic's own rules do not flag touching poly, so only LVS showed
+   it. The frame now ends 0.2 um clear of the sheets.
+
+Dummy unit on the column's gate sheets
+   Cutting the gate sheets beside B0 and B1 to give the dummy its own VSS gates disturbed the
+   matching of the centre cells. The dummy now keeps its column's gates on VBN and VBC, with its
+   drain strapped to VSS so that it carries no current, and the schematic says the same.
+
+Tail labels lost
+   Labels on diffusion are written by Magic only as pin text, which attaches to nothing when the
+   GDS is read back, so the unit tails came out of extraction named by position. Each tail now
+   has a contact and a metal-1 pad that carries its label.
+
+Drain and source swapped by extraction
+   Magic calls the right-hand (or upper) diffusion of a device its drain. With mirrored column
+   pairs, half the sinks and cascodes and every switch were extracted with drain and source
+   swapped. Every column is now drawn with its drain on the right, and the switch drains are on
+   top.
+
+Element lines coupled to each other
+   At 0.5 um track pitch in the columns and 0.8 um in the bus, a unary line carried 190 to
+   270 fF, mostly to its neighbours. A pitch of 1.0 um and 1.5 um brings the lines to 110 to
+   148 fF.
+
+Gate leads beside the outputs
+   The switch gate leads first ran beside the drains and under the output rails, 34 fF from the
+   gates to the outputs with the final switch sizes. With the drains on top and the gate leads
+   leaving downwards, the coupling is 1.45 fF in all.
+
+Integer division in the script
+   A switch width written as "1" made ``$width / 2`` zero in Tcl, which put a drain stub against
+   the gate lead (15 M2.b errors in the kit's DRC). The script now writes ``0.5 * $width``.
+
+Array aspect ratio
+   The array is 745 by 70 um, about 11 to 1, because each sink is one 1 by 40 um device. Four
+   10 um devices in series would make it square, but they add 765 devices (about 40 % of the
+   core) to every whole-core run, and the lower segments would run in the linear region, so the
+   unit's headroom could no longer be read as VDS - VDSAT. The placement gives every unary
+   element and B3 the same centroid and the same second moment along both axes, so a linear or
+   quadratic gradient along the long side moves them all alike.
