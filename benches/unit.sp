@@ -6,7 +6,7 @@ Iref iref_supply iref 1.6u
 Riref iref_supply iref 1G
 Vline line 0 0.6
 
-Xbias vdda 0 iref vbn vbc bias
+Xbias vdda 0 iref vbn vbc vswh bias
 Xarray 0 vbn vbc lineb0 line line line line line line line line line line line line line line line line line line array
 Vb0 lineb0 line 0
 

@@ -4,61 +4,225 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -260 0 0 {name=p3 lab=IREF}
-C {iopin.sym} -400 -240 0 0 {name=p4 lab=VBN}
-C {iopin.sym} -400 -220 0 0 {name=p5 lab=VBC}
-T {taffeta bias: wide-swing cascode reference for the unit array} -400 -400 0 0 0.3 0.3 {}
-T {reference: 32 units, each its own instance so each draws its own mismatch} -100 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=MRC[0:31] l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -210 0 1 {name=l1 lab=IREF}
-C {lab_pin.sym} -20 -180 0 0 {name=l2 lab=VBC}
-C {lab_pin.sym} 20 -150 0 1 {name=l3 lab=REFTAIL[0:31]}
-C {lab_pin.sym} 20 -180 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=MRS[0:31] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -110 0 1 {name=l5 lab=REFTAIL[0:31]}
-C {lab_pin.sym} -20 -80 0 0 {name=l6 lab=VBN}
-C {lab_pin.sym} 20 -50 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 -80 0 1 {name=l8 lab=VSS}
-T {same cascode as the array unit} 60 -190 0 0 0.2 0.2 {}
-T {same sink as the array unit} 60 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -140 0 0 {name=MLINK l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -100 -170 0 1 {name=l9 lab=IREF}
-C {lab_pin.sym} -140 -140 0 0 {name=l10 lab=VDDA}
-C {lab_pin.sym} -100 -110 0 1 {name=l11 lab=VBN}
-C {lab_pin.sym} -100 -140 0 1 {name=l12 lab=VSS}
-T {always-on link from the diode connection to VBN, carrying only gate current} -330 -120 0 0 0.2 0.2 {}
-T {a poly resistor here stalled transients at clock edges (timestep too small on IREF)} -330 -100 0 0 0.2 0.2 {}
-T {cascode gate branch, 0.55 to 0.7 uA per leg} 300 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -80 0 0 {name=MMIRROR l=40u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -110 0 1 {name=l13 lab=MIRROR}
-C {lab_pin.sym} 300 -80 0 0 {name=l14 lab=VBN}
-C {lab_pin.sym} 340 -50 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 340 -80 0 1 {name=l16 lab=VSS}
-T {w 8u l 40u: 8 units nominal, about 0.6 uA because the wide device runs at a much higher VDS than the reference} 380 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -200 0 0 {name=MPDIODE l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -230 0 1 {name=l17 lab=VDDA}
-C {lab_pin.sym} 300 -200 0 0 {name=l18 lab=MIRROR}
-C {lab_pin.sym} 340 -170 0 1 {name=l19 lab=MIRROR}
-C {lab_pin.sym} 340 -200 0 1 {name=l20 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MPOUT l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 -230 0 1 {name=l21 lab=VDDA}
-C {lab_pin.sym} 500 -200 0 0 {name=l22 lab=MIRROR}
-C {lab_pin.sym} 540 -170 0 1 {name=l23 lab=VBC}
-C {lab_pin.sym} 540 -200 0 1 {name=l24 lab=VDDA}
-T {w 2u l 10u: 1:1, long for matching} 380 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -80 0 0 {name=MVBC l=18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -110 0 1 {name=l25 lab=VBC}
-C {lab_pin.sym} 500 -80 0 0 {name=l26 lab=VBC}
-C {lab_pin.sym} 540 -50 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 540 -80 0 1 {name=l28 lab=VSS}
-T {l 18u: sets the array unit VDS near VDSAT + 80 mV at all corners} 580 -90 0 0 0.2 0.2 {}
-T {decoupling, 1.35 pF each} 300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 120 0 0 {name=CVBN model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 90 0 1 {name=l29 lab=VBN}
-C {lab_pin.sym} 320 150 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 120 0 0 {name=CVBC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 480 90 0 1 {name=l31 lab=VBC}
-C {lab_pin.sym} 480 150 0 1 {name=l32 lab=VSS}
-T {written by xschem/draw_blocks.py} -400 -440 0 0 0.2 0.2 {}
+C {iopin.sym} -560 -400 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -560 -370 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -560 -340 0 0 {name=p3 lab=IREF}
+C {iopin.sym} -560 -310 0 0 {name=p4 lab=VBN}
+C {iopin.sym} -560 -280 0 0 {name=p5 lab=VBC}
+C {iopin.sym} -560 -250 0 0 {name=p6 lab=VSWH}
+T {taffeta bias: wide-swing cascode reference for the unit array, and the switch-drive rail VSWH} -560 -540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MRC[0:31]
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MRS[0:31]
+l=40u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 20 -90 20 -50 {lab=REFTAIL[0:31]}
+N 20 -50 20 10 {lab=REFTAIL[0:31]}
+C {lab_pin.sym} 20 -50 0 1 {name=l1 sig_type=std_logic lab=REFTAIL[0:31]}
+N 20 70 20 240 {lab=VSS}
+N -20 -120 -60 -120 {lab=VBC}
+C {lab_pin.sym} -60 -120 0 0 {name=l2 sig_type=std_logic lab=VBC}
+N 20 -120 50 -120 {lab=VSS}
+C {lab_pin.sym} 50 -120 0 1 {name=l3 sig_type=std_logic lab=VSS}
+N 20 40 50 40 {lab=VSS}
+C {lab_pin.sym} 50 40 0 1 {name=l4 sig_type=std_logic lab=VSS}
+N 20 -150 20 -300 {lab=IREF}
+N 20 -300 20 -340 {lab=IREF}
+C {lab_pin.sym} 20 -340 0 1 {name=l5 sig_type=std_logic lab=IREF}
+T {reference: 32 units, each its own instance so each draws its own mismatch} 60 -230 0 0 0.2 0.2 {}
+T {same cascode as the array unit} 120 -130 0 0 0.2 0.2 {}
+T {same sink as the array unit} 120 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -240 0 0 {name=MLINK
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 20 -300 -200 -300 {lab=IREF}
+N -200 -300 -200 -270 {lab=IREF}
+N -200 -210 -200 40 {lab=VBN}
+N -200 40 -20 40 {lab=VBN}
+N -240 -240 -280 -240 {lab=VDDA}
+C {lab_pin.sym} -280 -240 0 0 {name=l6 sig_type=std_logic lab=VDDA}
+N -200 -240 -170 -240 {lab=VSS}
+C {lab_pin.sym} -170 -240 0 1 {name=l7 sig_type=std_logic lab=VSS}
+T {MLINK 0.5u/1u, gate at VDDA: carries only gate
+current, so VBN equals the diode node.
+A poly resistor here stalled transients at clock
+edges (timestep too small on IREF)} -540 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 140 0 0 {name=CVBN
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X
+}
+N -200 40 -200 110 {lab=VBN}
+N -200 170 -200 240 {lab=VSS}
+N -200 40 -260 40 {lab=VBN}
+C {lab_pin.sym} -260 40 0 0 {name=l8 sig_type=std_logic lab=VBN}
+T {decoupling, 1.35 pF each} -160 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MMIRROR
+l=40u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPDIODE
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MPOUT
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 40 0 0 {name=MVBC
+l=18u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 420 -330 420 -420 {lab=VDDA}
+N 580 -330 580 -420 {lab=VDDA}
+N 420 70 420 240 {lab=VSS}
+N 580 70 580 240 {lab=VSS}
+N 420 -270 420 -230 {lab=MIRROR}
+N 420 -230 420 10 {lab=MIRROR}
+N 380 -300 380 -230 {lab=MIRROR}
+N 380 -230 420 -230 {lab=MIRROR}
+N 540 -300 520 -300 {lab=MIRROR}
+N 520 -300 520 -230 {lab=MIRROR}
+N 520 -230 420 -230 {lab=MIRROR}
+C {lab_pin.sym} 520 -230 0 1 {name=l9 sig_type=std_logic lab=MIRROR}
+N 580 -270 580 -120 {lab=VBC}
+N 580 -120 580 -40 {lab=VBC}
+N 580 -40 580 10 {lab=VBC}
+N 540 40 540 -40 {lab=VBC}
+N 540 -40 580 -40 {lab=VBC}
+N 580 -120 640 -120 {lab=VBC}
+C {lab_pin.sym} 640 -120 0 1 {name=l10 sig_type=std_logic lab=VBC}
+N 380 40 340 40 {lab=VBN}
+C {lab_pin.sym} 340 40 0 0 {name=l11 sig_type=std_logic lab=VBN}
+N 420 -300 450 -300 {lab=VDDA}
+C {lab_pin.sym} 450 -300 0 1 {name=l12 sig_type=std_logic lab=VDDA}
+N 580 -300 610 -300 {lab=VDDA}
+C {lab_pin.sym} 610 -300 0 1 {name=l13 sig_type=std_logic lab=VDDA}
+N 420 40 450 40 {lab=VSS}
+C {lab_pin.sym} 450 40 0 1 {name=l14 sig_type=std_logic lab=VSS}
+N 580 40 610 40 {lab=VSS}
+C {lab_pin.sym} 610 40 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 140 0 0 {name=CVBC
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X
+}
+N 700 110 700 80 {lab=VBC}
+C {lab_pin.sym} 700 80 0 1 {name=l16 sig_type=std_logic lab=VBC}
+N 700 170 700 240 {lab=VSS}
+T {cascode gate branch, 0.55 to 0.7 uA per leg} 300 -480 0 0 0.2 0.2 {}
+T {MMIRROR w 8u l 40u: 8 units nominal, about 0.6 uA because
+the wide device runs at a much higher VDS
+than the reference} 300 280 0 0 0.2 0.2 {}
+T {MPDIODE, MPOUT w 2u l 10u: 1:1, long for matching} 640 -350 0 0 0.2 0.2 {}
+T {MVBC l 18u: sets the array unit VDS near
+VDSAT + 70 to 90 mV at all corners} 640 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -120 0 0 {name=MSC[0:31]
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 40 0 0 {name=MSS[0:31]
+l=40u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1080 -90 1080 -50 {lab=SWTAIL[0:31]}
+N 1080 -50 1080 10 {lab=SWTAIL[0:31]}
+C {lab_pin.sym} 1080 -50 0 1 {name=l17 sig_type=std_logic lab=SWTAIL[0:31]}
+N 1080 70 1080 240 {lab=VSS}
+N 1040 -120 1000 -120 {lab=VBC}
+C {lab_pin.sym} 1000 -120 0 0 {name=l18 sig_type=std_logic lab=VBC}
+N 1040 40 1000 40 {lab=VBN}
+C {lab_pin.sym} 1000 40 0 0 {name=l19 sig_type=std_logic lab=VBN}
+N 1080 -120 1110 -120 {lab=VSS}
+C {lab_pin.sym} 1110 -120 0 1 {name=l20 sig_type=std_logic lab=VSS}
+N 1080 40 1110 40 {lab=VSS}
+C {lab_pin.sym} 1110 40 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1080 -330 0 0 {name=RB[0:6]
+w=0.5e-6
+l=39.1e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1080 -360 0 1 {name=l22 sig_type=std_logic lab=VDDA,rbmid[0:5]}
+C {lab_pin.sym} 1080 -300 0 1 {name=l23 sig_type=std_logic lab=rbmid[0:5],VSWH}
+N 1080 -150 1080 -220 {lab=VSWH}
+C {sg13g2_pr/cap_cmim.sym} 1300 -180 0 0 {name=CSW[0:3]
+model=cap_cmim
+w=55e-6
+l=55e-6
+m=1
+spiceprefix=X
+}
+N 1080 -220 1300 -220 {lab=VSWH}
+N 1300 -220 1300 -210 {lab=VSWH}
+N 1080 -220 1080 -250 {lab=VSWH}
+C {lab_pin.sym} 1080 -250 0 1 {name=l24 sig_type=std_logic lab=VSWH}
+N 1300 -150 1300 -120 {lab=VDDA}
+C {lab_pin.sym} 1300 -120 0 1 {name=l25 sig_type=std_logic lab=VDDA}
+T {VSWH = VDDA - 7 R_L x 1.6 uA, 0.878 of the output swing I_FS R_L, so it tracks the} 1180 100 0 0 0.2 0.2 {}
+T {output low level in supply, sheet resistance and reference current. 0.878 is set from} 1180 122 0 0 0.2 0.2 {}
+T {the operating points: the B0 switch at fast and 1.08 V and the cascodes at slow under} 1180 144 0 0 0.2 0.2 {}
+T {1 MS/s toggling both keep about 70 mV.} 1180 166 0 0 0.2 0.2 {}
+T {RB: seven segments equal to one load (w 0.5u l 39.1u), so the heads track too.} 1180 188 0 0 0.2 0.2 {}
+T {MSC, MSS: the reference's own cascode and sink, 32 units, so the copy is 1.6 uA} 1180 210 0 0 0.2 0.2 {}
+T {at the unit VDS. Bias branches together 2.7 to 3.0 uA.} 1180 232 0 0 0.2 0.2 {}
+T {CSW: 4 x 55u x 55u, 18 pF from VSWH to VDDA. A full-scale code change draws} 1180 254 0 0 0.2 0.2 {}
+T {about 0.3 pC from the rail, so the droop stays near 20 mV, and the cap keeps VSWH} 1180 276 0 0 0.2 0.2 {}
+T {moving with VDDA.} 1180 298 0 0 0.2 0.2 {}
+N -200 240 20 240 {lab=VSS}
+N 20 240 420 240 {lab=VSS}
+N 420 240 580 240 {lab=VSS}
+N 580 240 700 240 {lab=VSS}
+N 700 240 1080 240 {lab=VSS}
+N -240 240 -200 240 {lab=VSS}
+C {lab_pin.sym} -240 240 0 0 {name=l26 sig_type=std_logic lab=VSS}
+N 420 -420 580 -420 {lab=VDDA}
+N 380 -420 420 -420 {lab=VDDA}
+C {lab_pin.sym} 380 -420 0 0 {name=l27 sig_type=std_logic lab=VDDA}
