@@ -40,6 +40,15 @@ WALK_HOLD = 4
 WALK_END = WALK_TEST + (20 * WALK_HOLD + 8) * WALK_CLOCK
 
 
+# refstep bench: IREF steps up 10 % with a 10 ns edge; the loop settles over tens of us
+IREF = 1.6e-6
+REF_STEP = 0.10
+REF_EDGE = 10e-9
+REF_STEP_AT = 5e-6
+REF_END = 45e-6
+REF_BAND = 0.01      # settling band, a fraction of the step
+
+
 # devices probed in the core (instance names as xschem writes them)
 UNITS = 256
 PSP = "nsg13_lv_nmos"
@@ -52,18 +61,27 @@ def device(path, name, parameter):
 OP_ANALOG = "xdut.xanalog"
 
 
-def op_saves():
-    """.save lines for VDS and VDSAT of every switch, cascode and unit sink of the core under test."""
-    core = OP_ANALOG
-    names = []
+def op_devices():
+    """(kind, side, path, leaf) of every switch, cascode and unit sink that the op bench probes.
+
+    A switch has side "P" or "N", and it counts only at the point where it conducts (P at 0xFF,
+    N at 0x00); cascodes and units have side None. The benches and figures take the names from
+    here alone, so a netlist with other device names needs a change here only.
+    """
+    devices = []
     for index in range(len(ELEMENTS)):
-        names += [f"{core}.xswitches.xmp{index}", f"{core}.xswitches.xmn{index}"]
+        devices.append(("switch", "P", f"{OP_ANALOG}.xswitches", f"xmp{index}"))
+        devices.append(("switch", "N", f"{OP_ANALOG}.xswitches", f"xmn{index}"))
     for unit in range(UNITS - 1):
-        names += [f"{core}.xarray.xmc_{unit}_", f"{core}.xarray.xms_{unit}_"]
-    lines = []
-    for name in names:
-        path, leaf = name.rsplit(".", 1)
-        lines.append(f".save {device(path, leaf, 'vds')} {device(path, leaf, 'vdss')}")
+        devices.append(("cascode", None, f"{OP_ANALOG}.xarray", f"xmc_{unit}_"))
+        devices.append(("unit", None, f"{OP_ANALOG}.xarray", f"xms_{unit}_"))
+    return devices
+
+
+def op_saves():
+    """.save lines for VDS and VDSAT of every probed device of the core under test."""
+    lines = [f".save {device(path, leaf, 'vds')} {device(path, leaf, 'vdss')}"
+             for kind, side, path, leaf in op_devices()]
     return "\n".join(lines) + "\n"
 
 
@@ -115,9 +133,9 @@ def clock_source(period):
             f"{period / 2 - EDGE:.6g} {period:.6g})\n")
 
 
-def gate_pwl(levels):
-    """pwl() points of a switch gate against the swept code: levels[c] at each integer code c,
-    written only where the level changes, so the gate moves linearly between neighbouring codes."""
+def level_pwl(levels):
+    """pwl() points of an element's input against the swept code: levels[c] at each integer code c,
+    written only where the level changes, so the input moves linearly between neighbouring codes."""
     points = [(0, levels[0])]
     for code in range(1, len(levels)):
         if levels[code] != levels[code - 1]:
@@ -130,7 +148,7 @@ def gate_pwl(levels):
 
 
 def ramp_stimulus():
-    """Switch gates (nodes gp_drive and gn_drive) as functions of the swept code V(code), 0 to 255.
+    """Latch-driver inputs (nodes d0_drive..d18_drive) as functions of the swept code V(code), 0 to 255.
 
     B0..B3 follow the code's low bits, and U_k turns on at code 16 k, as the decoder does.
     """
@@ -140,9 +158,7 @@ def ramp_stimulus():
             levels = [(code >> index) & 1 for code in range(256)]
         else:
             levels = [int(code >= 16 * int(element[1:])) for code in range(256)]
-        on = gate_pwl(levels)
-        text += f"BGP{index} gp{index}_drive 0 V = vddd * pwl(v(code), {on})\n"
-        text += f"BGN{index} gn{index}_drive 0 V = vddd * (1 - pwl(v(code), {on}))\n"
+        text += f"BD{index} d{index}_drive 0 V = vddd * pwl(v(code), {level_pwl(levels)})\n"
     return text
 
 
@@ -167,6 +183,13 @@ def power_stimulus():
     return code_sources(codes, times) + clock_source(CODE_PERIOD)
 
 
+def refstep_stimulus():
+    """IREF (from node iref_supply into iref) at its nominal value, stepping up at REF_STEP_AT."""
+    high = IREF * (1 + REF_STEP)
+    return (f"Iref iref_supply iref PWL(0 {IREF:.6g} {REF_STEP_AT:.6g} {IREF:.6g} "
+            f"{REF_STEP_AT + REF_EDGE:.6g} {high:.6g})\n")
+
+
 def walk_stimulus():
     clock = clock_source(WALK_CLOCK)
     reset = pwl("VRST", "rst_drive", [(0, 0), (WALK_RESET, 0), (WALK_RESET + EDGE, "{vddd}")])
@@ -175,7 +198,7 @@ def walk_stimulus():
 
 
 STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "power": power_stimulus, "walk": walk_stimulus,
-           "op": op_saves}
+           "op": op_saves, "refstep": refstep_stimulus}
 
 
 def write_stimuli(folder):

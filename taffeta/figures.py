@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from taffeta.benches import (
-    AVERAGE, BAND, CODE_PERIOD, CODES, HOLD_AT, OP_ANALOG, RACE_AT, RAMP_SUBSTEPS, STEP_INDEX, UNITS,
-    WALK_CLOCK, WALK_CORE, WALK_HOLD, WALK_SWITCHES, device,
+    AVERAGE, BAND, CODE_PERIOD, CODES, HOLD_AT, RACE_AT, RAMP_SUBSTEPS, REF_BAND, REF_END, REF_STEP,
+    REF_STEP_AT, STEP_INDEX, WALK_CLOCK, WALK_CORE, WALK_HOLD, WALK_SWITCHES, device, op_devices,
 )
 from taffeta.measure import (
     ELEMENTS, MeasureError, crossing, largest_excursion, linearity, pick, read_named, read_vectors,
@@ -101,22 +101,31 @@ def op_figures(folder):
     sweep = vectors["scale"]
     if sorted(np.rint(sweep).tolist()) != [0.0, 1.0]:
         raise MeasureError("op needs exactly the points 0x00 and 0xFF")
-    core = OP_ANALOG
     margins = {"switch": [], "cascode": [], "unit": []}
     for point, full in enumerate(np.rint(sweep) == 1):
-        for index in range(len(ELEMENTS)):
-            side = "xmp" if full else "xmn"
-            path = f"{core}.xswitches"
-            margins["switch"].append(pick(vectors, device(path, f"{side}{index}", "vds"))[point]
-                                     - pick(vectors, device(path, f"{side}{index}", "vdss"))[point])
-        for unit in range(UNITS - 1):
-            for kind, leaf in (("cascode", f"xmc_{unit}_"), ("unit", f"xms_{unit}_")):
-                path = f"{core}.xarray"
+        conducting = "P" if full else "N"
+        for kind, side, path, leaf in op_devices():
+            if side in (None, conducting):
                 margins[kind].append(pick(vectors, device(path, leaf, "vds"))[point]
                                      - pick(vectors, device(path, leaf, "vdss"))[point])
     figures = {f"{kind}_margin_mv": min(values) * 1e3 for kind, values in margins.items()}
     figures["margin_mv"] = min(figures.values())
     return figures
+
+
+def refstep_figures(folder):
+    """Overshoot and settling of the output current after IREF steps up by REF_STEP."""
+    time, (current,) = read_vectors(folder / "refstep.txt", 1)
+    before = window_mean(time, current, REF_STEP_AT - 1e-6, REF_STEP_AT)
+    final = window_mean(time, current, REF_END - 0.05 * (REF_END - REF_STEP_AT), REF_END)
+    step = final - before
+    if not 0.5 * REF_STEP < step / before < 1.5 * REF_STEP:
+        raise MeasureError(f"the output current moved by {100 * step / before:.3g} %, "
+                           f"not near the {100 * REF_STEP:g} % of the reference step")
+    after = time >= REF_STEP_AT
+    overshoot = (float(current[after].max()) - final) / step
+    settle = settling_time(time, current, REF_STEP_AT, REF_END, REF_BAND * step)
+    return {"overshoot_pct": overshoot * 100, "settle_us": settle * 1e6, "step_pct": 100 * step / before}
 
 
 def walk_states(time, sequencer, vddd):
@@ -188,7 +197,7 @@ def walk_figures(folder):
 
 
 POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs": fs_figures,
-        "power": power_figures, "walk": walk_figures, "op": op_figures}
+        "power": power_figures, "walk": walk_figures, "op": op_figures, "refstep": refstep_figures}
 
 
 def print_figures(values):

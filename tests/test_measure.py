@@ -194,12 +194,14 @@ def test_ramp_figures_refuse_a_time_axis(tmp_path):
         figures.ramp_figures(tmp_path)
 
 
-def test_ramp_gates_follow_the_code():
+def test_ramp_inputs_follow_the_code():
     text = benches.ramp_stimulus()
-    b1 = next(line for line in text.splitlines() if line.startswith("BGP1 "))
-    u4 = next(line for line in text.splitlines() if line.startswith("BGP7 "))
+    b1 = next(line for line in text.splitlines() if line.startswith("BD1 "))
+    u4 = next(line for line in text.splitlines() if line.startswith("BD7 "))
+    assert b1.startswith("BD1 d1_drive 0 V = vddd * ")
     assert "pwl(v(code), 0, 0, 1, 0, 2, 1, 3, 1, 4, 0, 5, 0, 6, 1," in b1
     assert u4.endswith("pwl(v(code), 0, 0, 63, 0, 64, 1, 255, 1)")
+    assert sum(line.startswith("BD") for line in text.splitlines()) == 19
 
 
 def codes_waveform(bow):
