@@ -16,9 +16,10 @@ AVERAGE = 100e-9     # end of each code averaged by the codes bench
 BAND = 1e-3          # 0.5 LSB of the differential output
 LSB_NOMINAL = 50e-9
 
-# ramp bench: a DC sweep of a code counter. The switch gates move from one code to the next over
-# RAMP_SUBSTEPS points, so Newton starts each point close to its answer; the integer points are read.
-RAMP_SUBSTEPS = 8
+# ramp bench: a slow transient through the latch-drivers that holds each code RAMP_HOLD, in an order
+# that changes one element at a time; the end of each hold is read
+RAMP_HOLD = 1e-6
+RAMP_READ = 50e-9    # window averaged at the end of each hold
 
 # codes bench: every major carry, the binary carries and both ends
 CODES = sorted({0, 1, 2, 3, 4, 7, 8, 255} | {16 * k - 1 for k in range(1, 16)} | {16 * k for k in range(1, 16)})
@@ -133,33 +134,39 @@ def clock_source(period):
             f"{period / 2 - EDGE:.6g} {period:.6g})\n")
 
 
-def level_pwl(levels):
-    """pwl() points of an element's input against the swept code: levels[c] at each integer code c,
-    written only where the level changes, so the input moves linearly between neighbouring codes."""
-    points = [(0, levels[0])]
-    for code in range(1, len(levels)):
-        if levels[code] != levels[code - 1]:
-            if points[-1][0] != code - 1:
-                points.append((code - 1, levels[code - 1]))
-            points.append((code, levels[code]))
-    if points[-1][0] != len(levels) - 1:
-        points.append((len(levels) - 1, levels[-1]))
-    return ", ".join(f"{code}, {level}" for code, level in points)
+def ramp_order():
+    """All 256 codes, reflected Gray order in the low nibble and the nibble run backwards on odd
+    segments, so each step turns exactly one element on or off (no major carry)."""
+    order = []
+    for segment in range(16):
+        nibbles = [step ^ (step >> 1) for step in range(16)]
+        order += [16 * segment + nibble for nibble in (nibbles if segment % 2 == 0 else nibbles[::-1])]
+    return order
+
+
+def element_levels(codes):
+    """Input level (0 or 1) of each element, B0..B3 U1..U15, at each of the codes."""
+    levels = []
+    for index, element in enumerate(ELEMENTS):
+        if element.startswith("B"):
+            levels.append([(code >> index) & 1 for code in codes])
+        else:
+            levels.append([int(code >= 16 * int(element[1:])) for code in codes])
+    return levels
 
 
 def ramp_stimulus():
-    """Latch-driver inputs (nodes d0_drive..d18_drive) as functions of the swept code V(code), 0 to 255.
-
-    B0..B3 follow the code's low bits, and U_k turns on at code 16 k, as the decoder does.
-    """
-    text = "Vcode code 0 0\n"
-    for index, element in enumerate(ELEMENTS):
-        if element.startswith("B"):
-            levels = [(code >> index) & 1 for code in range(256)]
-        else:
-            levels = [int(code >= 16 * int(element[1:])) for code in range(256)]
-        text += f"BD{index} d{index}_drive 0 V = vddd * pwl(v(code), {level_pwl(levels)})\n"
+    """Latch-driver inputs (nodes d0_drive..d18_drive) stepping through ramp_order(), one code a hold."""
+    order = ramp_order()
+    times = [index * RAMP_HOLD for index in range(len(order))]
+    text = ""
+    for index, levels in enumerate(element_levels(order)):
+        text += pwl(f"VD{index}", f"d{index}_drive", bit_points(levels, times, "vddd"))
     return text
+
+
+def ramp_stop():
+    return len(ramp_order()) * RAMP_HOLD
 
 
 def codes_stimulus():

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from taffeta.benches import (
-    AVERAGE, BAND, CODE_PERIOD, CODES, HOLD_AT, RACE_AT, RAMP_SUBSTEPS, REF_BAND, REF_END, REF_STEP,
-    REF_STEP_AT, STEP_INDEX, WALK_CLOCK, WALK_CORE, WALK_HOLD, WALK_SWITCHES, device, op_devices,
+    AVERAGE, BAND, CODE_PERIOD, CODES, HOLD_AT, RACE_AT, RAMP_HOLD, RAMP_READ, REF_BAND, REF_END, REF_STEP,
+    REF_STEP_AT, STEP_INDEX, WALK_CLOCK, WALK_CORE, WALK_HOLD, WALK_SWITCHES, device, op_devices, ramp_order,
 )
 from taffeta.measure import (
     ELEMENTS, MeasureError, crossing, largest_excursion, linearity, pick, read_named, read_vectors,
@@ -21,14 +21,12 @@ from taffeta.measure import (
 
 
 def ramp_transfer(folder):
-    """The output at each of the 256 codes of the ramp's DC sweep (the sweep's integer points)."""
-    code, (vout,) = read_vectors(folder / "ramp.txt", 1)
-    volts = []
-    for value in range(256):
-        at = np.flatnonzero(np.abs(code - value) < 0.25 / RAMP_SUBSTEPS)
-        if at.size != 1:
-            raise MeasureError(f"the ramp sweep has {at.size} points at code {value}, expected 1")
-        volts.append(float(vout[at[0]]))
+    """The output at each of the 256 codes, averaged over the end of the code's hold."""
+    time, (vout,) = read_vectors(folder / "ramp.txt", 1)
+    volts = [0.0] * 256
+    for step, code in enumerate(ramp_order()):
+        end = (step + 1) * RAMP_HOLD
+        volts[code] = window_mean(time, vout, end - RAMP_READ, end)
     return volts
 
 

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -155,53 +157,77 @@ def test_selection_catches_a_crossed_element():
 
 # bench figures from synthetic tables
 
-def ramp_sweep(volts):
-    """The ramp bench's DC sweep: the code in steps of 1/RAMP_SUBSTEPS, the output linear between codes."""
-    code = np.arange(0, 255 * benches.RAMP_SUBSTEPS + 1) / benches.RAMP_SUBSTEPS
-    return code, np.interp(code, np.arange(256), volts)
+def ramp_run(volts, settle=20e-9):
+    """The ramp bench's transient: each code of ramp_order() held RAMP_HOLD, reached with a short
+    exponential from the previous code."""
+    hold = benches.RAMP_HOLD
+    order = benches.ramp_order()
+    time = np.arange(0, len(order) * hold + 1e-12, 5e-9)
+    vout = np.zeros_like(time)
+    previous = volts[order[0]]
+    for step, code in enumerate(order):
+        inside = (time >= step * hold) & (time <= (step + 1) * hold)
+        elapsed = time[inside] - step * hold
+        vout[inside] = volts[code] + (previous - volts[code]) * np.exp(-elapsed / settle)
+        previous = volts[code]
+    return time, vout
 
 
 def test_ramp_figures(tmp_path):
     codes, volts = ramp_with_step(1)
-    code, vout = ramp_sweep(volts)
-    write_vectors(tmp_path / "ramp.txt", code, [vout])
+    time, vout = ramp_run(volts)
+    write_vectors(tmp_path / "ramp.txt", time, [vout])
     values = figures.ramp_figures(tmp_path)
     assert values["dnl_lsb"] == pytest.approx(0.3, abs=0.005)
     assert values["lsb_mv"] == pytest.approx(2.0, abs=0.01)
 
 
-def test_ramp_transfer_reads_the_integer_points(tmp_path):
+def test_ramp_transfer_reads_each_code_at_the_end_of_its_hold(tmp_path):
     codes, volts = ramp_with_step(-1)
-    code, vout = ramp_sweep(volts)
-    vout[code != np.round(code)] = 5.0   # points between codes must not be read
-    write_vectors(tmp_path / "ramp.txt", code, [vout])
-    assert figures.ramp_transfer(tmp_path) == pytest.approx(list(volts))
+    time, vout = ramp_run(volts, settle=50e-9)
+    write_vectors(tmp_path / "ramp.txt", time, [vout])
+    assert figures.ramp_transfer(tmp_path) == pytest.approx(list(volts), abs=1e-6)
+
+
+def test_ramp_transfer_sees_a_code_that_has_not_settled(tmp_path):
+    codes, volts = ramp_with_step(1)
+    time, vout = ramp_run(volts)
+    late = benches.ramp_order().index(200)
+    end = (late + 1) * benches.RAMP_HOLD
+    vout[(time > end - 2 * benches.RAMP_READ) & (time < end)] += 1e-3
+    write_vectors(tmp_path / "ramp.txt", time, [vout])
+    assert figures.ramp_transfer(tmp_path)[200] == pytest.approx(volts[200] + 1e-3, abs=1e-4)
 
 
 def test_ramp_figures_refuse_a_short_run(tmp_path):
     codes, volts = ramp_with_step(1)
-    code, vout = ramp_sweep(volts)
-    keep = code < 200
-    write_vectors(tmp_path / "ramp.txt", code[keep], [vout[keep]])
+    time, vout = ramp_run(volts)
+    keep = time < 200e-6
+    write_vectors(tmp_path / "ramp.txt", time[keep], [vout[keep]])
     with pytest.raises(MeasureError):
         figures.ramp_figures(tmp_path)
 
 
-def test_ramp_figures_refuse_a_time_axis(tmp_path):
-    codes, volts = ramp_with_step(1)
-    write_vectors(tmp_path / "ramp.txt", codes * 1e-6, [volts])
-    with pytest.raises(MeasureError):
-        figures.ramp_figures(tmp_path)
+def test_ramp_order_changes_one_element_a_step():
+    order = benches.ramp_order()
+    assert sorted(order) == list(range(256))
+    levels = benches.element_levels(order)
+    for step in range(1, 256):
+        assert sum(element[step] != element[step - 1] for element in levels) == 1
 
 
-def test_ramp_inputs_follow_the_code():
+def test_ramp_inputs_follow_the_order():
     text = benches.ramp_stimulus()
-    b1 = next(line for line in text.splitlines() if line.startswith("BD1 "))
-    u4 = next(line for line in text.splitlines() if line.startswith("BD7 "))
-    assert b1.startswith("BD1 d1_drive 0 V = vddd * ")
-    assert "pwl(v(code), 0, 0, 1, 0, 2, 1, 3, 1, 4, 0, 5, 0, 6, 1," in b1
-    assert u4.endswith("pwl(v(code), 0, 0, 63, 0, 64, 1, 255, 1)")
-    assert sum(line.startswith("BD") for line in text.splitlines()) == 19
+    assert sum(line.startswith("VD") for line in text.splitlines()) == 19
+    b1 = next(line for line in text.splitlines() if line.startswith("VD1 "))
+    # B1 first turns on at the third code of the order (0, 1, 3)
+    assert b1.startswith("VD1 d1_drive 0 PWL(0 {vddd*0} 1.999e-06 {vddd*0} 2.001e-06 {vddd*1}")
+
+
+def test_ramp_deck_runs_as_long_as_the_figures_read():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "ramp.sp").read_text()
+    stop = re.search(r"^tran \S+ (\S+)u", deck, re.M).group(1)
+    assert float(stop) * 1e-6 == pytest.approx(benches.ramp_stop())
 
 
 def codes_waveform(bow):
@@ -391,8 +417,8 @@ def test_stimuli_are_written(tmp_path):
 def test_command_prints_figures(tmp_path, capsys):
     from taffeta.figures import main
     codes, volts = ramp_with_step(1)
-    code, vout = ramp_sweep(volts)
-    write_vectors(tmp_path / "ramp.txt", code, [vout])
+    time, vout = ramp_run(volts)
+    write_vectors(tmp_path / "ramp.txt", time, [vout])
     assert main(["ramp", str(tmp_path)]) == 0
     assert "dnl_lsb = 0.29" in capsys.readouterr().out
 
