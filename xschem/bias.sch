@@ -208,14 +208,14 @@ N 1300 -150 1300 -120 {lab=VDDA}
 C {lab_pin.sym} 1300 -120 0 1 {name=l25 sig_type=std_logic lab=VDDA}
 T {VSWH = VDDA - 7 R_L x 1.6 uA, 0.878 of the output swing I_FS R_L, so it tracks the} 1180 100 0 0 0.2 0.2 {}
 T {output low level in supply, sheet resistance and reference current. 0.878 is set from} 1180 122 0 0 0.2 0.2 {}
-T {the operating points: the B0 switch at fast and 1.08 V and the cascodes at slow under} 1180 144 0 0 0.2 0.2 {}
-T {1 MS/s toggling both keep about 70 mV.} 1180 166 0 0 0.2 0.2 {}
+T {the operating points: the B0 switch keeps 75 mV at fast and 1.08 V, and the B2 cascode} 1180 144 0 0 0.2 0.2 {}
+T {100 mV at slow, or about 55 mV at the bottom of the rail's sag under 1 MS/s toggling.} 1180 166 0 0 0.2 0.2 {}
 T {RB: seven segments equal to one load (w 0.5u l 39.1u), so the heads track too.} 1180 188 0 0 0.2 0.2 {}
 T {MSC, MSS: the reference's own cascode and sink, 32 units, so the copy is 1.6 uA} 1180 210 0 0 0.2 0.2 {}
 T {at the unit VDS. Bias branches together 2.7 to 3.0 uA.} 1180 232 0 0 0.2 0.2 {}
 T {CSW: 4 x 55u x 55u, 18 pF from VSWH to VDDA. A full-scale code change draws} 1180 254 0 0 0.2 0.2 {}
-T {about 0.3 pC from the rail, so the droop stays near 20 mV, and the cap keeps VSWH} 1180 276 0 0 0.2 0.2 {}
-T {moving with VDDA.} 1180 298 0 0 0.2 0.2 {}
+T {about 0.24 pC from the rail (12 mV of droop), and 0x00/0xFF toggling at 1 MS/s sags} 1180 276 0 0 0.2 0.2 {}
+T {it 32 mV through RB. The cap also keeps VSWH moving with VDDA.} 1180 298 0 0 0.2 0.2 {}
 N -200 240 20 240 {lab=VSS}
 N 20 240 420 240 {lab=VSS}
 N 420 240 580 240 {lab=VSS}

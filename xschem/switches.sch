@@ -714,7 +714,7 @@ C {lab_pin.sym} -40 -240 0 0 {name=l77 sig_type=std_logic lab=OUTP}
 N 60 -200 40 -200 {lab=OUTN}
 C {lab_pin.sym} 40 -200 0 0 {name=l78 sig_type=std_logic lab=OUTN}
 T {Weak to moderate inversion at VGS 0.27 to 0.44 V, so each line sits one VGS below VSWH} 0 60 0 0 0.2 0.2 {}
-T {and the on switch keeps VDS - VDSAT of 75 mV or more at fast and 1.08 V (headroom row).} 0 82 0 0 0.2 0.2 {}
+T {and the on switch keeps VDS - VDSAT of about 75 mV at fast and 1.08 V (headroom row).} 0 82 0 0 0.2 0.2 {}
 T {Unary w 1u l 1u: 1 um2 of gate, so a switching pair moves only a few fC into the outputs.} 0 104 0 0 0.2 0.2 {}
 T {The 0.3u binary devices show a larger VDSAT in the model (0.175 V against 0.149 V for 1 um} 0 126 0 0 0.2 0.2 {}
 T {at fast), so their W/L falls faster than the weight: B3 0.5u/1.25u, B2 0.3u/2.5u,} 0 148 0 0 0.2 0.2 {}
