@@ -9,6 +9,8 @@ PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 SPICE_OUT := $(BUILD)/spice
+SYNTH_OUT := $(BUILD)/synth
+STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 
 ANALOG := bias array switches latchdrv rload
 HANDWRITTEN := inreg decoder
@@ -17,10 +19,11 @@ LEVELS := analog core converter taffeta
 NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spice) \
 	$(SPICE_OUT)/sequencer.spice $(LEVELS:%=$(SPICE_OUT)/%.spice)
 
-STIMULI := $(BUILD)/stim/codes.spice
+STIMULI := $(BUILD)/stim/codes.spice $(BUILD)/stim/walk_top.spice
+COSIM := $(BUILD)/cosim/sequencer.vvp
 
-.PHONY: all netlists stimuli venv test transfer unit-spread signoff clean
-all: netlists stimuli
+.PHONY: all netlists stimuli cosim venv test transfer unit-spread walk-tester signoff clean
+all: netlists stimuli cosim
 
 venv: $(VENV)/done
 
@@ -33,8 +36,12 @@ netlists: $(NETLISTS)
 
 stimuli: $(STIMULI)
 
-$(STIMULI): taffeta/benches.py taffeta/measure.py
-	python3 -m taffeta.benches $(BUILD)/stim
+# the walk top is made from the levels and the block netlists, so it follows them
+$(STIMULI) &: taffeta/benches.py taffeta/measure.py $(LEVELS:%=spice/%.spice) $(SPICE_OUT)/array.spice \
+		$(SPICE_OUT)/switches.spice $(SPICE_OUT)/sequencer.spice $(SYNTH_OUT)/sequencer.v
+	python3 -m taffeta.benches $(BUILD)
+
+cosim: $(COSIM)
 
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -52,6 +59,10 @@ unit-spread: all venv
 		$(PYTHON) -m taffeta.spread $(BUILD)/signoff/taffeta.sim.unit/spec/unit unit_na || exit 1; \
 	done
 
+# the walk read through a 100 Ohm tester source as well as the bench's 1 Ohm
+walk-tester: all
+	signoff sim signoff/taffeta.toml walk --corner tt --at tester_ohms=1,100
+
 signoff: all
 	signoff run signoff/taffeta.toml
 
@@ -64,8 +75,6 @@ $(SPICE_OUT)/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt $* into $@"; rm -f $@; exit 1; }
 
 # sequencer: Yosys to sg13g2 cells, then a subcircuit with supplies
-SYNTH_OUT := $(BUILD)/synth
-STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 SEQUENCER_PORTS := VDDD VSS CLK RST_N TEST T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT BUSY
 
 $(SYNTH_OUT)/sg13g2_stubs.v: synth/spice_netlist.py
@@ -76,10 +85,21 @@ $(SYNTH_OUT)/sg13g2_stubs.v: synth/spice_netlist.py
 $(SYNTH_OUT)/sequencer_cells.spice: rtl/sequencer.sv synth/sequencer.tcl $(SYNTH_OUT)/sg13g2_stubs.v
 	SYNTH_OUT=$(SYNTH_OUT) TMPDIR=/tmp yosys -q -l $(SYNTH_OUT)/sequencer.log -c synth/sequencer.tcl
 
+$(SYNTH_OUT)/sequencer.v: $(SYNTH_OUT)/sequencer_cells.spice
+
 $(SPICE_OUT)/sequencer.spice: $(SYNTH_OUT)/sequencer_cells.spice synth/spice_netlist.py
 	@mkdir -p $(SPICE_OUT)
 	python3 synth/spice_netlist.py wrap $(STDCELL)/spice/sg13g2_stdcell.spice $< $@ \
 		--top sequencer --ports "$(SEQUENCER_PORTS)"
+
+# The walk runs the synthesised sequencer in Icarus through d_cosim, on a functional copy of the
+# kit's cell Verilog (its specify blocks are not accepted by Icarus).
+$(BUILD)/cosim/sg13g2_functional.v: synth/functional_cells.py $(STDCELL)/verilog/sg13g2_stdcell.v
+	@mkdir -p $(BUILD)/cosim
+	python3 synth/functional_cells.py $(STDCELL)/verilog/sg13g2_stdcell.v $@
+
+$(COSIM): $(BUILD)/cosim/sg13g2_functional.v $(STDCELL)/verilog/sg13g2_udp.v $(SYNTH_OUT)/sequencer.v
+	iverilog -g2012 -o $@ $^
 
 $(SPICE_OUT)/%.spice: spice/%.spice
 	@mkdir -p $(SPICE_OUT)
