@@ -9,7 +9,7 @@
 
 .control
 save v(outp) v(outn)
-tran 5n 39.05u
+tran 10n $&codes_stop 0 50n
 let vout = v(outn) - v(outp)
 wrdata codes.txt vout
 .endc

@@ -15,11 +15,10 @@ Xdut vdda vddd 0 iref clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 outp outn busy taff
 Cbusy busy 0 10f
 
 .control
-save vdda#branch vddd#branch viref#branch
-tran 10n 22.05u
-let idda = -i(vdda)
-let iddd = -i(vddd)
-let iiref = -i(viref)
-wrdata power.txt idda iddd iiref
+tran 10n $&power_stop 0 50n
+let celsius = 0 * time + $temp
+set wr_vecnames
+set wr_singlescale
+wrdata power.txt all
 .endc
 .end

@@ -15,8 +15,7 @@ Vtest test 0 PWL(0 0 4.2u 0 4.201u {vddd})
 set num_threads=1
 save vddd clk rst_n test t0 t1 t2 t3 t4 t5 t6 t7 tsel onehot busy
 
-* The 5 ns step also caps the time step, which sets most of the run time.
-tran 5n 12.5u
+tran 10n 12.5u 0 50n
 
 * Every result starts at an impossible level, so a failed measure counts as a bad output.
 let level = 1e3

@@ -8,10 +8,10 @@
 .include $ROOT/benches/converter_fixture.spice
 
 .control
-save v(outp) v(outn) v(clk) v(xdut.xcore.xanalog.line_u8)
-tran 5n 14u
-let vout = v(outn) - v(outp)
-let line = v(xdut.xcore.xanalog.line_u8)
-wrdata step.txt vout v(clk) line
+save v(outp) v(outn) v(clk) v(xdut.xcore.xanalog.line_u8) v(xdut.xcore.vswh)
+tran 10n $&step_stop 0 50n
+set wr_vecnames
+set wr_singlescale
+wrdata step.txt all
 .endc
 .end

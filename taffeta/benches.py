@@ -5,6 +5,8 @@ writes, and taffeta.figures reads back the same timing from here, so a code
 sequence is defined once.
 """
 
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -23,21 +25,44 @@ RAMP_SUBSTEPS = 8
 # codes bench: every major carry, the binary carries and both ends
 CODES = sorted({0, 1, 2, 3, 4, 7, 8, 255} | {16 * k - 1 for k in range(1, 16)} | {16 * k for k in range(1, 16)})
 
-# step bench: settle 0x7F to 0x80, the same step with D moving on CLK's rising edge, and a step
-# with D moving just after that edge, which the register must not take until the next edge
-STEP_CODES = [0x7F, 0x7F, 0x7F, 0x80, 0x80, 0x7F, 0x7F, 0x7F]
-STEP_INDEX = 3
-RACE_CODE = 0x80
-RACE_AT = 8.5 * CODE_PERIOD
-HOLD_AT = 12.5 * CODE_PERIOD + 0.3e-9
-STEP_END = 14 * CODE_PERIOD
+# step bench: 0x7F to 0x80 released by CLK's falling edge, the same step with D moving on CLK's
+# rising edge, and a step with D moving just after that edge, which the register must not take
+# until the next edge. D otherwise moves on CLK's falling edge, one clock before it is released.
+STEP_AT = 1 * CODE_PERIOD
+RACE_AT = 3.5 * CODE_PERIOD
+HOLD_AT = 6.5 * CODE_PERIOD + 0.3e-9
+STEP_EVENTS = [(0, 0x7F), (STEP_AT, 0x80), (2 * CODE_PERIOD, 0x7F), (RACE_AT, 0x80), (5 * CODE_PERIOD, 0x7F),
+               (HOLD_AT, 0x80)]
+STEP_END = 7.5 * CODE_PERIOD
+# The step is judged up to the next clock edge, whose own feedthrough is no part of it, and the
+# time step is held below BREAK_SPACING there by breakpoints, so the band's last exit is resolved.
+SETTLE_WINDOW = 0.45 * CODE_PERIOD
+BREAK_SPACING = 8e-9
 
-# walk bench: the tester runs the clock at 8 MHz and raises TEST after reset
+# power bench: 0x00 and 0xFF alternating; the supply is averaged over whole periods after the
+# first two, and the element lines are watched over the whole toggling
+POWER_CODES = [0x00, 0xFF] * 4
+POWER_AVERAGE_FROM = 2 * CODE_PERIOD
+POWER_END = len(POWER_CODES) * CODE_PERIOD + 50e-9
+THERMAL_VOLTS_PER_KELVIN = 1.380649e-23 / 1.602176634e-19
+
+# walk bench: the tester runs the clock at 8 MHz and raises TEST after reset. CLK falls at every
+# whole period, where the sequencer's two synchroniser flops and then its first step act.
 WALK_CLOCK = 125e-9
 WALK_RESET = 0.3e-6
 WALK_TEST = 0.6e-6
 WALK_HOLD = 4
-WALK_END = WALK_TEST + (20 * WALK_HOLD + 8) * WALK_CLOCK
+WALK_STEPS = ["off"] + ELEMENTS
+WALK_FIRST = (math.ceil(WALK_TEST / WALK_CLOCK) + 2) * WALK_CLOCK
+WALK_END = WALK_FIRST + (len(WALK_STEPS) * WALK_HOLD + 1) * WALK_CLOCK
+
+# walk exit: firmware holds 0xC3 while TEST falls in the middle of U5's step, just after CLK falls,
+# which is the slowest phase for the synchroniser
+EXIT_CODE = 0xC3
+EXIT_STEP = "U5"
+EXIT_CLOCKS = 3
+EXIT_AT = WALK_FIRST + (WALK_STEPS.index(EXIT_STEP) * WALK_HOLD + 2) * WALK_CLOCK + 5e-9
+EXIT_END = EXIT_AT + (EXIT_CLOCKS + 3) * WALK_CLOCK
 
 
 # devices probed in the core (instance names as xschem writes them)
@@ -68,7 +93,12 @@ def op_saves():
 
 
 WALK_CORE = "xdut.xconverter.xcore"
-WALK_SWITCHES = WALK_CORE + ".xanalog.xswitches"
+WALK_ANALOG = WALK_CORE + ".xanalog"
+
+
+def sense_current(element):
+    """Vector of the element's current at the array's port in the walk top."""
+    return f"v.{WALK_ANALOG}.vsense_{element.lower()}#branch"
 
 
 def walk_saves():
@@ -77,10 +107,128 @@ def walk_saves():
     names += [f"{core}.gp{index}" for index in range(len(ELEMENTS))]
     names += [f"{core}.gn{index}" for index in range(len(ELEMENTS))]
     lines = [".save vforce#branch " + " ".join(f"v({name})" for name in names)]
-    for index in range(len(ELEMENTS)):
-        lines.append(f".save {device(WALK_SWITCHES, f'xmp{index}', 'ids')} "
-                     f"{device(WALK_SWITCHES, f'xmn{index}', 'ids')}")
+    lines.append(".save " + " ".join(sense_current(element) for element in ELEMENTS))
     return "\n".join(lines) + "\n"
+
+
+# walk top: the converter with a 0 V source in each element line between the array and the
+# switches, which keeps its name when those blocks are extracted, and the sequencer in Icarus
+
+def logical_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(text, name):
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return words[2:]
+    raise ValueError(f"no subcircuit {name} in the netlist")
+
+
+def copy_subckt(text, name, models):
+    """The netlist of subcircuit `name` renamed NAME_walk, with the instances of each cell in
+    `models` pointed at that cell's walk copy. Returns the lines and the instances by cell."""
+    lines, instances, found = [], {}, False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and words[1].lower() == name:
+            words[1] = f"{name}_walk"
+            found = True
+        elif keyword == ".ends":
+            words = [".ends", f"{name}_walk"]
+        elif keyword.startswith("x") and words[-1].lower() in models:
+            instances[words[-1].lower()] = len(lines)
+            words[-1] = models[words[-1].lower()]
+        else:
+            lines.append(line)
+            continue
+        lines.append(" ".join(words))
+    missing = [model for model in models if model not in instances]
+    if not found or missing:
+        raise ValueError(f"{name}: subcircuit or instances of {' '.join(missing)} not found")
+    return lines, instances
+
+
+def sensed_analog(analog, array, switches):
+    """analog_walk: each element line split at the switches, with a 0 V source across the cut."""
+    lines, instances = copy_subckt(analog, "analog", {"array": "array", "switches": "switches"})
+    array_ports, switch_ports = subckt_ports(array, "array"), subckt_ports(switches, "switches")
+    array_nets = lines[instances["array"]].split()[1:-1]
+    switch_words = lines[instances["switches"]].split()
+    sources = ["* element currents at the array's port"]
+    for element in ELEMENTS:
+        net = array_nets[array_ports.index(element)]
+        position = 1 + switch_ports.index(element)
+        if switch_words[position] != net:
+            raise ValueError(f"element {element}: the array drives {net}, the switch takes {switch_words[position]}")
+        switch_words[position] = f"{net}_switch"
+        sources.append(f"vsense_{element.lower()} {net}_switch {net} 0")
+    lines[instances["switches"]] = " ".join(switch_words)
+    ends = max(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    return lines[:ends] + sources + lines[ends:]
+
+
+def verilog_ports(verilog, module):
+    """Inputs and outputs of a Verilog module in declaration order, vector bits MSB first, as
+    d_cosim maps them."""
+    body = re.search(rf"\bmodule\s+{module}\b(.*?)\bendmodule\b", verilog, re.S)
+    if not body:
+        raise ValueError(f"no module {module} in the Verilog")
+    ports = {"input": [], "output": []}
+    for direction, msb, lsb, name in re.findall(r"^\s*(input|output)\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*;",
+                                                body.group(1), re.M):
+        if msb:
+            step = -1 if int(msb) >= int(lsb) else 1
+            ports[direction] += [f"{name}{bit}" for bit in range(int(msb), int(lsb) + step, step)]
+        else:
+            ports[direction].append(name)
+    if not ports["input"] or not ports["output"]:
+        raise ValueError(f"module {module} has no inputs or no outputs")
+    return ports["input"], ports["output"]
+
+
+def cosim_sequencer(instance, spice_ports, verilog):
+    """The sequencer as d_cosim with bridges, on the nets of its transistor instance."""
+    words = instance.split()
+    nets = dict(zip(spice_ports, words[1:-1]))
+    inputs, outputs = verilog_ports(verilog, "sequencer")
+    unknown = [port for port in inputs + outputs if port not in nets]
+    if unknown or len(nets) != len(words) - 2:
+        raise ValueError(f"sequencer ports do not match its SPICE instance: {' '.join(unknown)}")
+
+    def bits(ports):
+        return " ".join(f"sequencer_{port.lower()}" for port in ports)
+
+    lines = ["* sequencer in Icarus, inputs read at VDDD/2 and outputs through 1 kOhm",
+             f"asequencer_in [{' '.join(nets[port] for port in inputs)}] [{bits(inputs)}] walk_sampler",
+             f"asequencer [{bits(inputs)}] [{bits(outputs)}] walk_sequencer",
+             f"asequencer_out [{bits(outputs)}] [{' '.join(f'sequencer_{port.lower()}_drive' for port in outputs)}]"
+             " walk_driver"]
+    lines += [f"rsequencer_{port.lower()} sequencer_{port.lower()}_drive {nets[port]} 1k" for port in outputs]
+    return lines
+
+
+def walk_top(spice, built, verilog):
+    """Netlist of taffeta_walk and the walk copies below it. spice holds the hand-written levels
+    and built the block netlists, each as {name: text}."""
+    analog = sensed_analog(spice["analog"], built["array"], built["switches"])
+    core, _ = copy_subckt(spice["core"], "core", {"analog": "analog_walk"})
+    converter, _ = copy_subckt(spice["converter"], "converter", {"core": "core_walk"})
+    top, instances = copy_subckt(spice["taffeta"], "taffeta", {"converter": "converter_walk", "sequencer": ""})
+    at = instances["sequencer"]
+    sequencer = cosim_sequencer(logical_lines(spice["taffeta"])[at], subckt_ports(built["sequencer"], "sequencer"),
+                                verilog)
+    top = top[:at] + sequencer + top[at + 1:]
+    return "\n".join(analog + [""] + core + [""] + converter + [""] + top) + "\n"
 
 
 # stimulus files
@@ -148,7 +296,7 @@ def ramp_stimulus():
 
 def codes_stimulus():
     times = [index * CODE_PERIOD for index in range(len(CODES))]
-    return code_sources(CODES, times) + clock_source(CODE_PERIOD)
+    return code_sources(CODES, times) + clock_source(CODE_PERIOD) + f".csparam codes_stop = {codes_stop() + 50e-9:.6g}\n"
 
 
 def codes_stop():
@@ -156,38 +304,106 @@ def codes_stop():
 
 
 def step_stimulus():
-    codes = STEP_CODES + [RACE_CODE, 0x7F, 0x80]
-    times = [index * CODE_PERIOD for index in range(len(STEP_CODES))] + [RACE_AT, 10 * CODE_PERIOD, HOLD_AT]
-    return code_sources(codes, times) + clock_source(CODE_PERIOD)
+    codes = [code for _, code in STEP_EVENTS]
+    times = [time for time, _ in STEP_EVENTS]
+    release = STEP_AT + CODE_PERIOD
+    breaks = [(release + index * BREAK_SPACING, 0) for index in range(int(SETTLE_WINDOW / BREAK_SPACING) + 2)]
+    return (code_sources(codes, times) + clock_source(CODE_PERIOD)
+            + "* time-step limit while the step settles, on a node of its own\n"
+            + pwl("VBREAK", "breaks", [(0, 0)] + breaks) + "RBREAK breaks 0 1k\n"
+            + f".csparam step_stop = {STEP_END:.6g}\n")
 
 
-def power_stimulus():
-    codes = [0x00, 0xFF] * 11
-    times = [index * CODE_PERIOD for index in range(len(codes))]
-    return code_sources(codes, times) + clock_source(CODE_PERIOD)
+def unit_drains(array):
+    """Unit drain nets under each element line, from the array's netlist: every device with its gate
+    on VBC is a cascode, its drain an element port and its source the drain of the unit below."""
+    ports = subckt_ports(array, "array")
+    drains = {element: [] for element in ELEMENTS}
+    for line in logical_lines(array):
+        words = line.split()
+        if len(words) > 4 and words[0][0].lower() in "xm" and words[2].upper() == "VBC" and words[1] in ELEMENTS:
+            drains[words[1]].append(words[3].lower())
+    empty = [element for element, nets in drains.items() if not nets]
+    if empty or ports[3:] != ELEMENTS:
+        raise ValueError(f"array netlist: no cascodes found under {' '.join(empty) or 'its element ports'}")
+    return drains
+
+
+POWER_ANALOG = "xdut.xconverter.xcore.xanalog"
+
+
+def power_stimulus(array):
+    times = [index * CODE_PERIOD for index in range(len(POWER_CODES))]
+    lines = [f"v({POWER_ANALOG}.line_{element.lower()})" for element in ELEMENTS]
+    drains = [f"v({POWER_ANALOG}.xarray.{net})" for nets in unit_drains(array).values() for net in nets]
+    return (code_sources(POWER_CODES, times) + clock_source(CODE_PERIOD)
+            + f".csparam power_stop = {POWER_END:.6g}\n"
+            + ".save vdda#branch vddd#branch viref#branch\n"
+            + ".save " + " ".join(lines) + "\n"
+            + "".join(f".save {' '.join(drains[index:index + 16])}\n" for index in range(0, len(drains), 16)))
+
+
+def thermometer(code):
+    """Elements on at a code in normal operation: B_j = code[j], U_k = (code[7:4] >= k)."""
+    return {element for element in ELEMENTS
+            if (element.startswith("B") and (code >> int(element[1:])) & 1)
+            or (element.startswith("U") and code >> 4 >= int(element[1:]))}
+
+
+def level_sources(code):
+    """D0..D7 sources (nodes d0_drive..d7_drive) held at one code."""
+    return "".join(f"VD{bit} d{bit}_drive 0 {{vddd*{(code >> bit) & 1}}}\n" for bit in range(8))
 
 
 def walk_stimulus():
     clock = clock_source(WALK_CLOCK)
     reset = pwl("VRST", "rst_drive", [(0, 0), (WALK_RESET, 0), (WALK_RESET + EDGE, "{vddd}")])
     test = pwl("VTEST", "test_drive", [(0, 0), (WALK_TEST, 0), (WALK_TEST + EDGE, "{vddd}")])
-    return clock + reset + test + walk_saves()
+    return clock + reset + test + level_sources(0) + f".csparam walk_stop = {WALK_END:.6g}\n" + walk_saves()
 
 
-STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "power": power_stimulus, "walk": walk_stimulus,
-           "op": op_saves}
+def walkexit_stimulus():
+    clock = clock_source(WALK_CLOCK)
+    reset = pwl("VRST", "rst_drive", [(0, 0), (WALK_RESET, 0), (WALK_RESET + EDGE, "{vddd}")])
+    test = pwl("VTEST", "test_drive", [(0, 0), (WALK_TEST, 0), (WALK_TEST + EDGE, "{vddd}"),
+                                       (EXIT_AT - EDGE / 2, "{vddd}"), (EXIT_AT + EDGE / 2, 0)])
+    saves = " ".join(f"v({WALK_CORE}.{side}{index})" for side in ("gp", "gn") for index in range(len(ELEMENTS)))
+    return (clock + reset + test + level_sources(EXIT_CODE) + f".csparam walk_stop = {EXIT_END:.6g}\n"
+            + f".save v(test) {saves}\n")
 
 
-def write_stimuli(folder):
+STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "walk": walk_stimulus,
+           "walkexit": walkexit_stimulus, "op": op_saves}
+
+
+def write_stimuli(folder, array):
+    """Every bench's stimulus file; the power bench's probes follow the array's netlist."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, make in STIMULI.items():
-        text = f"* {name} bench stimulus, written by taffeta/benches.py\n" + make()
-        (folder / f"{name}.spice").write_text(text)
+    texts = {name: make() for name, make in STIMULI.items()}
+    texts["power"] = power_stimulus(array)
+    for name, text in texts.items():
+        (folder / f"{name}.spice").write_text(f"* {name} bench stimulus, written by taffeta/benches.py\n" + text)
+
+
+def write_walk_top(build):
+    """build/stim/walk_top.spice from the levels in spice/ and the block and sequencer netlists in build/."""
+    build = Path(build)
+    root = Path(__file__).resolve().parent.parent
+    spice = {name: (root / "spice" / f"{name}.spice").read_text() for name in ("analog", "core", "converter", "taffeta")}
+    built = {name: (build / "spice" / f"{name}.spice").read_text() for name in ("array", "switches", "sequencer")}
+    verilog = (build / "synth" / "sequencer.v").read_text()
+    text = "* walk top, written by taffeta/benches.py\n" + walk_top(spice, built, verilog)
+    (build / "stim" / "walk_top.spice").write_text(text)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        print("usage: python3 -m taffeta.benches STIMULUS_FOLDER", file=sys.stderr)
+        print("usage: python3 -m taffeta.benches BUILD_FOLDER", file=sys.stderr)
         sys.exit(2)
-    write_stimuli(sys.argv[1])
+    try:
+        write_stimuli(Path(sys.argv[1]) / "stim", (Path(sys.argv[1]) / "spice" / "array.spice").read_text())
+        write_walk_top(sys.argv[1])
+    except (OSError, ValueError) as error:
+        print(f"benches: walk top: {error}", file=sys.stderr)
+        sys.exit(1)

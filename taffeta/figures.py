@@ -11,12 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from taffeta.benches import (
-    AVERAGE, BAND, CODE_PERIOD, CODES, HOLD_AT, OP_ANALOG, RACE_AT, RAMP_SUBSTEPS, STEP_INDEX, UNITS,
-    WALK_CLOCK, WALK_CORE, WALK_HOLD, WALK_SWITCHES, device,
+    AVERAGE, BAND, CODE_PERIOD, CODES, EXIT_CLOCKS, EXIT_CODE, EXIT_STEP, HOLD_AT, OP_ANALOG, POWER_ANALOG,
+    POWER_AVERAGE_FROM, RACE_AT, RAMP_SUBSTEPS, SETTLE_WINDOW, STEP_AT, THERMAL_VOLTS_PER_KELVIN, UNITS,
+    WALK_CLOCK, WALK_CORE, WALK_HOLD, WALK_STEPS, WALK_TEST, device, sense_current, thermometer, unit_drains,
 )
 from taffeta.measure import (
     ELEMENTS, MeasureError, crossing, largest_excursion, linearity, pick, read_named, read_vectors,
-    selection_errors, settling_time, walk_errors, walk_step_code, window_mean, worst,
+    selection_errors, settling_time, switch_states, walk_errors, walk_step_code, window_mean, worst,
 )
 
 
@@ -49,14 +50,26 @@ def codes_figures(folder):
     return {"inl_lsb": abs(worst(inl.values())), "dnl_lsb": abs(worst(dnl.values())), "lsb_mv": lsb * 1e3}
 
 
+STEP_LINE = "xdut.xcore.xanalog.line_u8"
+STEP_VSWH = "xdut.xcore.vswh"
+
+
 def step_figures(folder):
-    """Settling of 0x7F to 0x80, the code race and the common-source dip."""
-    time, (vout, clk, line) = read_vectors(folder / "step.txt", 3)
+    """Settling and glitch of 0x7F to 0x80, the code race and hold, the common-source dip and the
+    droop of the switch drivers' rail."""
+    vectors = read_named(folder / "step.txt")
+    time = vectors["scale"]
+    vout = pick(vectors, "outn") - pick(vectors, "outp")
+    clk, line = pick(vectors, "clk"), pick(vectors, STEP_LINE)
     vddd = float(clk.max())
-    release = crossing(time, clk, vddd / 2, (STEP_INDEX + 0.75) * CODE_PERIOD, rising=False)
-    # the step is judged up to the next clock edge, whose own feedthrough is no part of it
-    stop = release + 0.45 * CODE_PERIOD
+    register = crossing(time, clk, vddd / 2, STEP_AT, rising=True)
+    release = crossing(time, clk, vddd / 2, register, rising=False)
+    stop = release + SETTLE_WINDOW
     settle = settling_time(time, vout, release, stop, BAND)
+    settled = window_mean(time, vout, stop - SETTLE_WINDOW / 10, stop)
+    inside = (time >= register) & (time <= stop)
+    glitch = float(np.max(np.abs(vout[inside] - settled)))
+
     race_edge = crossing(time, clk, vddd / 2, RACE_AT - CODE_PERIOD / 4, rising=True)
     race_release = crossing(time, clk, vddd / 2, race_edge, rising=False)
     early = largest_excursion(time, vout, race_edge, race_release)
@@ -64,11 +77,16 @@ def step_figures(folder):
     hold_release = crossing(time, clk, vddd / 2, hold_edge, rising=False)
     before = window_mean(time, vout, hold_edge - 0.1 * CODE_PERIOD, hold_edge)
     after = window_mean(time, vout, hold_release + 0.4 * CODE_PERIOD, hold_release + 0.49 * CODE_PERIOD)
+
     settled_line = window_mean(time, line, stop - 0.05 * CODE_PERIOD, stop)
-    inside = (time >= release) & (time <= release + 0.3 * CODE_PERIOD)
-    dip = settled_line - float(line[inside].min())
-    return {"settle_ns": settle * 1e9, "early_mv": early * 1e3, "hold_mv": abs(after - before) * 1e3,
-            "cs_dip_mv": dip * 1e3}
+    dip = settled_line - float(line[(time >= release) & (time <= release + 0.3 * CODE_PERIOD)].min())
+
+    if STEP_VSWH not in vectors:
+        raise MeasureError(f"v({STEP_VSWH}) is not in step.txt: the core has no VSWH rail to judge")
+    vswh = vectors[STEP_VSWH]
+    droop = window_mean(time, vswh, register - 0.1 * CODE_PERIOD, register) - float(vswh[inside].min())
+    return {"settle_ns": settle * 1e9, "glitch_mv": glitch * 1e3, "early_mv": early * 1e3,
+            "hold_mv": abs(after - before) * 1e3, "cs_dip_mv": dip * 1e3, "vswh_droop_mv": droop * 1e3}
 
 
 def fs_figures(folder):
@@ -85,14 +103,37 @@ def fs_figures(folder):
     return {"ifs_ua": full_scale[0] * 1e6, "hold_shift_pct": shift * 100}
 
 
-def power_figures(folder):
-    """Supply current averaged over whole code periods: VDDA, VDDD and IREF."""
-    time, currents = read_vectors(folder / "power.txt", 3)
-    start, stop = 2 * CODE_PERIOD, 22 * CODE_PERIOD
-    parts = [window_mean(time, current, start, stop) for current in currents]
+ARRAY_NETLIST = Path(__file__).resolve().parent.parent / "build" / "spice" / "array.spice"
+
+
+def power_figures(folder, array_netlist=ARRAY_NETLIST):
+    """Supply current averaged over whole code periods (VDDA, VDDD and IREF), and the element lines'
+    lowest margin above what the cascodes need over the toggling."""
+    vectors = read_named(folder / "power.txt")
+    time = vectors["scale"]
+    start = POWER_AVERAGE_FROM
+    stop = start + 2 * CODE_PERIOD * ((time[-1] - start) // (2 * CODE_PERIOD))
+    if stop <= start:
+        raise MeasureError("the power run holds no whole toggling period")
+    parts = [window_mean(time, -pick(vectors, f"{supply}#branch"), start, stop) for supply in ("vdda", "vddd", "viref")]
     if min(parts) <= 0:
         raise MeasureError("a supply current is not positive")
-    return {"idd_ua": sum(parts) * 1e6, "idda_ua": parts[0] * 1e6, "iddd_ua": parts[1] * 1e6}
+
+    try:
+        drains = unit_drains(Path(array_netlist).read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"unit drains: {error}") from None
+    kelvin = float(np.mean(pick(vectors, "celsius"))) + 273.15
+    need = 4 * THERMAL_VOLTS_PER_KELVIN * kelvin
+    toggling = time >= CODE_PERIOD / 2
+    margins = []
+    for element, nets in drains.items():
+        line = pick(vectors, f"{POWER_ANALOG}.line_{element.lower()}")
+        for net in nets:
+            headroom = line - pick(vectors, f"{POWER_ANALOG}.xarray.{net}")
+            margins.append(float(headroom[toggling].min()) - need)
+    return {"idd_ua": sum(parts) * 1e6, "idda_ua": parts[0] * 1e6, "iddd_ua": parts[1] * 1e6,
+            "line_margin_mv": min(margins) * 1e3}
 
 
 def op_figures(folder):
@@ -144,41 +185,39 @@ def walk_steps(runs):
     return steps
 
 
+def walk_gates(vectors):
+    """GP and GN of every element in the walk top, and the VDDD level they swing to."""
+    gp = [pick(vectors, f"{WALK_CORE}.gp{index}") for index in range(len(ELEMENTS))]
+    gn = [pick(vectors, f"{WALK_CORE}.gn{index}") for index in range(len(ELEMENTS))]
+    return gp, gn, float(max(signal.max() for signal in gp + gn))
+
+
 def walk_figures(folder):
-    """Walk error against the probed element currents, and the switch states of every step."""
+    """Walk error against the element currents probed at the array, and the switch states of every step."""
     vectors = read_named(folder / "walk.txt")
     time = vectors["scale"]
-    core = WALK_CORE
-    switches = WALK_SWITCHES
     # the tester sources the pin current into OUTP
-    pin = -pick(vectors, "i(vforce)" if "i(vforce)" in vectors else "vforce#branch")
+    pin = -pick(vectors, "vforce#branch")
     sequencer = [pick(vectors, name) for name in ["xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]]
-    elements = [pick(vectors, device(switches, f"xmp{index}", "ids")) + pick(vectors, device(switches, f"xmn{index}", "ids"))
-                for index in range(len(ELEMENTS))]
-    gp = [pick(vectors, f"{core}.gp{index}") for index in range(len(ELEMENTS))]
-    gn = [pick(vectors, f"{core}.gn{index}") for index in range(len(ELEMENTS))]
-    vddd = float(max(signal.max() for signal in gp + gn))
+    elements = [pick(vectors, sense_current(element)) for element in ELEMENTS]
+    gp, gn, vddd = walk_gates(vectors)
     steps = walk_steps(walk_states(time, sequencer, vddd))
-    missing = [name for name in ["off"] + ELEMENTS if name not in steps]
+    missing = [name for name in WALK_STEPS if name not in steps]
     if missing:
         raise MeasureError(f"walk steps not seen: {' '.join(missing)}")
 
     pin_current, element_current, gates_high, expected = {}, {}, {}, {}
     for name, (start, stop) in steps.items():
-        # the switches hold a step from one to two clocks after the sequencer moves
-        window = (stop - 1.0 * WALK_CLOCK, stop + 0.9 * WALK_CLOCK)
+        # The switches hold a step from one to two clocks after the sequencer moves. The window is
+        # two whole clock periods away from any edge, so the charge of each clock edge cancels.
+        window = (stop - 1.25 * WALK_CLOCK, stop + 0.75 * WALK_CLOCK)
         pin_current[name] = window_mean(time, pin, *window)
         if name != "off":
-            index = ELEMENTS.index(name)
-            element_current[name] = window_mean(time, elements[index], *window)
-        gates_high[name] = set()
-        for index, element in enumerate(ELEMENTS):
-            high = np.interp(window[1], time, gp[index]) > vddd / 2
-            low = np.interp(window[1], time, gn[index]) < vddd / 2
-            if high and low:
-                gates_high[name].add(element)
-            elif high or low:
-                gates_high[name].add(element + "?")
+            element_current[name] = window_mean(time, elements[ELEMENTS.index(name)], *window)
+        on = switch_states([np.interp(window[1], time, signal) for signal in gp],
+                           [np.interp(window[1], time, signal) for signal in gn], vddd)
+        gates_high[name] = {element if state == 1 else element + "?"
+                            for element, state in zip(ELEMENTS, on) if state != 0}
         expected[name] = None if name == "off" else name
 
     lsb = sum(element_current.values()) / 255
@@ -187,8 +226,32 @@ def walk_figures(folder):
     return {"err_lsb": abs(worst(errors.values())), "select_errors": len(wrong), "lsb_na": lsb * 1e9}
 
 
+def walkexit_figures(folder):
+    """Switch gates after TEST falls in the middle of a unary step, against the firmware code's thermometer."""
+    vectors = read_named(folder / "walkexit.txt")
+    time = vectors["scale"]
+    gp, gn, vddd = walk_gates(vectors)
+    fall = crossing(time, pick(vectors, "test"), vddd / 2, WALK_TEST + WALK_CLOCK, rising=False)
+    states = np.array(switch_states(gp, gn, vddd))
+
+    before = states[:, np.searchsorted(time, fall - 0.25 * WALK_CLOCK)]
+    if [element for element, state in zip(ELEMENTS, before) if state != 0] != [EXIT_STEP]:
+        raise MeasureError(f"the walk does not hold {EXIT_STEP} alone when TEST falls")
+    want = np.array([[1 if element in thermometer(EXIT_CODE) else 0] for element in ELEMENTS])
+    wrong = np.any(states != want, axis=0)
+    after = time >= fall + EXIT_CLOCKS * WALK_CLOCK
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the run ends too soon after TEST falls")
+
+    figures = {"exit_errors": int(np.count_nonzero(np.any(states[:, after] != want, axis=1)))}
+    if not wrong[-1]:
+        last = time[np.flatnonzero(wrong)[-1]] if wrong.any() else fall
+        figures["exit_clocks"] = (last - fall) / WALK_CLOCK
+    return figures
+
+
 POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs": fs_figures,
-        "power": power_figures, "walk": walk_figures, "op": op_figures}
+        "power": power_figures, "walk": walk_figures, "walkexit": walkexit_figures, "op": op_figures}
 
 
 def print_figures(values):

@@ -201,6 +201,18 @@ def walk_errors(pin_current, element_current, lsb):
     return {name: (pin_current[name] - pin_current["off"] - element_current[name]) / lsb for name in ELEMENTS}
 
 
+def switch_states(gp, gn, level):
+    """State of each switch pair: 1 where it steers to OUTP (GP high, GN low), 0 where it steers to
+    OUTN, and -1 for any other pair of gate voltages. Accepts scalars or waveforms."""
+    states = []
+    for high, low in zip(gp, gn):
+        high, low = np.asarray(high) > level / 2, np.asarray(low) > level / 2
+        states.append(np.where(high & ~low, 1, np.where(~high & low, 0, -1)))
+    if len(states) != len(ELEMENTS):
+        raise MeasureError(f"{len(states)} switch pairs, expected {len(ELEMENTS)}")
+    return states
+
+
 def selection_errors(gates_high, expected):
     """Steps whose switch gates differ from the one element expected on.
 

@@ -219,28 +219,47 @@ def test_codes_figures(tmp_path):
     assert values["lsb_mv"] == pytest.approx(2.0, abs=0.01)
 
 
-def step_waveforms(race_move, hold_move=0.0):
+def step_table(race_move=0.0, hold_move=0.0, glitch=0.0, droop=0.02):
+    """A synthetic step run: the output settles with TAU after the release, then the race and hold steps."""
     period = benches.CODE_PERIOD
     time = np.arange(0, benches.STEP_END, 1e-9)
     clk = np.where((time % period) >= period / 2, 1.2, 0.0)
-    release = (benches.STEP_INDEX + 1) * period
+    release = benches.STEP_AT + period
     vout = 254e-3 + 2e-3 * (time >= release) * (1 - np.exp(-np.clip(time - release, 0, None) / TAU))
-    vout[time >= release + 2 * period] = 254e-3
+    vout[time >= release + period] = 254e-3
+    vout[(time > release + 300e-9) & (time < release + 303e-9)] += glitch
     vout[(time > benches.RACE_AT + 50e-9) & (time < benches.RACE_AT + 60e-9)] += race_move
-    vout[time > 13 * period + 10e-9] += hold_move
+    vout[time > benches.HOLD_AT + 0.5 * period + 10e-9] += hold_move
     line = 0.6 - 0.1 * ((time > release) & (time < release + 20e-9))
-    return time, [vout, clk, line]
+    vswh = 0.9 - droop * ((time > release + 2e-9) & (time < release + 30e-9))
+    return {"time": time, "outn": vout / 2, "outp": -vout / 2, "clk": clk, figures.STEP_LINE: line,
+            figures.STEP_VSWH: vswh}
 
 
 @pytest.mark.parametrize("hold_move", [0.0, -2e-3])
 def test_step_figures(tmp_path, hold_move):
-    time, vectors = step_waveforms(3e-3, hold_move)
-    write_vectors(tmp_path / "step.txt", time, vectors)
+    write_named(tmp_path / "step.txt", step_table(3e-3, hold_move))
     values = figures.step_figures(tmp_path)
     assert values["hold_mv"] == pytest.approx(abs(hold_move) * 1e3, abs=0.01)
     assert values["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
     assert values["early_mv"] == pytest.approx(3.0, abs=0.01)
     assert values["cs_dip_mv"] == pytest.approx(100, abs=0.5)
+    assert values["vswh_droop_mv"] == pytest.approx(20, abs=0.01)
+    assert values["glitch_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("glitch", [5e-3, -7e-3])
+def test_step_glitch_from_the_settled_value(tmp_path, glitch):
+    write_named(tmp_path / "step.txt", step_table(glitch=glitch))
+    assert figures.step_figures(tmp_path)["glitch_mv"] == pytest.approx(abs(glitch) * 1e3, abs=0.01)
+
+
+def test_step_without_the_switch_rail_fails(tmp_path):
+    table = step_table()
+    del table[figures.STEP_VSWH]
+    write_named(tmp_path / "step.txt", table)
+    with pytest.raises(MeasureError, match="VSWH"):
+        figures.step_figures(tmp_path)
 
 
 def test_fs_figures(tmp_path):
@@ -257,11 +276,65 @@ def test_fs_figures_refuse_a_falling_current(tmp_path):
         figures.fs_figures(tmp_path)
 
 
-def test_power_figures(tmp_path):
-    time = np.linspace(0, 23e-6, 2301)
-    write_vectors(tmp_path / "power.txt", time, [np.full_like(time, 13e-6), np.full_like(time, 1e-6),
-                                                 np.full_like(time, 1.6e-6)])
-    assert figures.power_figures(tmp_path)["idd_ua"] == pytest.approx(15.6)
+def array_netlist():
+    """A cut-down array: one cascode and unit under each element line."""
+    ports = " ".join(ELEMENTS)
+    lines = [f".subckt array VSS VBN VBC {ports}"]
+    for index, element in enumerate(ELEMENTS):
+        lines.append(f"XMC_{index}_ {element} VBC TAIL_{index}_ VSS sg13_lv_nmos w=1u l=4u")
+        lines.append(f"XMS_{index}_ TAIL_{index}_ VBN VSS VSS sg13_lv_nmos w=1u l=40u")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def power_table(worst_element, worst_volts, celsius=27.0):
+    time = np.linspace(0, benches.POWER_END, 8051)
+    table = {"time": time, "vdda#branch": np.full_like(time, -13e-6), "vddd#branch": np.full_like(time, -1e-6),
+             "viref#branch": np.full_like(time, -1.6e-6), "celsius": np.full_like(time, celsius)}
+    for index, element in enumerate(ELEMENTS):
+        line = np.full_like(time, 0.45)
+        if element == worst_element:
+            line[(time > 3e-6) & (time < 3.1e-6)] = 0.1 + worst_volts
+        table[f"{benches.POWER_ANALOG}.line_{element.lower()}"] = line
+        table[f"{benches.POWER_ANALOG}.xarray.tail_{index}_"] = np.full_like(time, 0.1)
+    return table
+
+
+@pytest.mark.parametrize("first, second", [("B1", "U9"), ("U9", "B1")])
+def test_power_figures(tmp_path, first, second):
+    (tmp_path / "array.spice").write_text(array_netlist())
+    table = power_table(first, 0.2)
+    table[f"{benches.POWER_ANALOG}.line_{second.lower()}"][100:110] = 0.1 + 0.25
+    write_named(tmp_path / "power.txt", table)
+    values = figures.power_figures(tmp_path, tmp_path / "array.spice")
+    assert values["idd_ua"] == pytest.approx(15.6)
+    assert values["iddd_ua"] == pytest.approx(1.0)
+    thermal = 4 * 1.380649e-23 * 300.15 / 1.602176634e-19
+    assert values["line_margin_mv"] == pytest.approx((0.2 - thermal) * 1e3, abs=0.01)
+
+
+def test_power_figures_refuse_a_missing_unit_drain(tmp_path):
+    (tmp_path / "array.spice").write_text(array_netlist())
+    table = power_table("B0", 0.2)
+    del table[f"{benches.POWER_ANALOG}.xarray.tail_7_"]
+    write_named(tmp_path / "power.txt", table)
+    with pytest.raises(MeasureError, match="tail_7_"):
+        figures.power_figures(tmp_path, tmp_path / "array.spice")
+
+
+def test_power_figures_refuse_an_array_without_cascodes(tmp_path):
+    (tmp_path / "array.spice").write_text(array_netlist().replace(" VBC TAIL_3_", " VBN TAIL_3_"))
+    write_named(tmp_path / "power.txt", power_table("B0", 0.2))
+    with pytest.raises(MeasureError, match="B3"):
+        figures.power_figures(tmp_path, tmp_path / "array.spice")
+
+
+def test_power_figures_refuse_a_short_run(tmp_path):
+    (tmp_path / "array.spice").write_text(array_netlist())
+    table = power_table("B0", 0.2)
+    keep = table["time"] < 3.5e-6
+    write_named(tmp_path / "power.txt", {name: vector[keep] for name, vector in table.items()})
+    with pytest.raises(MeasureError, match="whole"):
+        figures.power_figures(tmp_path, tmp_path / "array.spice")
 
 
 def write_named(path, vectors):
@@ -272,22 +345,18 @@ def write_named(path, vectors):
             stream.write(" ".join(f"{vectors[name][index]:.12e}" for name in names) + "\n")
 
 
-def ids(side, index):
-    return benches.device(benches.WALK_SWITCHES, f"{side}{index}", "ids")
-
-
 def walk_table(crossed):
-    """A synthetic walk: the sequencer's outputs, the tester's pin and the switches of every step."""
+    """A synthetic walk: the sequencer's outputs, the tester's pin, the probed element currents and
+    the switch gates of every step."""
     clock, vddd = benches.WALK_CLOCK, 1.2
     steps = [("off", 0, False)] + [(name, *walk_step_code(name)) for name in ELEMENTS]
     time = np.arange(0, benches.WALK_TEST + (len(steps) + 4) * benches.WALK_HOLD * clock, 5e-9)
     table = {"time": time, "vforce#branch": np.full_like(time, -1e-6)}
     names = ["xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]
     table.update({name: np.zeros_like(time) for name in names})
-    for index in range(19):
+    for index, element in enumerate(ELEMENTS):
         current = 50e-9 * (1 << index if index < 4 else 16)
-        table[ids("xmp", index)] = np.zeros_like(time)
-        table[ids("xmn", index)] = np.full_like(time, current)
+        table[benches.sense_current(element)] = np.full_like(time, current)
         table[f"{benches.WALK_CORE}.gp{index}"] = np.zeros_like(time)
         table[f"{benches.WALK_CORE}.gn{index}"] = np.full_like(time, vddd)
     first = benches.WALK_TEST + 3 * clock
@@ -303,9 +372,8 @@ def walk_table(crossed):
             continue
         index = ELEMENTS.index(name)
         on = crossed.get(index, index)
-        current = table[ids("xmn", index)][0]
+        current = table[benches.sense_current(name)][0]
         table["vforce#branch"][analog] -= current + (2e-9 if name == "U3" else 0)
-        table[ids("xmp", index)][analog], table[ids("xmn", index)][analog] = current, 0
         table[f"{benches.WALK_CORE}.gp{on}"][analog], table[f"{benches.WALK_CORE}.gn{on}"][analog] = vddd, 0
     return table
 
@@ -317,6 +385,14 @@ def test_walk_figures(tmp_path):
     assert values["err_lsb"] == pytest.approx(2e-9 / lsb, rel=0.01)
     assert values["lsb_na"] == pytest.approx(50, rel=0.01)
     assert values["select_errors"] == 0
+
+
+def test_walk_error_takes_its_sign_from_the_pin(tmp_path):
+    table = walk_table({})
+    table["vforce#branch"] = -2e-6 - (table["vforce#branch"] + 1e-6)
+    write_named(tmp_path / "walk.txt", table)
+    # the pin now falls where an element turns on, so every element reads twice its current low
+    assert figures.walk_figures(tmp_path)["err_lsb"] == pytest.approx(2 * 16 + 2e-9 / 50e-9, rel=0.01)
 
 
 def test_walk_figures_catch_crossed_unary_elements(tmp_path):
@@ -334,10 +410,74 @@ def test_walk_figures_refuse_a_short_run(tmp_path):
 
 def test_walk_figures_refuse_a_missing_probe(tmp_path):
     table = walk_table({})
-    del table[ids("xmp", 7)]
+    del table[benches.sense_current("U7")]
     write_named(tmp_path / "walk.txt", table)
-    with pytest.raises(MeasureError, match="missing"):
+    with pytest.raises(MeasureError, match="vsense_u7"):
         figures.walk_figures(tmp_path)
+
+
+def exit_table(delay, between=None):
+    """Gates of a walk exit: U5 alone until `delay` clocks after TEST falls, then the firmware
+    code's thermometer, with an optional wrong state `between` for the clock before."""
+    clock, vddd = benches.WALK_CLOCK, 1.2
+    time = np.arange(0, benches.EXIT_END, 1e-9)
+    fall = benches.EXIT_AT
+    table = {"time": time, "test": np.where((time > benches.WALK_TEST) & (time < fall), vddd, 0.0)}
+    final = benches.thermometer(benches.EXIT_CODE)
+    for index, element in enumerate(ELEMENTS):
+        on = np.where(time < fall + delay * clock, element == "U5", element in final)
+        if between is not None:
+            middle = (time >= fall + (delay - 1) * clock) & (time < fall + delay * clock)
+            on = np.where(middle, element in between, on)
+        table[f"{benches.WALK_CORE}.gp{index}"] = vddd * on
+        table[f"{benches.WALK_CORE}.gn{index}"] = vddd * (1 - on)
+    return table
+
+
+def test_walk_exit_within_three_clocks(tmp_path):
+    write_named(tmp_path / "walkexit.txt", exit_table(2.6))
+    values = figures.walkexit_figures(tmp_path)
+    assert values["exit_errors"] == 0
+    assert values["exit_clocks"] == pytest.approx(2.6, abs=0.01)
+
+
+def test_walk_exit_late_counts_every_element_still_wrong(tmp_path):
+    write_named(tmp_path / "walkexit.txt", exit_table(3.6))
+    values = figures.walkexit_figures(tmp_path)
+    # B0, B1 and U1 to U12 are on at 0xC3, and U5 was on already
+    assert values["exit_errors"] == 13
+    assert values["exit_clocks"] == pytest.approx(3.6, abs=0.01)
+
+
+def test_walk_exit_catches_the_firmware_code_taken_one_hot(tmp_path):
+    write_named(tmp_path / "walkexit.txt", exit_table(4.2, between={"B0", "B1", "U12"}))
+    assert figures.walkexit_figures(tmp_path)["exit_errors"] == 14
+
+
+def test_walk_exit_that_never_ends_prints_no_latency(tmp_path):
+    table = exit_table(2.0)
+    table[f"{benches.WALK_CORE}.gp3"][-5:] = 1.2
+    table[f"{benches.WALK_CORE}.gn3"][-5:] = 0.0
+    write_named(tmp_path / "walkexit.txt", table)
+    values = figures.walkexit_figures(tmp_path)
+    assert values["exit_errors"] == 1 and "exit_clocks" not in values
+
+
+def test_walk_exit_refuses_a_walk_not_in_its_step(tmp_path):
+    table = exit_table(2.0)
+    table[f"{benches.WALK_CORE}.gp8"][:] = 0.0
+    table[f"{benches.WALK_CORE}.gn8"][:] = 1.2
+    write_named(tmp_path / "walkexit.txt", table)
+    with pytest.raises(MeasureError, match="U5"):
+        figures.walkexit_figures(tmp_path)
+
+
+def test_walk_exit_refuses_a_missing_test_input(tmp_path):
+    table = exit_table(2.0)
+    del table["test"]
+    write_named(tmp_path / "walkexit.txt", table)
+    with pytest.raises(MeasureError, match="test"):
+        figures.walkexit_figures(tmp_path)
 
 
 def op_table(worst_switch, worst_unit):
@@ -377,11 +517,30 @@ def test_op_refuses_a_missing_device(tmp_path):
 
 
 def test_stimuli_are_written(tmp_path):
-    benches.write_stimuli(tmp_path)
+    benches.write_stimuli(tmp_path, array_netlist())
     text = (tmp_path / "codes.spice").read_text()
     assert text.count("PWL(") == 8 and "VCLK" in text
     assert "VTEST" in (tmp_path / "walk.spice").read_text()
     assert (tmp_path / "op.spice").read_text().count(".save") == 2 * 19 + 2 * 255
+    power = (tmp_path / "power.spice").read_text()
+    assert power.count(f"{benches.POWER_ANALOG}.xarray.tail_") == 19 and "line_u15)" in power
+
+
+def test_step_breakpoints_cover_the_settling_window():
+    line = next(line for line in benches.step_stimulus().splitlines() if line.startswith("VBREAK"))
+    times = [float(word) for word in line[line.index("(") + 1:-1].split()[0::2]]
+    release = benches.STEP_AT + benches.CODE_PERIOD
+    inside = [time for time in times if release <= time <= release + benches.SETTLE_WINDOW]
+    assert max(np.diff(inside)) <= benches.BREAK_SPACING * 1.001
+    assert inside[0] == release and inside[-1] >= release + benches.SETTLE_WINDOW - benches.BREAK_SPACING
+
+
+def test_walk_exit_falls_in_its_step_after_the_sampling_edge():
+    clock = benches.WALK_CLOCK
+    step = benches.WALK_STEPS.index(benches.EXIT_STEP)
+    start = benches.WALK_FIRST + step * benches.WALK_HOLD * clock
+    assert start + clock < benches.EXIT_AT < start + (benches.WALK_HOLD - 1) * clock
+    assert 0 < benches.EXIT_AT % clock < 0.1 * clock
 
 
 # command line
@@ -410,8 +569,10 @@ def test_fs_figures_refuse_two_holds(tmp_path):
 
 
 def test_step_ignores_the_next_clock_edge(tmp_path):
-    time, vectors = step_waveforms(0.0)
-    next_edge = (benches.STEP_INDEX + 2) * benches.CODE_PERIOD
-    vectors[0][(time > next_edge) & (time < next_edge + 5e-9)] += 3e-3
-    write_vectors(tmp_path / "step.txt", time, vectors)
-    assert figures.step_figures(tmp_path)["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
+    table = step_table()
+    next_edge = benches.STEP_AT + 1.5 * benches.CODE_PERIOD
+    table["outn"][(table["time"] > next_edge) & (table["time"] < next_edge + 5e-9)] += 3e-3
+    write_named(tmp_path / "step.txt", table)
+    values = figures.step_figures(tmp_path)
+    assert values["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
+    assert values["glitch_mv"] == pytest.approx(2.0, abs=0.01)
