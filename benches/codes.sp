@@ -9,7 +9,8 @@
 
 .control
 save v(outp) v(outn)
-tran 10n $&codes_stop 0 50n
+* A step limit of 50 or 20 ns stopped the run at slow with the model's NaN (design notes).
+tran 5n $&codes_stop 0 5n
 let vout = v(outn) - v(outp)
 wrdata codes.txt vout
 .endc

@@ -15,7 +15,7 @@ Xdut vdda vddd 0 iref clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 outp outn busy taff
 Cbusy busy 0 10f
 
 .control
-tran 10n $&power_stop 0 50n
+tran 10n $&power_stop 0 20n
 let celsius = 0 * time + $temp
 set wr_vecnames
 set wr_singlescale

@@ -15,7 +15,8 @@ Vtest test 0 PWL(0 0 4.2u 0 4.201u {vddd})
 set num_threads=1
 save vddd clk rst_n test t0 t1 t2 t3 t4 t5 t6 t7 tsel onehot busy
 
-tran 10n 12.5u 0 50n
+* A longer step limit stopped the run at slow with the model's NaN (design notes).
+tran 5n 12.5u 0 5n
 
 * Every result starts at an impossible level, so a failed measure counts as a bad output.
 let level = 1e3

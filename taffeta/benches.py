@@ -1,8 +1,7 @@
-"""Stimuli of the benches.
+"""Stimuli of the benches, and the walk's top level.
 
-The decks include the stimulus files that `python3 -m taffeta.benches DIR`
-writes, and taffeta.figures reads back the same timing from here, so a code
-sequence is defined once.
+The decks include the files that `python3 -m taffeta.benches BUILD` writes into BUILD/stim, and
+taffeta.figures reads back the same timing from here, so a code sequence is defined once.
 """
 
 import math
@@ -62,7 +61,7 @@ EXIT_CODE = 0xC3
 EXIT_STEP = "U5"
 EXIT_CLOCKS = 3
 EXIT_AT = WALK_FIRST + (WALK_STEPS.index(EXIT_STEP) * WALK_HOLD + 2) * WALK_CLOCK + 5e-9
-EXIT_END = EXIT_AT + (EXIT_CLOCKS + 3) * WALK_CLOCK
+EXIT_END = EXIT_AT + (EXIT_CLOCKS + 2) * WALK_CLOCK
 
 
 # devices probed in the core (instance names as xschem writes them)
@@ -405,5 +404,5 @@ if __name__ == "__main__":
         write_stimuli(Path(sys.argv[1]) / "stim", (Path(sys.argv[1]) / "spice" / "array.spice").read_text())
         write_walk_top(sys.argv[1])
     except (OSError, ValueError) as error:
-        print(f"benches: walk top: {error}", file=sys.stderr)
+        print(f"benches: {error}", file=sys.stderr)
         sys.exit(1)
