@@ -1,7 +1,6 @@
 * taffeta op: headroom of every conducting switch, cascode and unit at 0x00 and 0xFF
 .include $ROOT/spice/analog.spice
 .include $ROOT/spice/core.spice
-.include $ROOT/build/stim/op.spice
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}

@@ -9,10 +9,10 @@ set elements {B0 B1 B2 B3 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15}
 
 # switch sizes (um), the same as the switches schematic
 set switch_sizes {
-    B0 {0.3 85} B1 {0.3 80} B2 {0.45 50} B3 {0.6 40}
-    U1 {0.9 40} U2 {0.9 40} U3 {0.9 40} U4 {0.9 40} U5 {0.9 40}
-    U6 {0.9 40} U7 {0.9 40} U8 {0.9 40} U9 {0.9 40} U10 {0.9 40}
-    U11 {0.9 40} U12 {0.9 40} U13 {0.9 40} U14 {0.9 40} U15 {0.9 40}
+    B0 {0.3 10} B1 {0.3 5} B2 {0.3 2.5} B3 {0.5 1.25}
+    U1 {1.0 1.0} U2 {1.0 1.0} U3 {1.0 1.0} U4 {1.0 1.0} U5 {1.0 1.0}
+    U6 {1.0 1.0} U7 {1.0 1.0} U8 {1.0 1.0} U9 {1.0 1.0} U10 {1.0 1.0}
+    U11 {1.0 1.0} U12 {1.0 1.0} U13 {1.0 1.0} U14 {1.0 1.0} U15 {1.0 1.0}
 }
 
 # unit: one diffusion strip, source | sink | tail | cascode | drain along x

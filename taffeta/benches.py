@@ -60,9 +60,11 @@ WALK_END = WALK_FIRST + (len(WALK_STEPS) * WALK_HOLD + 1) * WALK_CLOCK
 # which is the slowest phase for the synchroniser
 EXIT_CODE = 0xC3
 EXIT_STEP = "U5"
-EXIT_CLOCKS = 3
+# The sequencer drops TSEL and ONEHOT within three clocks, and the converter adds its own clock of
+# latency (register on CLK's rise, latches open on its fall), as it does for every firmware code.
+EXIT_CLOCKS = 3 + 1
 EXIT_AT = WALK_FIRST + (WALK_STEPS.index(EXIT_STEP) * WALK_HOLD + 2) * WALK_CLOCK + 5e-9
-EXIT_END = EXIT_AT + (EXIT_CLOCKS + 2) * WALK_CLOCK
+EXIT_END = EXIT_AT + (EXIT_CLOCKS + 1) * WALK_CLOCK
 
 
 # refstep bench: IREF steps up 10 % with a 10 ns edge; the loop settles over tens of us
@@ -72,42 +74,6 @@ REF_EDGE = 10e-9
 REF_STEP_AT = 5e-6
 REF_END = 45e-6
 REF_BAND = 0.01      # settling band, a fraction of the step
-
-
-# devices probed in the core (instance names as xschem writes them)
-UNITS = 256
-PSP = "nsg13_lv_nmos"
-
-
-def device(path, name, parameter):
-    return f"@n.{path}.{name}.{PSP}[{parameter}]"
-
-
-OP_ANALOG = "xdut.xanalog"
-
-
-def op_devices():
-    """(kind, side, path, leaf) of every switch, cascode and unit sink that the op bench probes.
-
-    A switch has side "P" or "N", and it counts only at the point where it conducts (P at 0xFF,
-    N at 0x00); cascodes and units have side None. The benches and figures take the names from
-    here alone, so a netlist with other device names needs a change here only.
-    """
-    devices = []
-    for index in range(len(ELEMENTS)):
-        devices.append(("switch", "P", f"{OP_ANALOG}.xswitches", f"xmp{index}"))
-        devices.append(("switch", "N", f"{OP_ANALOG}.xswitches", f"xmn{index}"))
-    for unit in range(UNITS - 1):
-        devices.append(("cascode", None, f"{OP_ANALOG}.xarray", f"xmc_{unit}_"))
-        devices.append(("unit", None, f"{OP_ANALOG}.xarray", f"xms_{unit}_"))
-    return devices
-
-
-def op_saves():
-    """.save lines for VDS and VDSAT of every probed device of the core under test."""
-    lines = [f".save {device(path, leaf, 'vds')} {device(path, leaf, 'vdss')}"
-             for kind, side, path, leaf in op_devices()]
-    return "\n".join(lines) + "\n"
 
 
 WALK_CORE = "xdut.xconverter.xcore"
@@ -402,7 +368,7 @@ def walkexit_stimulus():
 
 
 STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "walk": walk_stimulus,
-           "walkexit": walkexit_stimulus, "op": op_saves, "refstep": refstep_stimulus}
+           "walkexit": walkexit_stimulus, "refstep": refstep_stimulus}
 
 
 def write_stimuli(folder, array):

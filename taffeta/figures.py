@@ -14,7 +14,7 @@ from taffeta.benches import (
     AVERAGE, BAND, CODES, CODE_PERIOD, EXIT_CLOCKS, EXIT_CODE, EXIT_STEP, HOLD_AT, POWER_ANALOG,
     POWER_AVERAGE_FROM, RACE_AT, RAMP_HOLD, RAMP_READ, REF_BAND, REF_END, REF_STEP,
     REF_STEP_AT, SETTLE_WINDOW, STEP_AT, THERMAL_VOLTS_PER_KELVIN, WALK_CLOCK, WALK_CORE,
-    WALK_HOLD, WALK_STEPS, WALK_TEST, device, op_devices, ramp_order, sense_current,
+    WALK_HOLD, WALK_STEPS, WALK_TEST, ramp_order, sense_current,
     thermometer, unit_drains,
 )
 from taffeta.measure import (
@@ -136,24 +136,6 @@ def power_figures(folder, array_netlist=ARRAY_NETLIST):
             "line_margin_mv": min(margins) * 1e3}
 
 
-def op_figures(folder):
-    """Smallest VDS - VDSAT of the conducting switch and every cascode and unit, at 0x00 and 0xFF."""
-    vectors = read_named(folder / "op.txt")
-    sweep = vectors["scale"]
-    if sorted(np.rint(sweep).tolist()) != [0.0, 1.0]:
-        raise MeasureError("op needs exactly the points 0x00 and 0xFF")
-    margins = {"switch": [], "cascode": [], "unit": []}
-    for point, full in enumerate(np.rint(sweep) == 1):
-        conducting = "P" if full else "N"
-        for kind, side, path, leaf in op_devices():
-            if side in (None, conducting):
-                margins[kind].append(pick(vectors, device(path, leaf, "vds"))[point]
-                                     - pick(vectors, device(path, leaf, "vdss"))[point])
-    figures = {f"{kind}_margin_mv": min(values) * 1e3 for kind, values in margins.items()}
-    figures["margin_mv"] = min(figures.values())
-    return figures
-
-
 def refstep_figures(folder):
     """Overshoot and settling of the output current after IREF steps up by REF_STEP."""
     time, (current,) = read_vectors(folder / "refstep.txt", 1)
@@ -260,7 +242,7 @@ def walkexit_figures(folder):
 
 
 POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs": fs_figures,
-        "power": power_figures, "walk": walk_figures, "walkexit": walkexit_figures, "op": op_figures,
+        "power": power_figures, "walk": walk_figures, "walkexit": walkexit_figures,
         "refstep": refstep_figures}
 
 

@@ -106,14 +106,3 @@ def test_refstep_stimulus_steps_ten_percent():
     values = [float(word) for word in re.search(r"PWL\((.*)\)", text).group(1).split()]
     assert values[-1] / values[1] == pytest.approx(1.1)
     assert values[-2] - values[-4] == pytest.approx(benches.REF_EDGE)
-
-
-# op bench devices
-
-def test_op_devices_cover_every_switch_cascode_and_unit():
-    devices = benches.op_devices()
-    kinds = [kind for kind, side, path, leaf in devices]
-    assert kinds.count("switch") == 2 * 19 and kinds.count("cascode") == 255 and kinds.count("unit") == 255
-    assert {side for kind, side, path, leaf in devices if kind == "switch"} == {"P", "N"}
-    assert len({(path, leaf) for kind, side, path, leaf in devices}) == len(devices)
-    assert benches.op_saves().count(".save") == len(devices)

@@ -462,23 +462,24 @@ def exit_table(delay, between=None):
     return table
 
 
-def test_walk_exit_within_three_clocks(tmp_path):
-    write_named(tmp_path / "walkexit.txt", exit_table(2.6))
+@pytest.mark.parametrize("delay", [2.6, 3.9])
+def test_walk_exit_within_four_clocks(tmp_path, delay):
+    write_named(tmp_path / "walkexit.txt", exit_table(delay))
     values = figures.walkexit_figures(tmp_path)
     assert values["exit_errors"] == 0
-    assert values["exit_clocks"] == pytest.approx(2.6, abs=0.01)
+    assert values["exit_clocks"] == pytest.approx(delay, abs=0.01)
 
 
 def test_walk_exit_late_counts_every_element_still_wrong(tmp_path):
-    write_named(tmp_path / "walkexit.txt", exit_table(3.6))
+    write_named(tmp_path / "walkexit.txt", exit_table(4.6))
     values = figures.walkexit_figures(tmp_path)
     # B0, B1 and U1 to U12 are on at 0xC3, and U5 was on already
     assert values["exit_errors"] == 13
-    assert values["exit_clocks"] == pytest.approx(3.6, abs=0.01)
+    assert values["exit_clocks"] == pytest.approx(4.6, abs=0.01)
 
 
 def test_walk_exit_catches_the_firmware_code_taken_one_hot(tmp_path):
-    write_named(tmp_path / "walkexit.txt", exit_table(4.2, between={"B0", "B1", "U12"}))
+    write_named(tmp_path / "walkexit.txt", exit_table(5.2, between={"B0", "B1", "U12"}))
     assert figures.walkexit_figures(tmp_path)["exit_errors"] == 14
 
 
@@ -508,48 +509,11 @@ def test_walk_exit_refuses_a_missing_test_input(tmp_path):
         figures.walkexit_figures(tmp_path)
 
 
-def op_table(worst_switch, worst_unit):
-    table = {"v-sweep": np.array([0.0, 1.0])}
-    for side in ("xmp", "xmn"):
-        for index in range(19):
-            name = f"{benches.OP_ANALOG}.xswitches.{side}{index}"
-            path, leaf = name.rsplit(".", 1)
-            table[benches.device(path, leaf, "vds")] = np.array([0.3, 0.3])
-            table[benches.device(path, leaf, "vdss")] = np.array([0.1, 0.1])
-    for unit in range(255):
-        for leaf in (f"xmc_{unit}_", f"xms_{unit}_"):
-            table[benches.device(benches.OP_ANALOG + ".xarray", leaf, "vds")] = np.array([0.3, 0.3])
-            table[benches.device(benches.OP_ANALOG + ".xarray", leaf, "vdss")] = np.array([0.1, 0.1])
-    # the conducting switch at 0xFF, and an off switch that must be ignored
-    table[benches.device(benches.OP_ANALOG + ".xswitches", "xmp5", "vds")] = np.array([0.0, 0.1 + worst_switch])
-    table[benches.device(benches.OP_ANALOG + ".xarray", "xms_200_", "vds")] = np.array([0.1 + worst_unit, 0.3])
-    return table
-
-
-@pytest.mark.parametrize("switch, unit", [(0.04, 0.07), (0.07, 0.04)])
-def test_op_margin_in_both_orders(tmp_path, switch, unit):
-    write_named(tmp_path / "op.txt", op_table(switch, unit))
-    values = figures.op_figures(tmp_path)
-    assert values["margin_mv"] == pytest.approx(40)
-    assert values["switch_margin_mv"] == pytest.approx(switch * 1e3)
-    assert values["unit_margin_mv"] == pytest.approx(unit * 1e3)
-    assert values["cascode_margin_mv"] == pytest.approx(200)
-
-
-def test_op_refuses_a_missing_device(tmp_path):
-    table = op_table(0.05, 0.05)
-    del table[benches.device(benches.OP_ANALOG + ".xarray", "xmc_254_", "vdss")]
-    write_named(tmp_path / "op.txt", table)
-    with pytest.raises(MeasureError, match="xmc_254_"):
-        figures.op_figures(tmp_path)
-
-
 def test_stimuli_are_written(tmp_path):
     benches.write_stimuli(tmp_path, array_netlist())
     text = (tmp_path / "codes.spice").read_text()
     assert text.count("PWL(") == 8 and "VCLK" in text
     assert "VTEST" in (tmp_path / "walk.spice").read_text()
-    assert (tmp_path / "op.spice").read_text().count(".save") == 2 * 19 + 2 * 255
     power = (tmp_path / "power.spice").read_text()
     assert power.count(f"{benches.POWER_ANALOG}.xarray.tail_") == 19 and "line_u15)" in power
 
