@@ -22,7 +22,7 @@ NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spic
 STIMULI := $(BUILD)/stim/codes.spice $(BUILD)/stim/walk_top.spice
 COSIM := $(BUILD)/cosim/sequencer.vvp
 
-.PHONY: all netlists stimuli cosim venv test transfer unit-spread walk-tester signoff clean
+.PHONY: all netlists stimuli cosim venv test transfer unit-spread walk-tester crossings signoff clean
 all: netlists stimuli cosim
 
 venv: $(VENV)/done
@@ -37,7 +37,7 @@ netlists: $(NETLISTS)
 stimuli: $(STIMULI)
 
 # the walk top is made from the levels and the block netlists, so it follows them
-$(STIMULI) &: taffeta/benches.py taffeta/measure.py $(LEVELS:%=spice/%.spice) $(SPICE_OUT)/array.spice \
+$(STIMULI) &: taffeta/benches.py taffeta/measure.py $(LEVELS:%=spice/%.spice) $(BUILD)/extracted/array.spice \
 		$(SPICE_OUT)/switches.spice $(SPICE_OUT)/sequencer.spice $(SYNTH_OUT)/sequencer.v
 	python3 -m taffeta.benches $(BUILD)
 
@@ -63,6 +63,12 @@ unit-spread: all venv
 walk-tester: all
 	signoff sim signoff/taffeta.toml walk --corner tt --at tester_ohms=1,100
 
+# each block's shortest bench at the crossings of the specification's ranges (sweeps/crossings.toml)
+CROSSINGS := slow_cold_high,fast_hot_low,fast_res_high,slow_res_low
+
+crossings: all
+	signoff sim -j 4 sweeps/crossings.toml op fs refstep step seqreset --corner $(CROSSINGS)
+
 signoff: all
 	signoff run signoff/taffeta.toml
 
@@ -80,6 +86,11 @@ $(LAYOUT_OUT)/array.gds: layout/array.tcl layout/placement.txt
 	@rm -rf $(LAYOUT_OUT) && mkdir -p $(LAYOUT_OUT)
 	LAYOUT_OUT=$(LAYOUT_OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl </dev/null >$(LAYOUT_OUT)/magic.log 2>&1
 	@for cell in switches steering array; do test -s $(LAYOUT_OUT)/$$cell.gds || { tail -5 $(LAYOUT_OUT)/magic.log; exit 1; }; done
+
+# The power bench probes the unit drains by the names that the extracted array gives them, the
+# netlist that the sign-off simulates.
+$(BUILD)/extracted/array.spice: $(LAYOUT_OUT)/array.gds $(SPICE_OUT)/array.spice signoff/array.toml
+	signoff extract signoff/array.toml array >$(LAYOUT_OUT)/extract.log
 
 doc/layout.png: $(LAYOUT_OUT)/array.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_OUT)/steering.gds -rd cell=steering -rd png=$@ -rd size=1800x360

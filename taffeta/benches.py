@@ -60,10 +60,13 @@ WALK_END = WALK_FIRST + (len(WALK_STEPS) * WALK_HOLD + 1) * WALK_CLOCK
 # which is the slowest phase for the synchroniser
 EXIT_CODE = 0xC3
 EXIT_STEP = "U5"
-# The sequencer drops TSEL and ONEHOT within three clocks, and the converter adds its own clock of
-# latency (register on CLK's rise, latches open on its fall), as it does for every firmware code.
+# The sequencer drops TSEL and ONEHOT by the third falling CLK edge after TEST falls, and the converter
+# adds its own clock (register on CLK's rise, latches open on its fall), as it does for every firmware
+# code. The gates are judged EXIT_ALLOWANCE after the fourth falling edge, the time from that edge
+# through the clock buffer, latch and driver.
 EXIT_CLOCKS = 3 + 1
-EXIT_AT = WALK_FIRST + (WALK_STEPS.index(EXIT_STEP) * WALK_HOLD + 2) * WALK_CLOCK + 5e-9
+EXIT_ALLOWANCE = 10e-9
+EXIT_AT = WALK_FIRST + (WALK_STEPS.index(EXIT_STEP) * WALK_HOLD + 2) * WALK_CLOCK + 3e-9
 EXIT_END = EXIT_AT + (EXIT_CLOCKS + 1) * WALK_CLOCK
 
 
@@ -363,6 +366,7 @@ def walkexit_stimulus():
     test = pwl("VTEST", "test_drive", [(0, 0), (WALK_TEST, 0), (WALK_TEST + EDGE, "{vddd}"),
                                        (EXIT_AT - EDGE / 2, "{vddd}"), (EXIT_AT + EDGE / 2, 0)])
     saves = " ".join(f"v({WALK_CORE}.{side}{index})" for side in ("gp", "gn") for index in range(len(ELEMENTS)))
+    saves += " v(clk)"
     return (clock + reset + test + level_sources(EXIT_CODE) + f".csparam walk_stop = {EXIT_END:.6g}\n"
             + f".save v(test) {saves}\n")
 
@@ -397,7 +401,7 @@ if __name__ == "__main__":
         print("usage: python3 -m taffeta.benches BUILD_FOLDER", file=sys.stderr)
         sys.exit(2)
     try:
-        write_stimuli(Path(sys.argv[1]) / "stim", (Path(sys.argv[1]) / "spice" / "array.spice").read_text())
+        write_stimuli(Path(sys.argv[1]) / "stim", (Path(sys.argv[1]) / "extracted" / "array.spice").read_text())
         write_walk_top(sys.argv[1])
     except (OSError, ValueError) as error:
         print(f"benches: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from taffeta.benches import (
-    AVERAGE, BAND, CODES, CODE_PERIOD, EXIT_CLOCKS, EXIT_CODE, EXIT_STEP, HOLD_AT, POWER_ANALOG,
+    AVERAGE, BAND, CODES, CODE_PERIOD, EXIT_ALLOWANCE, EXIT_CLOCKS, EXIT_CODE, EXIT_STEP, HOLD_AT, POWER_ANALOG,
     POWER_AVERAGE_FROM, RACE_AT, RAMP_HOLD, RAMP_READ, REF_BAND, REF_END, REF_STEP,
     REF_STEP_AT, SETTLE_WINDOW, STEP_AT, THERMAL_VOLTS_PER_KELVIN, WALK_CLOCK, WALK_CORE,
     WALK_HOLD, WALK_STEPS, WALK_TEST, ramp_order, sense_current,
@@ -103,12 +103,11 @@ def fs_figures(folder):
     return {"ifs_ua": full_scale[0] * 1e6, "hold_shift_pct": shift * 100}
 
 
-ARRAY_NETLIST = Path(__file__).resolve().parent.parent / "build" / "spice" / "array.spice"
-
-
-def power_figures(folder, array_netlist=ARRAY_NETLIST):
+def power_figures(folder, array_netlist=None):
     """Supply current averaged over whole code periods (VDDA, VDDD and IREF), and the element lines'
-    lowest margin above what the cascodes need over the toggling."""
+    lowest margin above what the cascodes need over the toggling. The unit drains come from the
+    netlist that was simulated (the run's cells.spice) unless another is given."""
+    array_netlist = array_netlist or folder / "cells.spice"
     vectors = read_named(folder / "power.txt")
     time = vectors["scale"]
     start = POWER_AVERAGE_FROM
@@ -230,7 +229,11 @@ def walkexit_figures(folder):
         raise MeasureError(f"the walk does not hold {EXIT_STEP} alone when TEST falls")
     want = np.array([[1 if element in thermometer(EXIT_CODE) else 0] for element in ELEMENTS])
     wrong = np.any(states != want, axis=0)
-    after = time >= fall + EXIT_CLOCKS * WALK_CLOCK
+    clk = pick(vectors, "clk")
+    edge = crossing(time, clk, vddd / 2, fall, rising=False)
+    for _ in range(EXIT_CLOCKS - 1):
+        edge = crossing(time, clk, vddd / 2, edge + WALK_CLOCK / 4, rising=False)
+    after = time >= edge + EXIT_ALLOWANCE
     if np.count_nonzero(after) < 2:
         raise MeasureError("the run ends too soon after TEST falls")
 

@@ -49,30 +49,32 @@ def read_subcircuits(path):
 def steering_devices(subcircuits):
     """The devices whose headroom counts, as {kind: [(path, when)]}.
 
-    A cascode drains into an element line and the unit sink under it feeds that cascode's source; the
-    dummy's pair drains into VSS and is left out. A switch conducts at 0xFF when it drains OUTP and at
-    0x00 when it drains OUTN. `when` is "always", "full" or "zero".
+    A cascode connects an element line to a unit tail, and the unit sink under it connects that tail
+    to VSS; the dummy's pair sits on VSS and is left out. A switch conducts at 0xFF when it connects to
+    OUTP and at 0x00 when it connects to OUTN. `when` is "always", "full" or "zero".
     """
     for name in ("array", "switches"):
         if name not in subcircuits:
             raise MeasureError(f"the netlist has no subcircuit {name}")
     devices = {"switch": [], "cascode": [], "unit": []}
 
+    # An extractor may list a device's drain and source either way round, so both orders are taken.
     tails = set()
     for words in subcircuits["array"]:
-        instance, drain, gate, source = words[:4]
-        if gate == "vbc" and drain in LINES:
+        instance, first, gate, second = words[:4]
+        if gate == "vbc" and (first in LINES or second in LINES):
             devices["cascode"].append((f"{CORE}.xarray.{instance}", "always"))
-            tails.add(source)
+            tails.add(second if first in LINES else first)
     for words in subcircuits["array"]:
-        instance, drain, gate = words[:3]
-        if gate == "vbn" and drain in tails:
+        instance, first, gate, second = words[:4]
+        if gate == "vbn" and (first in tails or second in tails):
             devices["unit"].append((f"{CORE}.xarray.{instance}", "always"))
 
     for words in subcircuits["switches"]:
-        instance, drain = words[:2]
-        if drain in ("outp", "outn"):
-            devices["switch"].append((f"{CORE}.xswitches.{instance}", "full" if drain == "outp" else "zero"))
+        instance, first, gate, second = words[:4]
+        output = {first, second} & {"outp", "outn"}
+        if output:
+            devices["switch"].append((f"{CORE}.xswitches.{instance}", "full" if output == {"outp"} else "zero"))
 
     expected = {"cascode": 255, "unit": 255, "switch": 2 * len(ELEMENTS)}
     for kind, count in expected.items():

@@ -450,7 +450,8 @@ def exit_table(delay, between=None):
     clock, vddd = benches.WALK_CLOCK, 1.2
     time = np.arange(0, benches.EXIT_END, 1e-9)
     fall = benches.EXIT_AT
-    table = {"time": time, "test": np.where((time > benches.WALK_TEST) & (time < fall), vddd, 0.0)}
+    table = {"time": time, "test": np.where((time > benches.WALK_TEST) & (time < fall), vddd, 0.0),
+             "clk": np.where(np.mod(time, clock) >= clock / 2, vddd, 0.0)}
     final = benches.thermometer(benches.EXIT_CODE)
     for index, element in enumerate(ELEMENTS):
         on = np.where(time < fall + delay * clock, element == "U5", element in final)
@@ -568,3 +569,11 @@ def test_step_ignores_the_next_clock_edge(tmp_path):
     values = figures.step_figures(tmp_path)
     assert values["settle_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=2)
     assert values["glitch_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_walk_exit_refuses_a_missing_clock(tmp_path):
+    table = exit_table(2.0)
+    del table["clk"]
+    write_named(tmp_path / "walkexit.txt", table)
+    with pytest.raises(MeasureError, match="clk"):
+        figures.walkexit_figures(tmp_path)

@@ -42,6 +42,19 @@ def test_devices_are_found_by_their_connections(tmp_path):
     assert switches["xdut.xanalog.xswitches.x0"] == "zero"
 
 
+def test_devices_are_found_with_drain_and_source_swapped(tmp_path):
+    netlist = extracted_netlist(tmp_path / "cells.spice")
+    text = netlist.read_text()
+    text = text.replace("X0 B0 VBC tail_0 VSS", "X0 tail_0 VBC B0 VSS")
+    text = text.replace("X1 tail_0 VBN VSS VSS", "X1 VSS VBN tail_0 VSS")
+    text = text.replace("X1 OUTP GP0 B0 VSS", "X1 B0 GP0 OUTP VSS")
+    netlist.write_text(text)
+    devices = steering_devices(read_subcircuits(netlist))
+    assert "xdut.xanalog.xarray.x0" in dict(devices["cascode"])
+    assert "xdut.xanalog.xarray.x1" in dict(devices["unit"])
+    assert dict(devices["switch"])["xdut.xanalog.xswitches.x1"] == "full"
+
+
 def test_a_missing_unit_is_refused(tmp_path):
     netlist = extracted_netlist(tmp_path / "cells.spice")
     text = netlist.read_text().replace("X1 tail_0 VBN VSS VSS", "X1 tail_0 VBC VSS VSS")
