@@ -43,12 +43,13 @@ Xdrivers vddd 0 vswh clkl d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 
 * back to gmin stepping at about half the code changes and ran past 10 minutes, so each code is held
 * 1 us in a transient and the end of each hold is read. The order changes one element at a time.
 * Only the settled ends are read, so the time step may be coarse through each driver's edge: these
-* tolerances moved the read values by less than 0.001 LSB from reltol 1e-4 with the default trtol.
+* tolerances moved the read values by less than 0.001 LSB from reltol 1e-4 with the default trtol,
+* and a 1 us step limit in place of 250 ns by less than 0.0002 LSB.
 .option reltol=1e-3 trtol=100
 
 .control
 save v(outp) v(outn)
-tran 1n 256u 0 250n
+tran 1n 256u 0 1u
 let vout = v(outn) - v(outp)
 wrdata ramp.txt vout
 .endc

@@ -5,9 +5,10 @@
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* the stimulus steps Iref from iref_supply; 1 GOhm source resistance
+* the stimulus steps Iref from iref_supply; 1 GOhm source resistance, 5 pF of pin and tester capacitance
 Viref iref_supply 0 {vdd}
 Riref iref_supply iref 1G
+Ciref iref 0 5p
 
 * every element on the positive output, latches transparent
 Vclkl clkl_drive 0 0

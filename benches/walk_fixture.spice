@@ -3,9 +3,10 @@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Viref iref_supply 0 {vdd}
-* reference current with a 1 GOhm source resistance
+* reference current with a 1 GOhm source resistance and 5 pF of pin and tester capacitance
 Iref iref_supply iref 1.6u
 Riref iref_supply iref 1G
+Ciref iref 0 5p
 
 * tester: clock, reset, TEST and D through 1 kOhm
 Rclk clk_drive clk 1k

@@ -54,20 +54,21 @@ WALK_TEST = 0.6e-6
 WALK_HOLD = 4
 WALK_STEPS = ["off"] + ELEMENTS
 WALK_FIRST = (math.ceil(WALK_TEST / WALK_CLOCK) + 2) * WALK_CLOCK
-WALK_END = WALK_FIRST + (len(WALK_STEPS) * WALK_HOLD + 1) * WALK_CLOCK
 
-# walk exit: firmware holds 0xC3 while TEST falls in the middle of U5's step, just after CLK falls,
-# which is the slowest phase for the synchroniser
+# walk exit, in the same run: firmware moves D to 0xC3 while the walk holds U15 (D is not used while
+# TSEL is high), and TEST falls in the middle of U15's step just after CLK falls, which is the
+# slowest phase for the synchroniser. The walk then ends.
 EXIT_CODE = 0xC3
-EXIT_STEP = "U5"
+EXIT_STEP = "U15"
 # The sequencer drops TSEL and ONEHOT by the third falling CLK edge after TEST falls, and the converter
 # adds its own clock (register on CLK's rise, latches open on its fall), as it does for every firmware
 # code. The gates are judged EXIT_ALLOWANCE after the fourth falling edge, the time from that edge
 # through the clock buffer, latch and driver.
 EXIT_CLOCKS = 3 + 1
 EXIT_ALLOWANCE = 10e-9
+EXIT_CODE_AT = WALK_FIRST + WALK_STEPS.index(EXIT_STEP) * WALK_HOLD * WALK_CLOCK + WALK_CLOCK / 4
 EXIT_AT = WALK_FIRST + (WALK_STEPS.index(EXIT_STEP) * WALK_HOLD + 2) * WALK_CLOCK + 3e-9
-EXIT_END = EXIT_AT + (EXIT_CLOCKS + 1) * WALK_CLOCK
+WALK_END = EXIT_AT + (EXIT_CLOCKS + 1) * WALK_CLOCK
 
 
 # refstep bench: IREF steps up 10 % with a 10 ns edge; the loop settles over tens of us
@@ -93,6 +94,7 @@ def walk_saves():
     names = ["xdut.tsel", "xdut.onehot"] + [f"xdut.t{bit}" for bit in range(8)]
     names += [f"{core}.gp{index}" for index in range(len(ELEMENTS))]
     names += [f"{core}.gn{index}" for index in range(len(ELEMENTS))]
+    names += ["test", "clk"]
     lines = [".save vforce#branch " + " ".join(f"v({name})" for name in names)]
     lines.append(".save " + " ".join(sense_current(element) for element in ELEMENTS))
     return "\n".join(lines) + "\n"
@@ -341,11 +343,6 @@ def thermometer(code):
             or (element.startswith("U") and code >> 4 >= int(element[1:]))}
 
 
-def level_sources(code):
-    """D0..D7 sources (nodes d0_drive..d7_drive) held at one code."""
-    return "".join(f"VD{bit} d{bit}_drive 0 {{vddd*{(code >> bit) & 1}}}\n" for bit in range(8))
-
-
 def refstep_stimulus():
     """IREF (from node iref_supply into iref) at its nominal value, stepping up at REF_STEP_AT."""
     high = IREF * (1 + REF_STEP)
@@ -356,23 +353,14 @@ def refstep_stimulus():
 def walk_stimulus():
     clock = clock_source(WALK_CLOCK)
     reset = pwl("VRST", "rst_drive", [(0, 0), (WALK_RESET, 0), (WALK_RESET + EDGE, "{vddd}")])
-    test = pwl("VTEST", "test_drive", [(0, 0), (WALK_TEST, 0), (WALK_TEST + EDGE, "{vddd}")])
-    return clock + reset + test + level_sources(0) + f".csparam walk_stop = {WALK_END:.6g}\n" + walk_saves()
-
-
-def walkexit_stimulus():
-    clock = clock_source(WALK_CLOCK)
-    reset = pwl("VRST", "rst_drive", [(0, 0), (WALK_RESET, 0), (WALK_RESET + EDGE, "{vddd}")])
     test = pwl("VTEST", "test_drive", [(0, 0), (WALK_TEST, 0), (WALK_TEST + EDGE, "{vddd}"),
                                        (EXIT_AT - EDGE / 2, "{vddd}"), (EXIT_AT + EDGE / 2, 0)])
-    saves = " ".join(f"v({WALK_CORE}.{side}{index})" for side in ("gp", "gn") for index in range(len(ELEMENTS)))
-    saves += " v(clk)"
-    return (clock + reset + test + level_sources(EXIT_CODE) + f".csparam walk_stop = {EXIT_END:.6g}\n"
-            + f".save v(test) {saves}\n")
+    firmware = code_sources([0x00, EXIT_CODE], [0, EXIT_CODE_AT])
+    return clock + reset + test + firmware + f".csparam walk_stop = {WALK_END:.6g}\n" + walk_saves()
 
 
 STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "walk": walk_stimulus,
-           "walkexit": walkexit_stimulus, "refstep": refstep_stimulus}
+           "refstep": refstep_stimulus}
 
 
 def write_stimuli(folder, array):

@@ -217,8 +217,9 @@ def walk_figures(folder):
 
 
 def walkexit_figures(folder):
-    """Switch gates after TEST falls in the middle of a unary step, against the firmware code's thermometer."""
-    vectors = read_named(folder / "walkexit.txt")
+    """Switch gates after TEST falls in the middle of the last unary step, against the firmware code's
+    thermometer."""
+    vectors = read_named(folder / "walk.txt")
     time = vectors["scale"]
     gp, gn, vddd = walk_gates(vectors)
     fall = crossing(time, pick(vectors, "test"), vddd / 2, WALK_TEST + WALK_CLOCK, rising=False)
@@ -245,7 +246,7 @@ def walkexit_figures(folder):
 
 
 POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs": fs_figures,
-        "power": power_figures, "walk": walk_figures, "walkexit": walkexit_figures,
+        "power": power_figures, "walk": lambda folder: {**walk_figures(folder), **walkexit_figures(folder)},
         "refstep": refstep_figures}
 
 

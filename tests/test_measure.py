@@ -445,16 +445,16 @@ def test_walk_figures_refuse_a_missing_probe(tmp_path):
 
 
 def exit_table(delay, between=None):
-    """Gates of a walk exit: U5 alone until `delay` clocks after TEST falls, then the firmware
+    """Gates of a walk exit: U15 alone until `delay` clocks after TEST falls, then the firmware
     code's thermometer, with an optional wrong state `between` for the clock before."""
     clock, vddd = benches.WALK_CLOCK, 1.2
-    time = np.arange(0, benches.EXIT_END, 1e-9)
+    time = np.arange(0, benches.WALK_END, 1e-9)
     fall = benches.EXIT_AT
     table = {"time": time, "test": np.where((time > benches.WALK_TEST) & (time < fall), vddd, 0.0),
              "clk": np.where(np.mod(time, clock) >= clock / 2, vddd, 0.0)}
     final = benches.thermometer(benches.EXIT_CODE)
     for index, element in enumerate(ELEMENTS):
-        on = np.where(time < fall + delay * clock, element == "U5", element in final)
+        on = np.where(time < fall + delay * clock, element == benches.EXIT_STEP, element in final)
         if between is not None:
             middle = (time >= fall + (delay - 1) * clock) & (time < fall + delay * clock)
             on = np.where(middle, element in between, on)
@@ -465,47 +465,48 @@ def exit_table(delay, between=None):
 
 @pytest.mark.parametrize("delay", [2.6, 3.9])
 def test_walk_exit_within_four_clocks(tmp_path, delay):
-    write_named(tmp_path / "walkexit.txt", exit_table(delay))
+    write_named(tmp_path / "walk.txt", exit_table(delay))
     values = figures.walkexit_figures(tmp_path)
     assert values["exit_errors"] == 0
     assert values["exit_clocks"] == pytest.approx(delay, abs=0.01)
 
 
 def test_walk_exit_late_counts_every_element_still_wrong(tmp_path):
-    write_named(tmp_path / "walkexit.txt", exit_table(4.6))
+    write_named(tmp_path / "walk.txt", exit_table(4.6))
     values = figures.walkexit_figures(tmp_path)
-    # B0, B1 and U1 to U12 are on at 0xC3, and U5 was on already
-    assert values["exit_errors"] == 13
+    # B0, B1 and U1 to U12 are on at 0xC3, and U15 is still on
+    assert values["exit_errors"] == 15
     assert values["exit_clocks"] == pytest.approx(4.6, abs=0.01)
 
 
 def test_walk_exit_catches_the_firmware_code_taken_one_hot(tmp_path):
-    write_named(tmp_path / "walkexit.txt", exit_table(5.2, between={"B0", "B1", "U12"}))
-    assert figures.walkexit_figures(tmp_path)["exit_errors"] == 14
+    write_named(tmp_path / "walk.txt", exit_table(4.5, between={"B0", "B1", "U12"}))
+    # the one-hot decode of 0xC3 leaves U1 to U11 off after the bound
+    assert figures.walkexit_figures(tmp_path)["exit_errors"] == 11
 
 
 def test_walk_exit_that_never_ends_prints_no_latency(tmp_path):
     table = exit_table(2.0)
     table[f"{benches.WALK_CORE}.gp3"][-5:] = 1.2
     table[f"{benches.WALK_CORE}.gn3"][-5:] = 0.0
-    write_named(tmp_path / "walkexit.txt", table)
+    write_named(tmp_path / "walk.txt", table)
     values = figures.walkexit_figures(tmp_path)
     assert values["exit_errors"] == 1 and "exit_clocks" not in values
 
 
 def test_walk_exit_refuses_a_walk_not_in_its_step(tmp_path):
     table = exit_table(2.0)
-    table[f"{benches.WALK_CORE}.gp8"][:] = 0.0
-    table[f"{benches.WALK_CORE}.gn8"][:] = 1.2
-    write_named(tmp_path / "walkexit.txt", table)
-    with pytest.raises(MeasureError, match="U5"):
+    table[f"{benches.WALK_CORE}.gp18"][:] = 0.0
+    table[f"{benches.WALK_CORE}.gn18"][:] = 1.2
+    write_named(tmp_path / "walk.txt", table)
+    with pytest.raises(MeasureError, match="U15"):
         figures.walkexit_figures(tmp_path)
 
 
 def test_walk_exit_refuses_a_missing_test_input(tmp_path):
     table = exit_table(2.0)
     del table["test"]
-    write_named(tmp_path / "walkexit.txt", table)
+    write_named(tmp_path / "walk.txt", table)
     with pytest.raises(MeasureError, match="test"):
         figures.walkexit_figures(tmp_path)
 
@@ -574,6 +575,6 @@ def test_step_ignores_the_next_clock_edge(tmp_path):
 def test_walk_exit_refuses_a_missing_clock(tmp_path):
     table = exit_table(2.0)
     del table["clk"]
-    write_named(tmp_path / "walkexit.txt", table)
+    write_named(tmp_path / "walk.txt", table)
     with pytest.raises(MeasureError, match="clk"):
         figures.walkexit_figures(tmp_path)
