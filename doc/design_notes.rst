@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure we met while building the first cut, with its cause and the fix.
-Figures are from schematic simulations at the corner named.
+Each entry is a failure we met while building the converter, with its cause and the fix.
+Figures are from schematic simulations at the corner named unless an entry says extracted.
 
 Bias
 ----
@@ -44,9 +44,22 @@ Switch headroom below 50 mV
    Attempt 1 failed on output resistance instead (B0 0.42 GOhm at fast), because the PSP
    model's gate tunnelling current grows with gate area and its gate-drain part moves with
    VDS. That caps the binary gates near 25 um2. The unary switches of attempt 3 reach
-   +61, +68 and +34 mV. Closing the last 90 mV at fast needs a change outside the switches
-   (a gate level below VDDD, a smaller output swing or less cascode headroom at slow), so the
-   headroom row stays open.
+   +61, +68 and +34 mV. Closing the last 90 mV at fast needed a change outside the switches,
+   which is the VSWH rail below.
+
+Switch drive on VSWH
+   The switch gates now swing from VSS to VSWH = VDDA - 7 R_L x 1.6 uA, made by seven load-sized
+   rppd segments carrying a 32-unit copy of the reference and decoupled by 18 pF of MIM to VDDA.
+   The plan's alpha of 0.55 left the B0 switch +1 mV at ff, 85 C and 1.08 V, because the narrow
+   binary switches show a larger VDSAT in the model (0.175 V against 0.149 V for a 1 um device at
+   fast). Alpha is 0.878, set from operating points so that this switch case and the slow cascode
+   case both keep about 70 mV: headroom 76, 69 and 88 mV at tt, slow and fast, and 75 mV at fast
+   with vdd = vddd = 1.08 V (op bench, schematic array).
+
+Binary switches off balance
+   Scaling W/L with the element weight left the 0.3 um binary switches' lines and margins away
+   from the unary ones. The binary switches now get longer L (B0 10 um down to B3 1.25 um), which
+   puts every common-source node within 20 mV of the unary lines.
 
 Latch-driver
 ------------
@@ -55,6 +68,11 @@ Crossing too high
    The first driver crossed at 0.94 VDDD with a 0.77 ns fall. Widening the pull-down stacks
    alone reached 0.87 VDDD. Halving the pull-up from the latch node (2 um to 1 um) and
    widening the stacks to 1 um gives 0.80 to 0.85 VDDD over the corners.
+
+Output stage on VSWH crossing low
+   With the output stage on VSWH and 1 um NMOS stacks, GP and GN crossed 77 to 184 mV below
+   VSWH, where a weak-inversion switch has let go. Stacks of 0.3 um cross 27 to 88 mV below VSWH
+   over the corners.
 
 Decoder glitches caught by closing latches
    In the first transistor step run the output took wrong codes during the CLK-high phase, for
@@ -120,6 +138,50 @@ NaN from the transistor model at clock edges
    place of 1 TOhm, stopped the same way at 3.4 us and 4.5 us, and one with a 2 ns step cap at
    6.3 us after 32 minutes. One at reltol 1e-5 had reached 8.4 us after 70 minutes, too slow for
    the sign-off run either way.
+
+DC ramp through the latch-drivers
+   With the switch gates driven through the real latch-drivers, the DC sweep fell back to gmin
+   stepping at about half the code changes and passed 10 minutes a sample. Gray or staggered input
+   orders, other substep profiles, itl2, gmin options, KLU, an ideal rail and optran did not help,
+   because the output stage's positive feedback has no continuous DC path from one state to the
+   other. The ramp is now a transient that holds each code 1 us, in an order that changes one
+   element a step, read at the end of each hold (reltol 1e-3 and trtol 100 in the deck, within
+   0.001 LSB of reltol 1e-4 on 32 codes). Shorter holds did not save time, because the cost lies
+   in the 255 edges; a 1 us step limit in place of 250 ns saved 13 % and moved no code by more
+   than 0.0002 LSB. Slower 40 ns input edges moved codes by 0.5 LSB and were not used.
+
+XSPICE lowers the truncation tolerance
+   A deck with XSPICE bridges sets trtol to 1 unless xtrtol is set, which gave the walk 65 % more
+   time points at every clock edge. The walk sets xtrtol = 7: 821 s of CPU in place of 1871 s at
+   tt, with the same walk error.
+
+NaN inside the junction model
+   With floating-point traps on the step deck, the first invalid operation was the square root
+   of 1 - 2 psi*/(vbi - vjsrh) in PSP103's JUNCAP200 at -4e-7, in a Newton iterate that drove a
+   decoder PMOS junction near its built-in voltage; ngspice then retries the shorter step from
+   the NaN iterate of the compiled model and never recovers. Each stop is repeatable for one deck
+   and corner. Step limits of 50 and 20 ns stopped codes at slow (25.5 and 36.5 us) and 50 ns
+   stopped power at tt, so codes and seqreset keep 5 ns. With the new drive, codes at slow also
+   stopped at 22.5 us with 5 ns, on the reference node; 5 pF on the bench's IREF source (the pin
+   and tester capacitance that a real reference source has) carried it through (INL 0.017 LSB),
+   though a 20 ns limit still stopped it. The walk and the step, power and refstep benches use
+   the same source.
+
+Walk exit a clock late
+   The first walk exit row asked for the switch gates to show the firmware code three clocks after
+   TEST fell, and the run showed 3.97 clocks. The sequencer meets its three clocks (two
+   synchroniser flops and the walk register, on CLK's falling edge), and the converter adds one
+   more, as it does for every code (register on CLK's rise, latches open on its fall). The row
+   now judges the gates 10 ns after the fourth falling CLK edge after TEST falls: 3.98 clocks from
+   TEST's fall in the run at tt. The exit is read in the walk's own run, in the U15 step, which
+   saves a second 11-minute transient.
+
+Probes lost in extraction
+   The extracted array and switches number their devices afresh (X0 to X511) and drop the
+   trailing underscore of bus nets (TAIL_0_ becomes tail_0), so the op bench's device probes and
+   the power bench's unit drains vanished. The op bench is now a command that finds the devices
+   by their connections in the netlist being simulated, and the power bench takes its unit drains
+   from the extracted array, which the Makefile writes with ``signoff extract``.
 
 Bus names break probes
    xschem writes vector instances as XMC[0], and ngspice reads the brackets as a vector index in

@@ -6,8 +6,11 @@ plan, and who worked concrete failing cases through it (R1 to R12). A second rea
 added the case marked W1. The changes made during the first cut (the code delay in the input
 register, the sequencer on CLK's falling edge, the converter level, the ramp in time, the walk at
 8 MHz and the switch sizes) were reviewed the same way by a reader given only the specification
-and the changed plan (C1 to C7). The table keeps each finding, its severity, the fix and the test
-or run that covers it. A finding whose test is not built yet says so.
+and the changed plan (C1 to C7). Revision 1 of the plan (the switch gates driven from the VSWH
+rail) was reviewed before it was built (S1 to S4), and the drive as built, with its benches and the
+drawn array (revision 2), by one more reader given only the specification and that plan (V1 to V7).
+The table keeps each finding, its severity, the fix and the test or run that covers it. A finding
+whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -32,16 +35,20 @@ or run that covers it. A finding whose test is not built yet says so.
      - serious
      - onehot = ONEHOT and TSEL, registered in inreg; TSEL and ONEHOT come from one register
        of the sequencer; TEST falling ends the walk within three clocks.
-     - Not covered in the project yet. The self-checking sequencer bench (TEST dropped in every
-       phase, short pulses) and a transistor walk with TEST falling mid-walk are not built.
+     - walk bench: firmware moves D to 0xC3 during the U15 step and TEST falls in the middle of
+       it, 3 ns after CLK falls. Row ``walk_exit``: no element may differ from thermometer(0xC3)
+       10 ns after the fourth falling CLK edge (three clocks for the sequencer, one for the
+       converter's register and latches). The self-checking sequencer bench (TEST dropped in
+       every phase, short pulses) is not built yet.
    * - R3
      - A cascode leaving saturation over the top quarter at slow gives 2.7 LSB of INL that
        nominal DNL, full scale and settling all miss.
      - serious
      - The function rows hold INL at every corner over codes that span the range, and the
        project row ``headroom`` holds VDS - VDSAT of every conducting switch, cascode and unit.
-     - codes bench at tt, slow and fast; op bench at all three corners. The planted fault that
-       raises VBC by 150 mV is not built yet.
+     - codes bench at tt, slow and fast; op bench at all three corners. Planted fault
+       ``vbc_high`` (the VBC diode drawn 50 um long, VBC 154 mV high at tt) must fail the
+       headroom row; with it the cascode keeps -31 mV at slow.
    * - R4
      - Holding OUTP at its own operating voltage at 0xFF makes the holding source carry 0 uA.
      - serious
@@ -53,11 +60,11 @@ or run that covers it. A finding whose test is not built yet says so.
      - A 100 Ohm tester source passes only 20k/20.1k of each change, most of the walk's
        0.1 LSB.
      - serious
-     - Force-and-sense tester (1 Ohm, 50 pF) on OUTP; the element current is probed in the
-       same run.
-     - walk bench at 1 Ohm (built; its transistor run stops in ngspice at 1.5 us and is on the
-       pending list, see the design notes). The 100 Ohm comparison run is not made yet, and the
-       probe on the extracted netlist waits for the layout.
+     - Force-and-sense tester (1 Ohm, 50 pF) on OUTP; the element current is read in the same
+       run from a 0 V source in each element line of a walk-only top, which keeps working on
+       the extracted array and switches.
+     - walk bench at 1 Ohm (rows ``walk`` and ``walk_select``, tt). ``make walk-tester`` runs
+       the walk at 1 Ohm and 100 Ohm side by side (README).
    * - R6
      - The kit's Verilog has no supply pins, so write_spice leaves every cell two nodes short.
      - serious
@@ -86,9 +93,10 @@ or run that covers it. A finding whose test is not built yet says so.
    * - R10
      - A wide switch leaves VDS of 0.04 to 0.12 V at fast against 4 UT.
      - minor
-     - Longer switches.
-     - op bench at fast. VDS clears 4 UT + 30 mV, but VDS - VDSAT misses the project's 50 mV
-       (design notes, three attempts).
+     - The switch gates swing to VSWH, which tracks the output low level (revision 1), and the
+       switches are short.
+     - op bench, row ``headroom`` at tt, slow and fast, and at fast with vdd = vddd = 1.08 V in
+       ``make crossings``.
    * - R11
      - VBN noise adds coherently at full scale, 0.044 LSB in 500 kHz.
      - minor
@@ -98,18 +106,16 @@ or run that covers it. A finding whose test is not built yet says so.
      - The common-source node sits one VGS below VDDD, so a crossing at VDDD/2 turns both
        switches off.
      - minor
-     - The drivers cross near 0.8 VDDD.
-     - latch-driver block run: 0.82 VDDD at tt, 0.85 at slow, 0.80 at fast. The step bench
-       prints the U8 element line's dip (``cs_dip_mv``).
+     - The drivers cross high, now 27 to 88 mV below VSWH.
+     - step bench: the U8 element line's dip (``cs_dip_mv``) and row ``glitch``.
    * - W1
      - T[4] and T[5] crossed at inreg's test input: the U1 step turns on U2 alone, and the
        walk still reads 0 LSB of error because the row runs nominal devices.
      - serious
      - The walk bench checks at every step that GP is high only for the element under test and
        GN high for every other.
-     - row ``walk_select`` (0 steps wrong), with a crossed-element case in the measurement
-       tests, which passes. The transistor walk stops in ngspice at 1.5 us, before the first
-       element step, so the row has no figure yet and is on the pending list.
+     - row ``walk_select`` (0 steps wrong, tt), with a crossed-element case in the measurement
+       tests.
    * - C1
      - With the register clocked from CLKL through a delay cell, a D word launched by a flop on
        the same CLK edge (0.11 to 0.46 ns clock-to-Q) arrives before the register samples, so
@@ -148,9 +154,10 @@ or run that covers it. A finding whose test is not built yet says so.
      - The common-source nodes differ by 0.15 to 0.21 V across elements, and B0's output
        resistance falls to about 0.41 GOhm at fast (about 0.015 LSB).
      - minor
-     - None yet. The switch sizing note gives B0 1.19 GOhm at fast, and the figures disagree.
-     - Not covered: the model bench, which will report each element's output resistance, is not
-       built.
+     - The new switches are sized so every common-source node lies within 20 mV of the unary
+       ones. The drawn array's unit output resistance is 2.5 to 3.6 GOhm.
+     - row ``unit_rout`` of the array's own sign-off (extracted B0 unit). Each element's output
+       resistance in the model bench is not built yet.
    * - C6
      - The switch gates alone draw about 2.6 uA at 1 MS/s with the code toggling 0x00 and 0xFF,
        above the plan's 2 uA digital budget.
@@ -161,8 +168,79 @@ or run that covers it. A finding whose test is not built yet says so.
      - A ramp sample takes over ten minutes and the walk over twenty, so 16 samples and the walk
        cannot fit a 30 minute CI on 8 cores.
      - minor
-     - The ramp runs on the analog core with the switch gates driven by the bench (the decoder
-       and latch-drivers only set the gates to the rails in a static transfer), as a DC sweep
-       with eight points between codes (about 1 minute a sample). The walk runs once at typical.
-       These bench changes were not given a separate review.
-     - bench times in the README, where the CI time over 30 minutes is recorded.
+     - The ramp runs on the analog core and the latch-drivers only, as a transient with one
+       element change per 1 us code; the walk runs once at typical with the sequencer in Icarus.
+     - bench times in the README.
+   * - S1
+     - A unary switch net of 16 fF draws 0.27 pC at a full-scale change: 91 mV of droop on 3 pF,
+       and 30 mV more of sag when the code toggles at 1 MS/s.
+     - serious
+     - Small switches (unary 1 by 1 um), 18 pF of MIM from VSWH to VDDA.
+     - step bench prints ``vswh_droop_mv`` at every corner; power bench row ``line_margin`` at
+       slow.
+   * - S2
+     - The weak-inversion cascode needs V_unit + 4 UT + 50 mV, and at slow with toggling the line
+       fell to 0.30 to 0.37 V with a 3 pF rail.
+     - serious
+     - alpha set from operating points at slow and at fast with 1.08 V (0.878 as built, see V5);
+       the rail fixed as S1.
+     - rows ``headroom`` (tt, slow, fast) and ``line_margin`` (slow).
+   * - S3
+     - Gates crossing at 0.8 VSWH leave each weak-inversion switch 0.25 % of the element current,
+       so the element current stops briefly.
+     - minor
+     - The output stage crosses 27 to 88 mV below VSWH.
+     - step bench: ``cs_dip_mv`` and row ``glitch``.
+   * - S4
+     - The switch budget still read 4 UT + 30 mV, which fails the 50 mV headroom row.
+     - minor
+     - Budget restated at ff, 85 C, 1.08 V.
+     - op bench at fast with vdd = vddd = 1.08 V (``make crossings``, corner fast_hot_low, and
+       ``signoff sim ... op --corner fast --at vdd=1.08 --at vddd=1.08``).
+   * - V1
+     - The op bench found devices by which terminal is the drain, and an extractor may list
+       drain and source either way round, so a switch listed the other way would be missed.
+     - serious
+     - Both terminal orders are accepted, and the bench fails unless it finds 255 units, 255
+       cascodes and 38 switches.
+     - tests/test_operating.py, a netlist with a swapped unit, cascode and switch.
+   * - V2
+     - A clock gate enabled by the synchronised TEST alone would lock the walk on when TEST falls,
+       and would keep reset from the walk registers.
+     - serious
+     - Already handled: the enable is the synchronised TEST or BUSY or the finished flag, and
+       every flop has the asynchronous RST_N.
+     - row ``walk_exit`` in the transistor walk; seqreset bench after reset.
+   * - V3
+     - With the exit judged a fixed time after TEST falls, the bound held only because TEST fell
+       5 ns after CLK; at 1 ns the check came before the gates moved.
+     - minor
+     - The gates are judged 10 ns after the fourth falling CLK edge that follows TEST's fall,
+       read from the run's own clock.
+     - row ``walk_exit``. A sweep of TEST's phase is not run on transistors; it belongs to the
+       sequencer bench, which is not built yet.
+   * - V4
+     - 16 ramp samples of 160 s each exceed a 30 minute CI if they run as one job.
+     - serious if serial
+     - The sign-off runs every sample as its own job.
+     - CI times in the README.
+   * - V5
+     - At ff, 85 C, 1.08 V the B0 switch keeps 70 to 75 mV nominal, but a full scale 8 % high
+       with a 3 sigma threshold shift on B0 would leave about 45 mV.
+     - minor
+     - None yet. The row holds nominal devices; an eighth rail segment would take the slow line
+       margin from 72 to about 37 mV.
+     - Not covered: no mismatch run of the op bench.
+   * - V6
+     - A walk top generated from the levels has nowhere to put the sense sources if the array
+       and switches are extracted as one cell.
+     - minor
+     - Not a fault here: they are drawn and extracted as two cells whose ports are the element
+       lines.
+     - walk bench on the extracted array and switches.
+   * - V7
+     - The 8 us power run covers 2.9 time constants of the rail (2.76 us at slow), so the line
+       margin reads about 2 mV high.
+     - minor
+     - None: the row keeps more than 20 mV above its limit.
+     - row ``line_margin`` at slow.
