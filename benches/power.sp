@@ -15,7 +15,9 @@ Xdut vdda vddd 0 iref clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 outp outn busy taff
 Cbusy busy 0 10f
 
 .control
-tran 10n $&power_stop 0 20n
+* A 20 ns step limit stopped the run at slow with 'timestep too small' on IREF as CLK fell at
+* 7 us; 10 ns runs through and moves line_margin_mv by 0.06 mV (design notes).
+tran 10n $&power_stop 0 10n
 let celsius = 0 * time + $temp
 set wr_vecnames
 set wr_singlescale

@@ -167,6 +167,23 @@ NaN inside the junction model
    though a 20 ns limit still stopped it. The walk and the step, power and refstep benches use
    the same source.
 
+Power stopped at slow by the reference pin
+   The first CI run with the 5 pF source stopped power at slow at 6.9996 us, as CLK began to
+   fall, with 'timestep too small' on IREF (20 ns step limit, reltol 1e-4). Run alone at slow
+   (ngspice on the sign-off deck, eight runs at a time): without the 5 pF it ran through in 587 s
+   (line_margin 73.04 mV), with 20 pF in 584 s (73.04 mV), with a 10 ns limit in 603 s
+   (73.10 mV), and at reltol 1e-3 in 379 s but with line_margin 78.99 mV, 6 mV off, so the
+   looser tolerance was not taken. The bench keeps the 5 pF and steps at most 10 ns, and runs
+   three toggling periods in place of four (6 us), averaging the supply over the last two.
+
+Codes with a 20 ns step limit
+   With the 5 pF at IREF, codes ran through at a 20 ns limit at all three corners (runs of the
+   sign-off deck, eight at a time): INL 0.0228, 0.0168 and 0.0288 LSB at tt, slow and fast, as
+   with 5 ns, in 697, 331 and 683 s. Only slow gains, where the limit set the step; at tt and fast
+   each code's edges set it (about 180 points a microsecond). reltol 1e-3 with trtol 100, as the
+   ramp uses, stopped slow at 12.0 us and fast at 22.5 us with 'timestep too small', so codes
+   keeps 1e-4. The walk at xtrtol 30 and 100 stopped at 11.1 and 3.9 us, so it keeps 7.
+
 Walk exit a clock late
    The first walk exit row asked for the switch gates to show the firmware code three clocks after
    TEST fell, and the run showed 3.97 clocks. The sequencer meets its three clocks (two

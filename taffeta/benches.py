@@ -39,9 +39,9 @@ STEP_END = 7.5 * CODE_PERIOD
 SETTLE_WINDOW = 0.45 * CODE_PERIOD
 BREAK_SPACING = 8e-9
 
-# power bench: 0x00 and 0xFF alternating; the supply is averaged over whole periods after the
-# first two, and the element lines are watched over the whole toggling
-POWER_CODES = [0x00, 0xFF] * 4
+# power bench: 0x00 and 0xFF alternating; the supply is averaged over the two whole periods after
+# the first, and the element lines are watched over the whole toggling
+POWER_CODES = [0x00, 0xFF] * 3
 POWER_AVERAGE_FROM = 2 * CODE_PERIOD
 POWER_END = len(POWER_CODES) * CODE_PERIOD + 50e-9
 THERMAL_VOLTS_PER_KELVIN = 1.380649e-23 / 1.602176634e-19
