@@ -9,7 +9,9 @@
 
 .control
 save v(outp) v(outn) v(clk) v(xdut.xcore.xanalog.line_u8) v(xdut.xcore.vswh)
-tran 10n $&step_stop 0 50n
+* A 50 ns step limit stopped the run at the slow_res_low crossing on a CLK edge; 20 ns runs through
+* (design notes). The breakpoints still hold the step fine while the output settles.
+tran 10n $&step_stop 0 20n
 set wr_vecnames
 set wr_singlescale
 wrdata step.txt all

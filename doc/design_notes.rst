@@ -184,6 +184,13 @@ Codes with a 20 ns step limit
    ramp uses, stopped slow at 12.0 us and fast at 22.5 us with 'timestep too small', so codes
    keeps 1e-4. The walk at xtrtol 30 and 100 stopped at 11.1 and 3.9 us, so it keeps 7.
 
+Step stopped at a range crossing
+   ``make crossings`` stopped the step bench at slow_res_low (ss, 1.08 V, 0 C, rppd at its low
+   extreme) at 4.4996 us, as CLK began to rise, with 'timestep too small' on IREF at a 50 ns step
+   limit. Without the 5 pF at IREF, with 20 pF, and with iteration limits of 10 and 30 it stopped
+   at the same instant; with a 20 ns limit it ran through in 172 s (settle 1.40 ns, glitch
+   1.87 mV, early 0.005 mV, hold 0.0014 mV). The step bench now steps at most 20 ns everywhere.
+
 Walk exit a clock late
    The first walk exit row asked for the switch gates to show the firmware code three clocks after
    TEST fell, and the run showed 3.97 clocks. The sequencer meets its three clocks (two
