@@ -9,9 +9,8 @@
 
 .control
 save v(outp) v(outn)
-* Only the end of each code is read. A 20 ns step limit stopped the run at slow with the model's
-* NaN until IREF had its 5 pF; with it, 20 ns gives the INL of a 5 ns limit (design notes).
-tran 5n $&codes_stop 0 20n
+* Step limits of 50, 20 and 10 ns stopped the run at slow with the model's NaN (design notes).
+tran 5n $&codes_stop 0 5n
 let vout = v(outn) - v(outp)
 wrdata codes.txt vout
 .endc

@@ -176,13 +176,25 @@ Power stopped at slow by the reference pin
    looser tolerance was not taken. The bench keeps the 5 pF and steps at most 10 ns, and runs
    three toggling periods in place of four (6 us), averaging the supply over the last two.
 
-Codes with a 20 ns step limit
-   With the 5 pF at IREF, codes ran through at a 20 ns limit at all three corners (runs of the
-   sign-off deck, eight at a time): INL 0.0228, 0.0168 and 0.0288 LSB at tt, slow and fast, as
-   with 5 ns, in 697, 331 and 683 s. Only slow gains, where the limit set the step; at tt and fast
-   each code's edges set it (about 180 points a microsecond). reltol 1e-3 with trtol 100, as the
-   ramp uses, stopped slow at 12.0 us and fast at 22.5 us with 'timestep too small', so codes
-   keeps 1e-4. The walk at xtrtol 30 and 100 stopped at 11.1 and 3.9 us, so it keeps 7.
+Codes with a longer step limit
+   With the 5 pF at IREF, codes at tt and fast ran through at a 20 ns limit (INL 0.0228 and
+   0.0288 LSB, as with 5 ns), but took as long as with 5 ns (13.6 and 13.7 min in the sign-off
+   run), because each code's edges set the step there (about 180 points a microsecond). At slow
+   the limit sets the step, and both 20 ns and 10 ns stopped the run with 'timestep too small' on
+   IREF, at 14.0 and 26.0 us (three runs of the same deck at 20 ns stopped at the same instant, so
+   each stop is repeatable). An earlier reading of a 20 ns run at slow as a pass was a mistake: its
+   log went to the shell's error stream and was not read, and the figures printed beside it were
+   another run's. Codes keeps 5 ns. reltol 1e-3 with trtol 100, as the ramp uses, stopped slow at
+   12.0 us and fast at 22.5 us, so codes keeps 1e-4 as well.
+
+Walk run time
+   The walk is the longest run (about 18 min) and, as the sign-off takes rows in the
+   specification's order, starts about 13 min into it, so it sets the sign-off's wall time. Tried on
+   the walk deck at tt: reltol 1e-3 stopped it at 4.9 us and xtrtol 30 and 100 at 11.1 and 3.9 us
+   ('timestep too small'); without the 50 pF at the tester's pin it took 1035 s against 1068 s, so
+   the pin is not the cost; a smooth clock from a behavioural source in place of the pulse source
+   stopped at 0.12 us. Each clock edge costs about 56 time points whatever the sequencer does,
+   as the input register and the 19 latches switch on every edge.
 
 Step stopped at a range crossing
    ``make crossings`` stopped the step bench at slow_res_low (ss, 1.08 V, 0 C, rppd at its low

@@ -64,13 +64,15 @@ whose test is not built yet says so.
        run from a 0 V source in each element line of a walk-only top, which keeps working on
        the extracted array and switches.
      - walk bench at 1 Ohm (rows ``walk`` and ``walk_select``, tt). ``make walk-tester`` runs
-       the walk at 1 Ohm and 100 Ohm side by side (README).
+       the walk at 1 Ohm and 100 Ohm side by side: 0.0009 and 0.080 LSB of error, extracted
+       array and switches (run of 2026-12-23, README), so a 100 Ohm tester would use 80 % of the
+       row's 0.1 LSB.
    * - R6
      - The kit's Verilog has no supply pins, so write_spice leaves every cell two nodes short.
      - serious
      - Blackbox stubs in the kit's SPICE port order, no fill cells.
      - seqreset bench: the synthesised netlist in ngspice, every output at a rail after reset
-       (row ``seq_spice_reset``) and the B0 step of the walk.
+       (row ``seq_spice_reset``, tt, slow and fast, and the four range crossings).
    * - R7
      - V(OUTP) - V(OUTN) falls with the code, so a measurement that assumes a rising output
        reports -2 LSB of DNL everywhere.
@@ -81,15 +83,17 @@ whose test is not built yet says so.
      - A 256-code transient of the whole circuit, run at every corner and sample, takes far
        past 30 minutes.
      - serious
-     - Static mismatch rows use the analog core alone as a DC sweep, the function rows 38 codes at
-       speed, the walk one nominal run at 8 MHz. Every bench is timed once.
+     - The static mismatch rows run the analog core and the latch-drivers as a 256 us transient
+       with one element change a code, each sample its own job; the function rows run 38 codes at
+       speed; the walk one nominal run at 8 MHz with the sequencer in Icarus. Every transient
+       sets its step limit, and every bench is timed.
      - bench times in the README's table of runs.
    * - R9
      - At W/L = 1/13 the unit's sigma(I)/I is 2.3 %, too much for the stretch DNL.
      - serious for the stretch row
      - Unit W 1 um, L 40 um.
-     - ``make unit-spread`` runs 300 samples of one unit at tt and slow (results in the
-       README).
+     - ``make unit-spread`` runs 300 samples of one unit at tt and slow on the extracted
+       array: 0.997 % and 1.077 % (run of 2026-12-23, README).
    * - R10
      - A wide switch leaves VDS of 0.04 to 0.12 V at fast against 4 UT.
      - minor
@@ -242,5 +246,6 @@ whose test is not built yet says so.
      - The 8 us power run covers 2.9 time constants of the rail (2.76 us at slow), so the line
        margin reads about 2 mV high.
      - minor
-     - None: the row keeps more than 20 mV above its limit.
+     - None: the row keeps more than 20 mV above its limit. The run is now 6 us (2.2 time
+       constants): 77.1 mV at slow against 73.0 mV from the 8 us run, 4 mV higher.
      - row ``line_margin`` at slow.

@@ -38,7 +38,7 @@ def main(argv):
         print("usage: python3 -m taffeta.plots transfer RUN_FOLDER OUTPUT.png [LABEL]", file=sys.stderr)
         return 2
     try:
-        transfer(argv[1], argv[2], argv[3] if len(argv) == 4 else "schematic, tt, nominal devices")
+        transfer(argv[1], argv[2], argv[3] if len(argv) == 4 else "tt, nominal devices, extracted array and switches")
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

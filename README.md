@@ -13,75 +13,122 @@ production tester reads every element through the sequencer's test walk: when TE
 sequencer holds all elements off, then each binary bit and each unary element alone on OUTP, and
 then steps the full code ramp.
 
+What sets the design apart is the switch drive. The switch gates do not swing to VDDD: the
+latch-drivers' output stage runs from VSWH, a rail that the bias makes as VDDA less seven
+load-sized rppd segments carrying a copy of the reference current. VSWH therefore tracks the
+output's low level over process, supply, temperature and sheet resistance, and the conducting
+switch keeps its saturation margin with short, small switches whose gate charge barely moves the
+output (a 2 mV glitch on the mid-scale step in place of the 65 mV of gates driven to VDDD).
+
 ```
- D[7:0] ------------------+
+ D[7:0] -------------------+
  TEST, RST_N -> sequencer -> T[7:0], TSEL, ONEHOT -> inreg -> code[7:0], onehot -> decoder -> B0..B3, U1..U15
- CLK -------------+-----------------------------------^  |                                      |
-                                                         +-> CLKL ------------------> 19 x latchdrv -> GP, GN
-                                                                                                 |
- IREF 1.6 uA -> bias -> VBN, VBC -> array (16 x 16) -> 19 element lines -> switches <------------+
-                                                                               |  OUTP, OUTN
-                                                              VDDA -> rload ---+
+ CLK --------------+-----------------------------------^  |                                      |
+                                                          +-> CLKL ------------------> 19 x latchdrv -> GP, GN
+                                                                                     (gates swing VSS..VSWH) |
+ IREF 1.6 uA -> bias -> VBN, VBC -> array (16 x 16) -> 19 element lines -> switches <------------------------+
+                  |                                                           |  OUTP, OUTN
+                  +-> VSWH = VDDA - 7 R_L x 1.6 uA (18 pF to VDDA)   VDDA -> rload
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice with the
-kit's PSP models, junction areas and estimated wire loads. The run that made each figure is named
-in the last column; "CI" means `signoff run signoff/taffeta.toml` in `.ci/run`.
+The array of unit sources and the row of switches are drawn in Magic and signed off with zero DRC
+errors and an LVS match (`signoff run signoff/array.toml`); every figure below that involves them
+is simulated on their extracted netlists, with the other blocks (bias, rload, latchdrv, inreg,
+decoder, the sequencer's synthesised netlist) as schematics, in ngspice with the kit's PSP models.
+The column "run" names the bench; unless it says otherwise the run is the sign-off run
+`signoff run signoff/taffeta.toml` of 2026-12-23 on eight cores. tt is 1.2 V and 27 C, slow is ss
+at 1.08 V and 0 C with rppd at its high extreme, fast is ff at 1.32 V and 85 C with rppd low.
 
-| row | limit | figure | corner or sample | run |
-|---|---|---|---|---|
-| function_tt: INL over the 38-code sequence at 1 MS/s, whole converter | at most 1 LSB | 0.0060 LSB | tt | CI, codes |
-| function: the same at every corner | at most 1 LSB | 0.0060 / 0.0066 / 0.028 LSB | tt / slow / fast | CI, codes |
-| dnl: worst DNL, 16 mismatch samples, analog core DC sweep | at most 0.5 LSB (stretch 0.25) | 0.165 LSB | tt sample 7 | CI, ramp |
-| inl: worst INL, 16 mismatch samples | at most 1 LSB | 0.205 LSB | tt sample 6 | CI, ramp |
-| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 159 / 171 / 151 ns | tt / slow / fast | CI, step |
-| fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.763 / 12.755 / 12.828 uA | tt / slow / fast | CI, fs |
-| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 20.18 uA (VDDA 14.01, VDDD 4.57) | tt | CI, power |
-| walk: element error in the test walk | at most 0.1 LSB | not measured: the run stops at 1.5 us (pending) | tt | CI, walk |
-| headroom (project): smallest VDS - VDSAT of switch, cascode, unit | at least 50 mV | 6.2 / 25.7 / -37.8 mV, B0 switch (pending) | tt / slow / fast | CI, op |
-| code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | 0.027 / 0.024 mV | tt / fast | CI, step |
-| code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | 6.5e-5 / 6.1e-5 mV | tt / fast | CI, step |
-| fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | 0.0023 % | fast | CI, fs |
-| walk_select (project): walk steps with the wrong switch gates | 0 | not measured: the run stops at 1.5 us (pending) | tt | CI, walk |
-| seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | all three | CI, seqreset |
-| one unit's sigma(I)/I, 300 samples | at most 1.3 % (plan) | 1.02 % (tt), 1.10 % (slow); mean 50.12 and 50.11 nA | tt, slow | make unit-spread |
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | 0.0228 LSB | 0.0168 LSB (a) | 0.0288 LSB | codes |
+| dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | 0.136 LSB (sample 7; samples 0.080 to 0.136) | | | ramp |
+| inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | 0.230 LSB (sample 13; samples 0.101 to 0.230) | | | ramp |
+| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 0.96 ns | 8.45 ns | 0.43 ns | step |
+| fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.774 uA | 12.759 uA | 12.863 uA | fs |
+| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 18.86 uA (VDDA 15.94, VDDD 1.32) | | | power |
+| walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | 0.00093 LSB | | | walk |
+| headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | 76.3 mV (unit) | 68.6 mV (unit) | 87.8 mV (unit) | op |
+| glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | 2.08 mV | 2.27 mV | 1.91 mV | step |
+| line_margin (project): element line above the cascode's need, 0x00/0xFF at 1 MS/s | at least 50 mV | | 77.1 mV | | power |
+| ref_overshoot (project): output current overshoot, IREF stepped up 10 % | at most 10 % | 0.0005 % | 0.0001 % | 0.0022 % | refstep |
+| code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | 0.0059 mV | | 0.0062 mV | step |
+| code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | 0.0013 mV | | 0.0018 mV | step |
+| fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | 0.00085 % | 0.00094 % | 0.00074 % | fs |
+| walk_select (project): walk steps with the wrong switch gates | 0 | 0 | | | walk |
+| walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | 0 (gates right 3.98 clocks after TEST falls) | | | walk |
+| seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
+| array_area (project, array configuration): array and switches | at most 120000 um2 | 51838 um2 (745 x 70 um) | | | drawn layout |
 
-The rows sfdr, model_agree, seq_bench, seq_reset, seq_route and the sequencer's slack rows have
-no bench yet; signoff/pending lists them with everything else that is not met. The static
-transfer at tt with nominal devices (`make transfer`, ramp bench) gives DNL 0.0054 LSB, INL
-0.0041 LSB and an LSB of 2.0016 mV; doc/transfer.png is its plot.
+(a) From the same deck at slow run on its own at the 5 ns step limit that the bench now keeps;
+the sign-off run had it at 20 ns, where the simulator stopped it at 14 us (design notes).
 
-"CI" is the `.ci/run` of 2026-12-23 on a fresh clone, all schematic. The last line of that
-sign-off was SIGNOFF OPEN: every failed item is on the pending list.
+The step bench also prints the U8 element line's dip (1.45, 0.94 and 2.14 mV at tt, slow and fast)
+and VSWH's droop (3.10, 2.59 and 3.58 mV). The rows sfdr, model_agree and the sequencer's rows
+(seq_bench, seq_reset, seq_route and the two slack rows) have no bench yet; signoff/pending lists
+them with the parts not built. The static transfer at tt with nominal devices (`make transfer`)
+gives DNL 0.0132 LSB, INL 0.0114 LSB and an LSB of 2.0034 mV (run of 2026-12-23, extracted array and
+switches); doc/transfer.png is its plot, and doc/layout.png the
+drawn array.
+
+### Range crossings, unit spread and the tester's source
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings that the
+specification's ranges allow and the three sign-off corners leave out (sweeps/crossings.toml, run
+of 2026-12-23, extracted array and switches):
+
+| crossing | op headroom | step settle / glitch / race / hold | fs | refstep overshoot | seqreset |
+|---|---|---|---|---|---|
+| slow_cold_high: ss, 1.32 V, 0 C, rppd high | 77.6 mV (unit) | 5.95 ns / 2.27 mV / 0.006 mV / 0.0014 mV | 12.776 uA | 0.0003 % | 0 off rail |
+| fast_hot_low: ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.66 ns / 1.90 mV / 0.005 mV / 0.0013 mV | 12.837 uA | 0.0022 % | 0 off rail |
+| fast_res_high: ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 3.03 ns / 2.31 mV / 0.005 mV / 0.0012 mV | 12.834 uA | 0.0024 % | 0 off rail |
+| slow_res_low: ss, 1.08 V, 0 C, rppd low | 69.6 mV (unit) | 1.40 ns / 1.87 mV / 0.005 mV / 0.0014 mV | 12.762 uA | 0.0001 % | 0 off rail |
+
+Every row holds at every crossing. The first run stopped the step bench at slow_res_low with
+'timestep too small' at a 50 ns step limit; the bench now steps at most 20 ns, and the figures in
+the table for that crossing are from its rerun (doc/design_notes.rst).
+
+`make unit-spread` runs 300 mismatch samples of one unit source of the extracted array with the
+bias: sigma(I)/I is 0.997 % at tt (mean 50.13 nA) and 1.077 % at slow (mean 50.13 nA), against the
+plan's 1.3 % (run of 2026-12-23).
+
+`make walk-tester` runs the walk with the tester's source at 1 Ohm and at 100 Ohm: the element
+error is 0.00093 LSB and 0.080 LSB (run of 2026-12-23), so a 100 Ohm source would use 80 % of the
+walk row's 0.1 LSB; the bench keeps the 1 Ohm force-and-sense tester that the plan names.
 
 ### Run times
 
-Wall time of one run of each bench in that CI run, up to eight runs at a time on eight cores,
-and the `minutes` set for it:
+Each run is one single-threaded ngspice process. The times are the wall time of each run (deck
+written to log closed) in the sign-off run of 2026-12-23, eight runs at a time on eight cores,
+except codes at slow, which is the run of the same deck at its 5 ns step limit beside fewer
+others (that sign-off run had it at 20 ns, where it stopped at 14 us; design notes).
 
-| bench | level | time of one run | minutes |
-|---|---|---|---|
-| codes | converter, 39 us at 1 MS/s | 15 to 17 min | 40 |
-| power | whole IP, 22 us | 19.5 min | 30 |
-| step | converter, 14 us | 5 to 5.5 min | 15 |
-| walk | whole IP at 8 MHz | stops after 8 min at 1.5 us; a whole run would take about 53 min | 15 |
-| seqreset | sequencer, 12.5 us | 4 min | 15 |
-| ramp | analog core, 2041-point DC sweep | 0.8 to 1.1 min a sample, 16 samples | 10 |
-| fs | analog core | 0.5 to 0.8 min | 10 |
-| op | analog core | 0.3 min | 10 |
-| unit | bias and array, one operating point a sample | 600 samples (tt and slow) in 11 min, beside another run | 5 |
+| bench | level | runs | time of one run | minutes set | CPU of all runs |
+|---|---|---|---|---|---|
+| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 18.0 min | 30 | 18.0 min |
+| codes | converter, 39 us at 1 MS/s | 3 | 13.6 (tt), 14.4 (slow), 13.7 (fast) min | 25 | 41.7 min |
+| ramp | analog core and latch-drivers, 256 us, extracted array | 16 samples at tt | 3.3 to 4.8 min | 10 | 62.2 min |
+| power | whole IP, 6 us | 2 (tt, slow) | 5.4 and 6.0 min | 15 | 11.4 min |
+| step | converter, 7.5 us | 3 | 2.7 to 3.0 min | 10 | 8.5 min |
+| seqreset | sequencer, 4 us | 3 | 1.0 to 1.2 min | 10 | 3.2 min |
+| fs | analog core, operating points | 3 | 0.6 to 0.9 min | 10 | 2.4 min |
+| refstep | analog core, 45 us | 3 | 0.4 to 0.5 min | 10 | 1.3 min |
+| op | analog core, operating points | 3 | 0.3 min | 10 | 1.0 min |
+| faults | vbc_high on the op bench | 1 | 0.4 min | | 0.4 min |
 
-The whole `.ci/run` (install, build, tests and sign-off) took 23 min 51 s on eight cores, within
-the 30 minute aim only because the walk stops early; power, the longest run that completes, sets
-the time.
-
+The sign-off takes the rows in the specification's order, so the walk starts only when the codes,
+ramp, step, fs and power runs before it have started, about 13 minutes in, and sets the wall time:
+that sign-off run took 31.1 min of wall time and 136 min of CPU (with codes at slow stopping
+early). With codes at slow run whole, the sign-off needs about 146 core-minutes, and the whole
+`.ci/run` about 34 min (an estimate: the sign-off run's 31.1 min and about 3 min of build, tests and the array's sign-off) on eight cores, past the specification's aim of 30 minutes and the
+20 minutes planned for it; signoff/pending lists this (ci_time).
 
 ## Use
 
-The main job is the static transfer of the core at typical, with its DNL and INL and a plot of the
-transfer (doc/transfer.png):
+The main job is the static transfer of the converter at typical, with its DNL and INL and a plot
+of the transfer (doc/transfer.png):
 
     make transfer
 
@@ -89,30 +136,35 @@ The tests of the measurement code run with:
 
     make test
 
-`make` alone builds every netlist (xschem for the analog blocks, Yosys for the sequencer) and the
-bench stimuli. `make signoff` runs the whole sign-off, and `make unit-spread` runs 300 mismatch
-samples of one unit source at tt and slow.
+Both make a virtual environment under build/ from requirements.txt on first use. `make` alone
+builds every netlist (xschem for the analog blocks, Yosys for the sequencer, Magic for the drawn
+array), the bench stimuli and the sequencer's Icarus image. `make signoff` runs the whole
+sign-off; `make crossings`, `make unit-spread` and `make walk-tester` run the records above.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a command installed on the build machine, with
-`signoff run signoff/taffeta.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which holds every
-row that is not met and every part of the specification that is not built yet.
+The project is signed off by `signoff`, a command installed on the build machine:
+`signoff run signoff/array.toml` for the drawn array and `signoff run signoff/taffeta.toml` for the
+whole IP. Only a run whose last line is SIGNOFF PASS is signed off. signoff/pending holds every row
+that is not met and every part of the specification that is not built yet, and `.ci/run` prints it.
 
-The tools the project needs are signoff, ngspice, xschem, Yosys (with read_slang), the IHP SG13G2
-PDK under `$PDK_ROOT`, GNU make and Python 3 with the packages in requirements.txt. `.ci/run`
-checks for the tools, installs the Python packages, builds everything from source, runs the tests
-and then signs off every configuration in signoff/.
+The tools the project needs are signoff, ngspice (with its OSDI and XSPICE code models), xschem,
+Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 PDK under
+`$PDK_ROOT`, GNU make and Python 3 with the packages in requirements.txt. `.ci/run` checks for the
+tools, installs what is missing that it can, builds everything from source, runs the tests and
+then signs off every configuration in signoff/.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem/ | analog blocks (bias, array, switches, latchdrv, rload) and the scripts that draw them |
-| spice/ | hand-written netlists: inreg and decoder of sg13g2 standard cells, and the core, converter and taffeta levels |
-| rtl/, synth/ | the sequencer in SystemVerilog and its synthesis to a SPICE netlist |
+| xschem/ | analog blocks as drawn schematics: bias, array, switches, latchdrv, rload |
+| spice/ | hand-written netlists: inreg and decoder of sg13g2 standard cells, and the analog, core, converter and taffeta levels |
+| rtl/, synth/ | the sequencer in SystemVerilog, its synthesis to a SPICE netlist and the functional cell copy for Icarus |
+| layout/ | the Magic script that draws the array and switches, the common-centroid placement table, the output-resistance deck and the layout picture |
 | benches/ | ngspice decks of every bench |
-| taffeta/ | bench stimuli and measurements (DNL, INL, settling, walk error, full scale) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review table and plots |
+| taffeta/ | bench stimuli, figures and measurements (DNL, INL, settling, walk error, full scale, operating points) |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | the range crossings run by `make crossings` |
+| tests/ | tests of the measurement code, and the planted faults (tests/faults) |
+| doc/ | datasheet, design notes, the design review table and plots |

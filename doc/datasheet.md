@@ -1,8 +1,9 @@
 # taffeta datasheet
 
 taffeta is an 8-bit, 4+4 segmented current-steering DAC for IHP SG13G2, with an LSB of 50 nA and a
-full scale of 12.75 uA into two on-chip 20 kOhm rppd loads. Every figure here comes from the
-schematic (no block is drawn yet) and names the run that made it.
+full scale of 12.75 uA into two on-chip 20 kOhm rppd loads. Every figure here names the run that
+made it and says what it was simulated on: the array of unit sources and the switches are drawn,
+so their extracted netlists stand in for their schematics, and the other blocks are schematics.
 
 ## Pins
 
@@ -30,7 +31,7 @@ with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
 |---|---|---|
 | D setup to CLK rising | not characterised | the benches present D half a period before the edge |
 | D hold after CLK rising | 0.3 ns | step bench, row ``code_hold`` at tt and fast |
-| CLK high and low time | not characterised | codes, step and power run at 500 ns; the walk at 62.5 ns stops in the simulator at 1.5 us |
+| CLK high and low time | not characterised | codes, step and power run at 500 ns; the walk runs at 62.5 ns (8 MHz) |
 
 ## Test mode
 
@@ -48,28 +49,38 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-From the sign-off run of 2026-12-23 (`.ci/run`, schematic, nominal devices unless a sample is
-named); tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C, fast is ff at 1.32 V and 85 C.
+From the sign-off run of 2026-12-23 (`signoff run signoff/taffeta.toml`), nominal devices unless a
+sample is named, except the codes figures at slow, which are from the same deck run on its own at
+the 5 ns step limit that the bench keeps; array and switches extracted, every other block schematic. tt is 1.2 V and 27 C,
+slow is ss at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low.
 
 | parameter | tt | slow | fast | unit | bench |
 |---|---|---|---|---|---|
 | resolution | 8 | 8 | 8 | bit | |
-| LSB of V(OUTN) - V(OUTP) | 2.0016 | 2.1898 | 1.8311 | mV | codes |
-| full-scale current (pin held, 0x00 to 0xFF) | 12.763 | 12.755 | 12.828 | uA | fs |
-| full-scale change for +-50 mV at the held pin | 0.00056 | 0.00043 | 0.0023 | % | fs |
-| INL, 38 codes at 1 MS/s | 0.0060 | 0.0066 | 0.028 | LSB | codes |
-| DNL, 38 codes at 1 MS/s | 0.0061 | 0.0043 | 0.030 | LSB | codes |
-| DNL, worst of 16 mismatch samples | 0.165 | | | LSB | ramp |
-| INL, worst of 16 mismatch samples | 0.205 | | | LSB | ramp |
-| unit current sigma/mean, 300 samples (`make unit-spread`, not the sign-off run) | 1.02 | 1.10 | | % | unit |
-| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 159 | 171 | 151 | ns | step |
-| supply current at 1 MS/s, 0x00 and 0xFF alternating | 20.18 | | | uA | power |
-| of which VDDA / VDDD | 14.01 / 4.57 | | | uA | power |
-| smallest VDS - VDSAT of a conducting switch (B0) | 6.2 | 25.7 | -37.8 | mV | op |
-| smallest VDS - VDSAT of a cascode / a unit | 163 / 74 | 65 / 68 | 210 / 83 | mV | op |
+| LSB of V(OUTN) - V(OUTP) | 2.0034 | 2.1907 | 1.8365 | mV | codes |
+| INL, 38 codes at 1 MS/s | 0.0228 | 0.0168 | 0.0288 | LSB | codes |
+| DNL, 38 codes at 1 MS/s | 0.0027 | 0.0019 | 0.0042 | LSB | codes |
+| DNL, worst of 16 mismatch samples | 0.136 | | | LSB | ramp |
+| INL, worst of 16 mismatch samples | 0.230 | | | LSB | ramp |
+| full-scale current (pin held, 0x00 to 0xFF) | 12.774 | 12.759 | 12.863 | uA | fs |
+| full-scale change for +-50 mV at the held pin | 0.00085 | 0.00094 | 0.00074 | % | fs |
+| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 0.96 | 8.45 | 0.43 | ns | step |
+| peak excursion of the 0x7F to 0x80 step | 2.08 | 2.27 | 1.91 | mV | step |
+| VSWH droop in that step / U8 line dip | 3.10 / 1.45 | 2.59 / 0.94 | 3.58 / 2.14 | mV | step |
+| supply current at 1 MS/s, 0x00 and 0xFF alternating | 18.86 | 18.66 | | uA | power |
+| of which VDDA / VDDD | 15.94 / 1.32 | 16.01 / 1.06 | | uA | power |
+| element line above the cascode's need, toggling | | 77.1 | | mV | power |
+| smallest VDS - VDSAT of a switch / cascode / unit | 174 / 265 / 76 | 228 / 100 / 69 | 98 / 408 / 88 | mV | op |
+| output current overshoot, IREF stepped up 10 % | 0.0005 | 0.0001 | 0.0022 | % | refstep |
+| output current settling after that step, to 1 % of the step | 16.7 | 15.4 | 19.7 | us | refstep |
+| element error in the test walk, 1 Ohm tester | 0.00093 | | | LSB | walk |
+| walk LSB from the direct probes | 50.10 | | | nA | walk |
+| unit current sigma/mean, 300 samples (`make unit-spread`) | 0.997 | 1.077 | | % | unit |
+| area of array and switches (drawn) | 51838 | | | um2 | layout |
 
-The switch headroom is below the project's 50 mV at every corner and negative at fast, where the
-B0 switch leaves saturation at 0xFF; INL at fast is still 0.028 LSB. The element walk on
-transistors has no figure yet (its run stops in the simulator), see the pending list.
+At the crossings of the specification's ranges (`make crossings`, README) the smallest headroom
+is 64.9 mV (a conducting switch, ff, 1.08 V, 85 C, rppd high) and every row holds.
 
 ![Static transfer, DNL and INL at tt](transfer.png)
+
+![Layout of the array and switches](layout.png)
