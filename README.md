@@ -37,13 +37,15 @@ The array of unit sources and the row of switches are drawn in Magic and signed 
 errors and an LVS match (`signoff run signoff/array.toml`); every figure below that involves them
 is simulated on their extracted netlists, with the other blocks (bias, rload, latchdrv, inreg,
 decoder, the sequencer's synthesised netlist) as schematics, in ngspice with the kit's PSP models.
-The column "run" names the bench; unless it says otherwise the run is the sign-off run
-`signoff run signoff/taffeta.toml` of 2026-12-23 on eight cores. tt is 1.2 V and 27 C, slow is ss
+The column "run" names the bench; unless it says otherwise the run is the sign-off in the
+`.ci/run` of 2026-12-23 on a fresh clone with an empty HOME, on eight cores (commit 13b48cb), whose
+last line for signoff/taffeta.toml was SIGNOFF OPEN (every failed item on the pending list) and
+for signoff/array.toml SIGNOFF PASS. tt is 1.2 V and 27 C, slow is ss
 at 1.08 V and 0 C with rppd at its high extreme, fast is ff at 1.32 V and 85 C with rppd low.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | 0.0228 LSB | 0.0168 LSB (a) | 0.0288 LSB | codes |
+| function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | 0.0228 LSB | 0.0168 LSB | 0.0288 LSB | codes |
 | dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | 0.136 LSB (sample 7; samples 0.080 to 0.136) | | | ramp |
 | inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | 0.230 LSB (sample 13; samples 0.101 to 0.230) | | | ramp |
 | settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 0.96 ns | 8.45 ns | 0.43 ns | step |
@@ -61,9 +63,6 @@ at 1.08 V and 0 C with rppd at its high extreme, fast is ff at 1.32 V and 85 C w
 | walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | 0 (gates right 3.98 clocks after TEST falls) | | | walk |
 | seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
 | array_area (project, array configuration): array and switches | at most 120000 um2 | 51838 um2 (745 x 70 um) | | | drawn layout |
-
-(a) From the same deck at slow run on its own at the 5 ns step limit that the bench now keeps;
-the sign-off run had it at 20 ns, where the simulator stopped it at 14 us (design notes).
 
 The step bench also prints the U8 element line's dip (1.45, 0.94 and 2.14 mV at tt, slow and fast)
 and VSWH's droop (3.10, 2.59 and 3.58 mV). The rows sfdr, model_agree and the sequencer's rows
@@ -101,29 +100,27 @@ walk row's 0.1 LSB; the bench keeps the 1 Ohm force-and-sense tester that the pl
 ### Run times
 
 Each run is one single-threaded ngspice process. The times are the wall time of each run (deck
-written to log closed) in the sign-off run of 2026-12-23, eight runs at a time on eight cores,
-except codes at slow, which is the run of the same deck at its 5 ns step limit beside fewer
-others (that sign-off run had it at 20 ns, where it stopped at 14 us; design notes).
+written to log closed) in that `.ci/run`, eight runs at a time on eight cores:
 
-| bench | level | runs | time of one run | minutes set | CPU of all runs |
+| bench | level | runs | time of one run | minutes set | all runs |
 |---|---|---|---|---|---|
-| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 18.0 min | 30 | 18.0 min |
-| codes | converter, 39 us at 1 MS/s | 3 | 13.6 (tt), 14.4 (slow), 13.7 (fast) min | 25 | 41.7 min |
-| ramp | analog core and latch-drivers, 256 us, extracted array | 16 samples at tt | 3.3 to 4.8 min | 10 | 62.2 min |
-| power | whole IP, 6 us | 2 (tt, slow) | 5.4 and 6.0 min | 15 | 11.4 min |
-| step | converter, 7.5 us | 3 | 2.7 to 3.0 min | 10 | 8.5 min |
-| seqreset | sequencer, 4 us | 3 | 1.0 to 1.2 min | 10 | 3.2 min |
-| fs | analog core, operating points | 3 | 0.6 to 0.9 min | 10 | 2.4 min |
-| refstep | analog core, 45 us | 3 | 0.4 to 0.5 min | 10 | 1.3 min |
-| op | analog core, operating points | 3 | 0.3 min | 10 | 1.0 min |
-| faults | vbc_high on the op bench | 1 | 0.4 min | | 0.4 min |
+| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 15.5 min | 30 | 15.5 min |
+| codes | converter, 39 us at 1 MS/s | 3 | 16.7 (tt), 17.7 (slow), 15.9 (fast) min | 25 | 50.3 min |
+| ramp | analog core and latch-drivers, 256 us, extracted array | 16 samples at tt | 3.1 to 4.4 min | 10 | 58.2 min |
+| power | whole IP, 6 us | 2 (tt, slow) | 4.9 and 5.2 min | 15 | 10.0 min |
+| step | converter, 7.5 us | 3 | 2.9 to 3.3 min | 10 | 9.5 min |
+| seqreset | sequencer, 4 us | 3 | 1.1 to 1.4 min | 10 | 3.8 min |
+| fs | analog core, operating points | 3 | 0.7 to 1.3 min | 10 | 2.7 min |
+| refstep | analog core, 45 us | 3 | 0.5 to 0.6 min | 10 | 1.6 min |
+| op | analog core, operating points | 3 | 0.3 to 0.4 min | 10 | 1.1 min |
+| faults | vbc_high on the op bench | 1 | 0.5 min | | 0.5 min |
 
-The sign-off takes the rows in the specification's order, so the walk starts only when the codes,
-ramp, step, fs and power runs before it have started, about 13 minutes in, and sets the wall time:
-that sign-off run took 31.1 min of wall time and 136 min of CPU (with codes at slow stopping
-early). With codes at slow run whole, the sign-off needs about 146 core-minutes, and the whole
-`.ci/run` about 34 min (an estimate: the sign-off run's 31.1 min and about 3 min of build, tests and the array's sign-off) on eight cores, past the specification's aim of 30 minutes and the
-20 minutes planned for it; signoff/pending lists this (ci_time).
+The whole `.ci/run` (install, build, 102 tests, the array's sign-off and the IP's) took 31.0 min of
+wall time and 155 min of CPU (user time), against the specification's aim of 30 minutes and the
+20 minutes and 150 core-minutes planned for it; signoff/pending lists this (ci_time). The sign-off
+takes the rows in the specification's order, so the walk starts only when the codes, ramp, step,
+fs and power runs before it have started, 14.1 minutes in, and ends last. On a 2-core machine
+the same CPU time would take about 80 minutes.
 
 ## Use
 

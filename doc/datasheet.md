@@ -49,9 +49,8 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-From the sign-off run of 2026-12-23 (`signoff run signoff/taffeta.toml`), nominal devices unless a
-sample is named, except the codes figures at slow, which are from the same deck run on its own at
-the 5 ns step limit that the bench keeps; array and switches extracted, every other block schematic. tt is 1.2 V and 27 C,
+From the sign-off in the `.ci/run` of 2026-12-23 on a fresh clone (commit 13b48cb), nominal
+devices unless a sample is named; array and switches extracted, every other block schematic. tt is 1.2 V and 27 C,
 slow is ss at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low.
 
 | parameter | tt | slow | fast | unit | bench |
