@@ -16,8 +16,8 @@ Cbusy busy 0 10f
 
 .control
 * A 20 ns step limit stopped the run at slow with 'timestep too small' on IREF as CLK fell at
-* 7 us; 10 ns runs through, within 0.06 mV of line_margin_mv from the 20 ns runs that had no
-* 5 pF or 20 pF at IREF (design notes).
+* 7 us. In 8 us runs, 10 ns ran through and read line_margin_mv within 0.06 mV of the 20 ns runs
+* without the 5 pF or with 20 pF at IREF (design notes).
 tran 10n $&power_stop 0 10n
 let celsius = 0 * time + $temp
 set wr_vecnames

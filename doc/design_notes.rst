@@ -169,8 +169,8 @@ NaN inside the junction model
 
 Power stopped at slow by the reference pin
    The first CI run with the 5 pF source stopped power at slow at 6.9996 us, as CLK began to
-   fall, with 'timestep too small' on IREF (20 ns step limit, reltol 1e-4). Run alone at slow
-   (ngspice on the sign-off deck, eight runs at a time): without the 5 pF it ran through in 587 s
+   fall, with 'timestep too small' on IREF (20 ns step limit, reltol 1e-4). Run outside the
+   sign-off at slow (ngspice on the sign-off's 8 us deck, up to eight runs at a time): without the 5 pF it ran through in 587 s
    (line_margin 73.04 mV), with 20 pF in 584 s (73.04 mV), with a 10 ns limit in 603 s
    (73.10 mV), and at reltol 1e-3 in 379 s but with line_margin 78.99 mV, 6 mV off, so the
    looser tolerance was not taken. The bench keeps the 5 pF and steps at most 10 ns, and runs
@@ -178,8 +178,8 @@ Power stopped at slow by the reference pin
 
 Codes with a longer step limit
    With the 5 pF at IREF, codes at tt and fast ran through at a 20 ns limit (INL 0.0228 and
-   0.0288 LSB, as with 5 ns), but took as long as with 5 ns (13.6 and 13.7 min in the sign-off
-   run), because each code's edges set the step there (about 180 points a microsecond). At slow
+   0.0288 LSB, as with 5 ns), but took as long as with 5 ns (13.6 and 13.7 min in a sign-off run on
+   the working tree), because each code's edges set the step there (about 180 points a microsecond). At slow
    the limit sets the step, and both 20 ns and 10 ns stopped the run with 'timestep too small' on
    IREF, at 14.0 and 26.0 us (three runs of the same deck at 20 ns stopped at the same instant, so
    each stop is repeatable). An earlier reading of a 20 ns run at slow as a pass was a mistake: its
@@ -188,8 +188,8 @@ Codes with a longer step limit
    12.0 us and fast at 22.5 us, so codes keeps 1e-4 as well.
 
 Walk run time
-   The walk is the longest run (about 18 min) and, as the sign-off takes rows in the
-   specification's order, starts about 13 min into it, so it sets the sign-off's wall time. Tried on
+   The walk is the longest run (18.0 min in a sign-off run on the working tree, 15.5 min in CI)
+   and, as the sign-off takes rows in the specification's order, starts 13 to 14 min into it, so it sets the sign-off's wall time. Tried on
    the walk deck at tt: reltol 1e-3 stopped it at 4.9 us and xtrtol 30 and 100 at 11.1 and 3.9 us
    ('timestep too small'); without the 50 pF at the tester's pin it took 1035 s against 1068 s, so
    the pin is not the cost; a smooth clock from a behavioural source in place of the pulse source

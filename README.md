@@ -63,6 +63,7 @@ at 1.08 V and 0 C with rppd at its high extreme, fast is ff at 1.32 V and 85 C w
 | walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | 0 (gates right 3.98 clocks after TEST falls) | | | walk |
 | seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
 | array_area (project, array configuration): array and switches | at most 120000 um2 | 51838 um2 (745 x 70 um) | | | drawn layout |
+| unit_rout (project, array configuration): one unit's output resistance, extracted | at least 1 GOhm | 3.46 GOhm | 3.60 GOhm | 2.53 GOhm | rout |
 
 The step bench also prints the U8 element line's dip (1.45, 0.94 and 2.14 mV at tt, slow and fast)
 and VSWH's droop (3.10, 2.59 and 3.58 mV). The rows sfdr, model_agree and the sequencer's rows
