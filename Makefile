@@ -22,7 +22,7 @@ NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spic
 STIMULI := $(BUILD)/stim/codes.spice $(BUILD)/stim/walk_top.spice
 COSIM := $(BUILD)/cosim/sequencer.vvp
 
-.PHONY: all netlists stimuli cosim venv test transfer unit-spread walk-tester crossings signoff clean
+.PHONY: all netlists stimuli cosim venv test transfer unit-spread walk-tester crossings seqbench signoff clean
 all: netlists stimuli cosim
 
 venv: $(VENV)/done
@@ -68,6 +68,10 @@ CROSSINGS := slow_cold_high,fast_hot_low,fast_res_high,slow_res_low
 
 crossings: all
 	signoff sim -j 4 sweeps/crossings.toml op fs refstep step seqreset --corner $(CROSSINGS)
+
+# the sequencer's cocotb bench on the RTL and the synthesised netlist
+seqbench: cosim venv
+	$(PYTHON) -m taffeta.seqbench --dir $(BUILD)/seqbench
 
 signoff: all
 	signoff run signoff/taffeta.toml
