@@ -148,7 +148,20 @@ DC ramp through the latch-drivers
    element a step, read at the end of each hold (reltol 1e-3 and trtol 100 in the deck, within
    0.001 LSB of reltol 1e-4 on 32 codes). Shorter holds did not save time, because the cost lies
    in the 255 edges; a 1 us step limit in place of 250 ns saved 13 % and moved no code by more
-   than 0.0002 LSB. Slower 40 ns input edges moved codes by 0.5 LSB and were not used.
+   than 0.0002 LSB.
+
+Ramp read window and input edges
+   The ramp read each code over the last 50 ns of its hold, which ended in the first nanosecond of
+   the next code's 2 ns input edge. That nanosecond already moves the output by 0.02 LSB through
+   the latch-driver's input capacitance, and with only one time point between 584 ns and 999 ns
+   into the hold the window's average took part of it: code 0xF2 read 0.008 LSB off, and the
+   nominal DNL at tt was 0.0132 LSB in place of 0.0053. An earlier trial of 40 ns edges had read
+   inside the edge itself, which is why it moved codes by 0.5 LSB. The inputs now ramp over
+   100 ns and each code is read in the 50 ns before its successor's ramp starts. After each
+   breakpoint ngspice starts the step at a tenth of the edge and at most doubles it, so the slow
+   edge also saves three time points a code: 96 s in place of 111 s at tt on an idle machine
+   (nominal devices, DNL 0.0053 LSB, INL 0.0099 LSB). Edges of 200 ns left the drivers near
+   their threshold long enough to triple the iterations and misread codes by 8 LSB.
 
 XSPICE lowers the truncation tolerance
    A deck with XSPICE bridges sets trtol to 1 unless xtrtol is set, which gave the walk 65 % more

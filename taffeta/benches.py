@@ -20,7 +20,10 @@ LSB_NOMINAL = 50e-9
 # ramp bench: a slow transient through the latch-drivers that holds each code RAMP_HOLD, in an order
 # that changes one element at a time; the end of each hold is read
 RAMP_HOLD = 1e-6
-RAMP_READ = 50e-9    # window averaged at the end of each hold
+RAMP_READ = 50e-9    # window averaged at the end of each hold, before the next edge starts
+# Slow edges start each code's time-step chain at a tenth of the edge, so the run needs about a
+# fifth fewer iterations than with EDGE; the drivers still flip sharply within the edge.
+RAMP_EDGE = 100e-9
 
 # codes bench: every major carry, the binary carries and both ends
 CODES = sorted({0, 1, 2, 3, 4, 7, 8, 255} | {16 * k - 1 for k in range(1, 16)} | {16 * k for k in range(1, 16)})
@@ -227,13 +230,13 @@ def pwl(name, node, points):
     return f"{name} {node} 0 PWL({pairs})\n"
 
 
-def bit_points(levels, times, vddd):
-    """PWL points of one input that takes levels[i] from times[i] on, with EDGE-long ramps."""
+def bit_points(levels, times, vddd, edge=EDGE):
+    """PWL points of one input that takes levels[i] from times[i] on, with ramps of the given length."""
     points = [(0.0, f"{{{vddd}*{levels[0]}}}")]
     for level, previous, time in zip(levels[1:], levels, times[1:]):
         if level != previous:
-            points.append((time - EDGE / 2, f"{{{vddd}*{previous}}}"))
-            points.append((time + EDGE / 2, f"{{{vddd}*{level}}}"))
+            points.append((time - edge / 2, f"{{{vddd}*{previous}}}"))
+            points.append((time + edge / 2, f"{{{vddd}*{level}}}"))
     return points
 
 
@@ -279,7 +282,7 @@ def ramp_stimulus():
     times = [index * RAMP_HOLD for index in range(len(order))]
     text = ""
     for index, levels in enumerate(element_levels(order)):
-        text += pwl(f"VD{index}", f"d{index}_drive", bit_points(levels, times, "vddd"))
+        text += pwl(f"VD{index}", f"d{index}_drive", bit_points(levels, times, "vddd", RAMP_EDGE))
     return text
 
 

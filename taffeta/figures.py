@@ -12,7 +12,7 @@ import numpy as np
 
 from taffeta.benches import (
     AVERAGE, BAND, CODES, CODE_PERIOD, EXIT_ALLOWANCE, EXIT_CLOCKS, EXIT_CODE, EXIT_STEP, HOLD_AT, POWER_ANALOG,
-    POWER_AVERAGE_FROM, RACE_AT, RAMP_HOLD, RAMP_READ, REF_BAND, REF_END, REF_STEP,
+    POWER_AVERAGE_FROM, RACE_AT, RAMP_EDGE, RAMP_HOLD, RAMP_READ, REF_BAND, REF_END, REF_STEP,
     REF_STEP_AT, SETTLE_WINDOW, STEP_AT, THERMAL_VOLTS_PER_KELVIN, WALK_CLOCK, WALK_CORE,
     WALK_HOLD, WALK_STEPS, WALK_TEST, ramp_order, sense_current,
     thermometer, unit_drains,
@@ -28,7 +28,7 @@ def ramp_transfer(folder):
     time, (vout,) = read_vectors(folder / "ramp.txt", 1)
     volts = [0.0] * 256
     for step, code in enumerate(ramp_order()):
-        end = (step + 1) * RAMP_HOLD
+        end = (step + 1) * RAMP_HOLD - RAMP_EDGE / 2
         volts[code] = window_mean(time, vout, end - RAMP_READ, end)
     return volts
 
