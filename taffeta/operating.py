@@ -122,21 +122,30 @@ def run(root, folder, header, netlist):
     deck = folder / "op_run.sp"
     deck.write_text(f"* taffeta op, written by taffeta/operating.py\n.include {header}\n.include {netlist}\n"
                     + body.split("\n", 1)[1].replace(".control", saves(devices) + ".control", 1))
-    with open(folder / "op_run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if status.returncode != 0:
-        raise MeasureError(f"ngspice stopped with status {status.returncode} (op_run.log)")
+    simulate(deck)
     return margins(read_named(folder / "op.txt"), devices)
+
+
+def simulate(deck):
+    """Run one deck in its own folder, its log beside it."""
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+    if status.returncode != 0:
+        raise MeasureError(f"ngspice stopped with status {status.returncode} ({log_path.name})")
+
+
+def signoff_paths():
+    """Run folder, header and netlist that the sign-off hands a command bench."""
+    try:
+        return tuple(Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set") from None
 
 
 def main():
     try:
-        folder, header, netlist = (Path(os.environ[name]) for name in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"operating: {missing} is not set", file=sys.stderr)
-        return 2
-    try:
+        folder, header, netlist = signoff_paths()
         figures = run(Path.cwd(), folder, header, netlist)
     except MeasureError as error:
         print(f"operating: {error}", file=sys.stderr)
