@@ -22,7 +22,7 @@ NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spic
 STIMULI := $(BUILD)/stim/codes.spice $(BUILD)/stim/walk_top.spice
 COSIM := $(BUILD)/cosim/sequencer.vvp
 
-.PHONY: all netlists stimuli cosim venv test transfer unit-spread walk-tester crossings seqbench signoff clean
+.PHONY: all netlists stimuli cosim venv test plots transfer step-plot spectrum unit-spread walk-tester crossings seqbench signoff clean
 all: netlists stimuli cosim
 
 venv: $(VENV)/done
@@ -46,10 +46,23 @@ cosim: $(COSIM)
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# static transfer and DNL/INL at typical, with its plot
+# the datasheet's plots: static transfer with DNL and INL, the mid-scale step and the model's spectrum
 transfer: all venv
 	signoff sim signoff/taffeta.toml ramp --corner tt --samples 0
-	$(PYTHON) -m taffeta.plots transfer $(BUILD)/signoff/taffeta.sim.ramp/spec/ramp/tt doc/transfer.png
+	$(PYTHON) -m taffeta.plots transfer $(BUILD)/signoff/taffeta.sim.ramp/spec/ramp/tt doc/transfer.png \
+		"tt, nominal devices, extracted array and switches"
+
+step-plot: all venv
+	signoff sim signoff/taffeta.toml step --corner tt
+	$(PYTHON) -m taffeta.plots step $(BUILD)/signoff/taffeta.sim.step/spec/step/tt doc/step.png \
+		"tt, extracted array and switches"
+
+spectrum: all venv
+	signoff sim signoff/taffeta.toml model --corner tt --samples 2
+	$(PYTHON) -m taffeta.plots spectrum $(BUILD)/signoff/taffeta.sim.model/spec/model/tt_sample_1 doc/spectrum.png \
+		"tt, sample 1"
+
+plots: transfer step-plot spectrum
 
 # one unit's current over 300 mismatch samples, at tt and slow
 unit-spread: all venv
