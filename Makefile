@@ -72,6 +72,11 @@ crossings: all
 signoff: all
 	signoff run signoff/taffeta.toml
 
+# the sequencer through the stock OpenROAD flow, reports in build/seqflow
+.PHONY: seqflow
+seqflow:
+	python3 -m taffeta.seqflow $(BUILD)/seqflow
+
 
 # layout: the array and switch row from one Magic script, and their picture
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc

@@ -98,6 +98,17 @@ Sequencer against the delayed register clock
    the clock gate, 0.6 to 0.95 ns after CLK) arrived as late as the register's sampling edge. The
    sequencer now works on CLK's falling edge, half a period away.
 
+Clock gate held through the OpenROAD flow
+   With both kit cells marked dont_touch, the flow stopped at clock tree synthesis with ODB-0370,
+   because the tree builder moves the gate's CLK pin to a clone of the clock inverter. Only the
+   delay cell is held now. The clock gate is a dont_use cell, so repair never resizes it, and the
+   flow script fails if either cell is missing from the final netlist.
+
+Open supply pins on the delay cell
+   The held delay cell came out of the flow with VDD and VSS open (ODB-0383), because
+   global_connect skips a dont_touch instance. The flow releases it while the power grid is made
+   and holds it again afterwards, and the timing step of the script fails on any open supply pin.
+
 Slow reset deck
    The first reset deck took 19 minutes and 1.4 GB, because a 0.5 ns print step also caps the
    transient step in ngspice and every node was saved. A 5 ns step and saving only the ports
