@@ -44,9 +44,9 @@ Xdrivers vddd 0 vswh clkl d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 
 * 1 us in a transient and the end of each hold is read. The order changes one element at a time.
 * Only the settled ends are read, so the time step may be coarse through each driver's edge: these
 * tolerances moved the read values by less than 0.001 LSB from reltol 1e-4 with the default trtol,
-* and a 1 us step limit in place of 250 ns by less than 0.0002 LSB. The inputs ramp over 100 ns and
-* each code is read in the 50 ns before the next ramp starts, because the input's first nanosecond
-* already kicks the output by 0.02 LSB through the latch-driver.
+* and a 1 us step limit in place of 250 ns by less than 0.0002 LSB. Each code is read in the 50 ns
+* before the next input edge starts, because the edge's first nanosecond already kicks the output
+* by 0.02 LSB through the latch-driver.
 .option reltol=1e-3 trtol=100
 
 .control

@@ -167,12 +167,15 @@ Ramp read window and input edges
    the latch-driver's input capacitance, and with only one time point between 584 ns and 999 ns
    into the hold the window's average took part of it: code 0xF2 read 0.008 LSB off, and the
    nominal DNL at tt was 0.0132 LSB in place of 0.0053. An earlier trial of 40 ns edges had read
-   inside the edge itself, which is why it moved codes by 0.5 LSB. The inputs now ramp over
-   100 ns and each code is read in the 50 ns before its successor's ramp starts. After each
-   breakpoint ngspice starts the step at a tenth of the edge and at most doubles it, so the slow
-   edge also saves three time points a code: 96 s in place of 111 s at tt on an idle machine
-   (nominal devices, DNL 0.0053 LSB, INL 0.0099 LSB). Edges of 200 ns left the drivers near
-   their threshold long enough to triple the iterations and misread codes by 8 LSB.
+   inside the edge itself, which is why it moved codes by 0.5 LSB. Each code is now read in the
+   50 ns before its successor's edge starts.
+   After each breakpoint ngspice starts the step at a tenth of the edge and at most doubles it,
+   so slower edges save time points. With 100 ns edges the nominal ramp at tt took 96 s in place
+   of 111 s (DNL 0.0053 LSB, INL 0.0099 LSB), but two of three mismatch samples stopped with
+   'timestep too small' on IREF (at 26 us and 128 us), so the ramp keeps its 2 ns edges. Edges of
+   200 ns left the drivers near their threshold long enough to triple the iterations and misread
+   codes by 8 LSB. Shorter holds (250 to 500 ns) saved under 10 % of the iterations and moved codes
+   by up to 0.01 LSB, and method=trap saved nothing.
 
 XSPICE lowers the truncation tolerance
    A deck with XSPICE bridges sets trtol to 1 unless xtrtol is set, which gave the walk 65 % more
