@@ -38,8 +38,10 @@ whose test is not built yet says so.
      - walk bench: firmware moves D to 0xC3 during the U15 step and TEST falls in the middle of
        it, 3 ns after CLK falls. Row ``walk_exit``: no element may differ from thermometer(0xC3)
        10 ns after the fourth falling CLK edge (three clocks for the sequencer, one for the
-       converter's register and latches). The self-checking sequencer bench (TEST dropped in
-       every phase, short pulses) is not built yet.
+       converter's register and latches). The cocotb bench ``seqbench`` drops TEST in the
+       all-off step, in B2, in U8, in the last clock of U15, in the ramp and after the end, and
+       sends a one-clock TEST pulse, on the RTL and on the synthesised netlist: TSEL and ONEHOT
+       must be low by the third clock (row ``seq_bench``).
    * - R3
      - A cascode leaving saturation over the top quarter at slow gives 2.7 LSB of INL that
        nominal DNL, full scale and settling all miss.
@@ -105,7 +107,10 @@ whose test is not built yet says so.
      - VBN noise adds coherently at full scale, 0.044 LSB in 500 kHz.
      - minor
      - Budget of 0.05 LSB; an RC filter on VBN if exceeded.
-     - Not covered yet: the model bench with .noise is not built.
+     - model bench: .noise of the bias, array, switches and loads at 0x00, 0x80 and 0xFF,
+       integrated from 1 Hz to 500 kHz. It estimates 0.0169, 0.0132 and 0.0169 LSB rms at tt
+       with nominal devices (schematic bias and loads, extracted array and switches), so no
+       filter is needed.
    * - R12
      - The common-source node sits one VGS below VDDD, so a crossing at VDDD/2 turns both
        switches off.
@@ -136,8 +141,8 @@ whose test is not built yet says so.
      - serious
      - Already handled: the enable is the synchronised TEST or BUSY or the finished flag, so the
        edge that returns the walk to idle is clocked.
-     - RTL run in Icarus with TEST dropped in every phase (not in the project yet); the
-       self-checking sequencer bench is not built.
+     - ``seqbench`` on the RTL and on the synthesised netlist: TEST dropped in every phase of
+       the walk and a fresh walk after each drop (row ``seq_bench``).
    * - C3
      - With long switches in strong inversion the common-source node at slow sits near 0.38 V,
        and a VBC branch of one unit current or of the full IREF leaves the unit or the cascode
@@ -160,8 +165,9 @@ whose test is not built yet says so.
      - minor
      - The new switches are sized so every common-source node lies within 20 mV of the unary
        ones. The drawn array's unit output resistance is 2.5 to 3.6 GOhm.
-     - row ``unit_rout`` of the array's own sign-off (extracted B0 unit). Each element's output
-       resistance in the model bench is not built yet.
+     - row ``unit_rout`` of the array's own sign-off (extracted B0 unit). The model bench reads
+       each element's output resistance at OUTP: at fast with nominal devices the lowest is
+       7.5 GOhm (U1), and the model carries them into its INL and SFDR.
    * - C6
      - The switch gates alone draw about 2.6 uA at 1 MS/s with the code toggling 0x00 and 0xFF,
        above the plan's 2 uA digital budget.
@@ -221,8 +227,9 @@ whose test is not built yet says so.
      - minor
      - The gates are judged 10 ns after the fourth falling CLK edge that follows TEST's fall,
        read from the run's own clock.
-     - row ``walk_exit``. A sweep of TEST's phase is not run on transistors; it belongs to the
-       sequencer bench, which is not built yet.
+     - row ``walk_exit``. ``seqbench`` drops TEST in every phase of the walk, clocked at
+       1 MHz without cell delays. A sweep of TEST's phase within a clock is not run on
+       transistors.
    * - V4
      - 16 ramp samples of 160 s each exceed a 30 minute CI if they run as one job.
      - serious if serial
@@ -234,7 +241,11 @@ whose test is not built yet says so.
      - minor
      - None yet. The row holds nominal devices; an eighth rail segment would take the slow line
        margin from 72 to about 37 mV.
-     - Not covered: no mismatch run of the op bench.
+     - A mismatch run of the op bench at fast with vdd = vddd = 1.08 V (16 samples,
+       ``signoff sim signoff/taffeta.toml op --corner fast --samples 16 --at vdd=1.08 --at
+       vddd=1.08``, 2026-12-23, extracted array and switches): the smallest margin is 70.4 mV,
+       on a switch, with a sigma of 1.98 mV across samples (nominal 74.7 mV), so a 3 sigma
+       shift leaves about 68 mV. Not part of CI, because the headroom row holds nominal devices.
    * - V6
      - A walk top generated from the levels has nowhere to put the sense sources if the array
        and switches are extracted as one cell.
