@@ -172,7 +172,10 @@ Ramp read window and input edges
    After each breakpoint ngspice starts the step at a tenth of the edge and at most doubles it,
    so slower edges save time points. With 100 ns edges the nominal ramp at tt took 96 s in place
    of 111 s (DNL 0.0053 LSB, INL 0.0099 LSB), but two of three mismatch samples stopped with
-   'timestep too small' on IREF (at 26 us and 128 us), so the ramp keeps its 2 ns edges. Edges of
+   'timestep too small' on IREF (at 26 us and 128 us). With 20 ns edges the ramp needs 17 % fewer
+   iterations than with 2 ns (14,535 against 17,620 at tt), and all 16 mismatch samples and the
+   four samples of the agree bench ran through (`signoff sim`, 2026-12-23, worst DNL 0.134 LSB,
+   worst INL 0.225 LSB), so the ramp uses 20 ns. Edges of
    200 ns left the drivers near their threshold long enough to triple the iterations and misread
    codes by 8 LSB. Shorter holds (250 to 500 ns) saved under 10 % of the iterations and moved codes
    by up to 0.01 LSB, and method=trap saved nothing.

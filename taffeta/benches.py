@@ -21,9 +21,9 @@ LSB_NOMINAL = 50e-9
 # that changes one element at a time; the end of each hold is read
 RAMP_HOLD = 1e-6
 RAMP_READ = 50e-9    # window averaged at the end of each hold, before the next edge starts
-# Slower edges saved a fifth of the iterations but stopped two of three mismatch samples on a NaN
-# at the reference node (design notes).
-RAMP_EDGE = EDGE
+# ngspice restarts the step at a tenth of an edge, so 20 ns edges save a sixth of the iterations;
+# 100 ns edges stopped two mismatch samples on a NaN at the reference node (design notes).
+RAMP_EDGE = 20e-9
 
 # codes bench: every major carry, the binary carries and both ends
 CODES = sorted({0, 1, 2, 3, 4, 7, 8, 255} | {16 * k - 1 for k in range(1, 16)} | {16 * k for k in range(1, 16)})

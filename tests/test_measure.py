@@ -221,7 +221,7 @@ def test_ramp_inputs_follow_the_order():
     assert sum(line.startswith("VD") for line in text.splitlines()) == 19
     b1 = next(line for line in text.splitlines() if line.startswith("VD1 "))
     # B1 first turns on at the third code of the order (0, 1, 3)
-    assert b1.startswith("VD1 d1_drive 0 PWL(0 {vddd*0} 1.999e-06 {vddd*0} 2.001e-06 {vddd*1}")
+    assert b1.startswith("VD1 d1_drive 0 PWL(0 {vddd*0} 1.99e-06 {vddd*0} 2.01e-06 {vddd*1}")
 
 
 def test_ramp_deck_runs_as_long_as_the_figures_read():
