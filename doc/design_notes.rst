@@ -274,6 +274,27 @@ Ramp as a DC sweep
    INL 0.0041 LSB at tt with nominal devices. A step of a quarter code fell back to gmin stepping
    17 times and took 106 s.
 
+Model
+-----
+
+A missing unit passes SFDR and agreement
+   The circuit fault we wanted the model's rows to catch is one B3 unit tied like the dummy, so B3
+   has 7 units. Through the model the full-scale tone then still shows 54.2 dBc (67.3 dBc
+   without the fault), above the 48 dBc limit, and a unit missing from any unary element gives
+   53.5 to 55.1 dBc; only two units missing from one element fall to about 47.5 dBc. The model
+   reads its element currents from the same drawn array as the transistors, so the agreement row
+   does not move either. What the fault does move is the DNL, to about -1 LSB at every 7 to 8
+   transition, so we added the row model_dnl: the model's worst DNL over 8 mismatch samples at
+   tt, slow and fast, at most 0.5 LSB. The transistor dnl row holds mismatch at typical only, so
+   the new row also carries the DNL to the other two corners. With the fault the model gives
+   1.008 LSB at all three corners with nominal devices.
+
+Model and transistors differ by 0.01 LSB
+   With nominal devices the ramp's INL at tt is 0.0099 LSB and the model's 0.0003 LSB, and the
+   agreement figure sits near 0.01 LSB in every mismatch sample. The element currents themselves
+   agree within 0.0001 LSB (probe_agree), so the difference lies outside the elements. Its cause
+   is not traced. It uses a twentieth of the 0.2 LSB allowed.
+
 Layout
 ------
 

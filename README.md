@@ -11,7 +11,9 @@ V(OUTN) - V(OUTP) rises by 2 mV per code, from -255 mV at 0x00 to +255 mV at 0xF
 Firmware writes static codes, so the design is sized for DNL and INL under mismatch first. A
 production tester reads every element through the sequencer's test walk: when TEST rises, the
 sequencer holds all elements off, then each binary bit and each unary element alone on OUTP, and
-then steps the full code ramp.
+then steps the full code ramp. A Python model, fed with element currents, output resistances and
+noise from block simulations of the same netlists, gives the SFDR of a full-scale tone and follows
+the transistors' INL within 0.011 LSB.
 
 What sets the design apart is the switch drive. The switch gates do not swing to VDDD: the
 latch-drivers' output stage runs from VSWH, a rail that the bias makes as VDDA less seven
@@ -34,24 +36,32 @@ output (a 2 mV glitch on the mid-scale step in place of the 65 mV of gates drive
 ## Results
 
 The array of unit sources and the row of switches are drawn in Magic and signed off with zero DRC
-errors and an LVS match (`signoff run signoff/array.toml`); every figure below that involves them
-is simulated on their extracted netlists, with the other blocks (bias, rload, latchdrv, inreg,
+errors and an LVS match (`signoff run signoff/array.toml`); every transistor figure below is
+simulated on their extracted netlists, with the other blocks (bias, rload, latchdrv, inreg,
 decoder, the sequencer's synthesised netlist) as schematics, in ngspice with the kit's PSP models.
-The column "run" names the bench; unless it says otherwise the run is the sign-off in the
-`.ci/run` of 2026-12-23 on a fresh clone with an empty HOME, on eight cores (commit 13b48cb), whose
-last line for signoff/taffeta.toml was SIGNOFF OPEN (every failed item on the pending list) and
-for signoff/array.toml SIGNOFF PASS. tt is 1.2 V and 27 C, slow is ss
-at 1.08 V and 0 C with rppd at its high extreme, fast is ff at 1.32 V and 85 C with rppd low.
+Model figures come from the Python model (taffeta/model.py), whose element currents, output
+resistances, loads and noise are block simulations of that same netlist at the row's corner and
+mismatch sample. The column "run" names the bench. Every figure is from the sign-off in the
+`.ci/run` of 2026-12-23 on a fresh clone with an empty HOME, on eight cores (commit 58a31c7), whose
+last lines were SIGNOFF PASS for signoff/array.toml and SIGNOFF PASS for signoff/taffeta.toml.
+tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd at its high extreme, fast is ff at
+1.32 V and 85 C with rppd low. Rows over mismatch samples give the worst sample.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
 | function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | 0.0228 LSB | 0.0168 LSB | 0.0288 LSB | codes |
-| dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | 0.136 LSB (sample 7; samples 0.080 to 0.136) | | | ramp |
-| inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | 0.230 LSB (sample 13; samples 0.101 to 0.230) | | | ramp |
+| dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | 0.134 LSB (sample 12; samples 0.081 to 0.134) | | | ramp |
+| inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | 0.225 LSB (sample 13; samples 0.104 to 0.225) | | | ramp |
 | settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 0.96 ns | 8.45 ns | 0.43 ns | step |
 | fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.774 uA | 12.759 uA | 12.863 uA | fs |
 | idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 18.86 uA (VDDA 15.94, VDDD 1.32) | | | power |
 | walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | 0.00093 LSB | | | walk |
+| sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | 66.3 dBc | 65.7 dBc | 67.3 dBc | model |
+| model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0104 LSB | | | agree |
+| seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | 0 | | | seqbench |
+| seq_reset: unknown outputs after reset in Icarus | 0 | 0 | | | seqbench |
+| seq_route: violations after detailed routing | 0 | 0 | | | seqflow |
+| seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.364 ns (hold) | 0.126 ns (hold) | seqflow |
 | headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | 76.3 mV (unit) | 68.6 mV (unit) | 87.8 mV (unit) | op |
 | glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | 2.08 mV | 2.27 mV | 1.91 mV | step |
 | line_margin (project): element line above the cascode's need, 0x00/0xFF at 1 MS/s | at least 50 mV | | 77.1 mV | | power |
@@ -62,16 +72,33 @@ at 1.08 V and 0 C with rppd at its high extreme, fast is ff at 1.32 V and 85 C w
 | walk_select (project): walk steps with the wrong switch gates | 0 | 0 | | | walk |
 | walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | 0 (gates right 3.98 clocks after TEST falls) | | | walk |
 | seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
+| model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | 0.127 LSB | 0.137 LSB | 0.109 LSB | model |
+| probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | 0.00007 LSB | | | agree |
 | array_area (project, array configuration): array and switches | at most 120000 um2 | 51838 um2 (745 x 70 um) | | | drawn layout |
 | unit_rout (project, array configuration): one unit's output resistance, extracted | at least 1 GOhm | 3.46 GOhm | 3.60 GOhm | 2.53 GOhm | rout |
 
+All four planted faults were caught in that run: vbc_high (the VBC diode drawn long) by headroom
+at slow (-26.1 mV), walk_skips_u15 (the ramp starting one step early, so U15 is never shown
+alone) by seq_bench (780 failed checks), b3_unit_on_dummy (one B3 unit tied like the dummy) by
+model_dnl (1.03 to 1.14 LSB over all 24 samples), and, in the array configuration,
+unit_on_wrong_line by LVS. A missing unit keeps the model's SFDR near 54 dBc, above the 48 dBc
+limit, so the model's DNL carries that fault (design notes, "A missing unit passes SFDR and
+agreement").
+
+The model also estimates the output noise in 500 kHz from .noise of the bias, array, switches and
+loads (ngspice has no periodic noise analysis and its devices are silent in transient, so this is
+an estimate from the linearised circuit at each code): 0.0169, 0.0132 and 0.0169 LSB rms at
+0x00, 0x80 and 0xFF at tt, 0.0167, 0.0127 and 0.0167 at slow, 0.0172, 0.0141 and 0.0172 at fast,
+against a budget of 0.05 LSB. With the drawn placement, a 1 % linear process gradient across the
+array (worst of 180 directions) leaves 0.0003 LSB of INL and a 1 % centre-to-corner quadratic one
+0.0148 LSB.
+
 The step bench also prints the U8 element line's dip (1.45, 0.94 and 2.14 mV at tt, slow and fast)
-and VSWH's droop (3.10, 2.59 and 3.58 mV). The rows sfdr, model_agree and the sequencer's rows
-(seq_bench, seq_reset, seq_route and the two slack rows) have no bench yet; signoff/pending lists
-them with the parts not built. The static transfer at tt with nominal devices (`make transfer`)
-gives DNL 0.0132 LSB, INL 0.0114 LSB and an LSB of 2.0034 mV (run of 2026-12-23, extracted array and
-switches); doc/transfer.png is its plot, and doc/layout.png the
-drawn array.
+and VSWH's droop (3.10, 2.59 and 3.58 mV). The static transfer at tt with nominal devices
+(`make transfer`, run of 2026-12-23) gives DNL 0.0052 LSB, INL 0.0099 LSB and an LSB of 2.0033 mV;
+doc/transfer.png is its plot, doc/step.png the 0x7F to 0x80 step at tt (`make step-plot`),
+doc/spectrum.png the model's spectrum at tt, sample 1 (`make spectrum`), and doc/layout.png the
+drawn array. The sequencer routes to 226 cells and 3123 um2 of cells in the stock flow.
 
 ### Range crossings, unit spread and the tester's source
 
@@ -92,36 +119,43 @@ the table for that crossing are from its rerun (doc/design_notes.rst).
 
 `make unit-spread` runs 300 mismatch samples of one unit source of the extracted array with the
 bias: sigma(I)/I is 0.997 % at tt (mean 50.13 nA) and 1.077 % at slow (mean 50.13 nA), against the
-plan's 1.3 % (run of 2026-12-23).
+1.3 % the unit was sized for (run of 2026-12-23).
 
 `make walk-tester` runs the walk with the tester's source at 1 Ohm and at 100 Ohm: the element
 error is 0.00093 LSB and 0.080 LSB (run of 2026-12-23), so a 100 Ohm source would use 80 % of the
-walk row's 0.1 LSB; the bench keeps the 1 Ohm force-and-sense tester that the plan names.
+walk row's 0.1 LSB; the bench keeps a 1 Ohm force-and-sense tester.
 
 ### Run times
 
-Each run is one single-threaded ngspice process. The times are the wall time of each run (deck
-written to log closed) in that `.ci/run`, eight runs at a time on eight cores:
+Each run is one single-threaded process (ngspice, or Icarus and cocotb, or the flow on two
+threads for seqflow). The times are the wall time of each run in that `.ci/run`, eight runs at a
+time on eight cores:
 
 | bench | level | runs | time of one run | minutes set | all runs |
 |---|---|---|---|---|---|
-| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 15.5 min | 30 | 15.5 min |
-| codes | converter, 39 us at 1 MS/s | 3 | 16.7 (tt), 17.7 (slow), 15.9 (fast) min | 25 | 50.3 min |
-| ramp | analog core and latch-drivers, 256 us, extracted array | 16 samples at tt | 3.1 to 4.4 min | 10 | 58.2 min |
-| power | whole IP, 6 us | 2 (tt, slow) | 4.9 and 5.2 min | 15 | 10.0 min |
-| step | converter, 7.5 us | 3 | 2.9 to 3.3 min | 10 | 9.5 min |
-| seqreset | sequencer, 4 us | 3 | 1.1 to 1.4 min | 10 | 3.8 min |
-| fs | analog core, operating points | 3 | 0.7 to 1.3 min | 10 | 2.7 min |
-| refstep | analog core, 45 us | 3 | 0.5 to 0.6 min | 10 | 1.6 min |
-| op | analog core, operating points | 3 | 0.3 to 0.4 min | 10 | 1.1 min |
-| faults | vbc_high on the op bench | 1 | 0.5 min | | 0.5 min |
+| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 12.0 min | 30 | 12.0 min |
+| codes | converter, 39 us at 1 MS/s | 3 | 10.1 (tt), 11.4 (slow), 10.5 (fast) min | 25 | 32.0 min |
+| ramp | analog core and latch-drivers, 256 us, extracted array | 16 samples at tt | 1.6 to 1.9 min | 10 | 28.3 min |
+| agree | block simulations and the ramp in one run | 4 samples at tt | 1.7 to 2.1 min | 10 | 7.8 min |
+| power | whole IP, 6 us | 2 (tt, slow) | 3.7 and 3.8 min | 15 | 7.5 min |
+| step | converter, 7.5 us | 3 | 1.6 to 1.9 min | 10 | 5.1 min |
+| model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.6 min | 5 | 4.4 min |
+| seqreset | sequencer, 4 us | 3 | 0.7 min | 10 | 2.1 min |
+| fs | analog core, operating points | 3 | 0.4 to 0.5 min | 10 | 1.4 min |
+| seqflow | stock OpenROAD flow and timing at two corners | 1 | 1.3 min | 6 | 1.3 min |
+| refstep | analog core, 45 us | 3 | 0.3 min | 10 | 0.8 min |
+| op | analog core, operating points | 3 | 0.2 min | 10 | 0.6 min |
+| seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.1 min | 2 | 0.1 min |
+| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy | 3 | | | 1.7 min |
 
-The whole `.ci/run` (install, build, 102 tests, the array's sign-off and the IP's) took 31.0 min of
-wall time and 155 min of CPU (user time), against the specification's aim of 30 minutes and the
-20 minutes and 150 core-minutes planned for it; signoff/pending lists this (ci_time). The sign-off
-takes the rows in the specification's order, so the walk starts only when the codes, ramp, step,
-fs and power runs before it have started, 14.1 minutes in, and ends last. On a 2-core machine
-the same CPU time would take about 80 minutes.
+The whole `.ci/run` (install, build, 194 tests, the array's sign-off and the IP's) took 21.5 min of
+wall time and 108 min of CPU (user time), within the specification's aim of 30 minutes. The
+sign-off takes the rows in the specification's order, so the walk started 6.9 minutes in and ended
+last. The previous CI run (commit 13b48cb) took 31.0 min, with the walk starting 14.1 minutes in.
+Since then the ramp's input edges are 20 ns (a sixth fewer iterations), but the unchanged codes
+deck also ran in 10 to 11 min against 16 to 18 min then, so part of the gain is the machine's load
+on the day and the margin under 30 minutes is smaller than 8.5 minutes. On a 2-core machine the
+same CPU time would take about 55 minutes.
 
 ## Use
 
@@ -137,7 +171,13 @@ The tests of the measurement code run with:
 Both make a virtual environment under build/ from requirements.txt on first use. `make` alone
 builds every netlist (xschem for the analog blocks, Yosys for the sequencer, Magic for the drawn
 array), the bench stimuli and the sequencer's Icarus image. `make signoff` runs the whole
-sign-off; `make crossings`, `make unit-spread` and `make walk-tester` run the records above.
+sign-off; `make crossings`, `make unit-spread` and `make walk-tester` run the records above,
+`make plots` remakes the datasheet's plots, `make seqbench` runs the sequencer's cocotb bench and
+`make seqflow` takes the sequencer through the OpenROAD flow into build/seqflow.
+
+The model can be run on its own at any corner and sample, for example
+`signoff sim signoff/taffeta.toml model --corner slow --samples 8`; it prints the DNL, INL, SFDR,
+noise and gradient figures of each sample.
 
 ## Sign-off
 
@@ -147,8 +187,10 @@ whole IP. Only a run whose last line is SIGNOFF PASS is signed off. signoff/pend
 that is not met and every part of the specification that is not built yet, and `.ci/run` prints it.
 
 The tools the project needs are signoff, ngspice (with its OSDI and XSPICE code models), xschem,
-Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 PDK under
-`$PDK_ROOT`, GNU make and Python 3 with the packages in requirements.txt. `.ci/run` checks for the
+Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), the IHP SG13G2 PDK under
+`$PDK_ROOT`, GNU make and Python 3 with the packages in requirements.txt (numpy, matplotlib,
+pytest and cocotb). `.ci/run` checks for the
 tools, installs what is missing that it can, builds everything from source, runs the tests and
 then signs off every configuration in signoff/.
 
@@ -159,10 +201,11 @@ then signs off every configuration in signoff/.
 | xschem/ | analog blocks as drawn schematics: bias, array, switches, latchdrv, rload |
 | spice/ | hand-written netlists: inreg and decoder of sg13g2 standard cells, and the analog, core, converter and taffeta levels |
 | rtl/, synth/ | the sequencer in SystemVerilog, its synthesis to a SPICE netlist and the functional cell copy for Icarus |
+| flow/ | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
 | layout/ | the Magic script that draws the array and switches, the common-centroid placement table, the output-resistance deck and the layout picture |
 | benches/ | ngspice decks of every bench |
-| taffeta/ | bench stimuli, figures and measurements (DNL, INL, settling, walk error, full scale, operating points) |
+| taffeta/ | the model (model.py) and its block simulations (blocks.py), bench stimuli, figures and measurements, the sequencer's cocotb bench and the flow script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the range crossings run by `make crossings` |
-| tests/ | tests of the measurement code, and the planted faults (tests/faults) |
+| tests/ | tests of the measurement code and the model, report cases (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet, design notes, the design review table and plots |

@@ -2,8 +2,15 @@
 
 taffeta is an 8-bit, 4+4 segmented current-steering DAC for IHP SG13G2, with an LSB of 50 nA and a
 full scale of 12.75 uA into two on-chip 20 kOhm rppd loads. Every figure here names the run that
-made it and says what it was simulated on: the array of unit sources and the switches are drawn,
-so their extracted netlists stand in for their schematics, and the other blocks are schematics.
+made it and is marked by its source:
+
+| source | meaning |
+|---|---|
+| extracted | transistors in ngspice, with the drawn array and switches from their extracted netlists and the other blocks (bias, rload, latchdrv, inreg, decoder, the sequencer's synthesised netlist) as schematics |
+| schematic | transistors or gates from schematics and netlists only |
+| model | the Python model, with element currents, output resistances, loads and noise from block simulations of the extracted array and switches at the same corner and mismatch sample |
+| routed | the sequencer's layout from the stock OpenROAD flow, timed with its own parasitics |
+| drawn | measured on the drawn layout |
 
 ## Pins
 
@@ -49,37 +56,97 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-From the sign-off in the `.ci/run` of 2026-12-23 on a fresh clone (commit 13b48cb), nominal
-devices unless a sample is named; array and switches extracted, every other block schematic. tt is 1.2 V and 27 C,
-slow is ss at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low.
+From the sign-off in the `.ci/run` of 2026-12-23 on a fresh clone (commit 58a31c7), whose verdict
+was SIGNOFF PASS, nominal devices unless samples are named. tt is 1.2 V and 27 C, slow is ss at
+1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low. A figure over mismatch
+samples is the worst sample.
 
-| parameter | tt | slow | fast | unit | bench |
-|---|---|---|---|---|---|
-| resolution | 8 | 8 | 8 | bit | |
-| LSB of V(OUTN) - V(OUTP) | 2.0034 | 2.1907 | 1.8365 | mV | codes |
-| INL, 38 codes at 1 MS/s | 0.0228 | 0.0168 | 0.0288 | LSB | codes |
-| DNL, 38 codes at 1 MS/s | 0.0027 | 0.0019 | 0.0042 | LSB | codes |
-| DNL, worst of 16 mismatch samples | 0.136 | | | LSB | ramp |
-| INL, worst of 16 mismatch samples | 0.230 | | | LSB | ramp |
-| full-scale current (pin held, 0x00 to 0xFF) | 12.774 | 12.759 | 12.863 | uA | fs |
-| full-scale change for +-50 mV at the held pin | 0.00085 | 0.00094 | 0.00074 | % | fs |
-| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 0.96 | 8.45 | 0.43 | ns | step |
-| peak excursion of the 0x7F to 0x80 step | 2.08 | 2.27 | 1.91 | mV | step |
-| VSWH droop in that step / U8 line dip | 3.10 / 1.45 | 2.59 / 0.94 | 3.58 / 2.14 | mV | step |
-| supply current at 1 MS/s, 0x00 and 0xFF alternating | 18.86 | 18.66 | | uA | power |
-| of which VDDA / VDDD | 15.94 / 1.32 | 16.01 / 1.06 | | uA | power |
-| element line above the cascode's need, toggling | | 77.1 | | mV | power |
-| smallest VDS - VDSAT of a switch / cascode / unit | 174 / 265 / 76 | 228 / 100 / 69 | 98 / 408 / 88 | mV | op |
-| output current overshoot, IREF stepped up 10 % | 0.0005 | 0.0001 | 0.0022 | % | refstep |
-| output current settling after that step, to 1 % of the step | 16.7 | 15.4 | 19.7 | us | refstep |
-| element error in the test walk, 1 Ohm tester | 0.00093 | | | LSB | walk |
-| walk LSB from the direct probes | 50.10 | | | nA | walk |
-| unit current sigma/mean, 300 samples (`make unit-spread`) | 0.997 | 1.077 | | % | unit |
-| area of array and switches (drawn) | 51838 | | | um2 | layout |
+### Static and dynamic
 
-At the crossings of the specification's ranges (`make crossings`, README) the smallest headroom
-is 64.9 mV (a conducting switch, ff, 1.08 V, 85 C, rppd high) and every row holds.
+| parameter | tt | slow | fast | unit | source | bench |
+|---|---|---|---|---|---|---|
+| resolution | 8 | 8 | 8 | bit | | |
+| LSB of V(OUTN) - V(OUTP) | 2.0034 | 2.1907 | 1.8365 | mV | extracted | codes |
+| INL, 38 codes at 1 MS/s | 0.0228 | 0.0168 | 0.0288 | LSB | extracted | codes |
+| DNL, 38 codes at 1 MS/s | 0.0027 | 0.0019 | 0.0042 | LSB | extracted | codes |
+| DNL, worst of 16 mismatch samples, 256 codes | 0.134 | | | LSB | extracted | ramp |
+| INL, worst of 16 mismatch samples, 256 codes | 0.225 | | | LSB | extracted | ramp |
+| full-scale current (pin held, 0x00 to 0xFF) | 12.774 | 12.759 | 12.863 | uA | extracted | fs |
+| full-scale change for +-50 mV at the held pin | 0.00085 | 0.00094 | 0.00074 | % | extracted | fs |
+| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 0.96 | 8.45 | 0.43 | ns | extracted | step |
+| peak excursion of the 0x7F to 0x80 step | 2.08 | 2.27 | 1.91 | mV | extracted | step |
+| VSWH droop in that step / U8 line dip | 3.10 / 1.45 | 2.59 / 0.94 | 3.58 / 2.14 | mV | extracted | step |
+| output movement before CLK falls, D on CLK's rising edge | 0.0059 | | 0.0062 | mV | extracted | step |
+| supply current at 1 MS/s, 0x00 and 0xFF alternating | 18.86 | 18.66 | | uA | extracted | power |
+| of which VDDA / VDDD | 15.94 / 1.32 | 16.01 / 1.06 | | uA | extracted | power |
+| element line above the cascode's need, toggling | | 77.1 | | mV | extracted | power |
+| smallest VDS - VDSAT of a switch / cascode / unit | 174 / 265 / 76 | 228 / 100 / 69 | 98 / 408 / 88 | mV | extracted | op |
+| output current overshoot, IREF stepped up 10 % | 0.0005 | 0.0001 | 0.0022 | % | extracted | refstep |
+| output current settling after that step, to 1 % of the step | 16.7 | 15.4 | 19.7 | us | extracted | refstep |
 
-![Static transfer, DNL and INL at tt](transfer.png)
+### Model
 
-![Layout of the array and switches](layout.png)
+| parameter | tt | slow | fast | unit | source | bench |
+|---|---|---|---|---|---|---|
+| SFDR, full-scale tone of 127 cycles in 4096 samples at 1 MS/s, worst of 8 samples | 66.3 | 65.7 | 67.3 | dBc | model | model |
+| SFDR, nominal devices | 67.3 | 67.3 | 67.3 | dBc | model | model |
+| DNL, worst of 8 samples | 0.127 | 0.137 | 0.109 | LSB | model | model |
+| INL, worst of 8 samples | 0.171 | 0.188 | 0.148 | LSB | model | model |
+| model INL against the ramp's at every code, worst of 4 samples | 0.0104 | | | LSB | model and extracted | agree |
+| element currents, block simulation against the ramp's run, worst of 4 samples | 0.00007 | | | LSB | model and extracted | agree |
+| output noise in 1 Hz to 500 kHz at 0x00 / 0x80 / 0xFF, estimate from .noise | 0.0169 / 0.0132 / 0.0169 | 0.0167 / 0.0127 / 0.0167 | 0.0172 / 0.0141 / 0.0172 | LSB rms | model | model |
+| INL from a 1 % linear process gradient, worst direction, drawn placement | 0.0003 | | | LSB | model | model |
+| INL from a 1 % centre-to-corner quadratic gradient, drawn placement | 0.0148 | | | LSB | model | model |
+
+The noise is the output noise of the linearised circuit at each code, from ngspice's .noise of
+the bias, array, switches and loads. ngspice has no periodic noise analysis, and its devices make
+no noise in a transient, so the clocked circuit's noise is an estimate and the SFDR's noise floor
+uses it as white noise. The nominal SFDR is the quantisation of the 8-bit tone itself.
+
+The nominal SFDR at tt, slow and fast is from `signoff sim signoff/taffeta.toml model --corner
+CORNER --samples 0` (2026-12-23); the other model figures are from the sign-off run.
+
+### Test mode and sequencer
+
+| parameter | value | unit | source | bench |
+|---|---|---|---|---|
+| element error in the test walk, 1 Ohm tester, tt | 0.00093 | LSB | extracted | walk |
+| walk LSB from the direct probes, tt | 50.10 | nA | extracted | walk |
+| element error with a 100 Ohm tester (`make walk-tester`) | 0.080 | LSB | extracted | walk |
+| switch gates right after TEST falls in the U15 step | 3.98 | clocks | extracted | walk |
+| failed checks of the cocotb bench, RTL and gate netlist | 0 | | schematic | seqbench |
+| unknown outputs after reset in Icarus | 0 | | schematic | seqbench |
+| sequencer outputs off the rails after reset, at tt, slow and fast | 0 | | schematic | seqreset |
+| violations after detailed routing | 0 | | routed | seqflow |
+| worst slack at slow / fast Liberty corner, 5 % derate (both hold) | 0.364 / 0.126 | ns | routed | seqflow |
+| sequencer cells and their area | 226 / 3123 | - / um2 | routed | seqflow |
+
+The sequencer is constrained at 10 MHz, ten times the converter's clock.
+
+### Mismatch, crossings and area
+
+| parameter | tt | slow | fast | unit | source | run |
+|---|---|---|---|---|---|---|
+| unit current sigma/mean, 300 samples (`make unit-spread`) | 0.997 | 1.077 | | % | extracted | unit |
+| smallest VDS - VDSAT, fast at 1.08 V, worst of 16 samples | | | 70.4 | mV | extracted | op, 2026-12-23 |
+| area of array and switches | 51838 | | | um2 | drawn | layout |
+
+At the crossings of the specification's ranges (`make crossings`, run of 2026-12-23, extracted)
+every row holds:
+
+| crossing | smallest headroom | settle / glitch | full scale |
+|---|---|---|---|
+| ss, 1.32 V, 0 C, rppd high | 77.6 mV (unit) | 5.95 ns / 2.27 mV | 12.776 uA |
+| ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.66 ns / 1.90 mV | 12.837 uA |
+| ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 3.03 ns / 2.31 mV | 12.834 uA |
+| ss, 1.08 V, 0 C, rppd low | 69.6 mV (unit) | 1.40 ns / 1.87 mV | 12.762 uA |
+
+## Plots
+
+![Static transfer, DNL and INL at tt, nominal devices, extracted (make transfer, 2026-12-23)](transfer.png)
+
+![The 0x7F to 0x80 step at tt, extracted (make step-plot, 2026-12-23)](step.png)
+
+![The model's spectrum at tt, sample 1, model (make spectrum, 2026-12-23)](spectrum.png)
+
+![Layout of the array and switches, drawn](layout.png)
