@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from taffeta.benches import RAMP_HOLD, RAMP_READ, ramp_order
-from taffeta.figures import ramp_transfer
+from taffeta.benches import ramp_order
+from taffeta.figures import ramp_transfer, ramp_window
 from taffeta.measure import ELEMENTS, MeasureError, linearity, pick, read_lines, read_named, window_mean
 from taffeta.model import (
     Converter, Side, elements_on, linear_gradient_inl, positions, quadratic_gradient_inl, read_placement,
     sfdr_dbc, static_figures, transfer,
 )
-from taffeta.operating import read_subcircuits, signoff_paths, simulate
+from taffeta.operating import read_subcircuits, report, signoff_paths, simulate
 
 RAMP_DECK = Path("benches/ramp.sp")
 PLACEMENT = Path("layout/placement.txt")
@@ -232,11 +232,11 @@ def probe_errors(folder, converter):
     the hold of code 0xFF, where every element sinks from OUTP."""
     vectors = read_named(folder / "ramp_probe.txt")
     time = vectors["scale"]
-    end = (ramp_order().index(0xFF) + 1) * RAMP_HOLD
-    v_p = window_mean(time, pick(vectors, "v(outp)"), end - RAMP_READ, end)
+    window = ramp_window(ramp_order().index(0xFF))
+    v_p = window_mean(time, pick(vectors, "v(outp)"), *window)
     errors = {}
     for index, element in enumerate(ELEMENTS):
-        ramp = window_mean(time, pick(vectors, probe_name(element)), end - RAMP_READ, end)
+        ramp = window_mean(time, pick(vectors, probe_name(element)), *window)
         block = converter.p.current[index] + (v_p - converter.v0) / converter.p.resistance[index]
         errors[element] = (ramp - block) / converter.lsb_current
     return errors
@@ -269,22 +269,17 @@ def main(argv):
     if argv not in (["model"], ["agree"]):
         print("usage: python3 -m taffeta.blocks {model,agree}", file=sys.stderr)
         return 2
-    try:
+    def compute():
         folder, header, netlist = signoff_paths()
         converter = simulate_blocks(folder, header, netlist)
         if argv == ["model"]:
-            figures = model_figures(converter, seed())
-        else:
-            deck = folder / "ramp_run.sp"
-            deck.write_text(ramp_deck(Path.cwd(), header, netlist))
-            simulate(deck)
-            figures = agree_figures(folder, converter)
-    except MeasureError as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+            return model_figures(converter, seed())
+        deck = folder / "ramp_run.sp"
+        deck.write_text(ramp_deck(Path.cwd(), header, netlist))
+        simulate(deck)
+        return agree_figures(folder, converter)
+
+    return report("blocks", compute)
 
 
 if __name__ == "__main__":

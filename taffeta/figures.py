@@ -23,13 +23,18 @@ from taffeta.measure import (
 )
 
 
+def ramp_window(step):
+    """The window read at the end of a ramp step's hold, before the next input edge starts."""
+    end = (step + 1) * RAMP_HOLD - RAMP_EDGE / 2
+    return end - RAMP_READ, end
+
+
 def ramp_transfer(folder):
     """The output at each of the 256 codes, averaged over the end of the code's hold."""
     time, (vout,) = read_vectors(folder / "ramp.txt", 1)
     volts = [0.0] * 256
     for step, code in enumerate(ramp_order()):
-        end = (step + 1) * RAMP_HOLD - RAMP_EDGE / 2
-        volts[code] = window_mean(time, vout, end - RAMP_READ, end)
+        volts[code] = window_mean(time, vout, *ramp_window(step))
     return volts
 
 

@@ -143,16 +143,20 @@ def signoff_paths():
         raise MeasureError(f"{missing} is not set") from None
 
 
-def main():
+def report(label, compute):
+    """Print a command bench's figures as `name = value`, or its error with a non-zero status."""
     try:
-        folder, header, netlist = signoff_paths()
-        figures = run(Path.cwd(), folder, header, netlist)
+        figures = compute()
     except MeasureError as error:
-        print(f"operating: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return report("operating", lambda: run(Path.cwd(), *signoff_paths()))
 
 
 if __name__ == "__main__":
