@@ -42,7 +42,7 @@ decoder, the sequencer's synthesised netlist) as schematics, in ngspice with the
 Model figures come from the Python model (taffeta/model.py), whose element currents, output
 resistances, loads and noise are block simulations of that same netlist at the row's corner and
 mismatch sample. The column "run" names the bench. Every figure is from the sign-off in the
-`.ci/run` of 2026-12-23 on a fresh clone with an empty HOME, on eight cores (commit 58a31c7), whose
+`.ci/run` of 2026-12-23 on a fresh clone with an empty HOME, on eight cores (commit 3052033), whose
 last lines were SIGNOFF PASS for signoff/array.toml and SIGNOFF PASS for signoff/taffeta.toml.
 tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd at its high extreme, fast is ff at
 1.32 V and 85 C with rppd low. Rows over mismatch samples give the worst sample.
@@ -73,7 +73,7 @@ tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd at its high extreme
 | walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | 0 (gates right 3.98 clocks after TEST falls) | | | walk |
 | seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
 | model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | 0.127 LSB | 0.137 LSB | 0.109 LSB | model |
-| probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | 0.00007 LSB | | | agree |
+| probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | 0.0001 LSB | | | agree |
 | array_area (project, array configuration): array and switches | at most 120000 um2 | 51838 um2 (745 x 70 um) | | | drawn layout |
 | unit_rout (project, array configuration): one unit's output resistance, extracted | at least 1 GOhm | 3.46 GOhm | 3.60 GOhm | 2.53 GOhm | rout |
 
@@ -133,28 +133,29 @@ time on eight cores:
 
 | bench | level | runs | time of one run | minutes set | all runs |
 |---|---|---|---|---|---|
-| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 12.0 min | 30 | 12.0 min |
-| codes | converter, 39 us at 1 MS/s | 3 | 10.1 (tt), 11.4 (slow), 10.5 (fast) min | 25 | 32.0 min |
-| ramp | analog core and latch-drivers, 256 us, extracted array | 16 samples at tt | 1.6 to 1.9 min | 10 | 28.3 min |
-| agree | block simulations and the ramp in one run | 4 samples at tt | 1.7 to 2.1 min | 10 | 7.8 min |
-| power | whole IP, 6 us | 2 (tt, slow) | 3.7 and 3.8 min | 15 | 7.5 min |
-| step | converter, 7.5 us | 3 | 1.6 to 1.9 min | 10 | 5.1 min |
-| model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.6 min | 5 | 4.4 min |
-| seqreset | sequencer, 4 us | 3 | 0.7 min | 10 | 2.1 min |
-| fs | analog core, operating points | 3 | 0.4 to 0.5 min | 10 | 1.4 min |
-| seqflow | stock OpenROAD flow and timing at two corners | 1 | 1.3 min | 6 | 1.3 min |
-| refstep | analog core, 45 us | 3 | 0.3 min | 10 | 0.8 min |
-| op | analog core, operating points | 3 | 0.2 min | 10 | 0.6 min |
-| seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.1 min | 2 | 0.1 min |
-| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy | 3 | | | 1.7 min |
+| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 12.6 min | 30 | 12.6 min |
+| codes | converter, 39 us at 1 MS/s | 3 | 10.2 (tt), 10.8 (slow), 9.9 (fast) min | 25 | 30.9 min |
+| ramp | analog core and latch-drivers, 256 us, extracted array | 16 samples at tt | 1.5 to 1.9 min | 10 | 27.2 min |
+| agree | block simulations and the ramp in one run | 4 samples at tt | 2.0 to 2.2 min | 10 | 8.4 min |
+| power | whole IP, 6 us | 2 (tt, slow) | 3.6 and 4.3 min | 15 | 7.9 min |
+| step | converter, 7.5 us | 3 | 1.6 to 1.8 min | 10 | 5.1 min |
+| model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.6 min | 5 | 4.0 min |
+| seqreset | sequencer, 4 us | 3 | 0.8 min | 10 | 2.5 min |
+| fs | analog core, operating points | 3 | 0.3 to 0.6 min | 10 | 1.5 min |
+| seqflow | stock OpenROAD flow and timing at two corners | 1 | 1.5 min | 6 | 1.5 min |
+| refstep | analog core, 45 us | 3 | 0.3 min | 10 | 1.0 min |
+| op | analog core, operating points | 3 | 0.2 to 0.3 min | 10 | 0.7 min |
+| seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.04 min | 2 | 0.04 min |
+| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy | 3 | | | 1.9 min (wall) |
 
-The whole `.ci/run` (install, build, 194 tests, the array's sign-off and the IP's) took 21.5 min of
+The whole `.ci/run` (install, build, 194 tests, the array's sign-off and the IP's) took 21.9 min of
 wall time and 108 min of CPU (user time), within the specification's aim of 30 minutes. The
-sign-off takes the rows in the specification's order, so the walk started 6.9 minutes in and ended
-last. The previous CI run (commit 13b48cb) took 31.0 min, with the walk starting 14.1 minutes in.
+sign-off takes the rows in the specification's order, so the walk started 6.7 minutes in and ended
+last. The run before it, on commit 58a31c7, took 21.5 min with the same figures except
+probe_agree. The previous CI run (commit 13b48cb) took 31.0 min, with the walk starting 14.1 minutes in.
 Since then the ramp's input edges are 20 ns (a sixth fewer iterations), but the unchanged codes
 deck also ran in 10 to 11 min against 16 to 18 min then, so part of the gain is the machine's load
-on the day and the margin under 30 minutes is smaller than 8.5 minutes. On a 2-core machine the
+on the day and the margin under 30 minutes is smaller than 8 minutes. On a 2-core machine the
 same CPU time would take about 55 minutes.
 
 ## Use

@@ -56,7 +56,7 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-From the sign-off in the `.ci/run` of 2026-12-23 on a fresh clone (commit 58a31c7), whose verdict
+From the sign-off in the `.ci/run` of 2026-12-23 on a fresh clone (commit 3052033), whose verdict
 was SIGNOFF PASS, nominal devices unless samples are named. tt is 1.2 V and 27 C, slow is ss at
 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low. A figure over mismatch
 samples is the worst sample.
@@ -93,7 +93,7 @@ samples is the worst sample.
 | DNL, worst of 8 samples | 0.127 | 0.137 | 0.109 | LSB | model | model |
 | INL, worst of 8 samples | 0.171 | 0.188 | 0.148 | LSB | model | model |
 | model INL against the ramp's at every code, worst of 4 samples | 0.0104 | | | LSB | model and extracted | agree |
-| element currents, block simulation against the ramp's run, worst of 4 samples | 0.00007 | | | LSB | model and extracted | agree |
+| element currents, block simulation against the ramp's run, worst of 4 samples | 0.0001 | | | LSB | model and extracted | agree |
 | output noise in 1 Hz to 500 kHz at 0x00 / 0x80 / 0xFF, estimate from .noise | 0.0169 / 0.0132 / 0.0169 | 0.0167 / 0.0127 / 0.0167 | 0.0172 / 0.0141 / 0.0172 | LSB rms | model | model |
 | INL from a 1 % linear process gradient, worst direction, drawn placement | 0.0003 | | | LSB | model | model |
 | INL from a 1 % centre-to-corner quadratic gradient, drawn placement | 0.0148 | | | LSB | model | model |
