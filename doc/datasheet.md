@@ -37,7 +37,7 @@ with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
 | parameter | value | condition |
 |---|---|---|
 | D setup to CLK rising | not characterised | the benches present D half a period before the edge |
-| D hold after CLK rising | 0.3 ns | step bench, row ``code_hold`` at tt and fast |
+| D hold after CLK rising | 0.3 ns | step bench, row ``code_hold`` at tt and fast, extracted |
 | CLK high and low time | not characterised | codes, step and power run at 500 ns; the walk runs at 62.5 ns (8 MHz) |
 
 ## Test mode
