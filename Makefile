@@ -13,7 +13,7 @@ SYNTH_OUT := $(BUILD)/synth
 STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 
 ANALOG := bias array switches latchdrv rload
-HANDWRITTEN := inreg decoder
+HANDWRITTEN := inreg decoder drivers
 LEVELS := analog core converter taffeta
 
 NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spice) \
@@ -155,6 +155,10 @@ $(COSIM): $(BUILD)/cosim/sg13g2_functional.v $(STDCELL)/verilog/sg13g2_udp.v $(S
 $(SPICE_OUT)/%.spice: spice/%.spice
 	@mkdir -p $(SPICE_OUT)
 	cp $< $@
+
+# the driver row carries its cell, so that it stands as one leaf
+$(SPICE_OUT)/drivers.spice: spice/drivers.spice $(SPICE_OUT)/latchdrv.spice
+	cat $^ >$@
 
 clean:
 	rm -rf $(BUILD)

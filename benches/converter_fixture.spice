@@ -13,4 +13,5 @@ Rt7 t7 0 1k
 Rtsel tsel 0 1k
 Ronehot onehot 0 1k
 
-Xdut vdda vddd 0 iref clk d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 tsel onehot outp outn converter
+Xdut vdda vddd 0 iref clk d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 tsel onehot outp outn pd clkg converter
+Rpd pd 0 1k

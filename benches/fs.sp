@@ -27,7 +27,8 @@ Rd7 code_drive code7 1k
 * tester holds OUTP 0.13 V below VDDA, then 50 mV either side
 Vhold outp vdda -0.13
 
-Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn core
+Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn pd core
+Rpd pd 0 1k
 
 .control
 set appendwrite

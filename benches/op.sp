@@ -24,7 +24,8 @@ Rd5 code_drive code5 1k
 Rd6 code_drive code6 1k
 Rd7 code_drive code7 1k
 
-Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn core
+Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn pd core
+Rpd pd 0 1k
 
 .control
 set wr_vecnames

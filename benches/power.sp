@@ -11,7 +11,8 @@
 Vrst rst_drive 0 PWL(0 0 200n 0 202n {vddd})
 Rrst rst_drive rst_n 1k
 Rtest test 0 1k
-Xdut vdda vddd 0 iref clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 outp outn busy taffeta
+Xdut vdda vddd 0 iref clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 outp outn busy pd taffeta
+Rpd pd 0 1k
 Cbusy busy 0 10f
 
 .control

@@ -28,7 +28,8 @@ Rd7 code_drive code7 1k
 Vhold outp vdda 0
 Cloadn outn 0 2p
 
-Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn core
+Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn pd core
+Rpd pd 0 1k
 
 .control
 save vhold#branch

@@ -27,7 +27,8 @@ Vforce force vdda -0.13
 Rforce force outp {tester_ohms}
 Cpin outp 0 50p
 
-Xdut vdda vddd 0 iref clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 outp outn busy taffeta_walk
+Xdut vdda vddd 0 iref clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 outp outn busy pd taffeta_walk
+Rpd pd 0 1k
 Cloadn outn 0 2p
 Cbusy busy 0 10f
 

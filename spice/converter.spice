@@ -1,7 +1,7 @@
 * taffeta converter: input register and core, the part that acts while TEST is low
-.subckt converter VDDA VDDD VSS IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT OUTP OUTN
-xcore VDDA VDDD VSS IREF clkl code0 code1 code2 code3 code4 code5 code6 code7 oh OUTP OUTN core
-xinreg VDDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT clkl code0 code1 code2 code3 code4 code5 code6 code7 oh inreg
+.subckt converter VDDA VDDD VSS IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT OUTP OUTN PD CLKG
+xcore VDDA VDDD VSS IREF clkl code0 code1 code2 code3 code4 code5 code6 code7 oh OUTP OUTN PD core
+xinreg VDDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT clkl code0 code1 code2 code3 code4 code5 code6 code7 oh PD CLKG inreg
 * estimated wire loads on the register's outputs
 cwire_code0 code0 VSS 10f
 cwire_code1 code1 VSS 10f

@@ -1,10 +1,14 @@
 * taffeta input register and clock buffer
 
 .subckt inreg VDDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT
-+ CLKL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 OH
++ CLKL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 OH PD CLKG
 
-* clock buffer
-XCLKBUF CLKL CLK VDDD VSS sg13g2_buf_8
+* clock gate and buffer
+* The gate's latch takes PD only while CLK is low, so stopping and starting the clock leaves no
+* short pulse. CLKG clocks the sequencer, so power-down stops its synchroniser too.
+XPDINV pd_n PD VDDD VSS sg13g2_inv_1
+XCLKGATE CLKG CLK pd_n VDDD VSS sg13g2_lgcp_1
+XCLKBUF CLKL CLKG VDDD VSS sg13g2_buf_8
 
 
 * code source select

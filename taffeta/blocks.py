@@ -46,10 +46,10 @@ def instances():
     """The analog core's blocks, in the core's order. The kit draws each device's mismatch as the
     netlist is expanded, so this deck draws the same values as one that places the core first."""
     gates = [f"gp{index}" for index in range(len(ELEMENTS))] + [f"gn{index}" for index in range(len(ELEMENTS))]
-    return (f"xbias vdda 0 iref vbn vbc vswh bias\n"
+    return (f"xbias vdda 0 iref vbn vbc vswh vdda pd bias\n"
             f"xarray 0 vbn vbc {' '.join(nets('array'))} array\n"
             f"xswitches 0 outp outn {' '.join(nets('line'))} {' '.join(gates)} switches\n"
-            f"xrload vdda 0 load_p load_n rload\n")
+            f"xrload vdda 0 load_p load_n vswh rload\n")
 
 
 def gate_alters(code):
@@ -74,7 +74,7 @@ def block_deck(header, netlist):
             "Vdda vdda 0 {vdd}\n"
             f"* the reference as in the benches; its AC value only names the noise input\n"
             f"Iref vdda iref {IREF:g} ac 1\nRiref vdda iref 1G\n\n"
-            + instances() + "\n* element lines and loads sensed\n")
+            + instances() + "* powered up\nRpd pd 0 1k\n\n* element lines and loads sensed\n")
     text += "".join(f"V{line} {line} {array} 0\n" for line, array in zip(nets("line"), nets("array")))
     text += "Vload_p load_p outp 0\nVload_n load_n outn 0\n"
 

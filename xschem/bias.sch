@@ -55,11 +55,11 @@ N 20 -300 -200 -300 {lab=IREF}
 N -200 -300 -200 -270 {lab=IREF}
 N -200 -210 -200 40 {lab=VBN}
 N -200 40 -20 40 {lab=VBN}
-N -240 -240 -280 -240 {lab=VDDA}
-C {lab_pin.sym} -280 -240 0 0 {name=l6 sig_type=std_logic lab=VDDA}
+N -240 -240 -280 -240 {lab=PD_N}
+C {lab_pin.sym} -280 -240 0 0 {name=l6 sig_type=std_logic lab=PD_N}
 N -200 -240 -170 -240 {lab=VSS}
 C {lab_pin.sym} -170 -240 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {MLINK 0.5u/1u, gate at VDDA: carries only gate
+T {MLINK 0.5u/1u, gate at PD_N: carries only gate
 current, so VBN equals the diode node.
 A poly resistor here stalled transients at clock
 edges (timestep too small on IREF)} -540 -190 0 0 0.2 0.2 {}
@@ -110,7 +110,8 @@ spiceprefix=X
 N 420 -330 420 -420 {lab=VDDA}
 N 580 -330 580 -420 {lab=VDDA}
 N 420 70 420 240 {lab=VSS}
-N 580 70 580 240 {lab=VSS}
+N 580 70 580 100 {lab=vbcfoot}
+C {lab_pin.sym} 580 100 0 1 {name=l90 sig_type=std_logic lab=vbcfoot}
 N 420 -270 420 -230 {lab=MIRROR}
 N 420 -230 420 10 {lab=MIRROR}
 N 380 -300 380 -230 {lab=MIRROR}
@@ -181,17 +182,6 @@ N 1080 -120 1110 -120 {lab=VSS}
 C {lab_pin.sym} 1110 -120 0 1 {name=l20 sig_type=std_logic lab=VSS}
 N 1080 40 1110 40 {lab=VSS}
 C {lab_pin.sym} 1110 40 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1080 -330 0 0 {name=RB[0:6]
-w=0.5e-6
-l=39.1e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1080 -360 0 1 {name=l22 sig_type=std_logic lab=VDDA,rbmid[0:5]}
-C {lab_pin.sym} 1080 -300 0 1 {name=l23 sig_type=std_logic lab=rbmid[0:5],VSWH}
 N 1080 -150 1080 -220 {lab=VSWH}
 C {sg13g2_pr/cap_cmim.sym} 1300 -180 0 0 {name=CSW[0:3]
 model=cap_cmim
@@ -210,7 +200,7 @@ T {VSWH = VDDA - 7 R_L x 1.6 uA, 0.878 of the output swing I_FS R_L, so it track
 T {output low level in supply, sheet resistance and reference current. 0.878 is set from} 1180 122 0 0 0.2 0.2 {}
 T {the operating points: the B0 switch keeps 75 mV at fast and 1.08 V, and the B2 cascode} 1180 144 0 0 0.2 0.2 {}
 T {100 mV at slow, or about 55 mV at the bottom of the rail's sag under 1 MS/s toggling.} 1180 166 0 0 0.2 0.2 {}
-T {RB: seven segments equal to one load (w 0.5u l 39.1u), so the heads track too.} 1180 188 0 0 0.2 0.2 {}
+T {The seven segments sit in rload beside the loads, so their heads and gradient track too.} 1180 188 0 0 0.2 0.2 {}
 T {MSC, MSS: the reference's own cascode and sink, 32 units, so the copy is 1.6 uA} 1180 210 0 0 0.2 0.2 {}
 T {at the unit VDS. Bias branches together 2.7 to 3.0 uA.} 1180 232 0 0 0.2 0.2 {}
 T {CSW: 4 x 55u x 55u, 18 pF from VSWH to VDDA. A full-scale code change draws} 1180 254 0 0 0.2 0.2 {}
@@ -226,3 +216,86 @@ C {lab_pin.sym} -240 240 0 0 {name=l26 sig_type=std_logic lab=VSS}
 N 420 -420 580 -420 {lab=VDDA}
 N 380 -420 420 -420 {lab=VDDA}
 C {lab_pin.sym} 380 -420 0 0 {name=l27 sig_type=std_logic lab=VDDA}
+C {iopin.sym} -560 -220 0 0 {name=p7 lab=VDDD}
+C {ipin.sym} -560 -190 0 0 {name=p8 lab=PD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -400 0 0 {name=MPDP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -880 -430 0 1 {name=l100 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} -880 -370 0 1 {name=l101 sig_type=std_logic lab=PD_N}
+C {lab_pin.sym} -920 -400 0 0 {name=l102 sig_type=std_logic lab=PD}
+C {lab_pin.sym} -880 -400 0 1 {name=l103 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -300 0 0 {name=MPDN
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -880 -330 0 1 {name=l104 sig_type=std_logic lab=PD_N}
+C {lab_pin.sym} -880 -270 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -920 -300 0 0 {name=l106 sig_type=std_logic lab=PD}
+C {lab_pin.sym} -880 -300 0 1 {name=l107 sig_type=std_logic lab=VSS}
+T {power-down inverter on VDDD: PD_N drives the link and the VBC diode's switch} -1000 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -100 0 0 {name=MOFFIREF
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -880 -130 0 1 {name=l108 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -880 -70 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -920 -100 0 0 {name=l110 sig_type=std_logic lab=PD}
+C {lab_pin.sym} -880 -100 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 20 0 0 {name=MOFFVBN
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -880 -10 0 1 {name=l112 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -880 50 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -920 20 0 0 {name=l114 sig_type=std_logic lab=PD}
+C {lab_pin.sym} -880 20 0 1 {name=l115 sig_type=std_logic lab=VSS}
+T {MOFFIREF, MOFFVBN 0.5u/0.5u: in power-down the pin takes the source's
+current and VBN falls in well under 1 us; off, they leak far below
+the reference's 1.6 uA} -1000 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=MVBCUP
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -630 0 1 {name=l116 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 720 -570 0 1 {name=l117 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 680 -600 0 0 {name=l118 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 720 -600 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 140 0 0 {name=MVBCEN
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 110 0 1 {name=l120 sig_type=std_logic lab=vbcfoot}
+C {lab_pin.sym} 580 170 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 140 0 0 {name=l122 sig_type=std_logic lab=PD_N}
+C {lab_pin.sym} 580 140 0 1 {name=l123 sig_type=std_logic lab=VSS}
+T {VBC start-up: in power-down MVBCUP holds VBC one threshold below VDDD, above its
+working level, and MVBCEN opens the VBC diode so nothing flows. On wake-up the reference
+cascodes are therefore on while VBN charges, and the diode pulls VBC down to its level
+instead of waiting for the 8-unit mirror. MVBCEN 2u/0.5u adds under 1 mV to VBC.
+MVBCUP's gate sits at VSS in operation, below its source, so it stays off at any VDDA.} 760 -760 0 0 0.2 0.2 {}

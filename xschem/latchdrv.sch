@@ -217,12 +217,12 @@ C {lab_pin.sym} 1640 -100 0 1 {name=l26 sig_type=std_logic lab=GP}
 N 1380 40 1380 80 {lab=stackp}
 C {lab_pin.sym} 1380 40 0 1 {name=l27 sig_type=std_logic lab=stackp}
 N 1380 140 1380 200 {lab=VSS}
-N 1340 -200 1320 -200 {lab=latb}
-C {lab_pin.sym} 1320 -200 0 0 {name=l28 sig_type=std_logic lab=latb}
+N 1340 -200 1320 -200 {lab=drvp}
+C {lab_pin.sym} 1320 -200 0 0 {name=l28 sig_type=std_logic lab=drvp}
 N 1540 -200 1520 -200 {lab=GN}
 C {lab_pin.sym} 1520 -200 0 0 {name=l29 sig_type=std_logic lab=GN}
-N 1340 10 1320 10 {lab=latb}
-C {lab_pin.sym} 1320 10 0 0 {name=l30 sig_type=std_logic lab=latb}
+N 1340 10 1320 10 {lab=drvp}
+C {lab_pin.sym} 1320 10 0 0 {name=l30 sig_type=std_logic lab=drvp}
 N 1340 110 1320 110 {lab=GN}
 C {lab_pin.sym} 1320 110 0 0 {name=l31 sig_type=std_logic lab=GN}
 N 1380 -200 1410 -200 {lab=VSWH}
@@ -276,12 +276,12 @@ C {lab_pin.sym} 2040 -100 0 1 {name=l36 sig_type=std_logic lab=GN}
 N 1780 40 1780 80 {lab=stackn}
 C {lab_pin.sym} 1780 40 0 1 {name=l37 sig_type=std_logic lab=stackn}
 N 1780 140 1780 200 {lab=VSS}
-N 1740 -200 1720 -200 {lab=lat}
-C {lab_pin.sym} 1720 -200 0 0 {name=l38 sig_type=std_logic lab=lat}
+N 1740 -200 1720 -200 {lab=drvn}
+C {lab_pin.sym} 1720 -200 0 0 {name=l38 sig_type=std_logic lab=drvn}
 N 1940 -200 1920 -200 {lab=GP}
 C {lab_pin.sym} 1920 -200 0 0 {name=l39 sig_type=std_logic lab=GP}
-N 1740 10 1720 10 {lab=lat}
-C {lab_pin.sym} 1720 10 0 0 {name=l40 sig_type=std_logic lab=lat}
+N 1740 10 1720 10 {lab=drvn}
+C {lab_pin.sym} 1720 10 0 0 {name=l40 sig_type=std_logic lab=drvn}
 N 1740 110 1720 110 {lab=GP}
 C {lab_pin.sym} 1720 110 0 0 {name=l41 sig_type=std_logic lab=GP}
 N 1780 -200 1810 -200 {lab=VSWH}
@@ -294,8 +294,8 @@ N 1780 110 1810 110 {lab=VSS}
 C {lab_pin.sym} 1810 110 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {Cross-coupled NAND pair on VSWH, so GP and GN swing from VSS to VSWH and an output} 1300 240 0 0 0.2 0.2 {}
 T {can only fall once the other is up. PMOS wells sit at VSWH.} 1300 262 0 0 0.2 0.2 {}
-T {Pull-up 1u from the latch nodes: the rising output settles in 0.1 to 0.35 ns into} 1300 284 0 0 0.2 0.2 {}
-T {about 20 fF. The latch nodes reach VDDD, above VSWH, so the PMOS are fully off.} 1300 306 0 0 0.2 0.2 {}
+T {Pull-up 1u from the gate NORs: the rising output settles in 0.1 to 0.35 ns into} 1300 284 0 0 0.2 0.2 {}
+T {about 20 fF. The NOR outputs reach VDDD, above VSWH, so the PMOS are fully off.} 1300 306 0 0 0.2 0.2 {}
 T {NMOS stack 2 x 0.3u falls three times slower than the rise, so the outputs cross} 1300 328 0 0 0.2 0.2 {}
 T {30 to 90 mV below VSWH over the corners, where both switches still conduct.} 1300 350 0 0 0.2 0.2 {}
 T {Cross pull-up 0.5u only holds the output high.} 1300 372 0 0 0.2 0.2 {}
@@ -314,3 +314,104 @@ N 1580 -360 1780 -360 {lab=VSWH}
 N 1780 -360 1980 -360 {lab=VSWH}
 N 1340 -360 1380 -360 {lab=VSWH}
 C {lab_pin.sym} 1340 -360 0 0 {name=l48 sig_type=std_logic lab=VSWH}
+C {ipin.sym} -400 -140 0 0 {name=p8 lab=PD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=MGP1
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -730 0 1 {name=l60 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 620 -670 0 1 {name=l61 sig_type=std_logic lab=ngp}
+C {lab_pin.sym} 580 -700 0 0 {name=l62 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 620 -700 0 1 {name=l63 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -580 0 0 {name=MGP2
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -610 0 1 {name=l64 sig_type=std_logic lab=ngp}
+C {lab_pin.sym} 620 -550 0 1 {name=l65 sig_type=std_logic lab=drvp}
+C {lab_pin.sym} 580 -580 0 0 {name=l66 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 620 -580 0 1 {name=l67 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -580 0 0 {name=MGN1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -610 0 1 {name=l68 sig_type=std_logic lab=drvp}
+C {lab_pin.sym} 820 -550 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 -580 0 0 {name=l70 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 820 -580 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -580 0 0 {name=MGN2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -610 0 1 {name=l72 sig_type=std_logic lab=drvp}
+C {lab_pin.sym} 1020 -550 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 -580 0 0 {name=l74 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1020 -580 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MHP1
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -730 0 1 {name=l76 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1320 -670 0 1 {name=l77 sig_type=std_logic lab=nhp}
+C {lab_pin.sym} 1280 -700 0 0 {name=l78 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1320 -700 0 1 {name=l79 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 0 0 {name=MHP2
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -610 0 1 {name=l80 sig_type=std_logic lab=nhp}
+C {lab_pin.sym} 1320 -550 0 1 {name=l81 sig_type=std_logic lab=drvn}
+C {lab_pin.sym} 1280 -580 0 0 {name=l82 sig_type=std_logic lab=latb}
+C {lab_pin.sym} 1320 -580 0 1 {name=l83 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -580 0 0 {name=MHN1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -610 0 1 {name=l84 sig_type=std_logic lab=drvn}
+C {lab_pin.sym} 1520 -550 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 -580 0 0 {name=l86 sig_type=std_logic lab=latb}
+C {lab_pin.sym} 1520 -580 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -580 0 0 {name=MHN2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -610 0 1 {name=l88 sig_type=std_logic lab=drvn}
+C {lab_pin.sym} 1720 -550 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -580 0 0 {name=l90 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1720 -580 0 1 {name=l91 sig_type=std_logic lab=VSS}
+T {Power-down NORs: with PD high both output-stage inputs are held low, so GP = GN = VSWH
+and no PMOS on VSWH has its gate at VDDD, which would leak when VDDA is above VDDD.
+Series PMOS 1.2u each match the 0.6u inverter they replace; the GN side now sees one
+gate more than the GP side, the mirror of the old skew.} 600 -860 0 0 0.2 0.2 {}
