@@ -95,24 +95,26 @@ seqflow:
 	python3 -m taffeta.seqflow $(BUILD)/seqflow
 
 
-# layout: the array and switch row from one Magic script, and their picture
+# layout: one Magic script a drawn block, and the pictures
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_OUT := $(BUILD)/layout
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 .PHONY: layout
 all: layout
 layout: $(LAYOUT_OUT)/array.gds
 
-# Magic carries on after a script error, so the rule checks for every GDS it should write
-$(LAYOUT_OUT)/array.gds: layout/array.tcl layout/placement.txt
-	@rm -rf $(LAYOUT_OUT) && mkdir -p $(LAYOUT_OUT)
-	LAYOUT_OUT=$(LAYOUT_OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl </dev/null >$(LAYOUT_OUT)/magic.log 2>&1
-	@for cell in switches steering array; do test -s $(LAYOUT_OUT)/$$cell.gds || { tail -5 $(LAYOUT_OUT)/magic.log; exit 1; }; done
+# Magic carries on after a script error, so each rule checks for every GDS it should write
+$(LAYOUT_OUT)/array.gds: layout/array.tcl layout/common.tcl layout/placement.txt
+	@mkdir -p $(LAYOUT_OUT)
+	@rm -f $(LAYOUT_OUT)/switches.gds $(LAYOUT_OUT)/steering.gds $@
+	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/array.tcl </dev/null >$(LAYOUT_OUT)/array.log 2>&1
+	@for cell in switches steering array; do test -s $(LAYOUT_OUT)/$$cell.gds || { tail -5 $(LAYOUT_OUT)/array.log; exit 1; }; done
 
 # The power bench probes the unit drains by the names that the extracted array gives them, the
 # netlist that the sign-off simulates.
-$(BUILD)/extracted/array.spice: $(LAYOUT_OUT)/array.gds $(SPICE_OUT)/array.spice signoff/array.toml
-	signoff extract signoff/array.toml array >$(LAYOUT_OUT)/extract.log
+$(BUILD)/extracted/array.spice: $(LAYOUT_OUT)/array.gds $(SPICE_OUT)/array.spice signoff/analog.toml
+	signoff extract signoff/analog.toml array >$(LAYOUT_OUT)/extract.log
 
 doc/layout.png: $(LAYOUT_OUT)/array.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_OUT)/steering.gds -rd cell=steering -rd png=$@ -rd size=1800x360
