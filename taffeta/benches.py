@@ -16,6 +16,7 @@ CODE_PERIOD = 1e-6   # 1 MS/s
 AVERAGE = 100e-9     # end of each code averaged by the codes bench
 BAND = 1e-3          # 0.5 LSB of the differential output
 LSB_NOMINAL = 50e-9
+LSB_VOLTS = 2e-3     # nominal LSB of V(OUTN) - V(OUTP), 50 nA on 20 kOhm a side
 
 # ramp bench: a slow transient through the latch-drivers that holds each code RAMP_HOLD, in an order
 # that changes one element at a time; the end of each hold is read
@@ -81,6 +82,22 @@ REF_EDGE = 10e-9
 REF_STEP_AT = 5e-6
 REF_END = 45e-6
 REF_BAND = 0.01      # settling band, a fraction of the step
+
+# pd bench: 0xFF is loaded at 1 MHz and PD rises with CLK still running. D moves to 0x00 in
+# power-down, which the gated register must not take. The power-down current is averaged over whole
+# clock periods once the element lines have crept up to VSWH. CLK then stops low and PD falls: the
+# output must come back to its level before power-down.
+PD_CODE = 0xFF
+PD_RESET = 0.2e-6
+PD_BEFORE = (2.6e-6, 2.95e-6)     # between the clock's edges, before power-down
+PD_DOWN = 3.2e-6
+PD_FIRMWARE = 5.2e-6
+PD_AVERAGE = (10e-6, 14e-6)
+PD_CLOCK_STOP = 14e-6             # the last falling edge
+PD_UP = 15e-6
+PD_END = PD_UP + 150e-6
+PD_TAIL = 5e-6                    # end of the run averaged as the code after wake-up
+PD_CLOCKED_STEP = 10e-9
 
 
 WALK_CORE = "xdut.xconverter.xcore"
@@ -353,6 +370,29 @@ def refstep_stimulus():
             f"{REF_STEP_AT + REF_EDGE:.6g} {high:.6g})\n")
 
 
+def clock_until(period, stop):
+    """CLK (node clk_drive) as clock_source, held low after its falling edge at `stop`."""
+    points = [(0.0, 0)]
+    rise = period / 2
+    while rise + period / 2 <= stop + 1e-15:
+        fall = rise + period / 2
+        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, "{vddd}"), (fall - EDGE / 2, "{vddd}"), (fall + EDGE / 2, 0)]
+        rise += period
+    return pwl("VCLK", "clk_drive", points)
+
+
+def pd_stimulus():
+    down = pwl("VPD", "pd_drive", [(0, 0), (PD_DOWN - EDGE / 2, 0), (PD_DOWN + EDGE / 2, "{vddd}"),
+                                   (PD_UP - EDGE / 2, "{vddd}"), (PD_UP + EDGE / 2, 0)])
+    reset = pwl("VRST", "rst_drive", [(0, 0), (PD_RESET, 0), (PD_RESET + EDGE, "{vddd}")])
+    # the clocked part is held to the power bench's step limit by breakpoints, and the wake-up then
+    # takes the deck's longer one
+    breaks = [(index * PD_CLOCKED_STEP, 0) for index in range(int((PD_CLOCK_STOP + CODE_PERIOD / 2) / PD_CLOCKED_STEP))]
+    return (code_sources([PD_CODE, 0x00], [0, PD_FIRMWARE]) + clock_until(CODE_PERIOD, PD_CLOCK_STOP)
+            + down + reset + pwl("VBREAK", "breaks", breaks) + "RBREAK breaks 0 1k\n"
+            + f".csparam pd_stop = {PD_END:.6g}\n")
+
+
 def walk_stimulus():
     clock = clock_source(WALK_CLOCK)
     reset = pwl("VRST", "rst_drive", [(0, 0), (WALK_RESET, 0), (WALK_RESET + EDGE, "{vddd}")])
@@ -363,7 +403,7 @@ def walk_stimulus():
 
 
 STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "walk": walk_stimulus,
-           "refstep": refstep_stimulus}
+           "refstep": refstep_stimulus, "pd": pd_stimulus}
 
 
 def write_stimuli(folder, array):

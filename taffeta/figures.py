@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from taffeta.benches import (
-    AVERAGE, BAND, CODES, CODE_PERIOD, EXIT_ALLOWANCE, EXIT_CLOCKS, EXIT_CODE, EXIT_STEP, HOLD_AT, POWER_ANALOG,
+    AVERAGE, BAND, CODES, CODE_PERIOD, EXIT_ALLOWANCE, EXIT_CLOCKS, EXIT_CODE, EXIT_STEP, HOLD_AT, LSB_VOLTS,
+    PD_AVERAGE, PD_BEFORE, PD_END, PD_TAIL, PD_UP, POWER_ANALOG,
     POWER_AVERAGE_FROM, RACE_AT, RAMP_EDGE, RAMP_HOLD, RAMP_READ, REF_BAND, REF_END, REF_STEP,
     REF_STEP_AT, SETTLE_WINDOW, STEP_AT, THERMAL_VOLTS_PER_KELVIN, WALK_CLOCK, WALK_CORE,
     WALK_HOLD, WALK_STEPS, WALK_TEST, ramp_order, sense_current,
@@ -155,6 +156,30 @@ def refstep_figures(folder):
     return {"overshoot_pct": overshoot * 100, "settle_us": settle * 1e6, "step_pct": 100 * step / before}
 
 
+def pd_figures(folder):
+    """Supply current in power-down with the clock running, and the wake-up at 0xFF: time to come
+    back within 0.5 LSB of the output before power-down, the peak beyond it, and the code's return."""
+    vectors = read_named(folder / "pd.txt")
+    time = vectors["scale"]
+    if time[-1] < PD_END * (1 - 1e-6):
+        raise MeasureError(f"the pd run ends at {time[-1] * 1e6:.4g} us, before the wake-up window's end")
+    vout = pick(vectors, "outn") - pick(vectors, "outp")
+    supply = -(pick(vectors, "vdda#branch") + pick(vectors, "vddd#branch"))
+    idd = window_mean(time, supply, *PD_AVERAGE)
+    if idd <= 0:
+        raise MeasureError(f"the supplies take {-idd * 1e9:.4g} nA back in power-down")
+    before = window_mean(time, vout, *PD_BEFORE)
+    if before < 100 * LSB_VOLTS:
+        raise MeasureError(f"the output before power-down is {before * 1e3:.4g} mV, not near full scale")
+    after = window_mean(time, vout, time[-1] - PD_TAIL, time[-1])
+    waking = time >= PD_UP
+    outside = np.nonzero(np.abs(vout[waking] - before) > BAND)[0]
+    wake = float(time[waking][outside[-1]] - PD_UP) if outside.size else 0.0
+    overshoot = max(0.0, float(vout[waking].max()) - before)
+    return {"idd_ua": idd * 1e6, "wake_us": wake * 1e6, "overshoot_lsb": overshoot / LSB_VOLTS,
+            "return_lsb": abs(after - before) / LSB_VOLTS, "before_mv": before * 1e3}
+
+
 def walk_states(time, sequencer, vddd):
     """The sequencer's (TSEL, ONEHOT, T) held between consecutive output changes."""
     bits = [signal > vddd / 2 for signal in sequencer]
@@ -252,7 +277,7 @@ def walkexit_figures(folder):
 
 POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs": fs_figures,
         "power": power_figures, "walk": lambda folder: {**walk_figures(folder), **walkexit_figures(folder)},
-        "refstep": refstep_figures}
+        "refstep": refstep_figures, "pd": pd_figures}
 
 
 def print_figures(values):
