@@ -111,6 +111,24 @@ $(LAYOUT_OUT)/array.gds: layout/array.tcl layout/common.tcl layout/placement.txt
 	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/array.tcl </dev/null >$(LAYOUT_OUT)/array.log 2>&1
 	@for cell in switches steering array; do test -s $(LAYOUT_OUT)/$$cell.gds || { tail -5 $(LAYOUT_OUT)/array.log; exit 1; }; done
 
+# the loads and VSWH segments, and the driver row under the switch pairs, whose x it reads from
+# the switches cell. Magic writes rppd without EXTBlock (111/0), which layout/extblock.py adds.
+layout: $(LAYOUT_OUT)/rload.gds $(LAYOUT_OUT)/drivers.gds
+
+$(LAYOUT_OUT)/rload.gds: layout/rload.tcl layout/common.tcl layout/extblock.py
+	@mkdir -p $(LAYOUT_OUT)
+	@rm -f $(LAYOUT_OUT)/rload_magic.gds $@
+	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/rload.tcl </dev/null >$(LAYOUT_OUT)/rload.log 2>&1
+	@test -s $(LAYOUT_OUT)/rload_magic.gds || { tail -5 $(LAYOUT_OUT)/rload.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds_in=$(LAYOUT_OUT)/rload_magic.gds -rd gds_out=$@ >>$(LAYOUT_OUT)/rload.log 2>&1
+	@test -s $@ || { tail -5 $(LAYOUT_OUT)/rload.log; exit 1; }
+
+$(LAYOUT_OUT)/drivers.gds: layout/drivers.tcl layout/common.tcl $(LAYOUT_OUT)/array.gds
+	@mkdir -p $(LAYOUT_OUT)
+	@rm -f $@
+	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/drivers.tcl </dev/null >$(LAYOUT_OUT)/drivers.log 2>&1
+	@test -s $@ || { tail -5 $(LAYOUT_OUT)/drivers.log; exit 1; }
+
 # The power bench probes the unit drains by the names that the extracted array gives them, the
 # netlist that the sign-off simulates.
 $(BUILD)/extracted/array.spice: $(LAYOUT_OUT)/array.gds $(SPICE_OUT)/array.spice signoff/analog.toml

@@ -19,45 +19,4 @@ xlatch15 VDDD VSS VSWH CLKL D15 GP15 GN15 PD latchdrv
 xlatch16 VDDD VSS VSWH CLKL D16 GP16 GN16 PD latchdrv
 xlatch17 VDDD VSS VSWH CLKL D17 GP17 GN17 PD latchdrv
 xlatch18 VDDD VSS VSWH CLKL D18 GP18 GN18 PD latchdrv
-
-* estimated wire loads: the switch-drive rail along the row, and each driver to its switch gates
-cwire_vswh VSWH VSS 50f
-cwire_gp0 GP0 VSS 10f
-cwire_gn0 GN0 VSS 10f
-cwire_gp1 GP1 VSS 10f
-cwire_gn1 GN1 VSS 10f
-cwire_gp2 GP2 VSS 10f
-cwire_gn2 GN2 VSS 10f
-cwire_gp3 GP3 VSS 10f
-cwire_gn3 GN3 VSS 10f
-cwire_gp4 GP4 VSS 10f
-cwire_gn4 GN4 VSS 10f
-cwire_gp5 GP5 VSS 10f
-cwire_gn5 GN5 VSS 10f
-cwire_gp6 GP6 VSS 10f
-cwire_gn6 GN6 VSS 10f
-cwire_gp7 GP7 VSS 10f
-cwire_gn7 GN7 VSS 10f
-cwire_gp8 GP8 VSS 10f
-cwire_gn8 GN8 VSS 10f
-cwire_gp9 GP9 VSS 10f
-cwire_gn9 GN9 VSS 10f
-cwire_gp10 GP10 VSS 10f
-cwire_gn10 GN10 VSS 10f
-cwire_gp11 GP11 VSS 10f
-cwire_gn11 GN11 VSS 10f
-cwire_gp12 GP12 VSS 10f
-cwire_gn12 GN12 VSS 10f
-cwire_gp13 GP13 VSS 10f
-cwire_gn13 GN13 VSS 10f
-cwire_gp14 GP14 VSS 10f
-cwire_gn14 GN14 VSS 10f
-cwire_gp15 GP15 VSS 10f
-cwire_gn15 GN15 VSS 10f
-cwire_gp16 GP16 VSS 10f
-cwire_gn16 GN16 VSS 10f
-cwire_gp17 GP17 VSS 10f
-cwire_gn17 GN17 VSS 10f
-cwire_gp18 GP18 VSS 10f
-cwire_gn18 GN18 VSS 10f
 .ends drivers
