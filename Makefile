@@ -111,6 +111,15 @@ $(LAYOUT_OUT)/array.gds: layout/array.tcl layout/common.tcl layout/placement.txt
 	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/array.tcl </dev/null >$(LAYOUT_OUT)/array.log 2>&1
 	@for cell in switches steering array; do test -s $(LAYOUT_OUT)/$$cell.gds || { tail -5 $(LAYOUT_OUT)/array.log; exit 1; }; done
 
+# the bias reads its sizes from its netlist, so a change to the schematic redraws it
+layout: $(LAYOUT_OUT)/bias.gds
+
+$(LAYOUT_OUT)/bias.gds: layout/bias.tcl layout/common.tcl $(SPICE_OUT)/bias.spice
+	@mkdir -p $(LAYOUT_OUT)
+	@rm -f $@
+	LAYOUT_OUT=$(LAYOUT_OUT) BIAS_NETLIST=$(SPICE_OUT)/bias.spice $(MAGIC) layout/bias.tcl </dev/null >$(LAYOUT_OUT)/bias.log 2>&1
+	@test -s $@ || { tail -5 $(LAYOUT_OUT)/bias.log; exit 1; }
+
 # The power bench probes the unit drains by the names that the extracted array gives them, the
 # netlist that the sign-off simulates.
 $(BUILD)/extracted/array.spice: $(LAYOUT_OUT)/array.gds $(SPICE_OUT)/array.spice signoff/analog.toml

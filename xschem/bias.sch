@@ -75,9 +75,9 @@ N -200 170 -200 240 {lab=VSS}
 N -200 40 -260 40 {lab=VBN}
 C {lab_pin.sym} -260 40 0 0 {name=l8 sig_type=std_logic lab=VBN}
 T {decoupling, 1.35 pF each} -160 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MMIRROR
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MMIRROR[0:7]
 l=40u
-w=8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -93,7 +93,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MPOUT
 l=10u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -148,10 +148,11 @@ N 700 110 700 80 {lab=VBC}
 C {lab_pin.sym} 700 80 0 1 {name=l16 sig_type=std_logic lab=VBC}
 N 700 170 700 240 {lab=VSS}
 T {cascode gate branch, 0.55 to 0.7 uA per leg} 300 -480 0 0 0.2 0.2 {}
-T {MMIRROR w 8u l 40u: 8 units nominal, about 0.6 uA because
-the wide device runs at a much higher VDS
-than the reference} 300 280 0 0 0.2 0.2 {}
-T {MPDIODE, MPOUT w 2u l 10u: 1:1, long for matching} 640 -350 0 0 0.2 0.2 {}
+T {MMIRROR: 8 unit sinks, each its own instance as drawn,
+about 0.44 uA. One w 8u device carried 0.62 uA, so it
+overstated VBC by 44 mV against the drawn units} 300 280 0 0 0.2 0.2 {}
+T {MPDIODE w 2u, MPOUT w 3u, l 10u: 1:1.5 restores the VBC
+diode's current to about 0.65 uA; long for matching} 640 -350 0 0 0.2 0.2 {}
 T {MVBC l 18u: sets the array unit VDS near
 VDSAT + 70 to 90 mV at all corners} 640 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -120 0 0 {name=MSC[0:31]
@@ -299,3 +300,29 @@ working level, and MVBCEN opens the VBC diode so nothing flows. On wake-up the r
 cascodes are therefore on while VBN charges, and the diode pulls VBC down to its level
 instead of waiting for the 8-unit mirror. MVBCEN 2u/0.5u adds under 1 mV to VBC.
 MVBCUP's gate sits at VSS in operation, below its source, so it stays off at any VDDA.} 760 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MCDUMMY[0:3]
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 390 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 420 0 0 {name=l125 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1520 450 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 420 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 540 0 0 {name=MSDUMMY[0:3]
+l=40u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 510 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 540 0 0 {name=l129 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1520 570 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 540 0 1 {name=l131 sig_type=std_logic lab=VSS}
+T {MCDUMMY, MSDUMMY: the unit's cascode and sink at each end of the two drawn columns,
+on the VBC and VBN sheets with drain, tail and source at VSS} 1580 420 0 0 0.2 0.2 {}
