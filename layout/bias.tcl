@@ -310,7 +310,7 @@ proc riser {net x y} {
     via via2 $x $bus_y($net)
 }
 
-# one horizontal device; returns the riser height of its terminals
+# one horizontal device; returns its terminals' x, their riser height and its length
 proc small_device {name x} {
     global small_end device_y
     set w [size $name w]
@@ -412,6 +412,7 @@ via via2 $vss_drop $bus_y(VSS)
 # Bottom plates are Metal5 0.6 around each MIM; top plates are Vmim and TopMetal1 0.2 inside it.
 # Each plate reaches the metal 4 risers through a tab outside every MIM.
 set plate_margin 0.6
+# the gaps hold the bottom plates' Via4, which keeps 0.81 um from every MIM
 set cap_gap 2.0
 proc mim {x y w l} {
     rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]

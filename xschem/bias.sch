@@ -147,12 +147,12 @@ spiceprefix=X
 N 700 110 700 80 {lab=VBC}
 C {lab_pin.sym} 700 80 0 1 {name=l16 sig_type=std_logic lab=VBC}
 N 700 170 700 240 {lab=VSS}
-T {cascode gate branch, 0.55 to 0.7 uA per leg} 300 -480 0 0 0.2 0.2 {}
+T {cascode gate branch, about 0.43 uA in MPDIODE and 0.63 uA in MPOUT} 300 -480 0 0 0.2 0.2 {}
 T {MMIRROR: 8 unit sinks, each its own instance as drawn,
-about 0.44 uA. One w 8u device carried 0.62 uA, so it
+about 0.43 uA. One w 8u device carried 0.62 uA, so it
 overstated VBC by 44 mV against the drawn units} 300 280 0 0 0.2 0.2 {}
 T {MPDIODE w 2u, MPOUT w 3u, l 10u: 1:1.5 restores the VBC
-diode's current to about 0.65 uA; long for matching} 640 -350 0 0 0.2 0.2 {}
+diode's current to about 0.63 uA; long for matching} 640 -350 0 0 0.2 0.2 {}
 T {MVBC l 18u: sets the array unit VDS near
 VDSAT + 70 to 90 mV at all corners} 640 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -120 0 0 {name=MSC[0:31]
