@@ -129,6 +129,15 @@ $(LAYOUT_OUT)/drivers.gds: layout/drivers.tcl layout/common.tcl $(LAYOUT_OUT)/ar
 	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/drivers.tcl </dev/null >$(LAYOUT_OUT)/drivers.log 2>&1
 	@test -s $@ || { tail -5 $(LAYOUT_OUT)/drivers.log; exit 1; }
 
+# the bias reads its sizes from its netlist, so a change to the schematic redraws it
+layout: $(LAYOUT_OUT)/bias.gds
+
+$(LAYOUT_OUT)/bias.gds: layout/bias.tcl layout/common.tcl $(SPICE_OUT)/bias.spice
+	@mkdir -p $(LAYOUT_OUT)
+	@rm -f $@
+	LAYOUT_OUT=$(LAYOUT_OUT) BIAS_NETLIST=$(SPICE_OUT)/bias.spice $(MAGIC) layout/bias.tcl </dev/null >$(LAYOUT_OUT)/bias.log 2>&1
+	@test -s $@ || { tail -5 $(LAYOUT_OUT)/bias.log; exit 1; }
+
 # The power bench probes the unit drains by the names that the extracted array gives them, the
 # netlist that the sign-off simulates.
 $(BUILD)/extracted/array.spice: $(LAYOUT_OUT)/array.gds $(SPICE_OUT)/array.spice signoff/analog.toml
