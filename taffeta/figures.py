@@ -164,9 +164,9 @@ def pd_figures(folder):
     if time[-1] < PD_END * (1 - 1e-6):
         raise MeasureError(f"the pd run ends at {time[-1] * 1e6:.4g} us, before the wake-up window's end")
     vout = pick(vectors, "outn") - pick(vectors, "outp")
-    supply = -(pick(vectors, "vdda#branch") + pick(vectors, "vddd#branch"))
-    idd = window_mean(time, supply, *PD_AVERAGE)
-    if idd <= 0:
+    analog = window_mean(time, -pick(vectors, "vdda#branch"), *PD_AVERAGE)
+    idd = analog + window_mean(time, -pick(vectors, "vddd#branch"), *PD_AVERAGE)
+    if idd <= 0 or analog <= 0:
         raise MeasureError(f"the supplies take {-idd * 1e9:.4g} nA back in power-down")
     before = window_mean(time, vout, *PD_BEFORE)
     if before < 100 * LSB_VOLTS:
@@ -176,7 +176,7 @@ def pd_figures(folder):
     outside = np.nonzero(np.abs(vout[waking] - before) > BAND)[0]
     wake = float(time[waking][outside[-1]] - PD_UP) if outside.size else 0.0
     overshoot = max(0.0, float(vout[waking].max()) - before)
-    return {"idd_ua": idd * 1e6, "wake_us": wake * 1e6, "overshoot_lsb": overshoot / LSB_VOLTS,
+    return {"idd_ua": idd * 1e6, "idda_ua": analog * 1e6, "wake_us": wake * 1e6, "overshoot_lsb": overshoot / LSB_VOLTS,
             "return_lsb": abs(after - before) / LSB_VOLTS, "before_mv": before * 1e3}
 
 

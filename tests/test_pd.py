@@ -43,13 +43,19 @@ def test_wake_of_an_exponential(tmp_path):
 
 
 def test_power_down_current_adds_both_supplies(tmp_path):
-    assert run(tmp_path, vdda=40e-9, vddd=10e-9)["idd_ua"] == pytest.approx(0.05, rel=1e-6)
-    assert run(tmp_path, vdda=10e-9, vddd=70e-9)["idd_ua"] == pytest.approx(0.08, rel=1e-6)
+    values = run(tmp_path, vdda=40e-9, vddd=10e-9)
+    assert values["idd_ua"] == pytest.approx(0.05, rel=1e-6)
+    assert values["idda_ua"] == pytest.approx(0.04, rel=1e-6)
+    values = run(tmp_path, vdda=10e-9, vddd=70e-9)
+    assert values["idd_ua"] == pytest.approx(0.08, rel=1e-6)
+    assert values["idda_ua"] == pytest.approx(0.01, rel=1e-6)
 
 
 def test_power_down_current_of_the_wrong_sign_fails(tmp_path):
     with pytest.raises(MeasureError, match="back"):
         run(tmp_path, vdda=-40e-9, vddd=-10e-9)
+    with pytest.raises(MeasureError, match="back"):
+        run(tmp_path, vdda=-40e-9, vddd=100e-9)
 
 
 def test_overshoot_beyond_the_level_before_power_down(tmp_path):
