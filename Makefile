@@ -146,6 +146,15 @@ $(BUILD)/extracted/array.spice: $(LAYOUT_OUT)/array.gds $(SPICE_OUT)/array.spice
 doc/layout.png: $(LAYOUT_OUT)/array.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_OUT)/steering.gds -rd cell=steering -rd png=$@ -rd size=1800x360
 
+DRAWN_BLOCKS := bias rload drivers
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+doc/blocks.png: $(DRAWN_BLOCKS:%=$(LAYOUT_OUT)/%.gds) layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$(subst $(space),$(comma),$(DRAWN_BLOCKS:%=$(LAYOUT_OUT)/%.gds)) \
+		-rd cell=$(subst $(space),$(comma),$(DRAWN_BLOCKS)) -rd png=$@ -rd size=1400x600
+
 # xschem needs its user folder in a fresh HOME, and bus brackets would clash with
 # ngspice's vector indices in probes
 $(SPICE_OUT)/%.spice: xschem/%.sch

@@ -20,7 +20,7 @@ Cbusy busy 0 10f
 
 .control
 save v(outp) v(outn) v(clk) v(pd) vdda#branch vddd#branch v(xdut.xconverter.xcore.xanalog.vbn) v(xdut.xconverter.xcore.xanalog.vbc) v(xdut.xconverter.xcore.vswh)
-tran 10n $&pd_stop 0 200n
+tran 10n $&pd_stop 0 500n
 set wr_vecnames
 set wr_singlescale
 wrdata pd.txt all

@@ -89,15 +89,17 @@ REF_BAND = 0.01      # settling band, a fraction of the step
 # output must come back to its level before power-down.
 PD_CODE = 0xFF
 PD_RESET = 0.2e-6
-PD_BEFORE = (2.6e-6, 2.95e-6)     # between the clock's edges, before power-down
-PD_DOWN = 3.2e-6
-PD_FIRMWARE = 5.2e-6
-PD_AVERAGE = (10e-6, 14e-6)
-PD_CLOCK_STOP = 14e-6             # the last falling edge
-PD_UP = 15e-6
-PD_END = PD_UP + 150e-6
+PD_BEFORE = (1.6e-6, 1.95e-6)     # between the clock's edges, before power-down
+PD_DOWN = 2.2e-6
+PD_FIRMWARE = 2.7e-6
+PD_AVERAGE = (7e-6, 10e-6)
+PD_CLOCK_STOP = 10e-6             # the last falling edge
+PD_UP = 10.5e-6
+PD_END = PD_UP + 110e-6
 PD_TAIL = 5e-6                    # end of the run averaged as the code after wake-up
-PD_CLOCKED_STEP = 10e-9
+# time step near each edge of CLK and PD, held by breakpoints as in the power bench
+PD_EDGE_STEP = 10e-9
+PD_EDGE_SPAN = (-100e-9, 200e-9)
 
 
 WALK_CORE = "xdut.xconverter.xcore"
@@ -385,9 +387,14 @@ def pd_stimulus():
     down = pwl("VPD", "pd_drive", [(0, 0), (PD_DOWN - EDGE / 2, 0), (PD_DOWN + EDGE / 2, "{vddd}"),
                                    (PD_UP - EDGE / 2, "{vddd}"), (PD_UP + EDGE / 2, 0)])
     reset = pwl("VRST", "rst_drive", [(0, 0), (PD_RESET, 0), (PD_RESET + EDGE, "{vddd}")])
-    # the clocked part is held to the power bench's step limit by breakpoints, and the wake-up then
-    # takes the deck's longer one
-    breaks = [(index * PD_CLOCKED_STEP, 0) for index in range(int((PD_CLOCK_STOP + CODE_PERIOD / 2) / PD_CLOCKED_STEP))]
+    # Near every edge the step is held to the power bench's limit by breakpoints, as a longer one
+    # around a clock edge has stopped whole-circuit runs on the model's NaN; between edges and
+    # through the wake-up the deck's longer limit holds.
+    edges = [CODE_PERIOD / 2 + index * CODE_PERIOD / 2 for index in range(int(2 * PD_CLOCK_STOP / CODE_PERIOD))]
+    edges += [PD_RESET, PD_DOWN, PD_FIRMWARE, PD_UP]
+    times = sorted({round((edge + PD_EDGE_SPAN[0]) / PD_EDGE_STEP) + step for edge in edges
+                    for step in range(int((PD_EDGE_SPAN[1] - PD_EDGE_SPAN[0]) / PD_EDGE_STEP) + 1)})
+    breaks = [(0, 0)] + [(step * PD_EDGE_STEP, 0) for step in times if step > 0]
     return (code_sources([PD_CODE, 0x00], [0, PD_FIRMWARE]) + clock_until(CODE_PERIOD, PD_CLOCK_STOP)
             + down + reset + pwl("VBREAK", "breaks", breaks) + "RBREAK breaks 0 1k\n"
             + f".csparam pd_stop = {PD_END:.6g}\n")
