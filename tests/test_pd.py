@@ -103,3 +103,16 @@ def test_stimulus_stops_the_clock_before_waking(tmp_path):
     edges = [float(word) for word in power_down[power_down.index("(") + 1:-1].split()[0::2]][1:]
     assert edges[0] < PD_DOWN < edges[1] and edges[2] < PD_UP < edges[3]
     assert PD_DOWN < PD_AVERAGE[0] and PD_AVERAGE[1] <= benches.PD_CLOCK_STOP
+
+
+def test_step_is_held_fine_around_every_clock_edge():
+    text = benches.pd_stimulus()
+    line = next(line for line in text.splitlines() if line.startswith("VBREAK"))
+    breaks = np.array([float(word) for word in line[line.index("(") + 1:-1].split()[0::2]])
+    assert np.all(np.diff(breaks) > 0)
+    edges = [benches.CODE_PERIOD / 2 + index * benches.CODE_PERIOD / 2
+             for index in range(int(2 * benches.PD_CLOCK_STOP / benches.CODE_PERIOD))]
+    for edge in edges + [PD_DOWN, PD_UP]:
+        near = breaks[(breaks > edge - 50e-9) & (breaks < edge + 150e-9)]
+        assert near.size >= 19 and np.max(np.diff(near)) <= benches.PD_EDGE_STEP * 1.001
+    assert breaks.max() < PD_UP + 1e-6
