@@ -362,8 +362,36 @@ def walk_stimulus():
     return clock + reset + test + firmware + f".csparam walk_stop = {WALK_END:.6g}\n" + walk_saves()
 
 
+# fsstep bench: 0x00 to 0xFF and back. D moves a quarter period after CLK falls, the register takes
+# it on the next rising edge and the falling edge after that releases it to the switches.
+FS_EVENTS = [(0, 0x00), (1.25 * CODE_PERIOD, 0xFF), (3.25 * CODE_PERIOD, 0x00)]
+FS_END = 4 * CODE_PERIOD + SETTLE_WINDOW + 20e-9
+FS_LEAST = 0.4        # differential volts; full scale is 510 mV at nominal sheet resistance
+
+
+def fs_releases():
+    """Nominal releasing edge of each full-scale step (CLK falls on every whole period)."""
+    return [math.ceil(time / CODE_PERIOD + 0.5) * CODE_PERIOD for time, _ in FS_EVENTS[1:]]
+
+
+def settle_breaks(releases, spacing=BREAK_SPACING):
+    """A PWL source whose corners hold the time step below `spacing` over each settling window."""
+    points = [(0, 0)]
+    for release in releases:
+        points += [(release + index * spacing, 0) for index in range(int(SETTLE_WINDOW / spacing) + 2)]
+    return ("* time-step limit while the steps settle, on a node of its own\n"
+            + pwl("VBREAK", "breaks", points) + "RBREAK breaks 0 1k\n")
+
+
+def fsstep_stimulus():
+    codes = [code for _, code in FS_EVENTS]
+    times = [time for time, _ in FS_EVENTS]
+    return (code_sources(codes, times) + clock_source(CODE_PERIOD) + settle_breaks(fs_releases())
+            + f".csparam fsstep_stop = {FS_END:.6g}\n")
+
+
 STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "walk": walk_stimulus,
-           "refstep": refstep_stimulus}
+           "refstep": refstep_stimulus, "fsstep": fsstep_stimulus}
 
 
 def write_stimuli(folder, array):

@@ -17,9 +17,10 @@ from taffeta.benches import (
     WALK_HOLD, WALK_STEPS, WALK_TEST, ramp_order, sense_current,
     thermometer, unit_drains,
 )
+from taffeta.benches import FS_EVENTS, FS_LEAST
 from taffeta.measure import (
-    ELEMENTS, MeasureError, crossing, largest_excursion, linearity, pick, read_named, read_vectors,
-    selection_errors, settling_time, switch_states, walk_errors, walk_step_code, window_mean, worst,
+    ELEMENTS, MeasureError, crossing, glitch_impulse, largest_excursion, linearity, pick, read_named, read_vectors,
+    selection_errors, settling_time, switch_states, tail_tau, walk_errors, walk_step_code, window_mean, worst,
 )
 
 
@@ -54,6 +55,13 @@ def codes_figures(folder):
     dnl, inl, lsb = linearity(CODES, volts)
     return {"inl_lsb": abs(worst(inl.values())), "dnl_lsb": abs(worst(dnl.values())), "lsb_mv": lsb * 1e3}
 
+
+# The glitch impulse is the area beyond a first-order step with the output pole's time constant,
+# fitted to the step's tail. R times C moves 10 % with the sheet resistance and the output carries
+# some 0.1 pF beyond the bench's 2 pF, and with a 2 mV step each nanosecond of tau is 0.002 nV s.
+# The glitch's own charge decays through the same pole, so the tail gives its rate. The fit starts
+# after the switches' fast edge and ends while the tail is well above the settled value's error.
+GLITCH_TAIL = (20e-9, 120e-9)
 
 STEP_LINE = "xdut.xcore.xanalog.line_u8"
 STEP_VSWH = "xdut.xcore.vswh"
@@ -90,8 +98,13 @@ def step_figures(folder):
         raise MeasureError(f"v({STEP_VSWH}) is not in step.txt: the core has no VSWH rail to judge")
     vswh = vectors[STEP_VSWH]
     droop = window_mean(time, vswh, register - 0.1 * CODE_PERIOD, register) - float(vswh[inside].min())
+
+    initial = window_mean(time, vout, release - SETTLE_WINDOW / 10, release)
+    tau = tail_tau(time, vout, release + GLITCH_TAIL[0], release + GLITCH_TAIL[1], settled)
+    impulse = glitch_impulse(time, vout, release, stop, initial, settled, tau)
     return {"settle_ns": settle * 1e9, "glitch_mv": glitch * 1e3, "early_mv": early * 1e3,
-            "hold_mv": abs(after - before) * 1e3, "cs_dip_mv": dip * 1e3, "vswh_droop_mv": droop * 1e3}
+            "hold_mv": abs(after - before) * 1e3, "cs_dip_mv": dip * 1e3, "vswh_droop_mv": droop * 1e3,
+            "glitch_nvs": impulse * 1e9, "tau_ns": tau * 1e9}
 
 
 def fs_figures(folder):
@@ -250,9 +263,35 @@ def walkexit_figures(folder):
     return figures
 
 
+# full-scale step
+
+def fsstep_figures(folder):
+    """Settling of 0x00 to 0xFF and of 0xFF to 0x00, each from its releasing clock edge."""
+    vectors = read_named(folder / "fsstep.txt")
+    time = vectors["scale"]
+    vout = pick(vectors, "outn") - pick(vectors, "outp")
+    clk = pick(vectors, "clk")
+    vddd = float(clk.max())
+    figures = {}
+    for (moved, _), name in zip(FS_EVENTS[1:], ("rise", "fall")):
+        register = crossing(time, clk, vddd / 2, moved, rising=True)
+        release = crossing(time, clk, vddd / 2, register, rising=False)
+        stop = release + SETTLE_WINDOW
+        before = window_mean(time, vout, release - SETTLE_WINDOW / 10, release)
+        after = window_mean(time, vout, stop - SETTLE_WINDOW / 10, stop)
+        figures[f"{name}_mv"] = (after - before) * 1e3
+        figures[f"{name}_ns"] = settling_time(time, vout, release, stop, BAND) * 1e9
+    # a step far short of full scale means a code was lost, not a fast settling
+    if figures["rise_mv"] < FS_LEAST * 1e3 or figures["fall_mv"] > -FS_LEAST * 1e3:
+        raise MeasureError(f"the output moved {figures['rise_mv']:.4g} and {figures['fall_mv']:.4g} mV, "
+                           f"not a full-scale step up and down")
+    figures["settle_ns"] = max(figures["rise_ns"], figures["fall_ns"])
+    return figures
+
+
 POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs": fs_figures,
         "power": power_figures, "walk": lambda folder: {**walk_figures(folder), **walkexit_figures(folder)},
-        "refstep": refstep_figures}
+        "refstep": refstep_figures, "fsstep": fsstep_figures}
 
 
 def print_figures(values):

@@ -225,3 +225,33 @@ def selection_errors(gates_high, expected):
         if set(high) != want:
             errors.append(step)
     return errors
+
+
+# glitch impulse
+
+def tail_tau(time, value, start, stop, final):
+    """Time constant of the exponential tail between `start` and `stop`, by a straight-line fit to
+    the log of the distance from `final`. The tail must stay on one side of `final`."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points in the tail to fit a time constant")
+    error = value[inside] - final
+    if not (np.all(error > 0) or np.all(error < 0)):
+        raise MeasureError("the tail crosses its settled value, so it has no single time constant")
+    slope = np.polyfit(time[inside], np.log(np.abs(error)), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the tail does not decay")
+    return float(-1 / slope)
+
+
+def glitch_impulse(time, value, start, stop, initial, final, tau):
+    """Area between the waveform and the first-order step from `initial` to `final` with time
+    constant `tau`, both lobes counted, from `start` to `stop`."""
+    if tau <= 0:
+        raise MeasureError("the time constant must be positive")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    ideal = final + (initial - final) * np.exp(-(grid - start) / tau)
+    excess = np.abs(np.interp(grid, time, value) - ideal)
+    return float(np.sum(np.diff(grid) * (excess[1:] + excess[:-1]) / 2))
