@@ -22,6 +22,61 @@ Unit VDS too large
    With a 1u/40u VBC diode the array units sat at VDSAT + 180 mV, which takes headroom from
    the switches. An 18 um long diode brings them to VDSAT + 72 to 89 mV over the three corners.
 
+Mirror drawn as units ran short
+   The VBC branch's mirror was one 8 um by 40 um device in the schematic. Drawn as eight unit
+   sinks it carried 0.436 uA against the schematic's 0.625 uA, because the wide device ran at a
+   much larger VDS than the units. VBC fell from 0.450 V to 0.406 V and the extracted headroom
+   row read 38.1 mV at tt. The schematic now holds eight unit instances, as drawn, and MPOUT is
+   3 um against MPDIODE's 2 um (1 to 1.5), which puts VBC back at 0.451 V: headroom 77.5, 57.3
+   and 97.7 mV at tt, slow and fast on the extracted bias. MPOUT at 3.5 um would give 72.9 mV at
+   slow, but the power bench then stopped at slow on the model's NaN, so 3 um was kept.
+
+Shorted units kept by LVS
+   The mirror rows first used the whole unit cell with the cascode shorted, and the column ends
+   had dummy units with drain and source tied but gates on VBC and VBN. LVS kept them (139 NMOS
+   against 136), because their gates sit on live nets. The mirror rows now use a sink-only cell,
+   and the end dummies are in the schematic (MCDUMMY, MSDUMMY), as in the array.
+
+Power-down
+----------
+
+VBC start-up
+   With VBC pulled to VSS in power-down, the reference cascodes stay off until the 8-unit mirror
+   has charged VBC, so VBN overshoots while the units carry up to twice their current. VBC is
+   instead held above its working level in power-down and the VBC diode is opened (MVBCEN in
+   its source), so on wake-up the reference can take IREF at once and the diode pulls VBC down
+   to its level. The first choice, an NMOS follower from VDDA with its gate on PD, would leave
+   VBC creeping up on the follower's subthreshold tail, about C n UT / t or 0.3 uA at 2 us
+   (estimated, not simulated), all of it in the power-down current. A PMOS switch on VDDD with
+   its gate on PD_N holds VBC at VDDD in triode and is fully off in operation. Wake-up at 0xFF
+   is 28.4, 27.3 and 31 us at tt, slow and fast with no overshoot (schematic bias, pd bench).
+
+Operating point at 1.08 V on VDDD
+   The pd deck's operating point failed at VDDA 1.32 V and VDDD 1.08 V, and also at 1.08 V on
+   both: Newton's iteration, gmin stepping, source stepping and the transient start each
+   failed. ``.option noopiter``, which goes to gmin stepping without the plain iteration first,
+   converges, and the pd deck sets it. The same deck converged at 1.32 V on both.
+
+pd deck stopped at the first clock edge
+   With a 100 ns step limit the pd deck stopped at tt at 0.4996 us, at CLK's first rising edge,
+   with "timestep too small" on IREF. The step is now held to 10 ns from 100 ns before to 200 ns
+   after every edge of CLK, PD, RST_N and D by breakpoints on a node of its own, as in the power
+   bench, and the deck's 500 ns limit applies between edges and through the wake-up. The run
+   went through at tt, slow and fast, in half the time points of a 10 ns grid over the whole
+   clocked part.
+
+Logic leakage in power-down
+   pd_idd is 0.17 uA at tt and 0.04 uA at slow, but 2.9 uA at fast, of which 2.6 uA is VDDD
+   (pd bench, schematic bias). An operating point of each block at ff, 85 C and 1.32 V gives the
+   leakage: sequencer 1.01 uA (25 flops and about 120 gates), input register 0.54 uA (9 flops at
+   24 nA, 9 muxes, 9 delay cells, the 8x clock buffer at 43 nA), decoder 0.27 uA and the driver
+   row's latches and gates 0.17 uA. VDDA adds 0.28 to 0.36 uA, mostly the output stages'
+   NMOS stacks on VSWH. Gating the sequencer alone would leave about 1.9 uA, and keeping only
+   the register's flops, the clock gate and the latches powered would leave about 0.7 uA, but
+   only with a switched logic supply and isolation at every input of the powered part. That is
+   a change to the plan that is not made here, so pd_idd and pd_idd_split stay unmet at fast
+   (signoff/pending).
+
 Switches
 --------
 
@@ -340,3 +395,23 @@ Array aspect ratio
    unit's headroom could no longer be read as VDS - VDSAT. The placement gives every unary
    element and B3 the same centroid and the same second moment along both axes, so a linear or
    quadratic gradient along the long side moves them all alike.
+
+Via left on a bare Metal4 patch
+   In the bias, the Metal4 riser to CVBN's bottom plate ran from the bus away from its Via4,
+   which was left on a patch of Metal4 alone: CVBN's plate was open in LVS and the kit's DRC
+   flagged M4.b, M4.c1, M4.d and V4.c1 there. The riser now spans both points.
+
+VDDA pad under the Metal2 area rule
+   The via stack to rload's VDDA rail had a 0.3 by 0.3 um Metal2 pad, 0.09 um2 against the kit's
+   0.144 um2 (M2.d). It is 0.3 by 0.5 um.
+
+Driver row collapsed onto one cell
+   Magic's ``findlabel`` drops the box, so every call after the first found nothing and all 19
+   latch-driver instances were placed at one x, which shorted D0 to D18 in LVS. The script resets
+   the box before each call.
+
+Driver row ends
+   The n-tap rows ran to the cell's edge, so at the two ends of the row the n-well enclosed them
+   by 0 um (NW.e asks 0.24 um). The top cell carries both n-wells 0.3 um past the row's ends.
+   The 1 um output PMOS also narrowed at the contact 0.19 um past their gates (Act.c asks
+   0.23 um); their wide parts now reach 0.24 um past the gates.

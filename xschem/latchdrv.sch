@@ -297,7 +297,7 @@ T {can only fall once the other is up. PMOS wells sit at VSWH.} 1300 262 0 0 0.2
 T {Pull-up 1u from the gate NORs: the rising output settles in 0.1 to 0.35 ns into} 1300 284 0 0 0.2 0.2 {}
 T {about 20 fF. The NOR outputs reach VDDD, above VSWH, so the PMOS are fully off.} 1300 306 0 0 0.2 0.2 {}
 T {NMOS stack 2 x 0.3u falls three times slower than the rise, so the outputs cross} 1300 328 0 0 0.2 0.2 {}
-T {30 to 90 mV below VSWH over the corners, where both switches still conduct.} 1300 350 0 0 0.2 0.2 {}
+T {20 to 60 mV below VSWH over the corners (drivers bench), where both switches still conduct.} 1300 350 0 0 0.2 0.2 {}
 T {Cross pull-up 0.5u only holds the output high.} 1300 372 0 0 0.2 0.2 {}
 N 20 -320 780 -320 {lab=VDDD}
 N 780 -320 1080 -320 {lab=VDDD}
