@@ -8,7 +8,10 @@ register, the sequencer on CLK's falling edge, the converter level, the ramp in 
 8 MHz and the switch sizes) were reviewed the same way by a reader given only the specification
 and the changed plan (C1 to C7). Revision 1 of the plan (the switch gates driven from the VSWH
 rail) was reviewed before it was built (S1 to S4), and the drive as built, with its benches and the
-drawn array (revision 2), by one more reader given only the specification and that plan (V1 to V7).
+drawn array, by one more reader given only the specification and that plan (V1 to V7). Revision 2
+(power-down, the remaining blocks drawn, the views of a release) was reviewed before it was built
+(P1 to P5), and the power-down as built, which differs from that plan in how VBC is held, by a
+reader given only the specification, the plan and a description of the change (D1 to D3).
 The table keeps each finding, its severity, the fix and the test or run that covers it. A finding
 whose test is not built yet says so.
 
@@ -260,3 +263,66 @@ whose test is not built yet says so.
      - None: the row keeps more than 20 mV above its limit. The run is now 6 us (2.2 time
        constants): 77.1 mV at slow against 73.0 mV from the 8 us run, 4 mV higher.
      - row ``line_margin`` at slow.
+   * - P1
+     - tt, VDDA 1.32 V, VDDD 1.08 V, PD high: VSWH rises to VDDA, and a driver's output PMOS
+       with its gate at the latch's VDDD high leaks through the NMOS stack.
+     - serious
+     - Two NOR gates per latch-driver hold both output-stage inputs low while PD is high, so
+       GP = GN = VSWH and no PMOS on VSWH has its gate at VDDD.
+     - rows ``pd_idd_split`` and ``pd_idda_split`` (VDDA 1.32 V, VDDD 1.08 V, tt and fast);
+       the planted fault ``pd_hold_left_out`` (NOR gates on VSS in place of PD) must fail
+       ``pd_idda_split``. Without the hold a driver leaks 24 nA at tt and 0.6 uA at ff, 85 C
+       (operating point of one latch-driver), so at tt the fault stays under the 1 uA row and
+       only the fast point catches it.
+   * - P2
+     - PD high with CLK at 1 MHz: the clock buffer, register, latches and synchroniser take
+       about 0.5 uA from VDDD.
+     - serious
+     - A latch-based clock gate (sg13g2_lgcp_1) on CLK with PD_N, ahead of the register's
+       clock buffer and the sequencer's clock.
+     - pd bench: CLK runs at 1 MHz through the power-down window, and D moves to 0x00 there;
+       the output must come back to the 0xFF level after wake-up (``return_lsb``, within
+       0.5 LSB through row ``wake``).
+   * - P3
+     - slow, PD falls at 0xFF: with VBC held at VSS the reference cascodes stay off while VBN
+       charges, VBN overshoots and the units carry up to 2.5 times their current.
+     - serious
+     - VBC is held above its working level in power-down with its diode opened (MVBCUP,
+       MVBCEN), so the reference takes IREF as soon as PD falls (D1 and D2 changed how).
+     - rows ``wake`` and ``wake_overshoot`` at tt, slow and fast (pd bench).
+   * - P4
+     - With the sequencer, register and decoder merged flat, the walk loses either its
+       transistor decoder or its simulator.
+     - serious
+     - The sequencer stays a module of its own through the flow.
+     - Not built yet: the logic goes through the flow with the top-level assembly. The walk
+       still runs the project's own synthesis of the sequencer in Icarus.
+   * - P5
+     - With the VSWH segments in rload, the bias alone has no VSWH drop to measure.
+     - minor
+     - The bias row reads the replica's current into a held VSWH and IREF's pin voltage; the
+       rload rows read the loads and the chain.
+     - analog configuration: rows ``replica_current`` and ``iref_pin`` (bias), ``load_match``
+       and ``vswh_chain`` (rload), ``gate_cross`` (drivers), on the extracted blocks.
+   * - D1
+     - ff, 85 C, 1.32 V, PD high with VBC held at VDDD: the 32 reference cascodes and 4 dummies,
+       whose drains sit at VSS, draw 17.7 nA of gate current each, 0.64 uA in all.
+     - serious
+     - A PMOS drop (MVBCDROP, 0.5u/0.5u, diode) ahead of MVBCUP holds VBC one threshold below
+       VDDD.
+     - rows ``pd_idd`` and ``pd_idda`` at fast.
+   * - D2
+     - tt, VDDA 1.08 V, VDDD 1.32 V, PD high: VBC at VDDD is above VDDA, so MPOUT conducts
+       backwards and 0.33 uA flows from VDDD into VDDA (1.09 uA net at ff, 85 C).
+     - serious
+     - The same drop keeps VBC below VDDA.
+     - Not a row: the pd bench's split rows hold VDDA above VDDD. Checked by the reviewer's own
+       run with the drop (VBC 0.91 to 1.04 V); not rerun on the final netlist.
+   * - D3
+     - ss, 0 C, 1.08 V, power-up with PD low and 20 us supply ramps: VBC starts at 0 V, so the
+       output peaks 28.4 LSB above its settled value (20.5 LSB at sf, 0 C).
+     - serious
+     - The datasheet requires PD high while the supplies ramp, which makes power-up the
+       wake-up that the pd bench measures. A power-on pulse would remove the condition but is
+       not built.
+     - rows ``wake`` and ``wake_overshoot``; no power-up row with PD low.

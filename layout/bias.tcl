@@ -285,7 +285,7 @@ foreach {net x strap} [list VBC $vbc_drop $cascode_strap VBN $vbn_drop $sink_str
 # small devices in one row below the buses, source left, drain right, gate contact above
 # Each terminal rises on metal 2 to its bus. The ends are longer than the units' so that the
 # risers of the shortest devices keep their spacing from the gate contact.
-set small {MPDP MPDN MOFFIREF MOFFVBN MVBCUP MLINK MVBCEN MVBC MPDIODE MPOUT}
+set small {MPDP MPDN MOFFIREF MOFFVBN MVBCDROP MVBCUP MLINK MVBCEN MVBC MPDIODE MPOUT}
 set small_end 0.75
 set widest 0
 foreach name $small { set widest [expr {max($widest, [size $name w])}] }
@@ -376,7 +376,12 @@ foreach name $small {
     } else {
         error "$name: source net $source has no bus and is not the previous device's drain"
     }
-    riser $gate $gate_x $height
+    # a diode on a net without a bus joins its gate to its drain on metal 1
+    if {$gate eq $drain && ![info exists bus_y($gate)]} {
+        rect m1 [expr {$gate_x - 0.15}] [expr {$height - 0.15}] [expr {$drain_x + 0.15}] [expr {$height + 0.15}]
+    } else {
+        riser $gate $gate_x $height
+    }
     if {[info exists bus_y($drain)]} {
         riser $drain $drain_x $height
         set previous {}

@@ -180,7 +180,8 @@ def pd_figures(folder):
     analog = window_mean(time, -pick(vectors, "vdda#branch"), *PD_AVERAGE)
     idd = analog + window_mean(time, -pick(vectors, "vddd#branch"), *PD_AVERAGE)
     if idd <= 0 or analog <= 0:
-        raise MeasureError(f"the supplies take {-idd * 1e9:.4g} nA back in power-down")
+        raise MeasureError(f"in power-down VDDA takes {analog * 1e9:.4g} nA and both supplies {idd * 1e9:.4g} nA: "
+                           "a supply is fed backwards")
     before = window_mean(time, vout, *PD_BEFORE)
     if before < 100 * LSB_VOLTS:
         raise MeasureError(f"the output before power-down is {before * 1e3:.4g} mV, not near full scale")

@@ -52,9 +52,9 @@ def test_power_down_current_adds_both_supplies(tmp_path):
 
 
 def test_power_down_current_of_the_wrong_sign_fails(tmp_path):
-    with pytest.raises(MeasureError, match="back"):
+    with pytest.raises(MeasureError, match="backwards"):
         run(tmp_path, vdda=-40e-9, vddd=-10e-9)
-    with pytest.raises(MeasureError, match="back"):
+    with pytest.raises(MeasureError, match="backwards"):
         run(tmp_path, vdda=-40e-9, vddd=100e-9)
 
 

@@ -271,6 +271,18 @@ C {lab_pin.sym} -880 20 0 1 {name=l115 sig_type=std_logic lab=VSS}
 T {MOFFIREF, MOFFVBN 0.5u/0.5u: in power-down the pin takes the source's
 current and VBN falls in well under 1 us; off, they leak far below
 the reference's 1.6 uA} -1000 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -720 0 0 {name=MVBCDROP
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -750 0 1 {name=l140 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 720 -690 0 1 {name=l141 sig_type=std_logic lab=vbcpre}
+C {lab_pin.sym} 680 -720 0 0 {name=l142 sig_type=std_logic lab=vbcpre}
+C {lab_pin.sym} 720 -720 0 1 {name=l143 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=MVBCUP
 l=0.13u
 w=0.5u
@@ -279,7 +291,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -630 0 1 {name=l116 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 720 -630 0 1 {name=l116 sig_type=std_logic lab=vbcpre}
 C {lab_pin.sym} 720 -570 0 1 {name=l117 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 680 -600 0 0 {name=l118 sig_type=std_logic lab=PD_N}
 C {lab_pin.sym} 720 -600 0 1 {name=l119 sig_type=std_logic lab=VDDD}
@@ -295,12 +307,14 @@ C {lab_pin.sym} 580 110 0 1 {name=l120 sig_type=std_logic lab=vbcfoot}
 C {lab_pin.sym} 580 170 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 140 0 0 {name=l122 sig_type=std_logic lab=PD_N}
 C {lab_pin.sym} 580 140 0 1 {name=l123 sig_type=std_logic lab=VSS}
-T {VBC start-up: in power-down MVBCUP holds VBC at VDDD, above its working level, and
-MVBCEN opens the VBC diode so nothing flows. On wake-up the reference cascodes are
-therefore on while VBN charges, and the diode pulls VBC down to its level instead of
-waiting for the 8-unit mirror. MVBCEN 2u/0.5u adds under 1 mV to VBC. MVBCUP is a PMOS
-switch on VDDD with its gate on PD_N, so it is fully off in operation at any VDDA, and
-it holds VBC in triode with no slow follower's tail in the power-down current.} 760 -760 0 0 0.2 0.2 {}
+T {VBC start-up: in power-down MVBCUP holds VBC one PMOS threshold below VDDD, above its
+working level, and MVBCEN opens the VBC diode so nothing flows. On wake-up the reference
+cascodes are therefore on while VBN charges, and the diode pulls VBC down to its level
+instead of waiting for the 8-unit mirror. MVBCEN 2u/0.5u adds under 1 mV to VBC.
+MVBCUP is a PMOS switch on PD_N, so it is fully off in operation at any VDDA. The drop
+MVBCDROP 0.5u/0.5u keeps VBC below VDDA when VDDD is the higher supply (MPOUT would
+otherwise conduct backwards into VDDA) and takes the reference cascodes, whose drains
+sit at VSS in power-down, out of gate tunnelling (0.64 uA at ff, 85 C with VBC at VDDD).} 760 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MCDUMMY[0:3]
 l=4u
 w=1u
