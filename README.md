@@ -22,15 +22,21 @@ output's low level over process, supply, temperature and sheet resistance, and t
 switch keeps its saturation margin with short, small switches whose gate charge barely moves the
 output (a 2 mV glitch on the mid-scale step in place of the 65 mV of gates driven to VDDD).
 
+PD (high = off) powers the converter down: the bias lets go of VBN and pulls it to VSS, the
+drivers hold both switch gates at VSWH, which rises to VDDA, and a clock gate stops CLK ahead of
+the register and the sequencer, so the code held before power-down returns on wake-up. VBC is held
+one PMOS threshold below VDDD while PD is high, so the reference cascodes conduct from the moment
+PD falls and VBN settles without overshoot.
+
 ```
  D[7:0] -------------------+
  TEST, RST_N -> sequencer -> T[7:0], TSEL, ONEHOT -> inreg -> code[7:0], onehot -> decoder -> B0..B3, U1..U15
- CLK --------------+-----------------------------------^  |                                      |
-                                                          +-> CLKL ------------------> 19 x latchdrv -> GP, GN
-                                                                                     (gates swing VSS..VSWH) |
+ CLK ---> clock gate --+-----------------------------------^  |                                      |
+ PD ------^    (CLKG)                                         +-> CLKL ------------------> 19 x latchdrv -> GP, GN
+ PD ---------------------------------------------------------------------------------------------^   (VSS..VSWH)
  IREF 1.6 uA -> bias -> VBN, VBC -> array (16 x 16) -> 19 element lines -> switches <------------------------+
-                  |                                                           |  OUTP, OUTN
-                  +-> VSWH = VDDA - 7 R_L x 1.6 uA (18 pF to VDDA)   VDDA -> rload
+ PD -----------^   |                                                           |  OUTP, OUTN
+                   +-> replica 1.6 uA -> VSWH <- 7 segments -- rload -- VDDA --+
 ```
 
 ## Results
