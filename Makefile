@@ -164,3 +164,18 @@ $(SPICE_OUT)/drivers.spice: spice/drivers.spice $(SPICE_OUT)/latchdrv.spice
 
 clean:
 	rm -rf $(BUILD)
+
+
+# Every bench that whole-converter transients use, at twelve points drawn over the specification's
+# ranges (sweeps/robustness.toml), then how each run ended. Runs outside CI.
+comma := ,
+ROBUSTNESS_BENCHES := step,power,refstep,seqreset,pd,fsstep
+ROBUSTNESS_POINTS := P1,P2,P3,P4,P5,P6,P7,P8,P9,P10,P11,P12
+ROBUSTNESS_JOBS := 4
+ROBUSTNESS_RUNS := $(BUILD)/signoff/robustness.sim.$(subst $(comma),+,$(ROBUSTNESS_BENCHES))/spec
+
+.PHONY: robustness
+robustness: all
+	-signoff sim -j $(ROBUSTNESS_JOBS) sweeps/robustness.toml $(subst $(comma), ,$(ROBUSTNESS_BENCHES)) \
+		--corner $(ROBUSTNESS_POINTS)
+	python3 -m taffeta.robustness $(ROBUSTNESS_RUNS) $(ROBUSTNESS_BENCHES) $(ROBUSTNESS_POINTS)
