@@ -10,7 +10,9 @@
 .control
 save v(outp) v(outn) v(clk)
 * The stimulus's breakpoints keep the step below 8 ns while each step settles. At tt, 2 ns moved
-* settle_ns by 0.12 ns, and a window left to the 20 ns limit read its step 27 ns short.
+* settle_ns by 0.12 ns, and a window left to the 20 ns limit read its step 27 ns short. They also
+* keep it below 0.1 ns across every CLK edge, where the model's NaN stopped the run at some points
+* of the robustness sweep at the sign-off's tolerance and at a tighter one.
 tran 10n $&fsstep_stop 0 20n
 set wr_vecnames
 set wr_singlescale

@@ -367,6 +367,10 @@ def walk_stimulus():
 FS_EVENTS = [(0, 0x00), (1.25 * CODE_PERIOD, 0xFF), (3.25 * CODE_PERIOD, 0x00)]
 FS_END = 4 * CODE_PERIOD + SETTLE_WINDOW + 20e-9
 FS_LEAST = 0.4        # differential volts; full scale is 510 mV at nominal sheet resistance
+# At some points of the robustness sweep a Newton iterate at a CLK edge drove a decoder output far
+# past VDDD and PSP103's junction model returned NaN; steps of 0.1 ns across each edge keep the
+# iterates near the solution.
+EDGE_SPACING = 0.1e-9
 
 
 def fs_releases():
@@ -383,11 +387,23 @@ def settle_breaks(releases, spacing=BREAK_SPACING):
             + pwl("VBREAK", "breaks", points) + "RBREAK breaks 0 1k\n")
 
 
+def edge_breaks(stop, spacing=EDGE_SPACING):
+    """A PWL source whose corners hold the time step below `spacing` across every CLK edge, from
+    1 ns before the edge starts to 3 ns after."""
+    points = [(0, 0)]
+    edge = CODE_PERIOD / 2 - EDGE / 2
+    while edge < stop:
+        points += [(edge - 1e-9 + index * spacing, 0) for index in range(round(4e-9 / spacing) + 1)]
+        edge += CODE_PERIOD / 2
+    return ("* time-step limit across the clock edges, on a node of its own\n"
+            + pwl("VEDGE", "edges", points) + "REDGE edges 0 1k\n")
+
+
 def fsstep_stimulus():
     codes = [code for _, code in FS_EVENTS]
     times = [time for time, _ in FS_EVENTS]
     return (code_sources(codes, times) + clock_source(CODE_PERIOD) + settle_breaks(fs_releases())
-            + f".csparam fsstep_stop = {FS_END:.6g}\n")
+            + edge_breaks(FS_END) + f".csparam fsstep_stop = {FS_END:.6g}\n")
 
 
 STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "walk": walk_stimulus,

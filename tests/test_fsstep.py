@@ -90,3 +90,15 @@ def test_fsstep_moves_d_between_clock_edges_and_breaks_both_windows():
         inside = times[(times >= release) & (times <= release + benches.SETTLE_WINDOW)]
         assert inside[0] == release and max(np.diff(inside)) <= benches.BREAK_SPACING * 1.001
     assert benches.FS_END > max(benches.fs_releases()) + benches.SETTLE_WINDOW
+
+
+def test_fsstep_breaks_every_clock_edge():
+    text = benches.fsstep_stimulus()
+    line = next(line for line in text.splitlines() if line.startswith("VEDGE"))
+    times = np.array([float(word) for word in line[line.index("(") + 1:-1].split()[0::2]])
+    period, edge = benches.CODE_PERIOD, benches.EDGE
+    starts = np.arange(period / 2 - edge / 2, benches.FS_END, period / 2)
+    assert len(starts) == 8
+    for start in starts:
+        inside = times[(times >= start - 1e-9 - 1e-15) & (times <= start + 3e-9 + 1e-15)]
+        assert inside.size >= 40 and max(np.diff(inside)) <= benches.EDGE_SPACING * 1.01
