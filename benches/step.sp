@@ -7,12 +7,6 @@
 .include $ROOT/benches/supplies_fixture.spice
 .include $ROOT/benches/converter_fixture.spice
 
-* At some legal conditions outside the sign-off corners (make robustness), a Newton iterate at a
-* CLK edge drove a decoder output far past VDDD, PSP103's junction model took the square root of
-* a negative number and the run stopped on IREF. A tolerance tighter than the sign-off's 1e-4
-* keeps the iterates near the solution, at a fifth more time points.
-.options reltol=5e-5
-
 .control
 save v(outp) v(outn) v(clk) v(xdut.xcore.xanalog.line_u8) v(xdut.xcore.vswh)
 * A 50 ns step limit stopped the run at the slow_res_low crossing on a CLK edge; 20 ns runs through
