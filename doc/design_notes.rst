@@ -329,6 +329,22 @@ Ramp as a DC sweep
    INL 0.0041 LSB at tt with nominal devices. A step of a quarter code fell back to gmin stepping
    17 times and took 106 s.
 
+Junction NaN traced to a decoder cell
+   The full-scale step stopped at a robustness point (tt, 1.182 V, 64.7 C, rppd high) at
+   1.4996 us, CLK's rising edge, and the step bench at another (fs, 1.157 and 1.099 V, 9.8 C) at
+   4.4996 us, both with "timestep too small" on IREF. Rerun under gdb with the invalid-operation
+   trap armed in the transient only, the NaN is a square root of -1.87e-9 inside PSP103's
+   junction model (the pattern of JUNCAP200's sqrt(1 - two_psistar / (vbi - vjsrh))), in the
+   output PMOS of the and2 cell that drives U11 in the decoder, on a Newton iterate that held
+   other values near 1e8: a diverging iterate drives the junction far forward. It is numerical,
+   not a circuit fault. A TMAX of 10 ns stopped at the same instant; a deck tolerance of 5e-5 and
+   breakpoints every 0.1 ns from 1 ns before to 3 ns after each CLK edge each carried both runs
+   through, but 5e-5 then stopped the full-scale step at another point. The step, full-scale
+   step, power and pd benches now hold the step at 0.1 ns across every CLK edge. In the
+   sign-off run that preceded it, the step bench also stopped at tt and fast at 4.9996 us and
+   the power bench at slow at 1.4996 us on the newly drawn netlists; with the edge breakpoints
+   they ran through.
+
 Model
 -----
 

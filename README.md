@@ -41,55 +41,91 @@ PD falls and VBN settles without overshoot.
 
 ## Results
 
-The array of unit sources and the row of switches are drawn in Magic and signed off with zero DRC
-errors and an LVS match (`signoff run signoff/array.toml`); every transistor figure below is
-simulated on their extracted netlists, with the other blocks (bias, rload, latchdrv, inreg,
-decoder, the sequencer's synthesised netlist) as schematics, in ngspice with the kit's PSP models.
-Model figures come from the Python model (taffeta/model.py), whose element currents, output
-resistances, loads and noise are block simulations of that same netlist at the row's corner and
-mismatch sample. The column "run" names the bench. Every figure is from the sign-off in the
-`.ci/run` of 2026-12-23 on a fresh clone with an empty HOME, on eight cores (commit 3052033), whose
-last lines were SIGNOFF PASS for signoff/array.toml and SIGNOFF PASS for signoff/taffeta.toml.
-tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd at its high extreme, fast is ff at
-1.32 V and 85 C with rppd low. Rows over mismatch samples give the worst sample.
+Every analog block is drawn in Magic: the array of unit sources and the row of switches, the bias,
+the loads with the VSWH segments (rload) and the row of 19 latch-drivers. Each is signed off with
+zero DRC errors and an LVS match in signoff/analog.toml, with one row on the block alone. Every
+transistor figure below is simulated on their extracted netlists, with the logic (inreg, decoder,
+the sequencer's synthesised netlist) as standard-cell netlists, in ngspice with the kit's PSP
+models. Model figures come from the Python model (taffeta/model.py), whose element currents,
+output resistances, loads and noise are block simulations of that same netlist at the row's corner
+and mismatch sample. The column "run" names the bench. Every figure is from the sign-off in the
+`.ci/run` of 2026-12-24 on a fresh clone with an empty HOME, on eight cores (commit {commit}),
+whose last lines were {verdict_analog} for signoff/analog.toml and {verdict_taffeta} for
+signoff/taffeta.toml. tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd at its high
+extreme, fast is ff at 1.32 V and 85 C with rppd low. Rows over mismatch samples give the worst
+sample.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | 0.0228 LSB | 0.0168 LSB | 0.0288 LSB | codes |
-| dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | 0.134 LSB (sample 12; samples 0.081 to 0.134) | | | ramp |
-| inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | 0.225 LSB (sample 13; samples 0.104 to 0.225) | | | ramp |
-| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 0.96 ns | 8.45 ns | 0.43 ns | step |
-| fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.774 uA | 12.759 uA | 12.863 uA | fs |
-| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 18.86 uA (VDDA 15.94, VDDD 1.32) | | | power |
-| walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | 0.00093 LSB | | | walk |
-| sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | 66.3 dBc | 65.7 dBc | 67.3 dBc | model |
-| model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0104 LSB | | | agree |
-| seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | 0 | | | seqbench |
-| seq_reset: unknown outputs after reset in Icarus | 0 | 0 | | | seqbench |
-| seq_route: violations after detailed routing | 0 | 0 | | | seqflow |
-| seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.364 ns (hold) | 0.126 ns (hold) | seqflow |
-| headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | 76.3 mV (unit) | 68.6 mV (unit) | 87.8 mV (unit) | op |
-| glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | 2.08 mV | 2.27 mV | 1.91 mV | step |
-| line_margin (project): element line above the cascode's need, 0x00/0xFF at 1 MS/s | at least 50 mV | | 77.1 mV | | power |
-| ref_overshoot (project): output current overshoot, IREF stepped up 10 % | at most 10 % | 0.0005 % | 0.0001 % | 0.0022 % | refstep |
-| code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | 0.0059 mV | | 0.0062 mV | step |
-| code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | 0.0013 mV | | 0.0018 mV | step |
-| fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | 0.00085 % | 0.00094 % | 0.00074 % | fs |
-| walk_select (project): walk steps with the wrong switch gates | 0 | 0 | | | walk |
-| walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | 0 (gates right 3.98 clocks after TEST falls) | | | walk |
-| seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
-| model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | 0.127 LSB | 0.137 LSB | 0.109 LSB | model |
-| probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | 0.0001 LSB | | | agree |
-| array_area (project, array configuration): array and switches | at most 120000 um2 | 51838 um2 (745 x 70 um) | | | drawn layout |
-| unit_rout (project, array configuration): one unit's output resistance, extracted | at least 1 GOhm | 3.46 GOhm | 3.60 GOhm | 2.53 GOhm | rout |
+| function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | {function} | codes |
+| dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | {dnl} | | | ramp |
+| inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | {inl} | | | ramp |
+| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | {settle} | step |
+| fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | {fullscale} | fs |
+| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | {idd} | | | power |
+| walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | {walk} | | | walk |
+| sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | {sfdr} | model |
+| model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | {model_agree} | | | agree |
+| seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | {seq_bench} | | | seqbench |
+| seq_reset: unknown outputs after reset in Icarus | 0 | {seq_reset} | | | seqbench |
+| seq_route: violations after detailed routing | 0 | {seq_route} | | | seqflow |
+| seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | {seq_slack_slow} | {seq_slack_fast} | seqflow |
+| headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | {headroom} | op |
+| glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | {glitch} | step |
+| fs_settle (project): 0x00 to 0xFF and back into 2 pF a side, to 0.5 LSB, the slower | at most 400 ns | {fs_settle} | fsstep |
+| line_margin (project): element line above the cascode's need, 0x00/0xFF at 1 MS/s | at least 50 mV | | {line_margin} | | power |
+| ref_overshoot (project): output current overshoot, IREF stepped up 10 % | at most 10 % | {ref_overshoot} | refstep |
+| code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | {code_race.tt} | | {code_race.fast} | step |
+| code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | {code_hold.tt} | | {code_hold.fast} | step |
+| fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | {fs_hold} | fs |
+| walk_select (project): walk steps with the wrong switch gates | 0 | {walk_select} | | | walk |
+| walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | {walk_exit} | | | walk |
+| seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | {seq_spice_reset} | seqreset |
+| model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | {model_dnl} | model |
+| probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | {probe_agree} | | | agree |
+| pd_idd (project): VDDA + VDDD with PD high, CLK at 1 MHz | at most 1 uA | {pd_idd} | pd |
+| pd_idd_split (project): the same, VDDA 1.32 V, VDDD 1.08 V | at most 1 uA | {pd_idd_split.tt} | | {pd_idd_split.fast} | pd |
+| pd_idd_reverse (project): the same, VDDA 1.08 V, VDDD 1.32 V | at most 1 uA | {pd_idd_reverse.tt} | | | pd |
+| pd_idda (project): VDDA alone with PD high | at most 0.5 uA | {pd_idda} | pd |
+| pd_idda_split (project): VDDA alone, VDDA 1.32 V, VDDD 1.08 V | at most 0.5 uA | {pd_idda_split.tt} | | {pd_idda_split.fast} | pd |
+| wake (project): PD falls at 0xFF, output within 0.5 LSB of its level before power-down | at most 100 us | {wake} | pd |
+| wake_overshoot (project): output's peak beyond that level during wake-up | at most 25 LSB | {wake_overshoot} | pd |
 
-All four planted faults were caught in that run: vbc_high (the VBC diode drawn long) by headroom
-at slow (-26.1 mV), walk_skips_u15 (the ramp starting one step early, so U15 is never shown
-alone) by seq_bench (780 failed checks), b3_unit_on_dummy (one B3 unit tied like the dummy) by
-model_dnl (1.03 to 1.14 LSB over all 24 samples), and, in the array configuration,
-unit_on_wrong_line by LVS. A missing unit keeps the model's SFDR near 54 dBc, above the 48 dBc
-limit, so the model's DNL carries that fault (design notes, "A missing unit passes SFDR and
-agreement").
+The drawn blocks' own rows (signoff/analog.toml, extracted, each block alone):
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| array_area: array and switches | at most 120000 um2 | {a:array_area} (745 x 70 um) | | | drawn layout |
+| unit_rout: one unit's output resistance | at least 1 GOhm | {a:unit_rout} | rout |
+| replica_current: VSWH replica into a held VSWH, 1.6 uA into IREF | 1.568 to 1.632 uA | {a:replica_current} | replica |
+| iref_pin: IREF's pin voltage at 1.6 uA | 0.15 to 0.45 V | {a:iref_pin} | replica |
+| load_match: each extracted load against a kit rppd of the same size | at most 0.5 % | {a:load_match} | rload |
+| vswh_chain: the seven segments' drop against seven loads' at 1.6 uA | at most 1 % | {a:vswh_chain} | rload |
+| gate_cross: where GP and GN cross below VSWH, both edges | 5 to 75 mV | {a:gate_cross} | drivers |
+
+The drawn areas are 17884 um2 for the bias (its 21 pF of MIM over its devices), 811 um2 for rload
+and 2030 um2 for the driver row (116 by 17.5 um at the switch row's pitch); doc/blocks.png shows
+the three. pd_idd and pd_idd_split are met at tt and slow but not at fast, where the logic's
+leakage on VDDD alone is about 2.2 uA; they stand in signoff/pending (doc/design_notes.rst,
+"Logic leakage in power-down"). Before the VBC drop was added, VBC held at VDDD in power-down
+put 0.64 uA of gate current into the reference cascodes at fast and fed VDDA backwards when VDDD
+was the higher supply (review D1 and D2). PD must be high while the supplies ramp (review D3).
+
+All five planted faults were caught in that run: vbc_high (the VBC diode drawn long, schematic and
+layout) by headroom at slow ({f:vbc_high}), walk_skips_u15 (the ramp starting one step early) by
+seq_bench, b3_unit_on_dummy (one B3 unit tied like the dummy) by model_dnl, pd_hold_left_out (the
+drivers' power-down NOR gates given VSS in place of PD, schematic and layout) by pd_idda_split at
+fast ({f:pd_hold_left_out}), and, in the analog configuration, unit_on_wrong_line by LVS. A
+missing unit keeps the model's SFDR near 54 dBc, above the 48 dBc limit, so the model's DNL
+carries that fault (design notes, "A missing unit passes SFDR and agreement"). Without the
+power-down hold a driver leaks 24 nA at tt (one latch-driver's operating point), so at tt the
+fault stays under every power-down row and only the fast point catches it.
+
+The 0x7F to 0x80 settle and glitch rows measure a 2 mV step against a 1 mV band and from the
+settled value, so they show the switching charge and the step itself; fs_settle gives the
+settling a user sees, set by the output pole (20 kOhm and 2 pF). The step bench also prints the
+glitch impulse against a first-order step ({glitch_nvs} nV s at tt, slow and fast; the
+datasheet gives its definition).
 
 The model also estimates the output noise in 500 kHz from .noise of the bias, array, switches and
 loads (ngspice has no periodic noise analysis and its devices are silent in transient, so this is
@@ -177,10 +213,11 @@ The tests of the measurement code run with:
 
 Both make a virtual environment under build/ from requirements.txt on first use. `make` alone
 builds every netlist (xschem for the analog blocks, Yosys for the sequencer, Magic for the drawn
-array), the bench stimuli and the sequencer's Icarus image. `make signoff` runs the whole
-sign-off; `make crossings`, `make unit-spread` and `make walk-tester` run the records above,
-`make plots` remakes the datasheet's plots, `make seqbench` runs the sequencer's cocotb bench and
-`make seqflow` takes the sequencer through the OpenROAD flow into build/seqflow.
+blocks), the bench stimuli and the sequencer's Icarus image. `make signoff` runs the whole
+sign-off; `make crossings`, `make robustness`, `make unit-spread` and `make walk-tester` run the
+records above, `make plots` remakes the datasheet's plots, `make doc/layout.png doc/blocks.png`
+the layout pictures, `make seqbench` runs the sequencer's cocotb bench and `make seqflow` takes
+the sequencer through the OpenROAD flow into build/seqflow.
 
 The model can be run on its own at any corner and sample, for example
 `signoff sim signoff/taffeta.toml model --corner slow --samples 8`; it prints the DNL, INL, SFDR,
@@ -189,8 +226,8 @@ noise and gradient figures of each sample.
 ## Sign-off
 
 The project is signed off by `signoff`, a command installed on the build machine:
-`signoff run signoff/array.toml` for the drawn array and `signoff run signoff/taffeta.toml` for the
-whole IP. Only a run whose last line is SIGNOFF PASS is signed off. signoff/pending holds every row
+`signoff run signoff/analog.toml` for the drawn analog blocks and `signoff run signoff/taffeta.toml`
+for the whole IP. Only a run whose last line is SIGNOFF PASS is signed off. signoff/pending holds every row
 that is not met and every part of the specification that is not built yet, and `.ci/run` prints it.
 
 The tools the project needs are signoff, ngspice (with its OSDI and XSPICE code models), xschem,
@@ -206,13 +243,14 @@ then signs off every configuration in signoff/.
 | folder | contents |
 |---|---|
 | xschem/ | analog blocks as drawn schematics: bias, array, switches, latchdrv, rload |
-| spice/ | hand-written netlists: inreg and decoder of sg13g2 standard cells, and the analog, core, converter and taffeta levels |
+| spice/drivers.spice | the row of 19 latch-drivers, drawn as one leaf |
+| spice/ | hand-written netlists: inreg (with the clock gate) and decoder of sg13g2 standard cells, the driver row, and the analog, core, converter and taffeta levels |
 | rtl/, synth/ | the sequencer in SystemVerilog, its synthesis to a SPICE netlist and the functional cell copy for Icarus |
 | flow/ | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
-| layout/ | the Magic script that draws the array and switches, the common-centroid placement table, the output-resistance deck and the layout picture |
+| layout/ | one Magic script a drawn block (array and switches, bias, rload, drivers) with their shared procedures, the common-centroid placement table, the KLayout step that adds rppd's EXTBlock layer, the decks of the blocks' own rows and the picture script |
 | benches/ | ngspice decks of every bench |
 | taffeta/ | the model (model.py) and its block simulations (blocks.py), bench stimuli, figures and measurements, the sequencer's cocotb bench and the flow script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the range crossings run by `make crossings` |
+| sweeps/ | the range crossings run by `make crossings`, and the robustness points of `make robustness` with their generator |
 | tests/ | tests of the measurement code and the model, report cases (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet, design notes, the design review table and plots |

@@ -6,7 +6,7 @@ made it and is marked by its source:
 
 | source | meaning |
 |---|---|
-| extracted | transistors in ngspice, with the drawn array and switches from their extracted netlists and the other blocks (bias, rload, latchdrv, inreg, decoder, the sequencer's synthesised netlist) as schematics |
+| extracted | transistors in ngspice, with every analog block (array, switches, bias, rload, driver row) from its extracted netlist and the logic (inreg, decoder, the sequencer's synthesised netlist) as standard-cell netlists |
 | schematic | transistors or gates from schematics and netlists only |
 | model | the Python model, with element currents, output resistances, loads and noise from block simulations of the extracted array and switches at the same corner and mismatch sample |
 | routed | the sequencer's layout from the stock OpenROAD flow, timed with its own parasitics |
@@ -26,6 +26,7 @@ made it and is marked by its source:
 | TEST | input | test mode: a rising edge starts the element walk |
 | OUTP, OUTN | output | differential output, V(OUTN) - V(OUTP) = (code - 127.5) x 2 mV |
 | BUSY | output | high while the walk runs |
+| PD | input | power-down, high = off; VDDD domain |
 
 ## Operation
 
@@ -39,6 +40,32 @@ with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
 | D setup to CLK rising | not characterised | the benches present D half a period before the edge |
 | D hold after CLK rising | 0.3 ns | step bench, row ``code_hold`` at tt and fast, extracted |
 | CLK high and low time | not characterised | codes, step and power run at 500 ns; the walk runs at 62.5 ns (8 MHz) |
+
+## Power-down
+
+With PD high the bias lets go of VBN and pulls it to VSS, so every unit, the VSWH replica and the
+VBC branch stop, and IREF's pin is pulled to VSS (a reference source left on sinks its current
+there). The drivers hold both switch gates at VSWH, which rises to VDDA, and OUTP and OUTN rest at
+VDDA (differential output zero). A latch-based clock gate stops CLK ahead of the register and the
+sequencer, which keep their state, so the code registered before power-down returns when PD falls
+and is not changed by D while PD is high. The test walk needs PD low.
+
+PD must be high while the supplies ramp up. Power-up is then the wake-up below. With PD low during
+the ramp, VBC starts from VSS and the output can overshoot full scale by up to 28 LSB at ss and
+0 C before it settles (review D3).
+
+| parameter | tt | slow | fast | unit | source | bench |
+|---|---|---|---|---|---|---|
+| VDDA + VDDD current, PD high, CLK at 1 MHz | {pd_idd} | uA | extracted | pd |
+| same, VDDA 1.32 V and VDDD 1.08 V | {pd_idd_split} | uA | extracted | pd |
+| same, VDDA 1.08 V and VDDD 1.32 V | {pd_idd_reverse} | uA | extracted | pd |
+| of which VDDA | {pd_idda} | uA | extracted | pd |
+| wake-up: PD falls at 0xFF, output within 0.5 LSB of its level before power-down | {wake} | us | extracted | pd |
+| output's peak beyond that level during wake-up | {wake_overshoot} | LSB | extracted | pd |
+
+The power-down current at fast is over the 1 uA that the design aimed for: almost all of it is
+the leakage of the logic on VDDD at ff and 85 C (sequencer 1.0 uA, input register 0.5 uA, decoder
+0.3 uA, driver row 0.2 uA from operating points of each block). It is listed as unmet.
 
 ## Test mode
 
@@ -73,8 +100,10 @@ samples is the worst sample.
 | INL, worst of 16 mismatch samples, 256 codes | 0.225 | | | LSB | extracted | ramp |
 | full-scale current (pin held, 0x00 to 0xFF) | 12.774 | 12.759 | 12.863 | uA | extracted | fs |
 | full-scale change for +-50 mV at the held pin | 0.00085 | 0.00094 | 0.00074 | % | extracted | fs |
+| settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | {fs_settle} | ns | extracted | fsstep |
 | settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 0.96 | 8.45 | 0.43 | ns | extracted | step |
 | peak excursion of the 0x7F to 0x80 step | 2.08 | 2.27 | 1.91 | mV | extracted | step |
+| glitch impulse of the 0x7F to 0x80 step | {glitch_nvs} | nV s | extracted | step |
 | VSWH droop in that step / U8 line dip | 3.10 / 1.45 | 2.59 / 0.94 | 3.58 / 2.14 | mV | extracted | step |
 | output movement before CLK falls, D on CLK's rising edge | 0.0059 | | 0.0062 | mV | extracted | step |
 | supply current at 1 MS/s, 0x00 and 0xFF alternating | 18.86 | 18.66 | | uA | extracted | power |
@@ -83,6 +112,16 @@ samples is the worst sample.
 | smallest VDS - VDSAT of a switch / cascode / unit | 174 / 265 / 76 | 228 / 100 / 69 | 98 / 408 / 88 | mV | extracted | op |
 | output current overshoot, IREF stepped up 10 % | 0.0005 | 0.0001 | 0.0022 | % | extracted | refstep |
 | output current settling after that step, to 1 % of the step | 16.7 | 15.4 | 19.7 | us | extracted | refstep |
+
+The 0x7F to 0x80 rows measure what their definitions say, and a user should read them with the
+full-scale row. The mid-scale step is 2 mV and the band 1 mV, so the output is inside the band as
+soon as it passes the step's middle, a nanosecond or so after the releasing edge, while the output
+pole (20 kOhm and 2 pF, 40 ns) takes about 250 ns to settle a full-scale change to 0.5 LSB. The
+peak excursion is taken from the settled value from the register's edge on, so it holds the 2 mV
+step itself and only about 0.1 mV beyond it. The glitch impulse is the area of the output's
+departure from a first-order step: the settled step with the output pole's exponential from the
+releasing edge on, its time constant fitted to the step's tail 20 to 120 ns after the edge
+(37 to 46 ns over the corners), integrated in both directions to the end of the step's window.
 
 ### Model
 
