@@ -10,6 +10,8 @@
 .control
 save v(outp) v(outn)
 * Step limits of 50, 20 and 10 ns stopped the run at slow with the model's NaN (design notes).
+* The stimulus also holds the step below 0.1 ns across every CLK edge, after the run stopped at
+* slow on the drawn netlists at 8.5 us (design notes, "Junction NaN traced to a decoder cell").
 tran 5n $&codes_stop 0 5n
 let vout = v(outn) - v(outp)
 wrdata codes.txt vout

@@ -311,7 +311,8 @@ def ramp_stop():
 
 def codes_stimulus():
     times = [index * CODE_PERIOD for index in range(len(CODES))]
-    return code_sources(CODES, times) + clock_source(CODE_PERIOD) + f".csparam codes_stop = {codes_stop() + 50e-9:.6g}\n"
+    return (code_sources(CODES, times) + clock_source(CODE_PERIOD) + edge_breaks(codes_stop() + 50e-9)
+            + f".csparam codes_stop = {codes_stop() + 50e-9:.6g}\n")
 
 
 def codes_stop():

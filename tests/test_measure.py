@@ -514,7 +514,7 @@ def test_walk_exit_refuses_a_missing_test_input(tmp_path):
 def test_stimuli_are_written(tmp_path):
     benches.write_stimuli(tmp_path, array_netlist())
     text = (tmp_path / "codes.spice").read_text()
-    assert text.count("PWL(") == 8 and "VCLK" in text
+    assert text.count("PWL(") == 9 and "VCLK" in text and "VEDGE" in text
     assert "VTEST" in (tmp_path / "walk.spice").read_text()
     power = (tmp_path / "power.spice").read_text()
     assert power.count(f"{benches.POWER_ANALOG}.xarray.tail_") == 19 and "line_u15)" in power
