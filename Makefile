@@ -153,7 +153,7 @@ space := $(empty) $(empty)
 
 doc/blocks.png: $(DRAWN_BLOCKS:%=$(LAYOUT_OUT)/%.gds) layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$(subst $(space),$(comma),$(DRAWN_BLOCKS:%=$(LAYOUT_OUT)/%.gds)) \
-		-rd cell=$(subst $(space),$(comma),$(DRAWN_BLOCKS)) -rd png=$@ -rd size=1400x600
+		-rd cell=$(subst $(space),$(comma),$(DRAWN_BLOCKS)) -rd png=$@ -rd size=1000x430
 
 # xschem needs its user folder in a fresh HOME, and bus brackets would clash with
 # ngspice's vector indices in probes

@@ -316,8 +316,8 @@ whose test is not built yet says so.
        backwards and 0.33 uA flows from VDDD into VDDA (1.09 uA net at ff, 85 C).
      - serious
      - The same drop keeps VBC below VDDA.
-     - Not a row: the pd bench's split rows hold VDDA above VDDD. Checked by the reviewer's own
-       run with the drop (VBC 0.91 to 1.04 V); not rerun on the final netlist.
+     - row ``pd_idd_reverse`` (VDDA 1.08 V, VDDD 1.32 V, tt); the pd bench refuses a run in
+       which VDDA, or both supplies together, take current back.
    * - D3
      - ss, 0 C, 1.08 V, power-up with PD low and 20 us supply ramps: VBC starts at 0 V, so the
        output peaks 28.4 LSB above its settled value (20.5 LSB at sf, 0 C).

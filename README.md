@@ -142,30 +142,32 @@ doc/transfer.png is its plot, doc/step.png the 0x7F to 0x80 step at tt (`make st
 doc/spectrum.png the model's spectrum at tt, sample 1 (`make spectrum`), and doc/layout.png the
 drawn array. The sequencer routes to 226 cells and 3123 um2 of cells in the stock flow.
 
-### Range crossings, unit spread and the tester's source
+### Range crossings, robustness, unit spread and the tester's source
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings that the
 specification's ranges allow and the three sign-off corners leave out (sweeps/crossings.toml, run
-of 2026-12-23, extracted array and switches):
+of 2026-12-24 on commit 0e593c9, every analog block extracted):
 
 | crossing | op headroom | step settle / glitch / race / hold | fs | refstep overshoot | seqreset |
 |---|---|---|---|---|---|
-| slow_cold_high: ss, 1.32 V, 0 C, rppd high | 77.6 mV (unit) | 5.95 ns / 2.27 mV / 0.006 mV / 0.0014 mV | 12.776 uA | 0.0003 % | 0 off rail |
-| fast_hot_low: ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.66 ns / 1.90 mV / 0.005 mV / 0.0013 mV | 12.837 uA | 0.0022 % | 0 off rail |
-| fast_res_high: ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 3.03 ns / 2.31 mV / 0.005 mV / 0.0012 mV | 12.834 uA | 0.0024 % | 0 off rail |
-| slow_res_low: ss, 1.08 V, 0 C, rppd low | 69.6 mV (unit) | 1.40 ns / 1.87 mV / 0.005 mV / 0.0014 mV | 12.762 uA | 0.0001 % | 0 off rail |
+| slow_cold_high: ss, 1.32 V, 0 C, rppd high | 66.1 mV (unit) | 6.21 ns / 2.28 mV / 0.0009 mV / 0.0011 mV | 12.776 uA | 0.0003 % | 0 off rail |
+| fast_hot_low: ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.95 ns / 1.90 mV / 0.0010 mV / 0.0014 mV | 12.809 uA | 0.0026 % | 0 off rail |
+| fast_res_high: ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 1.91 ns / 2.31 mV / 0.0010 mV / 0.0008 mV | 12.807 uA | 0.0029 % | 0 off rail |
+| slow_res_low: ss, 1.08 V, 0 C, rppd low | 58.2 mV (unit) | 1.99 ns / 1.88 mV / 0.0009 mV / 0.0014 mV | 12.762 uA | 0.0001 % | 0 off rail |
 
-Every row holds at every crossing. The first run stopped the step bench at slow_res_low with
-'timestep too small' at a 50 ns step limit; the bench now steps at most 20 ns, and the figures in
-the table for that crossing are from its rerun (doc/design_notes.rst).
+Every row holds at every crossing and every run ended normally. The unit's margin at slow_res_low
+fell from 69.6 to 58.2 mV since the bias was drawn (its mirror as eight units, design notes).
+
+{robustness}
 
 `make unit-spread` runs 300 mismatch samples of one unit source of the extracted array with the
 bias: sigma(I)/I is 0.997 % at tt (mean 50.13 nA) and 1.077 % at slow (mean 50.13 nA), against the
-1.3 % the unit was sized for (run of 2026-12-23).
+1.3 % the unit was sized for (run of 2026-12-23, with the bias still a schematic; not rerun).
 
 `make walk-tester` runs the walk with the tester's source at 1 Ohm and at 100 Ohm: the element
 error is 0.00093 LSB and 0.080 LSB (run of 2026-12-23), so a 100 Ohm source would use 80 % of the
-walk row's 0.1 LSB; the bench keeps a 1 Ohm force-and-sense tester.
+walk row's 0.1 LSB; the bench keeps a 1 Ohm force-and-sense tester (run before the bias, loads and
+driver row were drawn; not rerun).
 
 ### Run times
 

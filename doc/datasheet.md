@@ -169,16 +169,20 @@ The sequencer is constrained at 10 MHz, ten times the converter's clock.
 | unit current sigma/mean, 300 samples (`make unit-spread`) | 0.997 | 1.077 | | % | extracted | unit |
 | smallest VDS - VDSAT, fast at 1.08 V, worst of 16 samples | | | 70.4 | mV | extracted | op, 2026-12-23 |
 | area of array and switches | 51838 | | | um2 | drawn | layout |
+| area of the bias (with 21 pF of MIM over it) / loads / driver row | 17884 / 811 / 2030 | | | um2 | drawn | layout |
 
-At the crossings of the specification's ranges (`make crossings`, run of 2026-12-23, extracted)
+The unit spread and the mismatch run of the op bench were run before the bias, loads and driver
+row were drawn, and were not rerun.
+
+At the crossings of the specification's ranges (`make crossings`, run of 2026-12-24, extracted)
 every row holds:
 
 | crossing | smallest headroom | settle / glitch | full scale |
 |---|---|---|---|
-| ss, 1.32 V, 0 C, rppd high | 77.6 mV (unit) | 5.95 ns / 2.27 mV | 12.776 uA |
-| ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.66 ns / 1.90 mV | 12.837 uA |
-| ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 3.03 ns / 2.31 mV | 12.834 uA |
-| ss, 1.08 V, 0 C, rppd low | 69.6 mV (unit) | 1.40 ns / 1.87 mV | 12.762 uA |
+| ss, 1.32 V, 0 C, rppd high | 66.1 mV (unit) | 6.21 ns / 2.28 mV | 12.776 uA |
+| ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.95 ns / 1.90 mV | 12.809 uA |
+| ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 1.91 ns / 2.31 mV | 12.807 uA |
+| ss, 1.08 V, 0 C, rppd low | 58.2 mV (unit) | 1.99 ns / 1.88 mV | 12.762 uA |
 
 ## Plots
 
@@ -189,3 +193,5 @@ every row holds:
 ![The model's spectrum at tt, sample 1, model (make spectrum, 2026-12-23)](spectrum.png)
 
 ![Layout of the array and switches, drawn](layout.png)
+
+![Layout of the bias, the loads with the VSWH segments and the driver row, drawn](blocks.png)
