@@ -172,35 +172,29 @@ driver row were drawn; not rerun).
 ### Run times
 
 Each run is one single-threaded process (ngspice, or Icarus and cocotb, or the flow on two
-threads for seqflow). The times are the wall time of each run in that `.ci/run`, eight runs at a
-time on eight cores:
+threads for seqflow). The times are the wall time of each run in the `.ci/run` above, eight runs
+at a time on eight cores, while three runs of `make robustness` shared the machine:
 
 | bench | level | runs | time of one run | minutes set | all runs |
 |---|---|---|---|---|---|
-| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 12.6 min | 30 | 12.6 min |
-| codes | converter, 39 us at 1 MS/s | 3 | 10.2 (tt), 10.8 (slow), 9.9 (fast) min | 25 | 30.9 min |
-| ramp | analog core and latch-drivers, 256 us, extracted array | 16 samples at tt | 1.5 to 1.9 min | 10 | 27.2 min |
-| agree | block simulations and the ramp in one run | 4 samples at tt | 2.0 to 2.2 min | 10 | 8.4 min |
-| power | whole IP, 6 us | 2 (tt, slow) | 3.6 and 4.3 min | 15 | 7.9 min |
-| step | converter, 7.5 us | 3 | 1.6 to 1.8 min | 10 | 5.1 min |
-| model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.6 min | 5 | 4.0 min |
-| seqreset | sequencer, 4 us | 3 | 0.8 min | 10 | 2.5 min |
-| fs | analog core, operating points | 3 | 0.3 to 0.6 min | 10 | 1.5 min |
-| seqflow | stock OpenROAD flow and timing at two corners | 1 | 1.5 min | 6 | 1.5 min |
-| refstep | analog core, 45 us | 3 | 0.3 min | 10 | 1.0 min |
-| op | analog core, operating points | 3 | 0.2 to 0.3 min | 10 | 0.7 min |
-| seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.04 min | 2 | 0.04 min |
-| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy | 3 | | | 1.9 min (wall) |
+| codes | converter, 39 us at 1 MS/s | 3 | 31.5 (tt), 35.1 (slow), 30.9 (fast) min | 40 | 97.5 min |
+| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | {t:walk} | 40 | {t:walk} |
+| ramp | analog core and driver row, 256 us | 16 samples at tt | 3.5 to 4.6 min | 10 | 63.7 min |
+| pd | whole IP, 120.5 us, clock running in power-down | 6 (tt, slow, fast, and split supplies) | {t:pd} | 20 | {t:pdsum} |
+| agree | block simulations and the ramp in one run | 4 samples at tt | 4.2 to 4.7 min | 10 | 17.9 min |
+| step | converter, 7.5 us | 3 | 4.9 to 6.1 min | 10 | 17.1 min |
+| power | whole IP, 6 us | 2 (tt, slow) | {t:power} | 15 | {t:powersum} |
+| fsstep | converter, 4.5 us | 3 | {t:fsstep} | 10 | {t:fsstepsum} |
+| model | block operating points and .noise | 8 samples at tt, slow and fast | 0.2 to 0.4 min | 2 | 6.4 min |
+| seqreset | sequencer, 4 us | 3 | 1.2 to 1.3 min | 10 | 3.8 min |
+| fs | analog core, operating points | 3 | 0.8 to 1.3 min | 10 | 3.2 min |
+| seqflow | stock OpenROAD flow and timing at two corners | 1 | 2.5 min | 6 | 2.5 min |
+| refstep | analog core, 45 us | 3 | 0.5 to 0.6 min | 2 | 1.7 min |
+| op | analog core, operating points | 3 | 0.4 to 0.5 min | 10 | 1.5 min |
+| seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.1 min | 2 | 0.1 min |
+| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out | 4 | | | {t:faults} (wall) |
 
-The whole `.ci/run` (install, build, 194 tests, the array's sign-off and the IP's) took 21.9 min of
-wall time and 108 min of CPU (user time), within the specification's aim of 30 minutes. The
-sign-off takes the rows in the specification's order, so the walk started 6.7 minutes in and ended
-last. The run before it, on commit 58a31c7, took 21.5 min with the same figures except
-probe_agree. The previous CI run (commit 13b48cb) took 31.0 min, with the walk starting 14.1 minutes in.
-Since then the ramp's input edges are 20 ns (a sixth fewer iterations), but the unchanged codes
-deck also ran in 10 to 11 min against 16 to 18 min then, so part of the gain is the machine's load
-on the day and the margin under 30 minutes is smaller than 8 minutes. On a 2-core machine the
-same CPU time would take about 55 minutes.
+{t:total}
 
 ## Use
 
