@@ -57,51 +57,51 @@ sample.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | {function} | codes |
-| dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | {dnl} | | | ramp |
-| inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | {inl} | | | ramp |
-| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | {settle} | step |
-| fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | {fullscale} | fs |
-| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | {idd} | | | power |
-| walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | {walk} | | | walk |
-| sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | {sfdr} | model |
-| model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | {model_agree} | | | agree |
-| seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | {seq_bench} | | | seqbench |
-| seq_reset: unknown outputs after reset in Icarus | 0 | {seq_reset} | | | seqbench |
-| seq_route: violations after detailed routing | 0 | {seq_route} | | | seqflow |
-| seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | {seq_slack_slow} | {seq_slack_fast} | seqflow |
-| headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | {headroom} | op |
-| glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | {glitch} | step |
+| function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | 0.0241 LSB | 0.0174 LSB | 0.0302 LSB | codes |
+| dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | 0.1448 LSB (tt sample 4; samples 0.0468 to 0.1448) | | | ramp |
+| inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | 0.1898 LSB (tt sample 16; samples 0.0661 to 0.1898) | | | ramp |
+| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 1.283 ns | 11.60 ns | 0.6464 ns | step |
+| fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.77 uA | 12.76 uA | 12.84 uA | fs |
+| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 19.03 uA | | | power |
+| walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | 0.00093 LSB | | | walk |
+| sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | 67.54 dBc (slow sample 1; samples 67.19 to 67.54) | model |
+| model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0068 LSB (tt sample 3; samples 0.0062 to 0.0068) | | | agree |
+| seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | 0 | | | seqbench |
+| seq_reset: unknown outputs after reset in Icarus | 0 | 0 | | | seqbench |
+| seq_route: violations after detailed routing | 0 | 0 | | | seqflow |
+| seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.3635 ns (hold) | 0.1255 ns (hold) | seqflow |
+| headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | 77.46 mV | 57.27 mV | 97.67 mV | op |
+| glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | 2.088 mV | 2.293 mV | 1.923 mV | step |
 | fs_settle (project): 0x00 to 0xFF and back into 2 pF a side, to 0.5 LSB, the slower | at most 400 ns | {fs_settle} | fsstep |
-| line_margin (project): element line above the cascode's need, 0x00/0xFF at 1 MS/s | at least 50 mV | | {line_margin} | | power |
-| ref_overshoot (project): output current overshoot, IREF stepped up 10 % | at most 10 % | {ref_overshoot} | refstep |
-| code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | {code_race.tt} | | {code_race.fast} | step |
-| code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | {code_hold.tt} | | {code_hold.fast} | step |
-| fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | {fs_hold} | fs |
-| walk_select (project): walk steps with the wrong switch gates | 0 | {walk_select} | | | walk |
-| walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | {walk_exit} | | | walk |
-| seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | {seq_spice_reset} | seqreset |
-| model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | {model_dnl} | model |
-| probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | {probe_agree} | | | agree |
-| pd_idd (project): VDDA + VDDD with PD high, CLK at 1 MHz | at most 1 uA | {pd_idd} | pd |
-| pd_idd_split (project): the same, VDDA 1.32 V, VDDD 1.08 V | at most 1 uA | {pd_idd_split.tt} | | {pd_idd_split.fast} | pd |
-| pd_idd_reverse (project): the same, VDDA 1.08 V, VDDD 1.32 V | at most 1 uA | {pd_idd_reverse.tt} | | | pd |
-| pd_idda (project): VDDA alone with PD high | at most 0.5 uA | {pd_idda} | pd |
-| pd_idda_split (project): VDDA alone, VDDA 1.32 V, VDDD 1.08 V | at most 0.5 uA | {pd_idda_split.tt} | | {pd_idda_split.fast} | pd |
-| wake (project): PD falls at 0xFF, output within 0.5 LSB of its level before power-down | at most 100 us | {wake} | pd |
-| wake_overshoot (project): output's peak beyond that level during wake-up | at most 25 LSB | {wake_overshoot} | pd |
+| line_margin (project): element line above the cascode's need, 0x00/0xFF at 1 MS/s | at least 50 mV | | 85.86 mV | | power |
+| ref_overshoot (project): output current overshoot, IREF stepped up 10 % | at most 10 % | 0.00056 % | 0.00024 % | 0.0027 % | refstep |
+| code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | 0.00092 mV | | 0.0012 mV | step |
+| code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | 0.0012 mV | | 0.003 mV | step |
+| fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | 0.00085 % | 0.00095 % | 0.00075 % | fs |
+| walk_select (project): walk steps with the wrong switch gates | 0 | 0 | | | walk |
+| walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | 0 | | | walk |
+| seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
+| model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | 0.1554 LSB (slow sample 4; samples 0.0432 to 0.1554) | model |
+| probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | 0.00025 LSB (tt sample 3; samples 8.7e-05 to 0.00025) | | | agree |
+| pd_idd (project): VDDA + VDDD with PD high, CLK at 1 MHz | at most 1 uA | 0.1352 uA | 0.0801 uA | 2.505 uA | pd |
+| pd_idd_split (project): the same, VDDA 1.32 V, VDDD 1.08 V | at most 1 uA | 0.1173 uA | | 2.010 uA | pd |
+| pd_idd_reverse (project): the same, VDDA 1.08 V, VDDD 1.32 V | at most 1 uA | 0.1643 uA | | | pd |
+| pd_idda (project): VDDA alone with PD high | at most 0.5 uA | 0.0343 uA | 0.0276 uA | 0.2849 uA | pd |
+| pd_idda_split (project): VDDA alone, VDDA 1.32 V, VDDD 1.08 V | at most 0.5 uA | 0.0346 uA | | 0.2775 uA | pd |
+| wake (project): PD falls at 0xFF, output within 0.5 LSB of its level before power-down | at most 100 us | 27.97 us | 27.03 us | 30.60 us | pd |
+| wake_overshoot (project): output's peak beyond that level during wake-up | at most 25 LSB | 0.0276 LSB | 0.0363 LSB | 0.0159 LSB | pd |
 
 The drawn blocks' own rows (signoff/analog.toml, extracted, each block alone):
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| array_area: array and switches | at most 120000 um2 | {a:array_area} (745 x 70 um) | | | drawn layout |
-| unit_rout: one unit's output resistance | at least 1 GOhm | {a:unit_rout} | rout |
-| replica_current: VSWH replica into a held VSWH, 1.6 uA into IREF | 1.568 to 1.632 uA | {a:replica_current} | replica |
-| iref_pin: IREF's pin voltage at 1.6 uA | 0.15 to 0.45 V | {a:iref_pin} | replica |
-| load_match: each extracted load against a kit rppd of the same size | at most 0.5 % | {a:load_match} | rload |
-| vswh_chain: the seven segments' drop against seven loads' at 1.6 uA | at most 1 % | {a:vswh_chain} | rload |
-| gate_cross: where GP and GN cross below VSWH, both edges | 5 to 75 mV | {a:gate_cross} | drivers |
+| array_area: array and switches | at most 120000 um2 | 51838 um2 (745 x 70 um) | | | drawn layout |
+| unit_rout: one unit's output resistance | at least 1 GOhm | 3.455 GOhm | 3.598 GOhm | 2.533 GOhm | rout |
+| replica_current: VSWH replica into a held VSWH, 1.6 uA into IREF | 1.568 to 1.632 uA | 1.607 uA | 1.605 uA | 1.620 uA | replica |
+| iref_pin: IREF's pin voltage at 1.6 uA | 0.15 to 0.45 V | 0.2754 V | 0.3178 V | 0.2173 V | replica |
+| load_match: each extracted load against a kit rppd of the same size | at most 0.5 % | 0 % | 0 % | 0 % | rload |
+| vswh_chain: the seven segments' drop against seven loads' at 1.6 uA | at most 1 % | 3e-05 % | 3.3e-05 % | 2.7e-05 % | rload |
+| gate_cross: where GP and GN cross below VSWH, both edges | 5 to 75 mV | 35.7 to 42.4 mV | 18.1 to 23.3 mV | 52.4 to 60.3 mV | drivers |
 
 The drawn areas are 17884 um2 for the bias (its 21 pF of MIM over its devices), 811 um2 for rload
 and 2030 um2 for the driver row (116 by 17.5 um at the switch row's pitch); doc/blocks.png shows
@@ -124,23 +124,25 @@ fault stays under every power-down row and only the fast point catches it.
 The 0x7F to 0x80 settle and glitch rows measure a 2 mV step against a 1 mV band and from the
 settled value, so they show the switching charge and the step itself; fs_settle gives the
 settling a user sees, set by the output pole (20 kOhm and 2 pF). The step bench also prints the
-glitch impulse against a first-order step ({glitch_nvs} nV s at tt, slow and fast; the
+glitch impulse against a first-order step (0.051, 0.041 and 0.054 nV s at tt, slow and fast; the
 datasheet gives its definition).
 
 The model also estimates the output noise in 500 kHz from .noise of the bias, array, switches and
 loads (ngspice has no periodic noise analysis and its devices are silent in transient, so this is
-an estimate from the linearised circuit at each code): 0.0169, 0.0132 and 0.0169 LSB rms at
-0x00, 0x80 and 0xFF at tt, 0.0167, 0.0127 and 0.0167 at slow, 0.0172, 0.0141 and 0.0172 at fast,
+an estimate from the linearised circuit at each code): 0.0169, 0.0133 and 0.0169 LSB rms at
+0x00, 0x80 and 0xFF at tt, 0.0167, 0.0127 and 0.0166 at slow, 0.0173, 0.0142 and 0.0173 at fast,
 against a budget of 0.05 LSB. With the drawn placement, a 1 % linear process gradient across the
 array (worst of 180 directions) leaves 0.0003 LSB of INL and a 1 % centre-to-corner quadratic one
 0.0148 LSB.
 
-The step bench also prints the U8 element line's dip (1.45, 0.94 and 2.14 mV at tt, slow and fast)
-and VSWH's droop (3.10, 2.59 and 3.58 mV). The static transfer at tt with nominal devices
-(`make transfer`, run of 2026-12-23) gives DNL 0.0052 LSB, INL 0.0099 LSB and an LSB of 2.0033 mV;
-doc/transfer.png is its plot, doc/step.png the 0x7F to 0x80 step at tt (`make step-plot`),
-doc/spectrum.png the model's spectrum at tt, sample 1 (`make spectrum`), and doc/layout.png the
-drawn array. The sequencer routes to 226 cells and 3123 um2 of cells in the stock flow.
+The step bench also prints the U8 element line's dip (1.52, 0.99 and 2.26 mV at tt, slow and fast)
+and VSWH's droop (3.19, 2.68 and 3.66 mV). The static transfer at tt with nominal devices
+(`make transfer`, run of 2026-12-23, before the bias, loads and driver row were drawn) gives DNL
+0.0052 LSB, INL 0.0099 LSB and an LSB of 2.0033 mV; doc/transfer.png is its plot, doc/step.png the
+0x7F to 0x80 step at tt (`make step-plot`, same date), doc/spectrum.png the model's spectrum at tt,
+sample 1 (`make spectrum`, same date), doc/layout.png the drawn array and doc/blocks.png the drawn
+bias, loads and driver row. The sequencer routes to 226 cells and 3123 um2 of cells in the stock
+flow.
 
 ### Range crossings, robustness, unit spread and the tester's source
 
@@ -158,7 +160,22 @@ of 2026-12-24 on commit 0e593c9, every analog block extracted):
 Every row holds at every crossing and every run ended normally. The unit's margin at slow_res_low
 fell from 69.6 to 58.2 mV since the bias was drawn (its mirror as eight units, design notes).
 
-{robustness}
+`make robustness` runs the transient benches at twelve points drawn with one fixed seed over
+process (tt, ss, ff, sf, fs), VDDA and VDDD each in 1.08 to 1.32 V, 0 to 85 C and rppd at either
+extreme (sweeps/robustness.toml, written by sweeps/robustness.py). It was run in parts on
+2026-12-24, and not yet whole on the final netlists. On commit 0e593c9 (every analog block
+extracted), power ended normally at all twelve points and pd at P1 to P3 (power-down current 0.20
+to 0.39 uA, wake-up 29.4 to 30.9 us, no overshoot); the pd runs at P4 to P6 were stopped unfinished
+to free the machine for CI, and P7 to P12 were not run. Step, refstep, seqreset and the full-scale
+step ran at all twelve points on an earlier netlist, with the power-down plumbing but before the
+bias, loads and driver row were drawn: refstep and seqreset ended normally at all 24 runs; step
+stopped at P7 (fs, 1.157 and 1.099 V, 9.8 C, at 4.4996 us) and the full-scale step at P8 (tt,
+1.182 V, 64.7 C, at 1.4996 us), both on IREF. That stop is a NaN inside the kit's junction model on
+a diverging Newton iterate at a clock edge (design notes, "Junction NaN traced to a decoder cell").
+With the step held at 0.1 ns across every clock edge both benches ended at all twelve points and
+at the three corners. The codes, step, power, pd and full-scale step benches now all hold that
+step; the sign-off run before it had stopped step at tt and fast, power at slow and, in the run
+after, codes at slow.
 
 `make unit-spread` runs 300 mismatch samples of one unit source of the extracted array with the
 bias: sigma(I)/I is 0.997 % at tt (mean 50.13 nA) and 1.077 % at slow (mean 50.13 nA), against the

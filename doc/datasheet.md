@@ -56,12 +56,12 @@ the ramp, VBC starts from VSS and the output can overshoot full scale by up to 2
 
 | parameter | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
-| VDDA + VDDD current, PD high, CLK at 1 MHz | {pd_idd} | uA | extracted | pd |
-| same, VDDA 1.32 V and VDDD 1.08 V | {pd_idd_split} | uA | extracted | pd |
-| same, VDDA 1.08 V and VDDD 1.32 V | {pd_idd_reverse} | uA | extracted | pd |
-| of which VDDA | {pd_idda} | uA | extracted | pd |
-| wake-up: PD falls at 0xFF, output within 0.5 LSB of its level before power-down | {wake} | us | extracted | pd |
-| output's peak beyond that level during wake-up | {wake_overshoot} | LSB | extracted | pd |
+| VDDA + VDDD current, PD high, CLK at 1 MHz | 0.1352 | 0.0801 | 2.505 | uA | extracted | pd |
+| same, VDDA 1.32 V and VDDD 1.08 V | 0.1173 | | 2.010 | uA | extracted | pd |
+| same, VDDA 1.08 V and VDDD 1.32 V | 0.1643 | | | uA | extracted | pd |
+| of which VDDA | 0.0343 | 0.0276 | 0.2849 | uA | extracted | pd |
+| wake-up: PD falls at 0xFF, output within 0.5 LSB of its level before power-down | 27.97 | 27.03 | 30.60 | us | extracted | pd |
+| output's peak beyond that level during wake-up | 0.0276 | 0.0363 | 0.0159 | LSB | extracted | pd |
 
 The power-down current at fast is over the 1 uA that the design aimed for: almost all of it is
 the leakage of the logic on VDDD at ff and 85 C (sequencer 1.0 uA, input register 0.5 uA, decoder
@@ -93,25 +93,25 @@ samples is the worst sample.
 | parameter | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
 | resolution | 8 | 8 | 8 | bit | | |
-| LSB of V(OUTN) - V(OUTP) | 2.0034 | 2.1907 | 1.8365 | mV | extracted | codes |
-| INL, 38 codes at 1 MS/s | 0.0228 | 0.0168 | 0.0288 | LSB | extracted | codes |
-| DNL, 38 codes at 1 MS/s | 0.0027 | 0.0019 | 0.0042 | LSB | extracted | codes |
-| DNL, worst of 16 mismatch samples, 256 codes | 0.134 | | | LSB | extracted | ramp |
-| INL, worst of 16 mismatch samples, 256 codes | 0.225 | | | LSB | extracted | ramp |
-| full-scale current (pin held, 0x00 to 0xFF) | 12.774 | 12.759 | 12.863 | uA | extracted | fs |
-| full-scale change for +-50 mV at the held pin | 0.00085 | 0.00094 | 0.00074 | % | extracted | fs |
-| settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | {fs_settle} | ns | extracted | fsstep |
-| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 0.96 | 8.45 | 0.43 | ns | extracted | step |
-| peak excursion of the 0x7F to 0x80 step | 2.08 | 2.27 | 1.91 | mV | extracted | step |
-| glitch impulse of the 0x7F to 0x80 step | {glitch_nvs} | nV s | extracted | step |
-| VSWH droop in that step / U8 line dip | 3.10 / 1.45 | 2.59 / 0.94 | 3.58 / 2.14 | mV | extracted | step |
-| output movement before CLK falls, D on CLK's rising edge | 0.0059 | | 0.0062 | mV | extracted | step |
-| supply current at 1 MS/s, 0x00 and 0xFF alternating | 18.86 | 18.66 | | uA | extracted | power |
-| of which VDDA / VDDD | 15.94 / 1.32 | 16.01 / 1.06 | | uA | extracted | power |
-| element line above the cascode's need, toggling | | 77.1 | | mV | extracted | power |
-| smallest VDS - VDSAT of a switch / cascode / unit | 174 / 265 / 76 | 228 / 100 / 69 | 98 / 408 / 88 | mV | extracted | op |
-| output current overshoot, IREF stepped up 10 % | 0.0005 | 0.0001 | 0.0022 | % | extracted | refstep |
-| output current settling after that step, to 1 % of the step | 16.7 | 15.4 | 19.7 | us | extracted | refstep |
+| LSB of V(OUTN) - V(OUTP) | 2.0033 | 2.1907 | 1.8328 | mV | extracted | codes |
+| INL, 38 codes at 1 MS/s | 0.0241 | 0.0174 | 0.0302 | LSB | extracted | codes |
+| DNL, 38 codes at 1 MS/s | 0.0027 | 0.0021 | 0.0042 | LSB | extracted | codes |
+| DNL, worst of 16 mismatch samples, 256 codes | 0.145 | | | LSB | extracted | ramp |
+| INL, worst of 16 mismatch samples, 256 codes | 0.190 | | | LSB | extracted | ramp |
+| full-scale current (pin held, 0x00 to 0xFF) | 12.773 | 12.759 | 12.836 | uA | extracted | fs |
+| full-scale change for +-50 mV at the held pin | 0.00085 | 0.00095 | 0.00075 | % | extracted | fs |
+| settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | 262.7 | {fs_settle_slow} | 236.6 | ns | extracted | fsstep |
+| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 1.28 | 11.60 | 0.65 | ns | extracted | step |
+| peak excursion of the 0x7F to 0x80 step | 2.09 | 2.29 | 1.92 | mV | extracted | step |
+| glitch impulse of the 0x7F to 0x80 step | 0.051 | 0.041 | 0.054 | nV s | extracted | step |
+| VSWH droop in that step / U8 line dip | 3.19 / 1.52 | 2.68 / 0.99 | 3.66 / 2.26 | mV | extracted | step |
+| output movement before CLK falls, D on CLK's rising edge | 0.0009 | | 0.0012 | mV | extracted | step |
+| supply current at 1 MS/s, 0x00 and 0xFF alternating | 19.03 | 18.69 | | uA | extracted | power |
+| of which VDDA / VDDD | 15.77 / 1.66 | 15.69 / 1.40 | | uA | extracted | power |
+| element line above the cascode's need, toggling | | 85.9 | | mV | extracted | power |
+| smallest VDS - VDSAT of a switch / cascode / unit | 174 / 264 / 77 | 228 / 111 / 57 | 98 / 391 / 106 | mV | extracted | op |
+| output current overshoot, IREF stepped up 10 % | 0.0006 | 0.0002 | 0.0027 | % | extracted | refstep |
+| output current settling after that step, to 1 % of the step | 17.0 | 15.7 | 20.1 | us | extracted | refstep |
 
 The 0x7F to 0x80 rows measure what their definitions say, and a user should read them with the
 full-scale row. The mid-scale step is 2 mV and the band 1 mV, so the output is inside the band as
@@ -127,13 +127,13 @@ releasing edge on, its time constant fitted to the step's tail 20 to 120 ns afte
 
 | parameter | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
-| SFDR, full-scale tone of 127 cycles in 4096 samples at 1 MS/s, worst of 8 samples | 66.3 | 65.7 | 67.3 | dBc | model | model |
+| SFDR, full-scale tone of 127 cycles in 4096 samples at 1 MS/s, worst of 8 samples | 67.3 | 67.2 | 67.3 | dBc | model | model |
 | SFDR, nominal devices | 67.3 | 67.3 | 67.3 | dBc | model | model |
-| DNL, worst of 8 samples | 0.127 | 0.137 | 0.109 | LSB | model | model |
-| INL, worst of 8 samples | 0.171 | 0.188 | 0.148 | LSB | model | model |
-| model INL against the ramp's at every code, worst of 4 samples | 0.0104 | | | LSB | model and extracted | agree |
-| element currents, block simulation against the ramp's run, worst of 4 samples | 0.0001 | | | LSB | model and extracted | agree |
-| output noise in 1 Hz to 500 kHz at 0x00 / 0x80 / 0xFF, estimate from .noise | 0.0169 / 0.0132 / 0.0169 | 0.0167 / 0.0127 / 0.0167 | 0.0172 / 0.0141 / 0.0172 | LSB rms | model | model |
+| DNL, worst of 8 samples | 0.145 | 0.155 | 0.126 | LSB | model | model |
+| INL, worst of 8 samples | 0.155 | 0.166 | 0.132 | LSB | model | model |
+| model INL against the ramp's at every code, worst of 4 samples | 0.0068 | | | LSB | model and extracted | agree |
+| element currents, block simulation against the ramp's run, worst of 4 samples | 0.00025 | | | LSB | model and extracted | agree |
+| output noise in 1 Hz to 500 kHz at 0x00 / 0x80 / 0xFF, estimate from .noise | 0.0169 / 0.0133 / 0.0169 | 0.0167 / 0.0127 / 0.0166 | 0.0173 / 0.0142 / 0.0173 | LSB rms | model | model |
 | INL from a 1 % linear process gradient, worst direction, drawn placement | 0.0003 | | | LSB | model | model |
 | INL from a 1 % centre-to-corner quadratic gradient, drawn placement | 0.0148 | | | LSB | model | model |
 
