@@ -6,6 +6,7 @@ import pytest
 from taffeta import benches, figures
 from taffeta.benches import PD_AVERAGE, PD_DOWN, PD_END, PD_UP
 from taffeta.measure import MeasureError
+from test_measure import write_named
 
 FULL = 0.51   # 0xFF on the nominal LSB
 
@@ -20,14 +21,6 @@ def pd_table(tau=8e-6, bump=0.0, vdda=40e-9, vddd=10e-9, end_shift=0.0, full=FUL
     # the supplies deliver current, so their branch currents are negative
     return {"time": time, "outp": 1.2 - vout / 2, "outn": 1.2 + vout / 2,
             "vdda#branch": np.where(down, -vdda, -16e-6), "vddd#branch": np.where(down, -vddd, -1e-6)}
-
-
-def write_named(path, vectors):
-    names = list(vectors)
-    with open(path, "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        for index in range(len(vectors[names[0]])):
-            stream.write(" ".join(f"{vectors[name][index]:.12e}" for name in names) + "\n")
 
 
 def run(tmp_path, **table):
