@@ -50,7 +50,8 @@ VDDA (differential output zero). A latch-based clock gate stops CLK ahead of the
 sequencer, which keep their state, so the code registered before power-down returns when PD falls
 and is not changed by D while PD is high. The test walk needs PD low.
 
-PD must be high while the supplies ramp up. Power-up is then the wake-up below. With PD low during
+PD's timing against CLK is not characterised: the clock gate takes PD while CLK is low, so PD
+should change while CLK is low or stopped. PD must be high while the supplies ramp up. Power-up is then the wake-up below. With PD low during
 the ramp, VBC starts from VSS and the output can overshoot full scale by up to 28 LSB at ss and
 0 C before it settles (review D3).
 
@@ -83,8 +84,8 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-From the sign-off in the `.ci/run` of 2026-12-23 on a fresh clone (commit 3052033), whose verdict
-was SIGNOFF PASS, nominal devices unless samples are named. tt is 1.2 V and 27 C, slow is ss at
+From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit 2b6e66a), whose
+verdicts were {verdicts}, nominal devices unless samples are named. tt is 1.2 V and 27 C, slow is ss at
 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low. A figure over mismatch
 samples is the worst sample.
 
@@ -100,7 +101,7 @@ samples is the worst sample.
 | INL, worst of 16 mismatch samples, 256 codes | 0.190 | | | LSB | extracted | ramp |
 | full-scale current (pin held, 0x00 to 0xFF) | 12.773 | 12.759 | 12.836 | uA | extracted | fs |
 | full-scale change for +-50 mV at the held pin | 0.00085 | 0.00095 | 0.00075 | % | extracted | fs |
-| settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | 262.7 | {fs_settle_slow} | 236.6 | ns | extracted | fsstep |
+| settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | 262.7 | 290.5 | 236.6 | ns | extracted | fsstep |
 | settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 1.28 | 11.60 | 0.65 | ns | extracted | step |
 | peak excursion of the 0x7F to 0x80 step | 2.09 | 2.29 | 1.92 | mV | extracted | step |
 | glitch impulse of the 0x7F to 0x80 step | 0.051 | 0.041 | 0.054 | nV s | extracted | step |
