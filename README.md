@@ -53,7 +53,10 @@ and mismatch sample. The column "run" names the bench. Every figure is from the 
 analog configuration ended SIGNOFF PASS. In the IP's, every row was met or is listed in
 signoff/pending except the full-scale step at slow, whose run was ended by its 4 minute time-out
 while three robustness runs shared the machine, and that run was stopped during its fault checks.
-The time-out is now 10 minutes (commit 2b6e66a). {ci_final}
+The time-out is now 10 minutes (commit 2b6e66a). That run's analog configuration ended SIGNOFF PASS, and in the IP's every row was met except
+pd_idd and pd_idd_split at fast, both listed in signoff/pending, so its row checks end OPEN. Its
+fault checks were still running when these figures were written down; the fault figures below are
+from the earlier runs named there.
 
 tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd at its high
 extreme, fast is ff at 1.32 V and 85 C with rppd low. Rows over mismatch samples give the worst
@@ -115,7 +118,9 @@ leakage on VDDD alone is about 2.2 uA; they stand in signoff/pending (doc/design
 put 0.64 uA of gate current into the reference cascodes at fast and fed VDDA backwards when VDDD
 was the higher supply (review D1 and D2). PD must be high while the supplies ramp (review D3).
 
-All five planted faults were caught in that run: vbc_high (the VBC diode drawn long, schematic and
+All five planted faults were caught in the `.ci/run` on commit 0e593c9 (the run in which the codes
+deck then stopped at slow, before its clock-edge breakpoints), and unit_on_wrong_line again in the
+run on 2b6e66a: vbc_high (the VBC diode drawn long, schematic and
 layout) by headroom at slow, walk_skips_u15 (the ramp starting one step early) by
 seq_bench, b3_unit_on_dummy (one B3 unit tied like the dummy) by model_dnl, pd_hold_left_out (the
 drivers' power-down NOR gates given VSS in place of PD, schematic and layout) by pd_idda_split at
@@ -198,13 +203,13 @@ eight runs at a time on eight cores:
 
 | bench | level | runs | time of one run | minutes set | all runs |
 |---|---|---|---|---|---|
-| codes | converter, 39 us at 1 MS/s | 3 | 21.7 (tt), {t:codes_slow} (slow), 21.2 (fast) min | 40 | {t:codes_sum} |
-| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | {t:walk} | 40 | {t:walk} |
+| codes | converter, 39 us at 1 MS/s | 3 | 21.7 (tt), 24.9 (slow), 21.2 (fast) min | 40 | 67.9 min |
+| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 21.2 min | 40 | 21.2 min |
 | ramp | analog core and driver row, 256 us | 16 samples at tt | 2.7 to 3.2 min | 10 | 46.1 min |
-| pd | whole IP, 120.5 us, clock running in power-down | 6 (tt, slow, fast, and split supplies) | {t:pd} | 20 | {t:pdsum} |
+| pd | whole IP, 120.5 us, clock running in power-down | 6 (tt, slow, fast, and split supplies) | 9.3 to 9.7 min | 20 | 56.9 min |
 | step | converter, 7.5 us | 3 | 3.9 to 4.2 min | 10 | 12.1 min |
 | agree | block simulations and the ramp in one run | 4 samples at tt | 2.8 to 2.9 min | 10 | 11.3 min |
-| power | whole IP, 6 us | 2 (tt, slow) | 7.0 (tt), {t:power_slow} (slow) min | 15 | {t:powersum} |
+| power | whole IP, 6 us | 2 (tt, slow) | 7.0 (tt), 7.6 (slow) min | 15 | 14.6 min |
 | fsstep | converter, 4.5 us | 3 | 2.3 to 2.7 min | 10 | 7.5 min |
 | model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.3 min | 2 | 4.2 min |
 | seqreset | sequencer, 4 us | 3 | 0.9 min | 10 | 2.7 min |
@@ -213,9 +218,17 @@ eight runs at a time on eight cores:
 | refstep | analog core, 45 us | 3 | 0.4 min | 2 | 1.1 min |
 | op | analog core, operating points | 3 | 0.3 to 0.4 min | 10 | 1.0 min |
 | seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.1 min | 2 | 0.1 min |
-| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out | 4 | | | {t:faults} (wall) |
+| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out | 4 | | | about 9 min (wall), most of it the pd runs of pd_hold_left_out |
 
-{t:total}
+The sign-off of the IP started 3.5 minutes into the `.ci/run`, and its row checks took 37 minutes
+of wall time, the walk starting 11 minutes in and ending last with the pd runs; the fault checks
+then rerun their rows, so the whole run takes about 47 minutes, over the specification's aim of
+30 minutes (listed as ci_time in signoff/pending). The codes deck now holds its step at 0.1 ns
+across 78 clock edges and takes 21 to 25 minutes against 10 to 11 before; the walk takes 21 minutes
+against 12.6, with the drawn driver row, bias and loads in its netlist; and the pd bench adds six
+runs of 9.5 minutes. The previous CI run on 7ed1c96, loaded by three robustness runs, took 40
+minutes to the same point. The CPU time is about 230 core-minutes, so a 2-core machine would take
+about two hours.
 
 ## Use
 

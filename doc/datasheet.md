@@ -85,7 +85,8 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 ## Characteristics
 
 From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit 2b6e66a), whose
-verdicts were {verdicts}, nominal devices unless samples are named. tt is 1.2 V and 27 C, slow is ss at
+analog configuration ended SIGNOFF PASS and whose IP rows were met except the power-down
+current at fast (listed as unmet), nominal devices unless samples are named. tt is 1.2 V and 27 C, slow is ss at
 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low. A figure over mismatch
 samples is the worst sample.
 
