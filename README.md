@@ -54,9 +54,8 @@ analog configuration ended SIGNOFF PASS. In the IP's, every row was met or is li
 signoff/pending except the full-scale step at slow, whose run was ended by its 4 minute time-out
 while three robustness runs shared the machine, and that run was stopped during its fault checks.
 The time-out is now 10 minutes (commit 2b6e66a). That run's analog configuration ended SIGNOFF PASS, and in the IP's every row was met except
-pd_idd and pd_idd_split at fast, both listed in signoff/pending, so its row checks end OPEN. Its
-fault checks were still running when these figures were written down; the fault figures below are
-from the earlier runs named there.
+pd_idd and pd_idd_split at fast, both listed in signoff/pending, so it ended SIGNOFF OPEN (exit 0),
+with all four of its planted faults caught.
 
 tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd at its high
 extreme, fast is ff at 1.32 V and 85 C with rppd low. Rows over mismatch samples give the worst
@@ -119,8 +118,8 @@ put 0.64 uA of gate current into the reference cascodes at fast and fed VDDA bac
 was the higher supply (review D1 and D2). PD must be high while the supplies ramp (review D3).
 
 All five planted faults were caught in the `.ci/run` on commit 0e593c9 (the run in which the codes
-deck then stopped at slow, before its clock-edge breakpoints), and unit_on_wrong_line again in the
-run on 2b6e66a: vbc_high (the VBC diode drawn long, schematic and
+deck then stopped at slow, before its clock-edge breakpoints), and all five again in the run on
+2b6e66a: vbc_high (the VBC diode drawn long, schematic and
 layout) by headroom at slow, walk_skips_u15 (the ramp starting one step early) by
 seq_bench, b3_unit_on_dummy (one B3 unit tied like the dummy) by model_dnl, pd_hold_left_out (the
 drivers' power-down NOR gates given VSS in place of PD, schematic and layout) by pd_idda_split at
@@ -222,13 +221,13 @@ eight runs at a time on eight cores:
 
 The sign-off of the IP started 3.5 minutes into the `.ci/run`, and its row checks took 37 minutes
 of wall time, the walk starting 11 minutes in and ending last with the pd runs; the fault checks
-then rerun their rows, so the whole run takes about 47 minutes, over the specification's aim of
+then rerun their rows, so the whole run took 45.2 minutes and 276 CPU-minutes, over the specification's aim of
 30 minutes (listed as ci_time in signoff/pending). The codes deck now holds its step at 0.1 ns
 across 78 clock edges and takes 21 to 25 minutes against 10 to 11 before; the walk takes 21 minutes
 against 12.6, with the drawn driver row, bias and loads in its netlist; and the pd bench adds six
 runs of 9.5 minutes. The previous CI run on 7ed1c96, loaded by three robustness runs, took 40
-minutes to the same point. The CPU time is about 230 core-minutes, so a 2-core machine would take
-about two hours.
+minutes to the same point. On a 2-core machine the same CPU time would take about two and a half
+hours.
 
 ## Use
 
