@@ -322,11 +322,7 @@ def codes_stop():
 def step_stimulus():
     codes = [code for _, code in STEP_EVENTS]
     times = [time for time, _ in STEP_EVENTS]
-    release = STEP_AT + CODE_PERIOD
-    breaks = [(release + index * BREAK_SPACING, 0) for index in range(int(SETTLE_WINDOW / BREAK_SPACING) + 2)]
-    return (code_sources(codes, times) + clock_source(CODE_PERIOD)
-            + "* time-step limit while the step settles, on a node of its own\n"
-            + pwl("VBREAK", "breaks", [(0, 0)] + breaks) + "RBREAK breaks 0 1k\n"
+    return (code_sources(codes, times) + clock_source(CODE_PERIOD) + settle_breaks([STEP_AT + CODE_PERIOD])
             + edge_breaks(STEP_END) + f".csparam step_stop = {STEP_END:.6g}\n")
 
 
