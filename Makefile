@@ -13,7 +13,7 @@ SYNTH_OUT := $(BUILD)/synth
 STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 
 ANALOG := bias array switches latchdrv rload
-HANDWRITTEN := inreg decoder drivers
+HANDWRITTEN := inreg decoder drivers domain
 LEVELS := analog core converter taffeta
 
 NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spice) \
@@ -164,7 +164,7 @@ $(SPICE_OUT)/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt $* into $@"; rm -f $@; exit 1; }
 
 # sequencer: Yosys to sg13g2 cells, then a subcircuit with supplies
-SEQUENCER_PORTS := VDDD VSS CLK RST_N TEST T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT BUSY
+SEQUENCER_PORTS := VDDL VSS CLK RST_N TEST T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT BUSY
 
 $(SYNTH_OUT)/sg13g2_stubs.v: synth/spice_netlist.py
 	@mkdir -p $(SYNTH_OUT)

@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDD}
+C {iopin.sym} -400 -330 0 0 {name=p9 lab=VDDL}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VSWH}
 C {ipin.sym} -400 -200 0 0 {name=p4 lab=CLKL}
 C {ipin.sym} -400 -170 0 0 {name=p5 lab=D}
 C {opin.sym} -300 -130 0 0 {name=p6 lab=GP}
 C {opin.sym} -300 -100 0 0 {name=p7 lab=GN}
-T {taffeta latch-driver: latch on VDDD, output stage on VSWH} -400 -440 0 0 0.3 0.3 {}
+T {taffeta latch-driver: latch on VDDL, hold gates on VDDD, output stage on VSWH} -400 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MCKP
 l=0.13u
 w=0.6u
@@ -28,7 +29,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 20 -230 20 -320 {lab=VDDD}
+N 20 -230 20 -320 {lab=VDDL}
 N 20 110 20 200 {lab=VSS}
 N 20 -170 20 -60 {lab=clkb}
 N 20 -60 20 50 {lab=clkb}
@@ -40,8 +41,8 @@ N -40 -60 -40 80 {lab=CLKL}
 N -40 80 -20 80 {lab=CLKL}
 N -60 -60 -40 -60 {lab=CLKL}
 C {lab_pin.sym} -60 -60 0 0 {name=l2 sig_type=std_logic lab=CLKL}
-N 20 -200 50 -200 {lab=VDDD}
-C {lab_pin.sym} 50 -200 0 1 {name=l3 sig_type=std_logic lab=VDDD}
+N 20 -200 50 -200 {lab=VDDL}
+C {lab_pin.sym} 50 -200 0 1 {name=l3 sig_type=std_logic lab=VDDL}
 N 20 80 50 80 {lab=VSS}
 C {lab_pin.sym} 50 80 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {Clock inverter 0.3/0.6u drives
@@ -70,8 +71,8 @@ N 280 -60 260 -60 {lab=CLKL}
 C {lab_pin.sym} 260 -60 0 0 {name=l6 sig_type=std_logic lab=CLKL}
 N 540 -60 560 -60 {lab=clkb}
 C {lab_pin.sym} 560 -60 0 1 {name=l7 sig_type=std_logic lab=clkb}
-N 320 -60 350 -60 {lab=VDDD}
-C {lab_pin.sym} 350 -60 0 1 {name=l8 sig_type=std_logic lab=VDDD}
+N 320 -60 350 -60 {lab=VDDL}
+C {lab_pin.sym} 350 -60 0 1 {name=l8 sig_type=std_logic lab=VDDL}
 N 500 -60 470 -60 {lab=VSS}
 C {lab_pin.sym} 470 -60 0 0 {name=l9 sig_type=std_logic lab=VSS}
 N 500 -30 500 10 {lab=lat}
@@ -95,7 +96,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 780 -230 780 -320 {lab=VDDD}
+N 780 -230 780 -320 {lab=VDDL}
 N 780 110 780 200 {lab=VSS}
 N 780 -170 780 -60 {lab=latb}
 N 780 -60 780 50 {lab=latb}
@@ -107,8 +108,8 @@ N 720 -60 720 80 {lab=lat}
 N 720 80 740 80 {lab=lat}
 N 700 -60 720 -60 {lab=lat}
 C {lab_pin.sym} 700 -60 0 0 {name=l12 sig_type=std_logic lab=lat}
-N 780 -200 810 -200 {lab=VDDD}
-C {lab_pin.sym} 810 -200 0 1 {name=l13 sig_type=std_logic lab=VDDD}
+N 780 -200 810 -200 {lab=VDDL}
+C {lab_pin.sym} 810 -200 0 1 {name=l13 sig_type=std_logic lab=VDDL}
 N 780 80 810 80 {lab=VSS}
 C {lab_pin.sym} 810 80 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {Latch inverter 0.3/0.6u drives the
@@ -145,7 +146,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1080 -260 1080 -320 {lab=VDDD}
+N 1080 -260 1080 -320 {lab=VDDL}
 N 1080 -200 1080 -160 {lab=keepp}
 C {lab_pin.sym} 1080 -200 0 0 {name=l15 sig_type=std_logic lab=keepp}
 N 1080 -100 1080 -60 {lab=lat}
@@ -163,10 +164,10 @@ N 1040 10 1020 10 {lab=CLKL}
 C {lab_pin.sym} 1020 10 0 0 {name=l20 sig_type=std_logic lab=CLKL}
 N 1040 110 1020 110 {lab=latb}
 C {lab_pin.sym} 1020 110 0 0 {name=l21 sig_type=std_logic lab=latb}
-N 1080 -230 1110 -230 {lab=VDDD}
-C {lab_pin.sym} 1110 -230 0 1 {name=l22 sig_type=std_logic lab=VDDD}
-N 1080 -130 1110 -130 {lab=VDDD}
-C {lab_pin.sym} 1110 -130 0 1 {name=l23 sig_type=std_logic lab=VDDD}
+N 1080 -230 1110 -230 {lab=VDDL}
+C {lab_pin.sym} 1110 -230 0 1 {name=l22 sig_type=std_logic lab=VDDL}
+N 1080 -130 1110 -130 {lab=VDDL}
+C {lab_pin.sym} 1110 -130 0 1 {name=l23 sig_type=std_logic lab=VDDL}
 N 1080 10 1110 10 {lab=VSS}
 C {lab_pin.sym} 1110 10 0 1 {name=l24 sig_type=std_logic lab=VSS}
 N 1080 110 1110 110 {lab=VSS}
@@ -299,10 +300,10 @@ T {about 20 fF. The NOR outputs reach VDDD, above VSWH, so the PMOS are fully of
 T {NMOS stack 2 x 0.3u falls three times slower than the rise, so the outputs cross} 1300 328 0 0 0.2 0.2 {}
 T {20 to 60 mV below VSWH over the corners (drivers bench), where both switches still conduct.} 1300 350 0 0 0.2 0.2 {}
 T {Cross pull-up 0.5u only holds the output high.} 1300 372 0 0 0.2 0.2 {}
-N 20 -320 780 -320 {lab=VDDD}
-N 780 -320 1080 -320 {lab=VDDD}
-N -20 -320 20 -320 {lab=VDDD}
-C {lab_pin.sym} -20 -320 0 0 {name=l46 sig_type=std_logic lab=VDDD}
+N 20 -320 780 -320 {lab=VDDL}
+N 780 -320 1080 -320 {lab=VDDL}
+N -20 -320 20 -320 {lab=VDDL}
+C {lab_pin.sym} -20 -320 0 0 {name=l46 sig_type=std_logic lab=VDDL}
 N 20 200 780 200 {lab=VSS}
 N 780 200 1080 200 {lab=VSS}
 N 1080 200 1380 200 {lab=VSS}
@@ -314,7 +315,7 @@ N 1580 -360 1780 -360 {lab=VSWH}
 N 1780 -360 1980 -360 {lab=VSWH}
 N 1340 -360 1380 -360 {lab=VSWH}
 C {lab_pin.sym} 1340 -360 0 0 {name=l48 sig_type=std_logic lab=VSWH}
-C {ipin.sym} -400 -140 0 0 {name=p8 lab=PD}
+C {ipin.sym} -400 -140 0 0 {name=p8 lab=HOLD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=MGP1
 l=0.13u
 w=1.2u
@@ -325,7 +326,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 -730 0 1 {name=l60 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 620 -670 0 1 {name=l61 sig_type=std_logic lab=ngp}
-C {lab_pin.sym} 580 -700 0 0 {name=l62 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 580 -700 0 0 {name=l62 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 620 -700 0 1 {name=l63 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -580 0 0 {name=MGP2
 l=0.13u
@@ -361,7 +362,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1020 -610 0 1 {name=l72 sig_type=std_logic lab=drvp}
 C {lab_pin.sym} 1020 -550 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 -580 0 0 {name=l74 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 980 -580 0 0 {name=l74 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1020 -580 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MHP1
 l=0.13u
@@ -373,7 +374,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1320 -730 0 1 {name=l76 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1320 -670 0 1 {name=l77 sig_type=std_logic lab=nhp}
-C {lab_pin.sym} 1280 -700 0 0 {name=l78 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1280 -700 0 0 {name=l78 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1320 -700 0 1 {name=l79 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 0 0 {name=MHP2
 l=0.13u
@@ -409,9 +410,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1720 -610 0 1 {name=l88 sig_type=std_logic lab=drvn}
 C {lab_pin.sym} 1720 -550 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 -580 0 0 {name=l90 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1680 -580 0 0 {name=l90 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1720 -580 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {Power-down NORs: with PD high both output-stage inputs are held low, so GP = GN = VSWH
-and no PMOS on VSWH has its gate at VDDD, which would leak when VDDA is above VDDD.
+T {Hold NORs on VDDD: with HOLD high both output-stage inputs are held low, so GP = GN = VSWH,
+whatever the latch on VDDL shows while VDDL is off or coming up, and no PMOS on VSWH has its
+gate at VDDD, which would leak when VDDA is above VDDD.
 Series PMOS 1.2u each match the 0.6u inverter they replace; the GN side now sees one
 gate more than the GP side, the mirror of the old skew.} 600 -860 0 0 0.2 0.2 {}
