@@ -13,5 +13,9 @@ Rt7 t7 0 1k
 Rtsel tsel 0 1k
 Ronehot onehot 0 1k
 
-Xdut vdda vddd 0 iref clk d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 tsel onehot outp outn pd clkg converter
+Rbusyl busyl 0 1k
+Rrst rst_n vddd 1k
+
+Xdut vdda vddd 0 iref clk d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 tsel onehot outp outn pd clkg
++ rst_n seqrst_n busyl busy vddl converter
 Rpd pd 0 1k

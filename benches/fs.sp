@@ -27,8 +27,10 @@ Rd7 code_drive code7 1k
 * tester holds OUTP 0.13 V below VDDA, then 50 mV either side
 Vhold outp vdda -0.13
 
-Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn pd core
+* VDDL straight from VDDD and HOLD low: the header and HOLD belong to the converter
+Xdut vdda vddd vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn pd hold core
 Rpd pd 0 1k
+Rhold hold 0 1k
 
 .control
 set appendwrite

@@ -24,8 +24,10 @@ Rd5 code_drive code5 1k
 Rd6 code_drive code6 1k
 Rd7 code_drive code7 1k
 
-Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn pd core
+* VDDL straight from VDDD and HOLD low: the header and HOLD belong to the converter
+Xdut vdda vddd vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn pd hold core
 Rpd pd 0 1k
+Rhold hold 0 1k
 
 .control
 set wr_vecnames

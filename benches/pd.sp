@@ -1,4 +1,4 @@
-* taffeta pd: power-down current with the clock running, and wake-up at 0xFF
+* taffeta pd: supply current in power-down with the clock running
 .include $ROOT/spice/analog.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/converter.spice
@@ -9,7 +9,7 @@
 
 * power-down, reset and TEST from the tester through 1 kOhm
 Rpd pd_drive pd 1k
-Rrst rst_drive rst_n 1k
+Rrst rst_n vddd 1k
 Rtest test 0 1k
 Xdut vdda vddd 0 iref clk rst_n test d0 d1 d2 d3 d4 d5 d6 d7 outp outn busy pd taffeta
 Cbusy busy 0 10f
@@ -19,8 +19,8 @@ Cbusy busy 0 10f
 .option noopiter
 
 .control
-save v(outp) v(outn) v(clk) v(pd) vdda#branch vddd#branch v(xdut.xconverter.xcore.xanalog.vbn) v(xdut.xconverter.xcore.xanalog.vbc) v(xdut.xconverter.xcore.vswh)
-tran 10n $&pd_stop 0 500n
+save v(outp) v(outn) v(clk) v(pd) v(busy) vdda#branch vddd#branch v(xdut.vddl) v(xdut.xconverter.hold)
+tran 10n $&pd_stop 0 200n
 set wr_vecnames
 set wr_singlescale
 wrdata pd.txt all

@@ -36,8 +36,10 @@ Rd18 d18_drive d18 1k
 
 * analog first, in the same order as in core, so both draw the same mismatch
 Xdut vdda 0 iref vswh outp outn gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 vddd pd analog
-Xdrivers vddd 0 vswh clkl d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 pd drivers
+* the latches on VDDD and HOLD low: the header and HOLD belong to the converter
+Xdrivers vddd vddd 0 vswh clkl d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 hold drivers
 Rpd pd 0 1k
+Rhold hold 0 1k
 
 * The decoder only turns the code into element inputs, so the bench drives the latch-drivers
 * directly and the codes bench runs the decoder at speed. A DC sweep through the latch-drivers fell

@@ -28,8 +28,10 @@ Rd7 code_drive code7 1k
 Vhold outp vdda 0
 Cloadn outn 0 2p
 
-Xdut vdda vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn pd core
+* VDDL straight from VDDD and HOLD low: the header and HOLD belong to the converter
+Xdut vdda vddd vddd 0 iref clkl code0 code1 code2 code3 code4 code5 code6 code7 oh outp outn pd hold core
 Rpd pd 0 1k
+Rhold hold 0 1k
 
 .control
 save vhold#branch

@@ -83,23 +83,35 @@ REF_STEP_AT = 5e-6
 REF_END = 45e-6
 REF_BAND = 0.01      # settling band, a fraction of the step
 
-# pd bench: 0xFF is loaded at 1 MHz and PD rises with CLK still running. D moves to 0x00 in
-# power-down, which the gated register must not take. The power-down current is averaged over whole
-# clock periods once the element lines have crept up to VSWH. CLK then stops low and PD falls: the
-# output must come back to its level before power-down.
+# pd bench: the run starts from the operating point with PD high, so VDDL has already collapsed to
+# where the header's off current meets the logic's leakage. CLK runs at 1 MHz with D at 0xFF, and
+# the supplies are averaged over the last two whole periods (falling edge to falling edge).
 PD_CODE = 0xFF
-PD_RESET = 0.2e-6
-PD_BEFORE = (1.6e-6, 1.95e-6)     # between the clock's edges, before power-down
-PD_DOWN = 2.2e-6
-PD_FIRMWARE = 2.7e-6
-PD_AVERAGE = (7e-6, 10e-6)
-PD_CLOCK_STOP = 10e-6             # the last falling edge
-PD_UP = 10.5e-6
-PD_END = PD_UP + 110e-6
-PD_TAIL = 5e-6                    # end of the run averaged as the code after wake-up
-# time step near each edge of CLK and PD, held by breakpoints as in the power bench
-PD_EDGE_STEP = 10e-9
-PD_EDGE_SPAN = (-100e-9, 200e-9)
+PD_PERIODS = 3
+PD_AVERAGE = ((PD_PERIODS - 2) * CODE_PERIOD, PD_PERIODS * CODE_PERIOD)
+PD_END = PD_AVERAGE[1] + 50e-9
+
+# wake bench: from the operating point with PD high and D at 0xFF throughout, PD falls at WAKE_UP.
+# CLK gives three rising edges and stops low: the register takes D on the first and HOLD clears on
+# the second. The output is judged against its level at the end of the run.
+WAKE_UP = 1e-6
+WAKE_RISES = [WAKE_UP + CODE_PERIOD / 2 + index * CODE_PERIOD for index in range(3)]
+# The run goes on past the wake row's 100 us, so a slower wake-up shows as an unsettled end.
+WAKE_END = WAKE_UP + 110e-6
+WAKE_TAIL = 1e-6                # averaged as the settled level
+WAKE_DRIFT = 5e-6               # the level this much earlier must already agree with it
+# VDDL's rise and VDDD's inrush last a few ns after PD falls; the step is held fine there
+WAKE_SUPPLY_SPAN = 40e-9
+WAKE_SUPPLY_STEP = 0.2e-9
+# VDDL counts as up at this fraction of VDDD
+VDDL_UP = 0.9
+WAKE_CORE = "xdut.xconverter.xcore"
+
+
+def wake_saves():
+    gates = [f"v({WAKE_CORE}.{side}{index})" for side in ("gp", "gn") for index in range(len(ELEMENTS))]
+    return (".save v(outp) v(outn) v(clk) v(pd) vddd#branch v(vddd) v(xdut.vddl) v(xdut.xconverter.hold) "
+            f"v({WAKE_CORE}.vswh)\n.save {' '.join(gates)}\n")
 
 
 WALK_CORE = "xdut.xconverter.xcore"
@@ -268,10 +280,41 @@ def code_sources(codes, times):
     return text
 
 
-def clock_source(period):
-    """CLK (node clk_drive) low for the first half period, rising at period/2 + n period."""
-    return (f"VCLK clk_drive 0 PULSE(0 {{vddd}} {period / 2 - EDGE / 2:.6g} {EDGE} {EDGE} "
+def clock_source(period, node="clk_drive"):
+    """CLK low for the first half period, rising at period/2 + n period."""
+    return (f"VCLK {node} 0 PULSE(0 {{vddd}} {period / 2 - EDGE / 2:.6g} {EDGE} {EDGE} "
             f"{period / 2 - EDGE:.6g} {period:.6g})\n")
+
+
+# The clocked converter benches start from an operating point with PD low, where HOLD's two flops
+# have no defined state. Two short CLK pulses ahead of the first code period clear HOLD, so every
+# bench starts awake with the first code in the register and latches.
+PREROLL = (0.1e-6, 0.2e-6)
+PREROLL_WIDTH = 50e-9
+
+
+def preroll_edges():
+    return [edge + offset for edge in PREROLL for offset in (0.0, PREROLL_WIDTH)]
+
+
+def converter_clock():
+    """CLK at 1 MS/s on node clk_drive, after the two pulses that clear HOLD."""
+    points = [(0.0, 0)]
+    for rise in PREROLL:
+        fall = rise + PREROLL_WIDTH
+        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, "{vddd}"), (fall - EDGE / 2, "{vddd}"), (fall + EDGE / 2, 0)]
+    pairs = " ".join(f"{time:.6g} {value}" for time, value in points)
+    return clock_source(CODE_PERIOD, "clk_pulse") + f"VPREROLL clk_drive clk_pulse PWL({pairs})\n"
+
+
+def clock_edges(stop):
+    """Start of every CLK edge of converter_clock() before `stop`."""
+    edges = [edge - EDGE / 2 for edge in preroll_edges()]
+    edge = CODE_PERIOD / 2 - EDGE / 2
+    while edge < stop:
+        edges.append(edge)
+        edge += CODE_PERIOD / 2
+    return edges
 
 
 def ramp_order():
@@ -311,7 +354,7 @@ def ramp_stop():
 
 def codes_stimulus():
     times = [index * CODE_PERIOD for index in range(len(CODES))]
-    return (code_sources(CODES, times) + clock_source(CODE_PERIOD) + edge_breaks(codes_stop() + 50e-9)
+    return (code_sources(CODES, times) + converter_clock() + edge_breaks(clock_edges(codes_stop() + 50e-9))
             + f".csparam codes_stop = {codes_stop() + 50e-9:.6g}\n")
 
 
@@ -322,8 +365,8 @@ def codes_stop():
 def step_stimulus():
     codes = [code for _, code in STEP_EVENTS]
     times = [time for time, _ in STEP_EVENTS]
-    return (code_sources(codes, times) + clock_source(CODE_PERIOD) + settle_breaks([STEP_AT + CODE_PERIOD])
-            + edge_breaks(STEP_END) + f".csparam step_stop = {STEP_END:.6g}\n")
+    return (code_sources(codes, times) + converter_clock() + settle_breaks([STEP_AT + CODE_PERIOD])
+            + edge_breaks(clock_edges(STEP_END)) + f".csparam step_stop = {STEP_END:.6g}\n")
 
 
 def unit_drains(array):
@@ -348,9 +391,9 @@ def power_stimulus(array):
     times = [index * CODE_PERIOD for index in range(len(POWER_CODES))]
     lines = [f"v({POWER_ANALOG}.line_{element.lower()})" for element in ELEMENTS]
     drains = [f"v({POWER_ANALOG}.xarray.{net})" for nets in unit_drains(array).values() for net in nets]
-    return (code_sources(POWER_CODES, times) + clock_source(CODE_PERIOD) + edge_breaks(POWER_END)
+    return (code_sources(POWER_CODES, times) + converter_clock() + edge_breaks(clock_edges(POWER_END))
             + f".csparam power_stop = {POWER_END:.6g}\n"
-            + ".save vdda#branch vddd#branch viref#branch\n"
+            + ".save vdda#branch vddd#branch viref#branch v(vddd) v(xdut.vddl)\n"
             + ".save " + " ".join(lines) + "\n"
             + "".join(f".save {' '.join(drains[index:index + 16])}\n" for index in range(0, len(drains), 16)))
 
@@ -381,21 +424,24 @@ def clock_until(period, stop):
 
 
 def pd_stimulus():
-    down = pwl("VPD", "pd_drive", [(0, 0), (PD_DOWN - EDGE / 2, 0), (PD_DOWN + EDGE / 2, "{vddd}"),
-                                   (PD_UP - EDGE / 2, "{vddd}"), (PD_UP + EDGE / 2, 0)])
-    reset = pwl("VRST", "rst_drive", [(0, 0), (PD_RESET, 0), (PD_RESET + EDGE, "{vddd}")])
-    # Near every edge the step is held to the power bench's limit by breakpoints, as a longer one
-    # around a clock edge has stopped whole-circuit runs on the model's NaN; between edges and
-    # through the wake-up the deck's longer limit holds.
-    edges = [CODE_PERIOD / 2 + index * CODE_PERIOD / 2 for index in range(int(2 * PD_CLOCK_STOP / CODE_PERIOD))]
-    edges += [PD_RESET, PD_DOWN, PD_FIRMWARE, PD_UP]
-    times = sorted({round((edge + PD_EDGE_SPAN[0]) / PD_EDGE_STEP) + step for edge in edges
-                    for step in range(int((PD_EDGE_SPAN[1] - PD_EDGE_SPAN[0]) / PD_EDGE_STEP) + 1)})
-    breaks = [(0, 0)] + [(step * PD_EDGE_STEP, 0) for step in times if step > 0]
-    return (code_sources([PD_CODE, 0x00], [0, PD_FIRMWARE]) + clock_until(CODE_PERIOD, PD_CLOCK_STOP)
-            + down + reset + pwl("VBREAK", "breaks", breaks) + "RBREAK breaks 0 1k\n"
-            + edge_breaks(PD_CLOCK_STOP)
+    clock = clock_until(CODE_PERIOD, PD_END)
+    edges = [CODE_PERIOD / 2 * index - EDGE / 2 for index in range(1, 2 * PD_PERIODS + 1)]
+    return (code_sources([PD_CODE], [0]) + clock + pwl("VPD", "pd_drive", [(0, "{vddd}")]) + edge_breaks(edges)
             + f".csparam pd_stop = {PD_END:.6g}\n")
+
+
+def wake_stimulus():
+    points = [(0.0, 0)]
+    for rise in WAKE_RISES:
+        fall = rise + CODE_PERIOD / 2
+        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, "{vddd}"), (fall - EDGE / 2, "{vddd}"), (fall + EDGE / 2, 0)]
+    down = pwl("VPD", "pd_drive", [(0, "{vddd}"), (WAKE_UP - EDGE / 2, "{vddd}"), (WAKE_UP + EDGE / 2, 0)])
+    edges = [rise + offset - EDGE / 2 for rise in WAKE_RISES for offset in (0.0, CODE_PERIOD / 2)]
+    supply = [(WAKE_UP - EDGE + index * WAKE_SUPPLY_STEP, 0)
+              for index in range(round(WAKE_SUPPLY_SPAN / WAKE_SUPPLY_STEP) + 1)]
+    return (code_sources([PD_CODE], [0]) + pwl("VCLK", "clk_drive", points) + down + edge_breaks(edges)
+            + "* time-step limit while VDDL comes up\n" + pwl("VBREAK", "breaks", [(0, 0)] + supply)
+            + "RBREAK breaks 0 1k\n" + f".csparam wake_stop = {WAKE_END:.6g}\n" + wake_saves())
 
 
 def walk_stimulus():
@@ -432,14 +478,13 @@ def settle_breaks(releases, spacing=BREAK_SPACING):
             + pwl("VBREAK", "breaks", points) + "RBREAK breaks 0 1k\n")
 
 
-def edge_breaks(stop, spacing=EDGE_SPACING):
-    """A PWL source whose corners hold the time step below `spacing` across every CLK edge, from
-    1 ns before the edge starts to 3 ns after."""
+def edge_breaks(edges, spacing=EDGE_SPACING):
+    """A PWL source whose corners hold the time step below `spacing` across every edge, from 1 ns
+    before each edge starts to 3 ns after."""
     points = [(0, 0)]
-    edge = CODE_PERIOD / 2 - EDGE / 2
-    while edge < stop:
+    for edge in sorted(edges):
         points += [(edge - 1e-9 + index * spacing, 0) for index in range(round(4e-9 / spacing) + 1)]
-        edge += CODE_PERIOD / 2
+    points = sorted(set(point for point in points if point[0] >= 0))
     return ("* time-step limit across the clock edges, on a node of its own\n"
             + pwl("VEDGE", "edges", points) + "REDGE edges 0 1k\n")
 
@@ -447,12 +492,12 @@ def edge_breaks(stop, spacing=EDGE_SPACING):
 def fsstep_stimulus():
     codes = [code for _, code in FS_EVENTS]
     times = [time for time, _ in FS_EVENTS]
-    return (code_sources(codes, times) + clock_source(CODE_PERIOD) + settle_breaks(fs_releases())
-            + edge_breaks(FS_END) + f".csparam fsstep_stop = {FS_END:.6g}\n")
+    return (code_sources(codes, times) + converter_clock() + settle_breaks(fs_releases())
+            + edge_breaks(clock_edges(FS_END)) + f".csparam fsstep_stop = {FS_END:.6g}\n")
 
 
 STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "walk": walk_stimulus,
-           "refstep": refstep_stimulus, "pd": pd_stimulus, "fsstep": fsstep_stimulus}
+           "refstep": refstep_stimulus, "pd": pd_stimulus, "wake": wake_stimulus, "fsstep": fsstep_stimulus}
 
 
 def write_stimuli(folder, array):

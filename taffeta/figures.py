@@ -12,7 +12,7 @@ import numpy as np
 
 from taffeta.benches import (
     AVERAGE, BAND, CODES, CODE_PERIOD, EXIT_ALLOWANCE, EXIT_CLOCKS, EXIT_CODE, EXIT_STEP, HOLD_AT, LSB_VOLTS,
-    PD_AVERAGE, PD_BEFORE, PD_END, PD_TAIL, PD_UP, POWER_ANALOG,
+    PD_AVERAGE, PD_END, POWER_ANALOG, VDDL_UP, WAKE_CORE, WAKE_DRIFT, WAKE_END, WAKE_TAIL,
     POWER_AVERAGE_FROM, RACE_AT, RAMP_EDGE, RAMP_HOLD, RAMP_READ, REF_BAND, REF_END, REF_STEP,
     REF_STEP_AT, SETTLE_WINDOW, STEP_AT, THERMAL_VOLTS_PER_KELVIN, WALK_CLOCK, WALK_CORE,
     WALK_HOLD, WALK_STEPS, WALK_TEST, ramp_order, sense_current,
@@ -123,9 +123,10 @@ def fs_figures(folder):
 
 
 def power_figures(folder, array_netlist=None):
-    """Supply current averaged over whole code periods (VDDA, VDDD and IREF), and the element lines'
-    lowest margin above what the cascodes need over the toggling. The unit drains come from the
-    netlist that was simulated (the run's cells.spice) unless another is given."""
+    """Supply current averaged over whole code periods (VDDA, VDDD and IREF), the element lines'
+    lowest margin above what the cascodes need and VDDL's largest drop below VDDD over the toggling.
+    The unit drains come from the netlist that was simulated (the run's cells.spice) unless another
+    is given."""
     array_netlist = array_netlist or folder / "cells.spice"
     vectors = read_named(folder / "power.txt")
     time = vectors["scale"]
@@ -150,8 +151,9 @@ def power_figures(folder, array_netlist=None):
         for net in nets:
             headroom = line - pick(vectors, f"{POWER_ANALOG}.xarray.{net}")
             margins.append(float(headroom[toggling].min()) - need)
+    droop = pick(vectors, "vddd") - pick(vectors, "xdut.vddl")
     return {"idd_ua": sum(parts) * 1e6, "idda_ua": parts[0] * 1e6, "iddd_ua": parts[1] * 1e6,
-            "line_margin_mv": min(margins) * 1e3}
+            "line_margin_mv": min(margins) * 1e3, "vddl_droop_mv": float(droop[toggling].max()) * 1e3}
 
 
 def refstep_figures(folder):
@@ -170,28 +172,57 @@ def refstep_figures(folder):
 
 
 def pd_figures(folder):
-    """Supply current in power-down with the clock running, and the wake-up at 0xFF: time to come
-    back within 0.5 LSB of the output before power-down, the peak beyond it, and the code's return."""
+    """Supply current in power-down with the clock running, over whole clock periods."""
     vectors = read_named(folder / "pd.txt")
     time = vectors["scale"]
     if time[-1] < PD_END * (1 - 1e-6):
-        raise MeasureError(f"the pd run ends at {time[-1] * 1e6:.4g} us, before the wake-up window's end")
-    vout = pick(vectors, "outn") - pick(vectors, "outp")
+        raise MeasureError(f"the pd run ends at {time[-1] * 1e6:.4g} us, before its averaging window's end")
     analog = window_mean(time, -pick(vectors, "vdda#branch"), *PD_AVERAGE)
     idd = analog + window_mean(time, -pick(vectors, "vddd#branch"), *PD_AVERAGE)
     if idd <= 0 or analog <= 0:
         raise MeasureError(f"in power-down VDDA takes {analog * 1e9:.4g} nA and both supplies {idd * 1e9:.4g} nA: "
                            "a supply is fed backwards")
-    before = window_mean(time, vout, *PD_BEFORE)
-    if before < 100 * LSB_VOLTS:
-        raise MeasureError(f"the output before power-down is {before * 1e3:.4g} mV, not near full scale")
-    after = window_mean(time, vout, time[-1] - PD_TAIL, time[-1])
-    waking = time >= PD_UP
-    outside = np.nonzero(np.abs(vout[waking] - before) > BAND)[0]
-    wake = float(time[waking][outside[-1]] - PD_UP) if outside.size else 0.0
-    overshoot = max(0.0, float(vout[waking].max()) - before)
-    return {"idd_ua": idd * 1e6, "idda_ua": analog * 1e6, "wake_us": wake * 1e6, "overshoot_lsb": overshoot / LSB_VOLTS,
-            "return_lsb": abs(after - before) / LSB_VOLTS, "before_mv": before * 1e3}
+    clock = pick(vectors, "clk")
+    if clock.max() - clock.min() < 0.5 * float(np.max(pick(vectors, "pd"))):
+        raise MeasureError("CLK does not run in the pd run")
+    return {"idd_ua": idd * 1e6, "idda_ua": analog * 1e6,
+            "vddl_mv": window_mean(time, pick(vectors, "xdut.vddl"), *PD_AVERAGE) * 1e3}
+
+
+def wake_figures(folder):
+    """Wake-up at 0xFF: VDDL's rise and VDDD's inrush after PD falls, the output until HOLD clears,
+    then the time until the output stays within 0.5 LSB of its settled level, and the peak beyond it."""
+    vectors = read_named(folder / "wake.txt")
+    time = vectors["scale"]
+    if time[-1] < WAKE_END * (1 - 1e-6):
+        raise MeasureError(f"the wake run ends at {time[-1] * 1e6:.4g} us, before its end at {WAKE_END * 1e6:.4g} us")
+    vout = pick(vectors, "outn") - pick(vectors, "outp")
+    vddd = pick(vectors, "vddd")
+    pd = crossing(time, pick(vectors, "pd"), float(vddd[0]) / 2, 0.0, rising=False)
+    vddl = pick(vectors, "xdut.vddl")
+    up = crossing(time, vddl - VDDL_UP * vddd, 0.0, pd, rising=True)
+    inrush = -pick(vectors, "vddd#branch")[(time >= pd) & (time <= up + 100e-9)]
+    released = crossing(time, pick(vectors, "xdut.xconverter.hold"), float(vddd[0]) / 2, pd, rising=False)
+    held = (time >= pd) & (time <= released)
+    vswh = pick(vectors, f"{WAKE_CORE}.vswh")[held]
+    gates = [pick(vectors, f"{WAKE_CORE}.{side}{index}")[held] for side in ("gp", "gn") for index in range(len(ELEMENTS))]
+    gate_drop = max(float(np.max(vswh - gate)) for gate in gates)
+
+    settled = window_mean(time, vout, WAKE_END - WAKE_TAIL, WAKE_END)
+    earlier = window_mean(time, vout, WAKE_END - WAKE_DRIFT - WAKE_TAIL, WAKE_END - WAKE_DRIFT)
+    if settled < 100 * LSB_VOLTS:
+        raise MeasureError(f"the output at the end of the wake run is {settled * 1e3:.4g} mV, not near full scale")
+    if abs(settled - earlier) > BAND / 4:
+        raise MeasureError(f"the output still moves {abs(settled - earlier) * 1e3:.3g} mV in the last "
+                           f"{WAKE_DRIFT * 1e6:g} us of the wake run, so it has no settled level")
+    waking = time >= pd
+    outside = np.nonzero(np.abs(vout[waking] - settled) > BAND)[0]
+    wake = float(time[waking][outside[-1]] - pd) if outside.size else 0.0
+    return {"wake_us": wake * 1e6, "overshoot_lsb": max(0.0, float(vout[waking].max()) - settled) / LSB_VOLTS,
+            "vddl_rise_ns": (up - pd) * 1e9, "inrush_ma": float(inrush.max()) * 1e3,
+            "hold_zero_mv": float(np.abs(vout[held]).max()) * 1e3, "hold_gates_mv": gate_drop * 1e3,
+            "hold_release_us": (released - pd) * 1e6,
+            "settled_mv": settled * 1e3}
 
 
 def walk_states(time, sequencer, vddd):
@@ -317,7 +348,7 @@ def fsstep_figures(folder):
 
 POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs": fs_figures,
         "power": power_figures, "walk": lambda folder: {**walk_figures(folder), **walkexit_figures(folder)},
-        "refstep": refstep_figures, "pd": pd_figures, "fsstep": fsstep_figures}
+        "refstep": refstep_figures, "pd": pd_figures, "wake": wake_figures, "fsstep": fsstep_figures}
 
 
 def print_figures(values):

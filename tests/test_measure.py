@@ -317,7 +317,8 @@ def array_netlist():
 def power_table(worst_element, worst_volts, celsius=27.0):
     time = np.linspace(0, benches.POWER_END, 8051)
     table = {"time": time, "vdda#branch": np.full_like(time, -13e-6), "vddd#branch": np.full_like(time, -1e-6),
-             "viref#branch": np.full_like(time, -1.6e-6), "celsius": np.full_like(time, celsius)}
+             "viref#branch": np.full_like(time, -1.6e-6), "celsius": np.full_like(time, celsius),
+             "vddd": np.full_like(time, 1.2), "xdut.vddl": np.full_like(time, 1.199)}
     for index, element in enumerate(ELEMENTS):
         line = np.full_like(time, 0.45)
         if element == worst_element:
@@ -338,6 +339,29 @@ def test_power_figures(tmp_path, first, second):
     assert values["iddd_ua"] == pytest.approx(1.0)
     thermal = 4 * 1.380649e-23 * 300.15 / 1.602176634e-19
     assert values["line_margin_mv"] == pytest.approx((0.2 - thermal) * 1e3, abs=0.01)
+    assert values["vddl_droop_mv"] == pytest.approx(1, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-6, 4.5e-6), (4.5e-6, 1.5e-6)])
+def test_vddl_droop_is_the_deepest_dip(tmp_path, first, second):
+    (tmp_path / "array.spice").write_text(array_netlist())
+    table = power_table("B1", 0.2)
+    time = table["time"]
+    table["xdut.vddl"][np.abs(time - first) < 5e-9] = 1.2 - 0.04
+    table["xdut.vddl"][np.abs(time - second) < 5e-9] = 1.2 - 0.025
+    # the pulses that clear HOLD come before the toggling and do not count
+    table["xdut.vddl"][np.abs(time - 0.1e-6) < 5e-9] = 1.0
+    write_named(tmp_path / "power.txt", table)
+    assert figures.power_figures(tmp_path, tmp_path / "array.spice")["vddl_droop_mv"] == pytest.approx(40, rel=1e-6)
+
+
+def test_power_figures_refuse_a_missing_vddl(tmp_path):
+    (tmp_path / "array.spice").write_text(array_netlist())
+    table = power_table("B1", 0.2)
+    del table["xdut.vddl"]
+    write_named(tmp_path / "power.txt", table)
+    with pytest.raises(MeasureError, match="vddl"):
+        figures.power_figures(tmp_path, tmp_path / "array.spice")
 
 
 def test_power_figures_refuse_a_missing_unit_drain(tmp_path):
@@ -514,8 +538,9 @@ def test_walk_exit_refuses_a_missing_test_input(tmp_path):
 def test_stimuli_are_written(tmp_path):
     benches.write_stimuli(tmp_path, array_netlist())
     text = (tmp_path / "codes.spice").read_text()
-    assert text.count("PWL(") == 9 and "VCLK" in text and "VEDGE" in text
+    assert text.count("PWL(") == 10 and "VCLK" in text and "VEDGE" in text and "VPREROLL" in text
     assert "VTEST" in (tmp_path / "walk.spice").read_text()
+    assert "wake_stop" in (tmp_path / "wake.spice").read_text() and "pd_stop" in (tmp_path / "pd.spice").read_text()
     power = (tmp_path / "power.spice").read_text()
     assert power.count(f"{benches.POWER_ANALOG}.xarray.tail_") == 19 and "line_u15)" in power
 
