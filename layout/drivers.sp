@@ -1,16 +1,17 @@
 * taffeta driver row: where a driver's two switch gates cross below VSWH when its D toggles with the
 * latch transparent (CLKL low), every output loaded by its switch pair
 Vddd vddd 0 {vdd}
+Vddl vddl 0 {vdd}
 Vdda vdda 0 {vdd}
 Vvswh vswh 0 {vdd - 0.25}
 Vclkl clkl 0 0
-Vpd pd 0 0
+Vhold hold 0 0
 
 * B0, whose switches have the largest gates (0.3 x 10 um), toggles; the other inputs stay low
 Vd0 d0 0 pulse(0 {vdd} 5n 100p 100p 20n 100n)
-Xdrivers vddd 0 vswh clkl d0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+Xdrivers vddd vddl 0 vswh clkl d0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18
-+ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 pd drivers
++ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 hold drivers
 
 * the switch row, its outputs held at the mid-scale level and each element line drawing its
 * element's current, with a soft limit near 0 V in case both switches of a pair open

@@ -5,13 +5,15 @@
 # The cell is 6.0 um wide, the switch row's pitch, and runs from the D pin at its bottom edge to
 # the GP and GN pins at its top edge, which faces the switch row. From the bottom up:
 #   VSS rail, latch NMOS, latch PMOS       (clock inverter, pass gate, latch inverter, keeper)
+#   VDDL rail in the VDDL n-well
 #   VDDD rail in the VDDD n-well
-#   NOR PMOS, NOR NMOS                     (the power-down NORs that make drvp and drvn)
+#   NOR PMOS, NOR NMOS                     (the hold NORs that make drvp and drvn)
 #   VSS rail
 #   output NMOS, output PMOS, VSWH rail    (the cross-coupled stage, in its own n-well at VSWH)
-# The two n-wells are 5.6 um apart (NW.b1 asks 1.8 um). Each NMOS row is next to a VSS rail whose
-# substrate ties run the row's length. The supplies run on metal 1 and CLKL and PD on metal 3
-# along the row; metal 2 carries the cell's vertical nets and its pins.
+# Each supply has its own n-well. The VDDL and VDDD wells are 1.8 um apart (NW.b1), the VDDD and
+# VSWH wells 5.6 um. Each NMOS row is next to a VSS rail whose substrate ties run the row's
+# length. The supplies run on metal 1 and CLKL and HOLD on metal 3 along the row; metal 2
+# carries the cell's vertical nets and its pins.
 #
 # Gates run in y, so a device's width is its diffusion's height. Diffusion terminals are on a
 # 0.51 um pitch (gate, 0.11, contact, 0.11, gate); metal 1 tracks between each row pair's PMOS and
@@ -26,7 +28,7 @@ source $here/common.tcl
 
 set elements {B0 B1 B2 B3 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15}
 set cell_width 6.0
-set cell_height 17.5
+set cell_height 20.5
 set gate_length 0.13
 set endcap 0.18
 
@@ -89,9 +91,10 @@ proc rail {tie contact y1 y2} {
 
 # rails (y ranges) and rows
 set vss_a {0.4 1.0}
-set vddd_rail {5.9 6.5}
-set vss_b {11.3 11.9}
-set vswh_rail {16.1 16.7}
+set vddl_rail {5.9 6.5}
+set vddd_rail {8.9 9.5}
+set vss_b {14.3 14.9}
+set vswh_rail {19.1 19.7}
 
 # latch: NMOS tops at 1.9, PMOS bottoms at 4.7, contacts next to the gap
 set ln_top 1.9
@@ -101,33 +104,33 @@ set lp_contact 4.85
 # gap tracks, from the NMOS up: latb, lat, clkb (low), CLKL, clkb (high)
 set tl {2.3 2.8 3.3 3.8 4.3}
 
-# NOR: PMOS 6.95 to 8.15 above the VDDD rail, NMOS 10.45 to 10.75
-set np_bottom 6.95
-set np_top 8.15
-set nn_bottom 10.45
-set nn_top 10.75
-set np_contact 8.0
-set nn_contact 10.6
-# gap tracks, from the PMOS up: PD, lat, latb, drvp and drvn
-set tn {8.55 9.05 9.55 10.05}
+# NOR: PMOS 9.95 to 11.15 above the VDDD rail, NMOS 13.45 to 13.75
+set np_bottom 9.95
+set np_top 11.15
+set nn_bottom 13.45
+set nn_top 13.75
+set np_contact 11.0
+set nn_contact 13.6
+# gap tracks, from the PMOS up: HOLD, lat, latb, drvp and drvn
+set tn {11.55 12.05 12.55 13.05}
 
-# output stage: NMOS 12.4 to 12.7, PMOS from 14.5
-set on_bottom 12.4
-set on_top 12.7
-set op_bottom 14.5
-set on_contact 12.55
-set op_contact 14.65
+# output stage: NMOS 15.4 to 15.7, PMOS from 17.5
+set on_bottom 15.4
+set on_top 15.7
+set op_bottom 17.5
+set on_contact 15.55
+set op_contact 17.65
 # gap tracks, from the NMOS up: drvp and drvn, GP, GN
-set to {13.1 13.6 14.1}
+set to {16.1 16.6 17.1}
 
 # x of the latch's terminals and gates
-# group A, the two inverters on one supply terminal: latb (lat) VDDD (CLKL) clkb
+# group A, the two inverters on one supply terminal: latb (lat) VDDL (CLKL) clkb
 set a0 -2.4
 set a1 -1.89
 set a2 -1.38
 set ag1 -2.145
 set ag2 -1.635
-# group B, keeper and pass gate: VDDD (latb) keep (clkb | CLKL) lat (CLKL | clkb) D
+# group B, keeper and pass gate: VDDL (latb) keep (clkb | CLKL) lat (CLKL | clkb) D
 # the 0.15 um keeper strip widens to 0.3 um at the contacted ends, 0.085 um from the gates
 set b0 -0.7
 set bg1 -0.4
@@ -147,14 +150,20 @@ set o {-0.765 -0.255 0.255 0.765}
 cellname rename (UNNAMED) latchdrv
 load latchdrv
 
+# n-wells (y ranges): latch PMOS on VDDL, NOR PMOS on VDDD, output PMOS on VSWH
+set wells [list \
+    [expr {$lp_bottom - 0.35}] [expr {[lindex $vddl_rail 1] + 0.3}] \
+    [expr {[lindex $vddd_rail 0] - 0.3}] [expr {$np_top + 0.35}] \
+    [expr {$op_bottom - 0.4}] [expr {[lindex $vswh_rail 1] + 0.3}]]
+
 # supplies
 rail psd psc {*}$vss_a
+rail nsd nsc {*}$vddl_rail
 rail nsd nsc {*}$vddd_rail
 rail psd psc {*}$vss_b
 rail nsd nsc {*}$vswh_rail
 set half [expr {$cell_width / 2}]
-rect nwell -$half [expr {$lp_bottom - 0.35}] $half [expr {$np_top + 0.35}]
-rect nwell -$half [expr {$op_bottom - 0.4}] $half [expr {[lindex $vswh_rail 1] + 0.3}]
+foreach {a b} $wells { rect nwell -$half $a $half $b }
 
 # ---- latch ----
 # diffusions
@@ -189,10 +198,10 @@ foreach x [list $a0 $a1 $a2 $b0 $b2 $b3] {
     dcontact ndc $x $ln_contact
     dcontact pdc $x $lp_contact
 }
-# supplies: VSS down, VDDD up
+# supplies: VSS down, VDDL up
 foreach x [list $a1 $b0] {
     vwire m1 $x [lindex $vss_a 1] $ln_contact
-    vwire m1 $x $lp_contact [lindex $vddd_rail 0]
+    vwire m1 $x $lp_contact [lindex $vddl_rail 0]
 }
 
 # nets that join the PMOS and NMOS terminals on metal 2: latb (a0), clkb (a2), lat (b2), D (b3)
@@ -235,21 +244,22 @@ v12 $b0 $tl_clkl
 # ---- NOR gates ----
 lassign $n n0 n1 n2 n3 n4
 lassign $h h1 h2 h3 h4
-lassign $tn tn_pd tn_lat tn_latb tn_drv
+lassign $tn tn_hold tn_lat tn_latb tn_drv
 rect pdiff [expr {$n0 - 0.15}] $np_bottom [expr {$n4 + 0.15}] $np_top
 rect ndiff [expr {$n0 - 0.15}] $nn_bottom [expr {$n4 + 0.15}] $nn_top
 foreach x $h { gate $x [expr {$np_bottom - $endcap}] [expr {$nn_top + $endcap}] }
-# PMOS: drvp (lat) ngp (PD) VDDD (PD) nhp (latb) drvn; NMOS: VSS (lat) drvp (PD) VSS (PD) drvn (latb) VSS
+# PMOS: drvp (lat) ngp (HOLD) VDDD (HOLD) nhp (latb) drvn
+# NMOS: VSS (lat) drvp (HOLD) VSS (HOLD) drvn (latb) VSS
 foreach x [list $n0 $n2 $n4] { dcontact pdc $x $np_contact }
 foreach x $n { dcontact ndc $x $nn_contact }
 vwire m1 $n2 [lindex $vddd_rail 1] $np_contact
 foreach x [list $n0 $n2 $n4] { vwire m1 $x $nn_contact [lindex $vss_b 0] }
 
-# PD on both middle gates, to the PD rail on metal 3
-gcontact $h2 $tn_pd
-gcontact $h3 $tn_pd
-hwire m1 $n1 $h3 $tn_pd
-v12 $n1 $tn_pd
+# HOLD on both middle gates, to the HOLD rail on metal 3
+gcontact $h2 $tn_hold
+gcontact $h3 $tn_hold
+hwire m1 $n1 $h3 $tn_hold
+v12 $n1 $tn_hold
 # lat and latb from the latch
 v1 $b2 $tn_lat
 hwire m1 $h1 $b2 $tn_lat
@@ -325,18 +335,15 @@ foreach element $elements {
     incr k
 }
 
-# the rails are continuous from cell to cell; CLKL and PD on metal 3 along the row
+# the rails are continuous from cell to cell; CLKL and HOLD on metal 3 along the row
 set left [expr {$switch_x(B0) - $half}]
 set right [expr {$switch_x(U15) + $half}]
 # the n-wells run on past the row's ends, so that they enclose the end ties (NW.e)
-foreach {a b} [list [expr {$lp_bottom - 0.35}] [expr {$np_top + 0.35}] \
-                   [expr {$op_bottom - 0.4}] [expr {[lindex $vswh_rail 1] + 0.3}]] {
-    rect nwell [expr {$left - 0.3}] $a [expr {$right + 0.3}] $b
-}
+foreach {a b} $wells { rect nwell [expr {$left - 0.3}] $a [expr {$right + 0.3}] $b }
 rect m3 $left [expr {$tl_clkl - 0.2}] $right [expr {$tl_clkl + 0.2}]
-rect m3 $left [expr {$tn_pd - 0.2}] $right [expr {$tn_pd + 0.2}]
+rect m3 $left [expr {$tn_hold - 0.2}] $right [expr {$tn_hold + 0.2}]
 pin CLKL m3 $left [expr {$tl_clkl - 0.2}] [expr {$left + 0.4}] [expr {$tl_clkl + 0.2}]
-pin PD m3 $left [expr {$tn_pd - 0.2}] [expr {$left + 0.4}] [expr {$tn_pd + 0.2}]
+pin HOLD m3 $left [expr {$tn_hold - 0.2}] [expr {$left + 0.4}] [expr {$tn_hold + 0.2}]
 # the two VSS rails join on metal 1 beyond each end of the row, where the other rails stop
 foreach {a b} [list [expr {$left - 1.0}] $left $right [expr {$right + 1.0}]] {
     rect m1 $a [lindex $vss_a 0] $b [lindex $vss_a 1]
@@ -345,6 +352,7 @@ foreach {a b} [list [expr {$left - 1.0}] $left $right [expr {$right + 1.0}]] {
 rect m1 [expr {$left - 1.0}] [lindex $vss_a 0] [expr {$left - 0.4}] [lindex $vss_b 1]
 rect m1 [expr {$right + 0.4}] [lindex $vss_a 0] [expr {$right + 1.0}] [lindex $vss_b 1]
 pin VSS m1 [expr {$left - 1.0}] [lindex $vss_a 0] [expr {$left - 0.4}] [lindex $vss_b 1]
+pin VDDL m1 $left [lindex $vddl_rail 0] [expr {$left + 0.6}] [lindex $vddl_rail 1]
 pin VDDD m1 $left [lindex $vddd_rail 0] [expr {$left + 0.6}] [lindex $vddd_rail 1]
 pin VSWH m1 $left [lindex $vswh_rail 0] [expr {$left + 0.6}] [lindex $vswh_rail 1]
 save drivers
