@@ -138,6 +138,15 @@ $(LAYOUT_OUT)/bias.gds: layout/bias.tcl layout/common.tcl $(SPICE_OUT)/bias.spic
 	LAYOUT_OUT=$(LAYOUT_OUT) BIAS_NETLIST=$(SPICE_OUT)/bias.spice $(MAGIC) layout/bias.tcl </dev/null >$(LAYOUT_OUT)/bias.log 2>&1
 	@test -s $@ || { tail -5 $(LAYOUT_OUT)/bias.log; exit 1; }
 
+# the switched-supply leaf, sized from its netlist, with the kit's cells read from the kit's GDS
+layout: $(LAYOUT_OUT)/domain.gds
+
+$(LAYOUT_OUT)/domain.gds: layout/domain.tcl layout/common.tcl $(SPICE_OUT)/domain.spice
+	@mkdir -p $(LAYOUT_OUT)
+	@rm -f $@
+	LAYOUT_OUT=$(LAYOUT_OUT) DOMAIN_NETLIST=$(SPICE_OUT)/domain.spice $(MAGIC) layout/domain.tcl </dev/null >$(LAYOUT_OUT)/domain.log 2>&1
+	@test -s $@ || { tail -5 $(LAYOUT_OUT)/domain.log; exit 1; }
+
 # The power bench probes the unit drains by the names that the extracted array gives them, the
 # netlist that the sign-off simulates.
 $(BUILD)/extracted/array.spice: $(LAYOUT_OUT)/array.gds $(SPICE_OUT)/array.spice signoff/analog.toml

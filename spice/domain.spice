@@ -7,12 +7,14 @@ XPDIN PD_N PD VDDD VSS sg13g2_inv_1
 XSLEEP sleep PD_N VDDD VSS sg13g2_inv_2
 
 * header
-* 10 um at minimum length: 150 to 250 Ohm on over the corners, 43 nA off at ff, 85 C, 1.32 V
+* 10 um at minimum length: 42.6 nA off at fast against a budget of 50 nA, and 0.16 to 0.52 kOhm
+* on at 1 mA over the corners (domain bench, extracted)
 XMHEADER VDDL sleep VDDD VDDD sg13_lv_pmos w=10u l=0.13u ng=10
 
 * VDDL decap
 * PMOS with the gate at VSS: a fifth of an NMOS's gate current for the same area (41 nA against
-* 380 nA per 100 um2 at ff, 85 C). 16 x 64 um2 is about 15 pF.
+* 380 nA per 100 um2 at ff, 85 C). The model gives about 12 fF/um2 in inversion, so 20 x 64 um2
+* for at least 15 pF: 15.3 pF on VDDL at slow (domain bench, extracted).
 XMDECAP0 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
 XMDECAP1 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
 XMDECAP2 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
@@ -29,6 +31,10 @@ XMDECAP12 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
 XMDECAP13 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
 XMDECAP14 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
 XMDECAP15 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
+XMDECAP16 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
+XMDECAP17 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
+XMDECAP18 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
+XMDECAP19 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
 
 * hold: set by PD, cleared by the second rising edge of CLK after PD falls
 XTIE hold_one VDDD VSS sg13g2_tiehi
