@@ -12,6 +12,10 @@ drawn array, by one more reader given only the specification and that plan (V1 t
 (power-down, the remaining blocks drawn, the views of a release) was reviewed before it was built
 (P1 to P5), and the power-down as built, which differs from that plan in how VBC is held, by a
 reader given only the specification, the plan and a description of the change (D1 to D3).
+Revision 3 (the logic on a switched supply VDDL, and a sign-off that fits the machine) was
+reviewed before it was built (T1 to T4, numbered R1 to R4 in the review of revision 3 in the
+plan's review), and the switched supply as it was being built, with its netlists and benches, by
+a reader given only the specification, the plan and a description of the build (G1 to G5).
 The table keeps each finding, its severity, the fix and the test or run that covers it. A finding
 whose test is not built yet says so.
 
@@ -270,19 +274,17 @@ whose test is not built yet says so.
      - Two NOR gates per latch-driver hold both output-stage inputs low while PD is high, so
        GP = GN = VSWH and no PMOS on VSWH has its gate at VDDD.
      - rows ``pd_idd_split`` and ``pd_idda_split`` (VDDA 1.32 V, VDDD 1.08 V, tt and fast);
-       the planted fault ``pd_hold_left_out`` (NOR gates on VSS in place of PD) must fail
-       ``pd_idda_split``. Without the hold a driver leaks 24 nA at tt and 0.6 uA at ff, 85 C
-       (operating point of one latch-driver), so at tt the fault stays under the 1 uA row and
-       only the fast point catches it.
+       the planted fault ``pd_hold_left_out`` (NOR gates on VSS in place of HOLD since
+       revision 3) must fail ``pd_idda_split``.
    * - P2
      - PD high with CLK at 1 MHz: the clock buffer, register, latches and synchroniser take
        about 0.5 uA from VDDD.
      - serious
      - A latch-based clock gate (sg13g2_lgcp_1) on CLK with PD_N, ahead of the register's
        clock buffer and the sequencer's clock.
-     - pd bench: CLK runs at 1 MHz through the power-down window, and D moves to 0x00 there;
-       the output must come back to the 0xFF level after wake-up (``return_lsb``, within
-       0.5 LSB through row ``wake``).
+     - pd bench: CLK runs at 1 MHz through the power-down window. Since revision 3 the logic's
+       supply is switched off in power-down, so the clock gate only keeps a short CLKL pulse
+       away when VDDL comes back.
    * - P3
      - slow, PD falls at 0xFF: with VBC held at VSS the reference cascodes stay off while VBN
        charges, VBN overshoots and the units carry up to 2.5 times their current.

@@ -60,7 +60,7 @@ foreach name $decaps {
     if {[size $name w] != $decap_width || [size $name l] != $decap_length} { error "$name differs from the other decaps" }
     if {[device $name nets] ne {VDDL VSS VDDL VDDL}} { error "$name is not wired as a decap" }
 }
-set per_row 5
+set per_row 10
 if {[llength $decaps] % $per_row} { error "[llength $decaps] decaps do not fill rows of $per_row" }
 set decap_rows [expr {[llength $decaps] / $per_row}]
 

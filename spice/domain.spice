@@ -14,27 +14,29 @@ XMHEADER VDDL sleep VDDD VDDD sg13_lv_pmos w=10u l=0.13u ng=10
 * VDDL decap
 * PMOS with the gate at VSS: a fifth of an NMOS's gate current for the same area (41 nA against
 * 380 nA per 100 um2 at ff, 85 C). The model gives about 12 fF/um2 in inversion, so 20 x 64 um2
-* for at least 15 pF: 15.3 pF on VDDL at slow (domain bench, extracted).
-XMDECAP0 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP1 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP2 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP3 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP4 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP5 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP6 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP7 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP8 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP9 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP10 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP11 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP12 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP13 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP14 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP15 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP16 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP17 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP18 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
-XMDECAP19 VDDL VSS VDDL VDDL sg13_lv_pmos w=8u l=8u ng=1
+* for at least 15 pF: 15.3 pF on VDDL at slow (domain bench, extracted). 4 um long, because the
+* channel (about 14 kOhm a square at tt) puts L/12W of it in series with each device, 15 Ohm for
+* all 20, which the model's quasi-static channel leaves out; 8 x 8 um put 60 Ohm there.
+XMDECAP0 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP1 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP2 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP3 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP4 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP5 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP6 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP7 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP8 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP9 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP10 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP11 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP12 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP13 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP14 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP15 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP16 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP17 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP18 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
+XMDECAP19 VDDL VSS VDDL VDDL sg13_lv_pmos w=16u l=4u ng=1
 
 * hold: set by PD, cleared by the second rising edge of CLK after PD falls
 XTIE hold_one VDDD VSS sg13g2_tiehi
