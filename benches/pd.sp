@@ -18,6 +18,10 @@ Cbusy busy 0 10f
 * start failed after it; gmin stepping from the start converges (design notes).
 .option noopiter
 
+* VDDL joins the header to every logic cell, and Sparse's factorisation of that node took 2.5 times
+* the CPU of KLU's for the same time points (power bench at slow, every figure within 0.001 mV).
+.options klu
+
 .control
 save v(outp) v(outn) v(clk) v(pd) v(busy) vdda#branch vddd#branch v(xdut.vddl) v(xdut.xconverter.hold)
 tran 10n $&pd_stop 0 200n

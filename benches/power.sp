@@ -7,6 +7,14 @@
 
 .include $ROOT/benches/supplies_fixture.spice
 
+* The operating point at slow failed in Newton's first iteration once the HOLD flops were in;
+* gmin stepping from the start converges, as in the pd bench.
+.option noopiter
+
+* VDDL joins the header to every logic cell, and Sparse's factorisation of that node took 2.5 times
+* the CPU of KLU's for the same time points (power bench at slow, every figure within 0.001 mV).
+.options klu
+
 * the whole IP, held in normal operation: reset released, TEST low
 Vrst rst_drive 0 PWL(0 0 200n 0 202n {vddd})
 Rrst rst_drive rst_n 1k

@@ -6,6 +6,9 @@
 .include $ROOT/build/stim/walk.spice
 .include $ROOT/benches/walk_fixture.spice
 
+* as in the power bench: VDDL's node is cheaper to factor with KLU
+.options klu
+
 .control
 * XSPICE bridges drop the truncation tolerance to 1 unless xtrtol is set, which cost 65 % more
 * time points at every clock edge; the bridges need no finer timing than the rest of the deck.

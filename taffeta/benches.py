@@ -450,7 +450,9 @@ def walk_stimulus():
     test = pwl("VTEST", "test_drive", [(0, 0), (WALK_TEST, 0), (WALK_TEST + EDGE, "{vddd}"),
                                        (EXIT_AT - EDGE / 2, "{vddd}"), (EXIT_AT + EDGE / 2, 0)])
     firmware = code_sources([0x00, EXIT_CODE], [0, EXIT_CODE_AT])
-    return clock + reset + test + firmware + f".csparam walk_stop = {WALK_END:.6g}\n" + walk_saves()
+    edges = [WALK_CLOCK / 2 * index - EDGE / 2 for index in range(1, int(2 * WALK_END / WALK_CLOCK) + 1)]
+    return (clock + reset + test + firmware + edge_breaks(edges) + f".csparam walk_stop = {WALK_END:.6g}\n"
+            + walk_saves())
 
 
 # fsstep bench: 0x00 to 0xFF and back. D moves a quarter period after CLK falls, the register takes

@@ -351,6 +351,19 @@ POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs"
         "refstep": refstep_figures, "pd": pd_figures, "wake": wake_figures, "fsstep": fsstep_figures}
 
 
+# decks that set KLU, whose run must say that ngspice used it
+KLU_BENCHES = {"codes", "step", "fsstep", "power", "pd", "wake", "walk"}
+
+
+def check_solver(folder):
+    try:
+        log = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"no ngspice log to check the solver: {error}") from None
+    if "Using KLU" not in log:
+        raise MeasureError("the run's log does not say 'Using KLU', so the deck ran on another solver")
+
+
 def print_figures(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -363,6 +376,8 @@ def main(argv=None):
         print(f"usage: python3 -m taffeta.figures {{{','.join(POST)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2
     try:
+        if argv[0] in KLU_BENCHES:
+            check_solver(Path(folder))
         values = POST[argv[0]](Path(folder))
     except MeasureError as error:
         print(f"figures: {error}", file=sys.stderr)

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -212,3 +213,23 @@ def test_converter_benches_clear_hold_before_the_first_code(make):
     for edge in benches.preroll_edges():
         near = edges[np.abs(edges - edge) < 2e-9]
         assert near.size >= 20 and np.max(np.diff(near)) <= benches.EDGE_SPACING * 1.001
+
+
+# solver
+
+def test_every_deck_that_sets_klu_is_checked_and_no_other():
+    root = Path(__file__).resolve().parent.parent
+    setting = {deck.stem for deck in (root / "benches").glob("*.sp") if ".options klu" in deck.read_text()}
+    assert setting == figures.KLU_BENCHES
+    # KLU breaks .noise, so the model's block simulations stay on Sparse
+    assert "klu" not in (root / "taffeta" / "blocks.py").read_text().lower()
+
+
+@pytest.mark.parametrize("log, status", [("Using KLU as Direct Linear Solver\n", 0),
+                                         ("Using SPARSE 1.3 as Direct Linear Solver\n", 1), (None, 1)])
+def test_a_klu_run_must_say_so(tmp_path, capsys, log, status):
+    write_named(tmp_path / "pd.txt", pd_table())
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    assert figures.main(["pd", str(tmp_path)]) == status
+    assert ("idd_ua = " in capsys.readouterr().out) == (status == 0)

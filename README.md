@@ -23,18 +23,26 @@ switch keeps its saturation margin with short, small switches whose gate charge 
 output (a 2 mV glitch on the mid-scale step in place of the 65 mV of gates driven to VDDD).
 
 PD (high = off) powers the converter down: the bias lets go of VBN and pulls it to VSS, the
-drivers hold both switch gates at VSWH, which rises to VDDA, and a clock gate stops CLK ahead of
-the register and the sequencer, so the code held before power-down returns on wake-up. VBC is held
-one PMOS threshold below VDDD while PD is high, so the reference cascodes conduct from the moment
-PD falls and VBN settles without overshoot.
+drivers hold both switch gates at VSWH, which rises to VDDA, and a PMOS header switches off VDDL,
+the supply of the logic (clock gate, register, decoder, sequencer and the drivers' latches), so
+the logic's leakage stops. A few always-on cells on VDDD stay up: PD's input stage, the header's
+drive, two flops that make HOLD, and the gates that HOLD forces. HOLD is high while PD is high and
+until the second rising edge of CLK after PD falls. It resets the sequencer, clamps BUSY low and
+holds the drivers' NOR gates, so both switches of every pair conduct and the output rests at zero
+while VDDL comes back and the register takes D on the first edge. The code is not kept through
+power-down. VBC is held one PMOS threshold below VDDD while PD is high, so the reference cascodes
+conduct from the moment PD falls and VBN settles without overshoot.
 
 ```
+                         |<------------------------ VDDL, switched ------------------------>|
  D[7:0] -------------------+
- TEST, RST_N -> sequencer -> T[7:0], TSEL, ONEHOT -> inreg -> code[7:0], onehot -> decoder -> B0..B3, U1..U15
+ TEST ------> sequencer -> T[7:0], TSEL, ONEHOT -> inreg -> code[7:0], onehot -> decoder -> B0..B3, U1..U15
  CLK ---> clock gate --+-----------------------------------^  |                                      |
- PD ------^    (CLKG)                                         +-> CLKL ------------------> 19 x latchdrv -> GP, GN
- PD ---------------------------------------------------------------------------------------------^   (VSS..VSWH)
- IREF 1.6 uA -> bias -> VBN, VBC -> array (16 x 16) -> 19 element lines -> switches <------------------------+
+          (CLKG)                                              +-> CLKL --------------> 19 x latchdrv: latch (VDDL)
+ PD, CLK, RST_N -> domain (VDDD): header VDDD -> VDDL, HOLD, sequencer reset, BUSY clamp   |   NOR gates on HOLD (VDDD)
+                          |                                                                 v   output stage -> GP, GN (VSS..VSWH)
+                          +-- HOLD ---------------------------------------------------------+
+ IREF 1.6 uA -> bias -> VBN, VBC -> array (16 x 16) -> 19 element lines -> switches <-- GP, GN
  PD -----------^   |                                                           |  OUTP, OUTN
                    +-> replica 1.6 uA -> VSWH <- 7 segments -- rload -- VDDA --+
 ```

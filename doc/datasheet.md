@@ -14,19 +14,27 @@ made it and is marked by its source:
 
 ## Pins
 
-| pin | direction | function |
+| pin | direction | function | operating range |
+|---|---|---|---|
+| VDDA | supply | analog supply and load return | 1.08 to 1.32 V |
+| VDDD | supply | digital supply, independent of VDDA | 1.08 to 1.32 V |
+| VSS | supply | ground | |
+| IREF | input | reference current, 1.6 uA into the pin | pin at 0.22 to 0.32 V (row ``iref_pin``, extracted bias, fast to slow), so the source needs at least 0.32 V of compliance; pulled to VSS while PD is high |
+| CLK | input | code clock, up to 1 MHz in normal operation | VDDD levels |
+| D[7:0] | input | code, synchronous to CLK | VDDD levels |
+| RST_N | input | asynchronous reset of the sequencer, active low | VDDD levels |
+| TEST | input | test mode: a rising edge starts the element walk | VDDD levels |
+| OUTP, OUTN | output | differential output, V(OUTN) - V(OUTP) = (code - 127.5) x 2 mV | on-chip 20 kOhm loads to VDDA; each side between VDDA and VDDA - 0.283 V (full scale into the load at slow); specified into 2 pF a side, and with OUTP held at VDDA - 0.13 V by the tester in the walk |
+| BUSY | output | high while the walk runs, low while HOLD is high | VDDD levels, 10 fF load in the benches |
+| PD | input | power-down, high = off | VDDD levels; high while the supplies ramp up |
+
+The logic runs on VDDL, an internal supply switched from VDDD by a PMOS header; it is not a pin.
+
+| domain | supply | holds |
 |---|---|---|
-| VDDA | supply | analog supply and load return, 1.08 to 1.32 V |
-| VDDD | supply | digital supply, same range as VDDA |
-| VSS | supply | ground |
-| IREF | input | reference current, 1.6 uA into the pin |
-| CLK | input | code clock, up to 1 MHz in normal operation |
-| D[7:0] | input | code, synchronous to CLK |
-| RST_N | input | asynchronous reset of the sequencer, active low |
-| TEST | input | test mode: a rising edge starts the element walk |
-| OUTP, OUTN | output | differential output, V(OUTN) - V(OUTP) = (code - 127.5) x 2 mV |
-| BUSY | output | high while the walk runs |
-| PD | input | power-down, high = off; VDDD domain |
+| analog | VDDA | bias, array, switches, loads, the drivers' output stages on VSWH |
+| always on | VDDD | PD's input stage, the header and its drive, the two HOLD flops, the sequencer's reset gate, BUSY's clamp, the drivers' NOR gates, the bias's PD inverter and VBC hold |
+| switched | VDDL | clock gate, input register, decoder, sequencer, the drivers' latches |
 
 ## Operation
 
@@ -41,33 +49,35 @@ with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
 | D hold after CLK rising | 0.3 ns | step bench, row ``code_hold`` at tt and fast, extracted |
 | CLK high and low time | not characterised | codes, step and power run at 500 ns; the walk runs at 62.5 ns (8 MHz) |
 
+| supply current at 1 MS/s, 0x00 and 0xFF alternating | tt | slow | fast | unit | source | bench |
+|---|---|---|---|---|---|---|
+| VDDA | POWER_VDDA | uA | extracted | power |
+| VDDD (VDDL's logic through the header, and the always-on cells) | POWER_VDDD | uA | extracted | power |
+| VDDA + VDDD + IREF | POWER_IDD | uA | extracted | power |
+| VDDL's largest drop below VDDD | POWER_DROOP | mV | extracted | power |
+
 ## Power-down
 
 With PD high the bias lets go of VBN and pulls it to VSS, so every unit, the VSWH replica and the
 VBC branch stop, and IREF's pin is pulled to VSS (a reference source left on sinks its current
-there). The drivers hold both switch gates at VSWH, which rises to VDDA, and OUTP and OUTN rest at
-VDDA (differential output zero). A latch-based clock gate stops CLK ahead of the register and the
-sequencer, which keep their state, so the code registered before power-down returns when PD falls
-and is not changed by D while PD is high. The test walk needs PD low.
+there). The header switches VDDL off, and VDDL sinks to about 10 mV, where the header's off
+current meets the logic's leakage. HOLD is set at once: the drivers' NOR gates hold both switch
+gates of every pair at VSWH, which rises to VDDA, so OUTP and OUTN rest at VDDA (differential
+output zero), BUSY is held low and the sequencer is held in reset. The test walk needs PD low.
 
-PD's timing against CLK is not characterised: the clock gate takes PD while CLK is low, so PD
-should change while CLK is low or stopped. PD must be high while the supplies ramp up. Power-up is then the wake-up below. With PD low during
-the ramp, VBC starts from VSS and the output can overshoot full scale by up to 28 LSB at ss and
-0 C before it settles (review D3).
+The code is not kept through power-down. After PD falls, VDDL is up within about 15 ns, and CLK
+must give two rising edges with D valid: the register takes D on the first, and HOLD clears on
+the second, when the output moves to the code. With CLK stopped after PD falls, the output rests
+at mid-scale (differential zero within the switch pairs' offset, about 3 to 4 mV sigma by hand
+from the kit's matching) and follows no code. PD's timing against CLK is not characterised.
+
+PD must be high while the supplies ramp up, and power-up is then the wake-up below. With PD low
+during the ramp, VBC starts from VSS and the output can overshoot full scale by up to 28 LSB at ss
+and 0 C before it settles (review D3).
 
 | parameter | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
-| VDDA + VDDD current, PD high, CLK at 1 MHz | 0.1352 | 0.0801 | 2.505 | uA | extracted | pd |
-| same, VDDA 1.32 V and VDDD 1.08 V | 0.1173 | | 2.010 | uA | extracted | pd |
-| same, VDDA 1.08 V and VDDD 1.32 V | 0.1643 | | | uA | extracted | pd |
-| of which VDDA | 0.0343 | 0.0276 | 0.2849 | uA | extracted | pd |
-| wake-up: PD falls at 0xFF, output within 0.5 LSB of its level before power-down | 27.97 | 27.03 | 30.60 | us | extracted | pd |
-| output's peak beyond that level during wake-up | 0.0276 | 0.0363 | 0.0159 | LSB | extracted | pd |
-
-The power-down current at fast is over the 1 uA that the design aimed for: almost all of it is
-the leakage of the logic on VDDD at ff and 85 C (sequencer 1.0 uA, input register 0.5 uA, decoder
-0.3 uA, driver row 0.2 uA from operating points of each block). It is listed as unmet.
-
+PD_TABLE
 ## Test mode
 
 When TEST rises, the sequencer takes over the code after two synchroniser clocks. It holds all
