@@ -73,9 +73,73 @@ Logic leakage in power-down
    row's latches and gates 0.17 uA. VDDA adds 0.28 to 0.36 uA, mostly the output stages'
    NMOS stacks on VSWH. Gating the sequencer alone would leave about 1.9 uA, and keeping only
    the register's flops, the clock gate and the latches powered would leave about 0.7 uA, but
-   only with a switched logic supply and isolation at every input of the powered part. That is
-   a change to the plan that is not made here, so pd_idd and pd_idd_split stay unmet at fast
-   (signoff/pending).
+   only with a switched logic supply and isolation at every input of the powered part. The
+   logic now runs on VDDL, which a header switches off in power-down (next section).
+
+Switched logic supply
+---------------------
+
+Power-down current with VDDL off
+   With the clock gate, register, decoder, sequencer and the drivers' latches on VDDL, the pd
+   bench reads 0.83 uA at fast (0.27 uA of it VDDA), 0.08 uA at tt and 0.04 uA at slow
+   (``signoff sim``, extracted analog blocks and domain leaf). VDDL sinks to about 10 mV. VDDD
+   keeps 0.56 uA at fast, more than the 0.35 uA that revision 3 budgeted for the always-on cells,
+   the NOR gates' pull-ups and the header, because the bias's VBC hold and PD inverter on VDDD
+   were left out of that budget (about 0.2 uA, the part of the old 2.2 uA that no logic block
+   accounted for).
+
+HOLD's flops have no state at an operating point
+   The clocked converter benches start from an operating point with PD low, where the two HOLD
+   flops may sit anywhere, and a HOLD that clears on the bench's second clock edge would have
+   released the output into the step bench's glitch window. Two 50 ns CLK pulses at 0.1 and
+   0.2 us now clear HOLD before the first code period, and the edge breakpoints cover them.
+
+Operating point at slow
+   With the domain leaf in, the power bench's operating point at slow failed: Newton's first
+   iteration, then gmin and source stepping, then the transient start. ``.option noopiter``
+   converges (about 2.5 minutes), as it did for the pd bench at 1.08 V on VDDD, and the codes,
+   step, full-scale step and power decks now set it as well.
+
+VDDL droop and the decap
+   With 16 PMOS decaps of 8 by 8 um, which give 12.2 pF rather than the 15 pF the plan assumed
+   (about 12 fF/um2 in inversion), the power bench read a droop of 56.2 mV at fast, where each
+   rising CLK edge draws about 1 pC from VDDL within a nanosecond (schematic domain). Twenty
+   devices give 15.3 pF at slow (domain bench, extracted) and 51.7, 43.5 and 37.4 mV at fast, tt
+   and slow. The kit's PMOS model leaves its channel quasi-static, so a long decap charges
+   through its channel at once in simulation; 8 um long devices would really put about 60 Ohm
+   in series with VDDL's decap, comparable with the edges. The decaps are now 16 by 4 um (15 Ohm)
+   in the same area.
+
+Sparse solver on VDDL
+   The power bench at slow took 992 s of CPU for 4679 time points (13,903 iterations) against
+   392 s for 3690 points before the switched supply: each iteration took twice as long. VDDL ties
+   the header to every logic cell through real devices, where VDDD was a source node before. With
+   ``.options klu`` the same run took 301 s, and every figure moved by less than 0.001 mV, so the
+   whole-IP decks (codes, step, full-scale step, power, pd, wake and walk) set KLU, and their
+   figure scripts refuse a run whose log does not say "Using KLU". The model's ``.noise`` deck
+   stays on Sparse, which KLU breaks.
+
+The walk stopped at clock edges
+   On the switched supply the walk stopped with "timestep too small" at a CLK edge: at 0.125 us
+   with the schematic domain leaf, at 1.750 us with the drawn one, and at 2.378 us once its step
+   was held at 0.1 ns across every CLK edge as in the other clocked decks (iteration limit 200:
+   the same stop). With those breakpoints, a relative tolerance of 5e-5 or gmin of 1e-11 each
+   ran the whole walk (43,205 and 40,799 time points, 41 and 37 minutes on a loaded machine), with
+   the same figures: element error 0.00094 LSB, no selection or exit errors.
+
+Hold left out under the switched supply
+   With the NOR gates on VSS in place of HOLD (the planted fault pd_hold_left_out), VDDL's
+   collapse leaves both latch outputs low, so both NOR outputs go high and every output stage
+   fights its cross-coupled pull-ups from VSWH, which is VDDA in power-down: 6.7 uA at fast
+   (pd bench, VDDA 6.2 uA), where the fault cost 1.2 uA before the switched supply.
+
+Drawing the domain leaf
+   Via 1 on pins at off-grid centres (0.6825 um) was snapped smaller than its 0.19 um cut and
+   not written, so LVS found RST_N and BUSYL open; pin vias are now placed on a 0.01 um grid. A
+   wrong span for the decap row put the last contact column outside the diffusion, and four
+   decaps came out 7.96 um long in LVS. HOLD's release first counted one clock edge in the domain
+   bench, because HOLD's fall and CLK's edge landed on one time point at a 1 ns step limit; the
+   bench steps at 0.1 ns.
 
 Switches
 --------

@@ -328,3 +328,85 @@ whose test is not built yet says so.
        wake-up that the pd bench measures. A power-on pulse would remove the condition but is
        not built.
      - rows ``wake`` and ``wake_overshoot``; no power-up row with PD low.
+   * - T1
+     - The pd bench stopped CLK before PD fell. With HOLD clearing only on CLK's second rising
+       edge after PD falls, the output would rest at zero, 127.5 LSB from 0xFF, and the bench's
+       D moving to 0x00 in power-down assumed a code that revision 3 no longer keeps.
+     - serious
+     - The wake-up has a deck of its own: it starts in power-down with D at 0xFF throughout,
+       and CLK gives three rising edges after PD falls. The datasheet says that the code is not
+       kept and that CLK must give two rising edges with D valid after PD falls.
+     - rows ``wake`` and ``wake_overshoot`` (wake bench, tt, slow and fast); ``hold_zero`` and
+       ``hold_gates`` for the output and the switch gates until HOLD clears.
+   * - T2
+     - A solver option in the configuration's spice options would also reach the model's
+       ``.noise`` runs, which KLU breaks.
+     - serious
+     - KLU is set in the whole-IP transient decks only (codes, step, full-scale step, power, pd,
+       wake, walk), and their figure scripts refuse a run whose log does not say "Using KLU".
+       The model's deck stays on Sparse.
+     - a test that the decks which set KLU are exactly the checked ones and that the model's
+       block simulations never set it; the model bench at three corners.
+   * - T3
+     - 150 CPU-minutes are out of reach with the levers as measured (about 215), and the pd
+       deck's cost is its clock edges, not its wake-up tail.
+     - serious
+     - pd is split into a power-down-current deck that starts in power-down and runs three
+       clock periods, and a wake deck; both faults on power-down aim at the short deck. KLU is
+       in the whole-IP decks. The step limit between edges, the split codes and walk decks are
+       not built yet.
+     - the run-time table of the README; ``ci_time`` in signoff/pending until the budget is met.
+   * - T4
+     - Codes at slow takes about 21 minutes even with the levers, and the faults' reruns follow
+       the rows, so one run sets the wall time.
+     - serious
+     - Not built yet: codes and walk split into shorter decks. The lock lists the walk first,
+       and the project's rows follow.
+     - the run-time table; ``ci_time`` in signoff/pending.
+   * - G1
+     - A wake deck of 45 us that judges the output against its own end can never report more
+       than 44 us, so the 100 us row cannot fail, and a bias that never wakes reads 0 us.
+     - serious
+     - The wake run goes on 110 us after PD falls. Its end must lie near full scale and agree
+       within 0.25 mV with its level 5 us earlier, or the bench gives no figure.
+     - tests of the wake figures (a run still moving at its end, an output that never wakes);
+       row ``wake``.
+   * - G2
+     - 16 PMOS decaps of 8 by 8 um give 12.2 pF, not 15 pF, and the plan's 1 to 2 pC an edge
+       over a few ns droops VDDL by 63 to 153 mV at slow.
+     - serious
+     - Twenty decaps (15.3 pF at slow, domain bench), 4 um long so that their channels add
+       15 Ohm in place of 60.
+     - row ``vddl_droop`` at tt, slow and fast (power bench); ``vddl_cap`` at least 15 pF in the
+       analog configuration.
+   * - G3
+     - The CPU budget closes at 173 to 190 CPU-minutes at best, and the HOLD-clearing pulses
+       add edges to every clocked converter bench.
+     - minor
+     - The pulses stay (four edges a run), because without them HOLD would clear inside the
+       first measured codes. The budget is the sign-off budget's work.
+     - the run-time table; ``ci_time`` in signoff/pending.
+   * - G4
+     - With CLK stopped after PD falls, HOLD never clears, and once the bias is up the output
+       sits at the switch pairs' offset (about 3 to 4 mV sigma by hand), not at zero. The
+       hold_zero row looks only at the first 1.5 us, while VBN is still near VSS.
+     - minor
+     - The datasheet says the output rests at mid-scale within the switch pairs' offset. The
+       hold itself is checked on the switch gates, which do not depend on the bias.
+     - row ``hold_gates`` (every switch gate within 2 mV of VSWH until HOLD clears, wake bench,
+       three corners).
+   * - G5
+     - The views of a release (behavioural model, its cocotb bench, the datasheet) follow
+       revision 2, where the code returns after power-down.
+     - minor
+     - The datasheet follows revision 3. The behavioural model is not built yet and must lose
+       the code in power-down.
+     - Not built yet: the behavioural model's bench.
+
+The review of revision 3 also noted minor points, each now covered: the 38 NOR gates' pull-ups
+leak through their off HOLD device once VDDL has collapsed (in ``pd_idd`` at fast);
+``pd_hold_left_out`` is planted again against HOLD and aimed at the short pd deck, where it
+fails ``pd_idda_split``, and a new fault, ``header_left_on`` (the header's gate on VSS), fails
+``pd_idd`` at fast; VDDL's droop is a row on the power bench, whose 0x00/0xFF edges move the most
+logic charge; VDDL's rise after PD falls is a row (``vddl_rise``, at most 100 ns), and VDDD's
+inrush peak is printed by the wake bench and stated in the datasheet.
