@@ -213,7 +213,7 @@ clean:
 
 # Every bench that whole-converter transients use, at twelve points drawn over the specification's
 # ranges (sweeps/robustness.toml), then how each run ended. Runs outside CI.
-ROBUSTNESS_BENCHES := step,power,refstep,seqreset,pd,fsstep
+ROBUSTNESS_BENCHES := step,power,refstep,seqreset,pd,wake,fsstep
 ROBUSTNESS_POINTS := P1,P2,P3,P4,P5,P6,P7,P8,P9,P10,P11,P12
 ROBUSTNESS_JOBS := 4
 ROBUSTNESS_RUNS := $(BUILD)/signoff/robustness.sim.$(subst $(comma),+,$(ROBUSTNESS_BENCHES))/spec

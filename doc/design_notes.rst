@@ -94,6 +94,17 @@ HOLD's flops have no state at an operating point
    released the output into the step bench's glitch window. Two 50 ns CLK pulses at 0.1 and
    0.2 us now clear HOLD before the first code period, and the edge breakpoints cover them.
 
+Codes read while VBC recovered
+   The codes bench's INL rose from 0.024 to 0.099 LSB at tt (0.124 at fast) once the switched
+   supply was in, with the DNL of the first codes at 0.03 LSB. The operating point leaves HOLD
+   set, so every switch pair conducts half of its element and the element lines sit about 40 mV
+   higher than with one switch on. When the first CLK pulse clears HOLD, the lines drop, the
+   cascodes' gate overlap pulls VBC down by 2 mV, and VBC returns with a time constant of about
+   1.5 us (its diode's gm into some 20 pF of cascode gates), so full scale read 0.19 mV low at the
+   first code and came back over about 10 us. The code sequence now starts 8 us after the pulses
+   that clear HOLD, with CLK held low until then. A wake-up has the same kick, inside the wake
+   bench's settling.
+
 Operating point at slow
    With the domain leaf in, the power bench's operating point at slow failed: Newton's first
    iteration, then gmin and source stepping, then the transient start. ``.option noopiter``

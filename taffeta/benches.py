@@ -28,6 +28,11 @@ RAMP_EDGE = 20e-9
 
 # codes bench: every major carry, the binary carries and both ends
 CODES = sorted({0, 1, 2, 3, 4, 7, 8, 255} | {16 * k - 1 for k in range(1, 16)} | {16 * k for k in range(1, 16)})
+# The run starts with HOLD set by its operating point, so every switch pair conducts. Clearing HOLD
+# drops the element lines by about 40 mV, which pulls VBC down 2 mV through the cascodes' gate
+# overlap, and VBC comes back with a time constant of about 1.5 us, moving full scale by up to
+# 0.1 LSB. The code sequence therefore starts once VBC has settled, with CLK held low until then.
+CODES_START = 8e-6
 
 # step bench: 0x7F to 0x80 released by CLK's falling edge, the same step with D moving on CLK's
 # rising edge, and a step with D moving just after that edge, which the register must not take
@@ -280,9 +285,9 @@ def code_sources(codes, times):
     return text
 
 
-def clock_source(period, node="clk_drive"):
-    """CLK low for the first half period, rising at period/2 + n period."""
-    return (f"VCLK {node} 0 PULSE(0 {{vddd}} {period / 2 - EDGE / 2:.6g} {EDGE} {EDGE} "
+def clock_source(period, node="clk_drive", start=0.0):
+    """CLK low until start plus half a period, then rising at start + period/2 + n period."""
+    return (f"VCLK {node} 0 PULSE(0 {{vddd}} {start + period / 2 - EDGE / 2:.6g} {EDGE} {EDGE} "
             f"{period / 2 - EDGE:.6g} {period:.6g})\n")
 
 
@@ -297,20 +302,20 @@ def preroll_edges():
     return [edge + offset for edge in PREROLL for offset in (0.0, PREROLL_WIDTH)]
 
 
-def converter_clock():
-    """CLK at 1 MS/s on node clk_drive, after the two pulses that clear HOLD."""
+def converter_clock(start=0.0):
+    """CLK at 1 MS/s from `start` on node clk_drive, after the two pulses that clear HOLD."""
     points = [(0.0, 0)]
     for rise in PREROLL:
         fall = rise + PREROLL_WIDTH
         points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, "{vddd}"), (fall - EDGE / 2, "{vddd}"), (fall + EDGE / 2, 0)]
     pairs = " ".join(f"{time:.6g} {value}" for time, value in points)
-    return clock_source(CODE_PERIOD, "clk_pulse") + f"VPREROLL clk_drive clk_pulse PWL({pairs})\n"
+    return clock_source(CODE_PERIOD, "clk_pulse", start) + f"VPREROLL clk_drive clk_pulse PWL({pairs})\n"
 
 
-def clock_edges(stop):
-    """Start of every CLK edge of converter_clock() before `stop`."""
+def clock_edges(stop, start=0.0):
+    """Start of every CLK edge of converter_clock(start) before `stop`."""
     edges = [edge - EDGE / 2 for edge in preroll_edges()]
-    edge = CODE_PERIOD / 2 - EDGE / 2
+    edge = start + CODE_PERIOD / 2 - EDGE / 2
     while edge < stop:
         edges.append(edge)
         edge += CODE_PERIOD / 2
@@ -353,13 +358,19 @@ def ramp_stop():
 
 
 def codes_stimulus():
-    times = [index * CODE_PERIOD for index in range(len(CODES))]
-    return (code_sources(CODES, times) + converter_clock() + edge_breaks(clock_edges(codes_stop() + 50e-9))
+    times = [0.0] + [CODES_START + index * CODE_PERIOD for index in range(1, len(CODES))]
+    return (code_sources(CODES, times) + converter_clock(CODES_START)
+            + edge_breaks(clock_edges(codes_stop() + 50e-9, CODES_START))
             + f".csparam codes_stop = {codes_stop() + 50e-9:.6g}\n")
 
 
+def codes_end(index):
+    """End of the code period in which CODES[index] is on the switches."""
+    return CODES_START + (index + 2) * CODE_PERIOD
+
+
 def codes_stop():
-    return (len(CODES) + 1) * CODE_PERIOD
+    return codes_end(len(CODES) - 1)
 
 
 def step_stimulus():

@@ -15,7 +15,7 @@ from taffeta.benches import (
     PD_AVERAGE, PD_END, POWER_ANALOG, VDDL_UP, WAKE_CORE, WAKE_DRIFT, WAKE_END, WAKE_TAIL,
     POWER_AVERAGE_FROM, RACE_AT, RAMP_EDGE, RAMP_HOLD, RAMP_READ, REF_BAND, REF_END, REF_STEP,
     REF_STEP_AT, SETTLE_WINDOW, STEP_AT, THERMAL_VOLTS_PER_KELVIN, WALK_CLOCK, WALK_CORE,
-    WALK_HOLD, WALK_STEPS, WALK_TEST, ramp_order, sense_current,
+    WALK_HOLD, WALK_STEPS, WALK_TEST, codes_end, ramp_order, sense_current,
     thermometer, unit_drains,
 )
 from taffeta.benches import FS_EVENTS, FS_LEAST
@@ -49,10 +49,7 @@ def ramp_figures(folder):
 def codes_figures(folder):
     """Output averaged over the end of each code of the sequence."""
     time, (vout,) = read_vectors(folder / "codes.txt", 1)
-    volts = []
-    for index in range(len(CODES)):
-        end = (index + 2) * CODE_PERIOD
-        volts.append(window_mean(time, vout, end - AVERAGE, end))
+    volts = [window_mean(time, vout, codes_end(index) - AVERAGE, codes_end(index)) for index in range(len(CODES))]
     dnl, inl, lsb = linearity(CODES, volts)
     return {"inl_lsb": abs(worst(inl.values())), "dnl_lsb": abs(worst(dnl.values())), "lsb_mv": lsb * 1e3}
 

@@ -234,7 +234,7 @@ def codes_waveform(bow):
     time = np.arange(0, benches.codes_stop() + 10e-9, 2e-9)
     vout = np.zeros_like(time)
     for index, code in enumerate(benches.CODES):
-        start = (index + 1) * benches.CODE_PERIOD + 5e-9
+        start = benches.codes_end(index) - benches.CODE_PERIOD + 5e-9
         level = 2e-3 * (code + bow * np.sin(np.pi * code / 255))
         vout[time >= start] = level
     return time, vout
