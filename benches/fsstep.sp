@@ -10,7 +10,7 @@
 * gmin stepping from the start converges, as in the pd bench.
 .option noopiter
 
-* VDDL joins the header to every logic cell, and Sparse's factorisation of that node took 2.5 times
+* VDDL joins the header to every logic cell, and Sparse's factorisation of that node took 3.3 times
 * the CPU of KLU's for the same time points (power bench at slow, every figure within 0.001 mV).
 .options klu
 .include $ROOT/benches/converter_fixture.spice

@@ -18,7 +18,7 @@ Cbusy busy 0 10f
 * start failed after it; gmin stepping from the start converges (design notes).
 .option noopiter
 
-* VDDL joins the header to every logic cell, and Sparse's factorisation of that node took 2.5 times
+* VDDL joins the header to every logic cell, and Sparse's factorisation of that node took 3.3 times
 * the CPU of KLU's for the same time points (power bench at slow, every figure within 0.001 mV).
 .options klu
 

@@ -103,7 +103,9 @@ Codes read while VBC recovered
    1.5 us (its diode's gm into some 20 pF of cascode gates), so full scale read 0.19 mV low at the
    first code and came back over about 10 us. The code sequence now starts 8 us after the pulses
    that clear HOLD, with CLK held low until then. A wake-up has the same kick, inside the wake
-   bench's settling.
+   bench's settling. With the later start the INL is 0.031, 0.023 and 0.042 LSB at tt, slow and
+   fast (CI run on commit 7398ab8), against 0.024, 0.017 and 0.030 before the switched supply;
+   the rest of that difference is not traced.
 
 Operating point at slow
    With the domain leaf in, the power bench's operating point at slow failed: Newton's first
@@ -136,7 +138,12 @@ The walk stopped at clock edges
    was held at 0.1 ns across every CLK edge as in the other clocked decks (iteration limit 200:
    the same stop). With those breakpoints, a relative tolerance of 5e-5 or gmin of 1e-11 each
    ran the whole walk (43,205 and 40,799 time points, 41 and 37 minutes on a loaded machine), with
-   the same figures: element error 0.00094 LSB, no selection or exit errors.
+   the same figures: element error 0.00094 LSB, no selection or exit errors. On KLU the walk
+   stopped again, at 2.878 us at tt and 9.878 us at slow, and so did the full-scale step at slow
+   (3.2496 us, on IREF). gmin of 1e-11 then stopped the walk at 8.878 us and the full-scale step
+   at the same instant, while 5e-5 ran both through with about 6 % more time points. Every deck
+   now runs at 5e-5 (the ramp keeps its own 1e-3), and the walk took 30.2 minutes in the CI run
+   on commit 7398ab8.
 
 Hold left out under the switched supply
    With the NOR gates on VSS in place of HOLD (the planted fault pd_hold_left_out), VDDL's

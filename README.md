@@ -50,60 +50,61 @@ conduct from the moment PD falls and VBN settles without overshoot.
 ## Results
 
 Every analog block is drawn in Magic: the array of unit sources and the row of switches, the bias,
-the loads with the VSWH segments (rload) and the row of 19 latch-drivers. Each is signed off with
-zero DRC errors and an LVS match in signoff/analog.toml, with one row on the block alone. Every
-transistor figure below is simulated on their extracted netlists, with the logic (inreg, decoder,
-the sequencer's synthesised netlist) as standard-cell netlists, in ngspice with the kit's PSP
-models. Model figures come from the Python model (taffeta/model.py), whose element currents,
-output resistances, loads and noise are block simulations of that same netlist at the row's corner
-and mismatch sample. The column "run" names the bench. Every figure is from the sign-off in the
-`.ci/run` of 2026-12-24 on a fresh clone with an empty HOME, on eight cores (commit 7ed1c96). Its
-analog configuration ended SIGNOFF PASS. In the IP's, every row was met or is listed in
-signoff/pending except the full-scale step at slow, whose run was ended by its 4 minute time-out
-while three robustness runs shared the machine, and that run was stopped during its fault checks.
-The time-out is now 10 minutes (commit 2b6e66a). That run's analog configuration ended SIGNOFF PASS, and in the IP's every row was met except
-pd_idd and pd_idd_split at fast, both listed in signoff/pending, so it ended SIGNOFF OPEN (exit 0),
-with all four of its planted faults caught.
+the loads with the VSWH segments (rload), the row of 19 latch-drivers and the switched-supply leaf
+(domain: the VDDL header, its decap and the always-on cells). Each is signed off with zero DRC
+errors and an LVS match in signoff/analog.toml, with rows on the block alone. Every transistor
+figure below is simulated on their extracted netlists, with the logic (inreg, decoder, the
+sequencer's synthesised netlist) as standard-cell netlists, in ngspice with the kit's PSP models.
+Model figures come from the Python model (taffeta/model.py), whose element currents, output
+resistances, loads and noise are block simulations of that same netlist at the row's corner and
+mismatch sample. The column "run" names the bench.
 
-tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd at its high
-extreme, fast is ff at 1.32 V and 85 C with rppd low. Rows over mismatch samples give the worst
-sample.
+Every figure is from the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone with an empty
+HOME, on eight cores (commit 7398ab8). Both configurations ended SIGNOFF PASS: every row of the
+analog and the IP configurations was met and all five planted faults of the IP and the array's
+were caught. The one item in signoff/pending is the CI time (below). tt is 1.2 V and 27 C, slow is
+ss at 1.08 V and 0 C with rppd at its high extreme, fast is ff at 1.32 V and 85 C with rppd low.
+Rows over mismatch samples give the worst sample.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | 0.0241 LSB | 0.0174 LSB | 0.0302 LSB | codes |
+| function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | 0.0306 LSB | 0.0225 LSB | 0.0419 LSB | codes |
 | dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | 0.1448 LSB (tt sample 4; samples 0.0468 to 0.1448) | | | ramp |
 | inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | 0.1898 LSB (tt sample 16; samples 0.0661 to 0.1898) | | | ramp |
-| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 1.283 ns | 11.60 ns | 0.6464 ns | step |
+| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 1.289 ns | 10.71 ns | 0.6648 ns | step |
 | fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.77 uA | 12.76 uA | 12.84 uA | fs |
-| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 19.03 uA | | | power |
-| walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | 0.00093 LSB | | | walk |
-| sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | 67.54 dBc (slow sample 1; samples 67.19 to 67.54) | model |
-| model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0068 LSB (tt sample 3; samples 0.0062 to 0.0068) | | | agree |
+| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 19.04 uA | | | power |
+| walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | 0.00094 LSB | | | walk |
+| sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | 67.19 dBc (slow sample 6; samples 67.19 to 67.55) | model |
+| model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0068 LSB (tt sample 4; samples 0.0062 to 0.0068) | | | agree |
 | seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | 0 | | | seqbench |
 | seq_reset: unknown outputs after reset in Icarus | 0 | 0 | | | seqbench |
 | seq_route: violations after detailed routing | 0 | 0 | | | seqflow |
 | seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.3635 ns (hold) | 0.1255 ns (hold) | seqflow |
 | headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | 77.46 mV | 57.27 mV | 97.67 mV | op |
-| glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | 2.088 mV | 2.293 mV | 1.923 mV | step |
-| fs_settle (project): 0x00 to 0xFF and back into 2 pF a side, to 0.5 LSB, the slower | at most 400 ns | 262.7 ns | 290.5 ns | 236.6 ns | fsstep |
-| line_margin (project): element line above the cascode's need, 0x00/0xFF at 1 MS/s | at least 50 mV | | 85.86 mV | | power |
-| ref_overshoot (project): output current overshoot, IREF stepped up 10 % | at most 10 % | 0.00056 % | 0.00024 % | 0.0027 % | refstep |
-| code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | 0.00092 mV | | 0.0012 mV | step |
-| code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | 0.0012 mV | | 0.003 mV | step |
-| fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | 0.00085 % | 0.00095 % | 0.00075 % | fs |
+| glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | 2.090 mV | 2.286 mV | 1.922 mV | step |
+| fs_settle (project): 0x00 to 0xFF and back into 2 pF a side, to 0.5 LSB, the slower | at most 400 ns | 263.2 ns | 290.9 ns | 237.0 ns | fsstep |
+| line_margin (project): element line above the cascode's need, 0x00/0xFF at 1 MS/s | at least 50 mV | | 85.82 mV | | power |
+| ref_overshoot (project): output current overshoot, IREF stepped up 10 % | at most 10 % | 0.00064 % | 0.00024 % | 0.0027 % | refstep |
+| code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | 0.00084 mV | | 0.0011 mV | step |
+| code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | 0.0010 mV | | 0.0028 mV | step |
+| fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | 0.00085 % | 0.00094 % | 0.00075 % | fs |
 | walk_select (project): walk steps with the wrong switch gates | 0 | 0 | | | walk |
 | walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | 0 | | | walk |
 | seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
 | model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | 0.1554 LSB (slow sample 4; samples 0.0432 to 0.1554) | model |
-| probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | 0.00025 LSB (tt sample 3; samples 8.7e-05 to 0.00025) | | | agree |
-| pd_idd (project): VDDA + VDDD with PD high, CLK at 1 MHz | at most 1 uA | 0.1352 uA | 0.0801 uA | 2.505 uA | pd |
-| pd_idd_split (project): the same, VDDA 1.32 V, VDDD 1.08 V | at most 1 uA | 0.1173 uA | | 2.010 uA | pd |
-| pd_idd_reverse (project): the same, VDDA 1.08 V, VDDD 1.32 V | at most 1 uA | 0.1643 uA | | | pd |
-| pd_idda (project): VDDA alone with PD high | at most 0.5 uA | 0.0343 uA | 0.0276 uA | 0.2849 uA | pd |
-| pd_idda_split (project): VDDA alone, VDDA 1.32 V, VDDD 1.08 V | at most 0.5 uA | 0.0346 uA | | 0.2775 uA | pd |
-| wake (project): PD falls at 0xFF, output within 0.5 LSB of its level before power-down | at most 100 us | 27.97 us | 27.03 us | 30.60 us | pd |
-| wake_overshoot (project): output's peak beyond that level during wake-up | at most 25 LSB | 0.0276 LSB | 0.0363 LSB | 0.0159 LSB | pd |
+| probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | 0.00025 LSB (tt sample 3; samples 8.5e-05 to 0.00025) | | | agree |
+| pd_idd (project): VDDA + VDDD with PD high, CLK at 1 MHz | at most 1 uA | 0.0817 uA | 0.0353 uA | 0.8321 uA | pd |
+| pd_idd_split (project): the same, VDDA 1.32 V, VDDD 1.08 V | at most 1 uA | 0.0624 uA | | 0.6134 uA | pd |
+| pd_idd_reverse (project): the same, VDDA 1.08 V, VDDD 1.32 V | at most 1 uA | 0.1126 uA | | | pd |
+| pd_idda (project): VDDA alone with PD high | at most 0.5 uA | 0.0152 uA | 0.0020 uA | 0.2744 uA | pd |
+| pd_idda_split (project): VDDA alone, VDDA 1.32 V, VDDD 1.08 V | at most 0.5 uA | 0.0154 uA | | 0.2672 uA | pd |
+| wake (project): PD falls at 0xFF, CLK rising three times after it; output within 0.5 LSB of its settled level | at most 100 us | 28.32 us | 27.07 us | 30.99 us | wake |
+| wake_overshoot (project): output's peak beyond that level during wake-up | at most 25 LSB | 8.0e-06 LSB | 1.8e-05 LSB | 5.7e-06 LSB | wake |
+| vddl_rise (project): PD's fall to VDDL at 90 % of VDDD | at most 100 ns | 11.07 ns | 15.40 ns | 8.54 ns | wake |
+| hold_zero (project): output from PD's fall until HOLD clears | at most 1 mV | 0.0053 mV | 0.0038 mV | 0.0218 mV | wake |
+| hold_gates (project): any switch gate below VSWH until HOLD clears | at most 2 mV | 0.248 mV | 0.168 mV | 0.349 mV | wake |
+| vddl_droop (project): VDDL below VDDD, 0x00/0xFF at 1 MS/s | at most 60 mV | 43.53 mV | 37.40 mV | 51.66 mV | power |
 
 The drawn blocks' own rows (signoff/analog.toml, extracted, each block alone):
 
@@ -115,33 +116,40 @@ The drawn blocks' own rows (signoff/analog.toml, extracted, each block alone):
 | iref_pin: IREF's pin voltage at 1.6 uA | 0.15 to 0.45 V | 0.2754 V | 0.3178 V | 0.2173 V | replica |
 | load_match: each extracted load against a kit rppd of the same size | at most 0.5 % | 0 % | 0 % | 0 % | rload |
 | vswh_chain: the seven segments' drop against seven loads' at 1.6 uA | at most 1 % | 3e-05 % | 3.3e-05 % | 2.7e-05 % | rload |
-| gate_cross: where GP and GN cross below VSWH, both edges | 5 to 75 mV | 35.7 to 42.4 mV | 18.1 to 23.3 mV | 52.4 to 60.3 mV | drivers |
+| gate_cross: where GP and GN cross below VSWH, both edges | 5 to 75 mV | 35.7 to 42.5 mV | 18.0 to 23.4 mV | 52.1 to 60.5 mV | drivers |
+| header_ron: VDDD - VDDL over 1 mA drawn from VDDL, PD low | at most 0.8 kOhm | 0.236 kOhm | 0.520 kOhm | 0.164 kOhm | domain |
+| header_off: VDDD current into VDDL held at 0 V, PD high | at most 50 nA | 0.46 nA | 0.0053 nA | 42.56 nA | domain |
+| vddl_cap: VDDL's capacitance, header off | at least 15 pF | 15.67 pF | 15.28 pF | 15.96 pF | domain |
+| hold_release: CLK rising edges from PD's fall until HOLD falls | exactly 2 | 2 | 2 | 2 | domain |
 
-The drawn areas are 17884 um2 for the bias (its 21 pF of MIM over its devices), 811 um2 for rload
-and 2030 um2 for the driver row (116 by 17.5 um at the switch row's pitch); doc/blocks.png shows
-the three. pd_idd and pd_idd_split are met at tt and slow but not at fast, where the logic's
-leakage on VDDD alone is about 2.2 uA; they stand in signoff/pending (doc/design_notes.rst,
-"Logic leakage in power-down"). Before the VBC drop was added, VBC held at VDDD in power-down
+The drawn areas are 17884 um2 for the bias (its 21 pF of MIM over its devices), 811 um2 for rload,
+2378 um2 for the driver row (116 by 20.5 um at the switch row's pitch, with a VDDL well for the
+latches and a VDDD well for the hold gates) and 2000 um2 for the domain leaf (45.1 by 44.4 um).
+doc/blocks.png shows the bias, rload and the driver row as drawn before the switched supply.
+
+In power-down VDDL sinks to about 10 mV. Of the 0.83 uA at fast, VDDA takes 0.27 uA (the output
+stages' NMOS stacks on VSWH) and VDDD 0.56 uA: the 38 NOR gates' pull-ups, the header's 43 nA,
+the always-on cells and the bias's VBC hold. The wake bench also prints VDDD's inrush peak when
+VDDL comes up (2.23, 1.30 and 3.54 mA at tt, slow and fast) and HOLD's release 1.50 us after PD
+falls, on CLK's second rising edge. Before the VBC drop was added, VBC held at VDDD in power-down
 put 0.64 uA of gate current into the reference cascodes at fast and fed VDDA backwards when VDDD
 was the higher supply (review D1 and D2). PD must be high while the supplies ramp (review D3).
 
-All five planted faults were caught in the `.ci/run` on commit 0e593c9 (the run in which the codes
-deck then stopped at slow, before its clock-edge breakpoints), and all five again in the run on
-2b6e66a: vbc_high (the VBC diode drawn long, schematic and
-layout) by headroom at slow, walk_skips_u15 (the ramp starting one step early) by
-seq_bench, b3_unit_on_dummy (one B3 unit tied like the dummy) by model_dnl, pd_hold_left_out (the
-drivers' power-down NOR gates given VSS in place of PD, schematic and layout) by pd_idda_split at
-fast (1.18 uA against 0.28 uA without it, in a trial run of the patched copy), and, in the analog configuration, unit_on_wrong_line by LVS. A
+The planted faults caught in that run: vbc_high (the VBC diode drawn long, schematic and layout)
+by headroom at slow (-7.1 mV), walk_skips_u15 (the ramp starting one step early) by seq_bench
+(780 failed checks), b3_unit_on_dummy (one B3 unit tied like the dummy) by model_dnl (1.12 LSB),
+pd_hold_left_out (the drivers' NOR gates given VSS in place of HOLD, schematic and layout) by
+pd_idda_split at fast (6.25 uA), header_left_on (the header's gate on VSS, schematic and layout)
+by pd_idd at fast (3.11 uA) and, in the analog configuration, unit_on_wrong_line by LVS. A
 missing unit keeps the model's SFDR near 54 dBc, above the 48 dBc limit, so the model's DNL
-carries that fault (design notes, "A missing unit passes SFDR and agreement"). Without the
-power-down hold a driver leaks 24 nA at tt (one latch-driver's operating point), so at tt the
-fault stays under every power-down row and only the fast point catches it.
+carries that fault (design notes, "A missing unit passes SFDR and agreement").
 
 The 0x7F to 0x80 settle and glitch rows measure a 2 mV step against a 1 mV band and from the
 settled value, so they show the switching charge and the step itself; fs_settle gives the
 settling a user sees, set by the output pole (20 kOhm and 2 pF). The step bench also prints the
-glitch impulse against a first-order step (0.051, 0.041 and 0.054 nV s at tt, slow and fast; the
-datasheet gives its definition).
+glitch impulse against a first-order step (0.051, 0.043 and 0.052 nV s at tt, slow and fast; the
+datasheet gives its definition), the U8 element line's dip (0.67, 0.43 and 0.86 mV) and VSWH's
+droop (4.83, 3.79 and 6.47 mV; 3.19, 2.68 and 3.66 mV before the switched supply, not traced).
 
 The model also estimates the output noise in 500 kHz from .noise of the bias, array, switches and
 loads (ngspice has no periodic noise analysis and its devices are silent in transient, so this is
@@ -151,16 +159,17 @@ against a budget of 0.05 LSB. With the drawn placement, a 1 % linear process gra
 array (worst of 180 directions) leaves 0.0003 LSB of INL and a 1 % centre-to-corner quadratic one
 0.0148 LSB.
 
-The step bench also prints the U8 element line's dip (1.52, 0.99 and 2.26 mV at tt, slow and fast)
-and VSWH's droop (3.19, 2.68 and 3.66 mV). The static transfer at tt with nominal devices
-(`make transfer`, run of 2026-12-23, before the bias, loads and driver row were drawn) gives DNL
-0.0052 LSB, INL 0.0099 LSB and an LSB of 2.0033 mV; doc/transfer.png is its plot, doc/step.png the
-0x7F to 0x80 step at tt (`make step-plot`, same date), doc/spectrum.png the model's spectrum at tt,
-sample 1 (`make spectrum`, same date), doc/layout.png the drawn array and doc/blocks.png the drawn
-bias, loads and driver row. The sequencer routes to 226 cells and 3123 um2 of cells in the stock
-flow.
+The static transfer at tt with nominal devices (`make transfer`, run of 2026-12-23, before the
+bias, loads and driver row were drawn) gives DNL 0.0052 LSB, INL 0.0099 LSB and an LSB of
+2.0033 mV; doc/transfer.png is its plot, doc/step.png the 0x7F to 0x80 step at tt (`make
+step-plot`, same date), doc/spectrum.png the model's spectrum at tt, sample 1 (`make spectrum`,
+same date), doc/layout.png the drawn array and doc/blocks.png the drawn bias, loads and driver
+row. The sequencer routes to 226 cells and 3123 um2 of cells in the stock flow.
 
 ### Range crossings, robustness, unit spread and the tester's source
+
+The runs in this section were made before the logic moved onto the switched supply, and none was
+rerun on the present netlists.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings that the
 specification's ranges allow and the three sign-off corners leave out (sweeps/crossings.toml, run
@@ -205,37 +214,38 @@ driver row were drawn; not rerun).
 ### Run times
 
 Each run is one single-threaded process (ngspice, or Icarus and cocotb, or the flow on two
-threads for seqflow). The times are the wall time of each run in the `.ci/run` on commit 2b6e66a,
+threads for seqflow). The times are the wall time of each run in the `.ci/run` on commit 7398ab8,
 eight runs at a time on eight cores:
 
 | bench | level | runs | time of one run | minutes set | all runs |
 |---|---|---|---|---|---|
-| codes | converter, 39 us at 1 MS/s | 3 | 21.7 (tt), 24.9 (slow), 21.2 (fast) min | 40 | 67.9 min |
-| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 21.2 min | 40 | 21.2 min |
-| ramp | analog core and driver row, 256 us | 16 samples at tt | 2.7 to 3.2 min | 10 | 46.1 min |
-| pd | whole IP, 120.5 us, clock running in power-down | 6 (tt, slow, fast, and split supplies) | 9.3 to 9.7 min | 20 | 56.9 min |
-| step | converter, 7.5 us | 3 | 3.9 to 4.2 min | 10 | 12.1 min |
-| agree | block simulations and the ramp in one run | 4 samples at tt | 2.8 to 2.9 min | 10 | 11.3 min |
-| power | whole IP, 6 us | 2 (tt, slow) | 7.0 (tt), 7.6 (slow) min | 15 | 14.6 min |
-| fsstep | converter, 4.5 us | 3 | 2.3 to 2.7 min | 10 | 7.5 min |
-| model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.3 min | 2 | 4.2 min |
-| seqreset | sequencer, 4 us | 3 | 0.9 min | 10 | 2.7 min |
-| fs | analog core, operating points | 3 | 0.5 to 0.8 min | 10 | 2.0 min |
+| codes | converter, 47 us at 1 MS/s | 3 | 19.9 (tt), 20.0 (slow), 19.2 (fast) min | 40 | 59.2 min |
+| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 30.2 min | 60 | 30.2 min |
+| ramp | analog core and driver row, 256 us | 16 samples at tt | 2.0 to 2.7 min | 10 | 34.6 min |
+| power | whole IP, 6 us | 3 | 6.5 to 6.6 min | 25 | 19.8 min |
+| step | converter, 7.5 us | 3 | 3.6 to 3.9 min | 10 | 11.3 min |
+| agree | block simulations and the ramp in one run | 4 samples at tt | 2.4 to 3.0 min | 10 | 10.4 min |
+| wake | whole IP, 111 us from power-down | 3 | 3.2 to 3.6 min | 15 | 10.2 min |
+| pd | whole IP, 3 us in power-down | 6 (tt, slow, fast, and split supplies) | 1.4 min | 10 | 8.5 min |
+| fsstep | converter, 4.5 us | 3 | 2.7 to 2.8 min | 10 | 8.3 min |
+| model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.2 min | 2 | 3.2 min |
+| seqreset | sequencer, 4 us | 3 | 0.7 min | 10 | 2.2 min |
+| fs | analog core, operating points | 3 | 0.4 to 0.6 min | 10 | 1.5 min |
 | seqflow | stock OpenROAD flow and timing at two corners | 1 | 1.3 min | 6 | 1.3 min |
-| refstep | analog core, 45 us | 3 | 0.4 min | 2 | 1.1 min |
-| op | analog core, operating points | 3 | 0.3 to 0.4 min | 10 | 1.0 min |
+| refstep | analog core, 45 us | 3 | 0.3 min | 2 | 0.9 min |
+| op | analog core, operating points | 3 | 0.2 to 0.3 min | 10 | 0.7 min |
 | seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.1 min | 2 | 0.1 min |
-| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out | 4 | | | about 9 min (wall), most of it the pd runs of pd_hold_left_out |
+| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out, header_left_on | 5 | | | 4.7 min (wall) |
 
-The sign-off of the IP started 3.5 minutes into the `.ci/run`, and its row checks took 37 minutes
-of wall time, the walk starting 11 minutes in and ending last with the pd runs; the fault checks
-then rerun their rows, so the whole run took 45.2 minutes and 276 CPU-minutes, over the specification's aim of
-30 minutes (listed as ci_time in signoff/pending). The codes deck now holds its step at 0.1 ns
-across 78 clock edges and takes 21 to 25 minutes against 10 to 11 before; the walk takes 21 minutes
-against 12.6, with the drawn driver row, bias and loads in its netlist; and the pd bench adds six
-runs of 9.5 minutes. The previous CI run on 7ed1c96, loaded by three robustness runs, took 40
-minutes to the same point. On a 2-core machine the same CPU time would take about two and a half
-hours.
+The build and tests took 3 minutes and the analog configuration's sign-off 3 minutes. The IP's
+row checks took 30.4 minutes of wall time, set by the walk, which started first and ended last;
+the fault checks then took 4.7 minutes. The whole `.ci/run` took 38.3 minutes and 223
+CPU-minutes, over the specification's aim of 30 minutes (listed as ci_time in signoff/pending).
+The power-down current deck now starts in power-down and runs three clock periods (8.5 minutes
+for its six runs, against 56.9 before it was split from the wake-up). The whole-IP decks run on
+KLU, which took a third of the CPU of Sparse on the power bench once VDDL was a node of its own,
+and at a relative tolerance of 5e-5, which the walk and the full-scale step at slow needed on the
+switched supply (design notes). On a 2-core machine the same CPU time would take about two hours.
 
 ## Use
 
@@ -281,10 +291,10 @@ then signs off every configuration in signoff/.
 |---|---|
 | xschem/ | analog blocks as drawn schematics: bias, array, switches, latchdrv, rload |
 | spice/drivers.spice | the row of 19 latch-drivers, drawn as one leaf |
-| spice/ | hand-written netlists: inreg (with the clock gate) and decoder of sg13g2 standard cells, the driver row, and the analog, core, converter and taffeta levels |
+| spice/ | hand-written netlists: inreg (with the clock gate) and decoder of sg13g2 standard cells, the driver row, the switched-supply leaf (domain), and the analog, core, converter and taffeta levels |
 | rtl/, synth/ | the sequencer in SystemVerilog, its synthesis to a SPICE netlist and the functional cell copy for Icarus |
 | flow/ | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
-| layout/ | one Magic script a drawn block (array and switches, bias, rload, drivers) with their shared procedures, the common-centroid placement table, the KLayout step that adds rppd's EXTBlock layer, the decks of the blocks' own rows and the picture script |
+| layout/ | one Magic script a drawn block (array and switches, bias, rload, drivers, domain) with their shared procedures, the common-centroid placement table, the KLayout step that adds rppd's EXTBlock layer, the decks of the blocks' own rows and the picture script |
 | benches/ | ngspice decks of every bench |
 | taffeta/ | the model (model.py) and its block simulations (blocks.py), bench stimuli, figures and measurements, the sequencer's cocotb bench and the flow script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |

@@ -6,7 +6,7 @@ made it and is marked by its source:
 
 | source | meaning |
 |---|---|
-| extracted | transistors in ngspice, with every analog block (array, switches, bias, rload, driver row) from its extracted netlist and the logic (inreg, decoder, the sequencer's synthesised netlist) as standard-cell netlists |
+| extracted | transistors in ngspice, with every analog block (array, switches, bias, rload, driver row, domain leaf) from its extracted netlist and the logic (inreg, decoder, the sequencer's synthesised netlist) as standard-cell netlists |
 | schematic | transistors or gates from schematics and netlists only |
 | model | the Python model, with element currents, output resistances, loads and noise from block simulations of the extracted array and switches at the same corner and mismatch sample |
 | routed | the sequencer's layout from the stock OpenROAD flow, timed with its own parasitics |
@@ -51,10 +51,10 @@ with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
 
 | supply current at 1 MS/s, 0x00 and 0xFF alternating | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
-| VDDA | POWER_VDDA | uA | extracted | power |
-| VDDD (VDDL's logic through the header, and the always-on cells) | POWER_VDDD | uA | extracted | power |
-| VDDA + VDDD + IREF | POWER_IDD | uA | extracted | power |
-| VDDL's largest drop below VDDD | POWER_DROOP | mV | extracted | power |
+| VDDA | 15.76 | 15.68 | 15.93 | uA | extracted | power |
+| VDDD (VDDL's logic through the header, and the always-on cells) | 1.68 | 1.35 | 4.64 | uA | extracted | power |
+| VDDA + VDDD + IREF | 19.04 | 18.63 | 22.17 | uA | extracted | power |
+| VDDL's largest drop below VDDD | 43.5 | 37.4 | 51.7 | mV | extracted | power |
 
 ## Power-down
 
@@ -77,7 +77,24 @@ and 0 C before it settles (review D3).
 
 | parameter | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
-PD_TABLE
+| VDDA + VDDD current, PD high, CLK at 1 MHz | 0.0817 | 0.0353 | 0.8321 | uA | extracted | pd |
+| of which VDDA | 0.0152 | 0.0020 | 0.2744 | uA | extracted | pd |
+| same, VDDA 1.32 V and VDDD 1.08 V | 0.0624 | | 0.6134 | uA | extracted | pd |
+| same, VDDA 1.08 V and VDDD 1.32 V | 0.1126 | | | uA | extracted | pd |
+| VDDL in power-down | 9.3 | 8.1 | 9.8 | mV | extracted | pd |
+| VDDL at 90 % of VDDD after PD falls | 11.1 | 15.4 | 8.5 | ns | extracted | wake |
+| VDDD's inrush peak as VDDL comes up | 2.23 | 1.30 | 3.54 | mA | extracted | wake |
+| HOLD clears after PD falls (CLK's second rising edge at 1 MHz) | 1.50 | 1.50 | 1.50 | us | extracted | wake |
+| output until HOLD clears | 0.005 | 0.004 | 0.022 | mV | extracted | wake |
+| wake-up: PD falls with D at 0xFF, output within 0.5 LSB of its settled level | 28.32 | 27.07 | 30.99 | us | extracted | wake |
+| output's peak beyond that level during wake-up | 0.00001 | 0.00002 | 0.00001 | LSB | extracted | wake |
+
+The figures are from the sign-off in the `.ci/run` of 2026-12-24 on commit 7398ab8. The wake-up
+is mostly the reference charging VBN's gate capacitance from IREF: the output reaches half of its
+settled level about 9 us after PD falls and 90 % after 16 to 17 us (wake bench, the same run). The
+wake bench starts in power-down, so VDDL has fully collapsed and the inrush is the largest it can
+be.
+
 ## Test mode
 
 When TEST rises, the sequencer takes over the code after two synchroniser clocks. It holds all
@@ -94,33 +111,30 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit 2b6e66a), whose
-analog configuration ended SIGNOFF PASS and whose IP rows were met except the power-down
-current at fast (listed as unmet), nominal devices unless samples are named. tt is 1.2 V and 27 C, slow is ss at
-1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low. A figure over mismatch
-samples is the worst sample.
+From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit 7398ab8), whose
+analog and IP configurations both ended SIGNOFF PASS, nominal devices unless samples are named.
+tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C
+with rppd low. A figure over mismatch samples is the worst sample.
 
 ### Static and dynamic
 
 | parameter | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
 | resolution | 8 | 8 | 8 | bit | | |
-| LSB of V(OUTN) - V(OUTP) | 2.0033 | 2.1907 | 1.8328 | mV | extracted | codes |
-| INL, 38 codes at 1 MS/s | 0.0241 | 0.0174 | 0.0302 | LSB | extracted | codes |
-| DNL, 38 codes at 1 MS/s | 0.0027 | 0.0021 | 0.0042 | LSB | extracted | codes |
+| LSB of V(OUTN) - V(OUTP) | 2.0032 | 2.1906 | 1.8326 | mV | extracted | codes |
+| INL, 38 codes at 1 MS/s | 0.0306 | 0.0225 | 0.0419 | LSB | extracted | codes |
+| DNL, 38 codes at 1 MS/s | 0.0038 | 0.0030 | 0.0051 | LSB | extracted | codes |
 | DNL, worst of 16 mismatch samples, 256 codes | 0.145 | | | LSB | extracted | ramp |
 | INL, worst of 16 mismatch samples, 256 codes | 0.190 | | | LSB | extracted | ramp |
 | full-scale current (pin held, 0x00 to 0xFF) | 12.773 | 12.759 | 12.836 | uA | extracted | fs |
 | full-scale change for +-50 mV at the held pin | 0.00085 | 0.00095 | 0.00075 | % | extracted | fs |
-| settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | 262.7 | 290.5 | 236.6 | ns | extracted | fsstep |
-| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 1.28 | 11.60 | 0.65 | ns | extracted | step |
+| settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | 263.2 | 290.9 | 237.0 | ns | extracted | fsstep |
+| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 1.29 | 10.71 | 0.66 | ns | extracted | step |
 | peak excursion of the 0x7F to 0x80 step | 2.09 | 2.29 | 1.92 | mV | extracted | step |
-| glitch impulse of the 0x7F to 0x80 step | 0.051 | 0.041 | 0.054 | nV s | extracted | step |
-| VSWH droop in that step / U8 line dip | 3.19 / 1.52 | 2.68 / 0.99 | 3.66 / 2.26 | mV | extracted | step |
-| output movement before CLK falls, D on CLK's rising edge | 0.0009 | | 0.0012 | mV | extracted | step |
-| supply current at 1 MS/s, 0x00 and 0xFF alternating | 19.03 | 18.69 | | uA | extracted | power |
-| of which VDDA / VDDD | 15.77 / 1.66 | 15.69 / 1.40 | | uA | extracted | power |
-| element line above the cascode's need, toggling | | 85.9 | | mV | extracted | power |
+| glitch impulse of the 0x7F to 0x80 step | 0.051 | 0.043 | 0.052 | nV s | extracted | step |
+| VSWH droop in that step / U8 line dip | 4.83 / 0.67 | 3.79 / 0.43 | 6.47 / 0.86 | mV | extracted | step |
+| output movement before CLK falls, D on CLK's rising edge | 0.0008 | | 0.0011 | mV | extracted | step |
+| element line above the cascode's need, toggling | | 85.8 | | mV | extracted | power |
 | smallest VDS - VDSAT of a switch / cascode / unit | 174 / 264 / 77 | 228 / 111 / 57 | 98 / 391 / 106 | mV | extracted | op |
 | output current overshoot, IREF stepped up 10 % | 0.0006 | 0.0002 | 0.0027 | % | extracted | refstep |
 | output current settling after that step, to 1 % of the step | 17.0 | 15.7 | 20.1 | us | extracted | refstep |
@@ -139,7 +153,7 @@ releasing edge on, its time constant fitted to the step's tail 20 to 120 ns afte
 
 | parameter | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
-| SFDR, full-scale tone of 127 cycles in 4096 samples at 1 MS/s, worst of 8 samples | 67.3 | 67.2 | 67.3 | dBc | model | model |
+| SFDR, full-scale tone of 127 cycles in 4096 samples at 1 MS/s, worst of 8 samples | 67.31 | 67.19 | 67.32 | dBc | model | model |
 | SFDR, nominal devices | 67.3 | 67.3 | 67.3 | dBc | model | model |
 | DNL, worst of 8 samples | 0.145 | 0.155 | 0.126 | LSB | model | model |
 | INL, worst of 8 samples | 0.155 | 0.166 | 0.132 | LSB | model | model |
@@ -161,9 +175,9 @@ CORNER --samples 0` (2026-12-23); the other model figures are from the sign-off 
 
 | parameter | value | unit | source | bench |
 |---|---|---|---|---|
-| element error in the test walk, 1 Ohm tester, tt | 0.00093 | LSB | extracted | walk |
-| walk LSB from the direct probes, tt | 50.10 | nA | extracted | walk |
-| element error with a 100 Ohm tester (`make walk-tester`) | 0.080 | LSB | extracted | walk |
+| element error in the test walk, 1 Ohm tester, tt | 0.00094 | LSB | extracted | walk |
+| walk LSB from the direct probes, tt | 50.08 | nA | extracted | walk |
+| element error with a 100 Ohm tester (`make walk-tester`, 2026-12-23, not rerun) | 0.080 | LSB | extracted | walk |
 | switch gates right after TEST falls in the U15 step | 3.98 | clocks | extracted | walk |
 | failed checks of the cocotb bench, RTL and gate netlist | 0 | | schematic | seqbench |
 | unknown outputs after reset in Icarus | 0 | | schematic | seqbench |
@@ -181,10 +195,11 @@ The sequencer is constrained at 10 MHz, ten times the converter's clock.
 | unit current sigma/mean, 300 samples (`make unit-spread`) | 0.997 | 1.077 | | % | extracted | unit |
 | smallest VDS - VDSAT, fast at 1.08 V, worst of 16 samples | | | 70.4 | mV | extracted | op, 2026-12-23 |
 | area of array and switches | 51838 | | | um2 | drawn | layout |
-| area of the bias (with 21 pF of MIM over it) / loads / driver row | 17884 / 811 / 2030 | | | um2 | drawn | layout |
+| area of the bias (with 21 pF of MIM over it) / loads / driver row / domain leaf | 17884 / 811 / 2378 / 2000 | | | um2 | drawn | layout |
 
 The unit spread and the mismatch run of the op bench were run before the bias, loads and driver
-row were drawn, and were not rerun.
+row were drawn, and were not rerun. The crossings below were run before the logic moved onto
+the switched supply, and were not rerun either.
 
 At the crossings of the specification's ranges (`make crossings`, run of 2026-12-24, extracted)
 every row holds:
