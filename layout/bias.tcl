@@ -10,35 +10,14 @@ source $here/common.tcl
 
 # devices from the built netlist
 # Every size below comes from here, so a change to the schematic redraws the block.
-proc microns {value} {
-    if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} { return $number }
-    return [expr {$value * 1e6}]
-}
-
 set devices [dict create]
 set counts [dict create]
-set file [open $netlist]
-foreach line [split [read $file] "\n"] {
-    if {![string match X* $line]} continue
-    set words [split [regsub -all {\s+} [string trim $line] " "]]
-    set name [string range [lindex $words 0] 1 end]
-    set nets {}
-    set params [dict create]
-    foreach word [lrange $words 1 end] {
-        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-            dict set params $key $value
-        } else {
-            lappend nets $word
-        }
-    }
-    set model [lindex $nets end]
-    set nets [lrange $nets 0 end-1]
-    dict set devices $name [dict create model $model nets $nets \
+dict for {name device} [read_devices $netlist] {
+    set params [dict get $device params]
+    dict set devices $name [dict create model [dict get $device model] nets [dict get $device nets] \
         w [microns [dict get $params w]] l [microns [dict get $params l]]]
     dict incr counts [regsub {_[0-9]+_$} $name {}]
 }
-close $file
-if {![dict size $devices]} { error "no devices read from $netlist" }
 
 proc size {name key} {
     global devices

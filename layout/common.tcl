@@ -28,3 +28,32 @@ proc guard_ring {x1 y1 x2 y2} {
         rect psc [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
     }
 }
+
+# devices of a built netlist, by instance name without its X: model, nets and parameters
+proc microns {value} {
+    if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} { return $number }
+    return [expr {$value * 1e6}]
+}
+
+proc read_devices {netlist} {
+    set devices [dict create]
+    set file [open $netlist]
+    foreach line [split [read $file] "\n"] {
+        if {![string match X* $line]} continue
+        set words [split [regsub -all {\s+} [string trim $line] " "]]
+        set nets {}
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params $key $value
+            } else {
+                lappend nets $word
+            }
+        }
+        dict set devices [string range [lindex $words 0] 1 end] \
+            [dict create model [lindex $nets end] nets [lrange $nets 0 end-1] params $params]
+    }
+    close $file
+    if {![dict size $devices]} { error "no devices read from $netlist" }
+    return $devices
+}

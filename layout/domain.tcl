@@ -10,30 +10,7 @@ cd $out
 source $here/common.tcl
 
 # devices from the built netlist
-proc microns {value} {
-    if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} { return $number }
-    return [expr {$value * 1e6}]
-}
-
-set devices [dict create]
-set file [open $netlist]
-foreach line [split [read $file] "\n"] {
-    if {![string match X* $line]} continue
-    set words [split [regsub -all {\s+} [string trim $line] " "]]
-    set nets {}
-    set params [dict create]
-    foreach word [lrange $words 1 end] {
-        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-            dict set params $key $value
-        } else {
-            lappend nets $word
-        }
-    }
-    dict set devices [string range [lindex $words 0] 1 end] \
-        [dict create model [lindex $nets end] nets [lrange $nets 0 end-1] params $params]
-}
-close $file
-if {![dict size $devices]} { error "no devices read from $netlist" }
+set devices [read_devices $netlist]
 
 proc device {name key} {
     global devices
