@@ -472,9 +472,12 @@ FS_EVENTS = [(0, 0x00), (1.25 * CODE_PERIOD, 0xFF), (3.25 * CODE_PERIOD, 0x00)]
 FS_END = 4 * CODE_PERIOD + SETTLE_WINDOW + 20e-9
 FS_LEAST = 0.4        # differential volts; full scale is 510 mV at nominal sheet resistance
 # At some points of the robustness sweep a Newton iterate at a CLK edge drove a decoder output far
-# past VDDD and PSP103's junction model returned NaN; steps of 0.1 ns across each edge keep the
-# iterates near the solution.
-EDGE_SPACING = 0.1e-9
+# past VDDD and PSP103's junction model returned NaN; steps of 0.1 ns or less across each edge keep
+# the iterates near the solution. ngspice starts the step after a breakpoint at a tenth of the
+# interval and at most doubles it, so breakpoints 0.25 ns apart hold it to 0.1 ns (0.025, 0.05,
+# 0.1 ns, then the rest), where breakpoints 0.1 ns apart cost four time points each.
+EDGE_SPACING = 0.25e-9
+EDGE_WINDOW = (0.5e-9, 2.5e-9)   # before and after the start of each 2 ns edge
 
 
 def fs_releases():
@@ -492,11 +495,12 @@ def settle_breaks(releases, spacing=BREAK_SPACING):
 
 
 def edge_breaks(edges, spacing=EDGE_SPACING):
-    """A PWL source whose corners hold the time step below `spacing` across every edge, from 1 ns
-    before each edge starts to 3 ns after."""
+    """A PWL source with corners `spacing` apart across every edge, from EDGE_WINDOW[0] before each
+    edge starts to EDGE_WINDOW[1] after."""
+    before, after = EDGE_WINDOW
     points = [(0, 0)]
     for edge in sorted(edges):
-        points += [(edge - 1e-9 + index * spacing, 0) for index in range(round(4e-9 / spacing) + 1)]
+        points += [(edge - before + index * spacing, 0) for index in range(round((before + after) / spacing) + 1)]
     points = sorted(set(point for point in points if point[0] >= 0))
     return ("* time-step limit across the clock edges, on a node of its own\n"
             + pwl("VEDGE", "edges", points) + "REDGE edges 0 1k\n")

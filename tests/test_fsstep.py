@@ -100,5 +100,7 @@ def test_fsstep_breaks_every_clock_edge():
     starts = np.arange(period / 2 - edge / 2, benches.FS_END, period / 2)
     assert len(starts) == 8
     for start in starts:
-        inside = times[(times >= start - 1e-9 - 1e-15) & (times <= start + 3e-9 + 1e-15)]
-        assert inside.size >= 40 and max(np.diff(inside)) <= benches.EDGE_SPACING * 1.01
+        before, after = benches.EDGE_WINDOW
+        inside = times[(times >= start - before - 1e-15) & (times <= start + after + 1e-15)]
+        assert inside.size >= 10 and max(np.diff(inside)) <= benches.EDGE_SPACING * 1.01
+        assert inside[0] <= start - 0.25e-9 and inside[-1] >= start + edge + 0.25e-9

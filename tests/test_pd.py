@@ -178,6 +178,13 @@ def pwl_times(text, name):
     return np.array([float(word) for word in line[line.index("(") + 1:-1].split()[0::2]])
 
 
+def assert_edge_covered(breaks, start):
+    """Breakpoints at most EDGE_SPACING apart from before the edge starts until after it ends."""
+    near = breaks[(breaks > start - 2e-9) & (breaks < start + benches.EDGE + 2e-9)]
+    assert near.size >= 10 and np.max(np.diff(near)) <= benches.EDGE_SPACING * 1.001
+    assert near[0] <= start - 0.25e-9 and near[-1] >= start + benches.EDGE + 0.25e-9
+
+
 def test_pd_run_starts_in_power_down_with_the_clock_running():
     text = benches.pd_stimulus()
     assert "VPD pd_drive 0 PWL(0 {vddd})" in text
@@ -187,8 +194,7 @@ def test_pd_run_starts_in_power_down_with_the_clock_running():
     assert PD_AVERAGE[0] >= rises[0] and PD_AVERAGE[1] <= PD_END
     edges = pwl_times(text, "VEDGE")
     for edge in np.arange(1, 2 * benches.PD_PERIODS + 1) * benches.CODE_PERIOD / 2:
-        near = edges[np.abs(edges - edge) < 2e-9]
-        assert near.size >= 20 and np.max(np.diff(near)) <= benches.EDGE_SPACING * 1.001
+        assert_edge_covered(edges, edge - benches.EDGE / 2)
 
 
 def test_wake_clock_rises_twice_after_power_down_ends():
@@ -211,8 +217,7 @@ def test_converter_benches_clear_hold_before_the_first_code(make):
     assert len(rises) == 2 and rises[-1] + benches.PREROLL_WIDTH < benches.CODE_PERIOD / 2 - 100e-9
     edges = pwl_times(text, "VEDGE")
     for edge in benches.preroll_edges():
-        near = edges[np.abs(edges - edge) < 2e-9]
-        assert near.size >= 20 and np.max(np.diff(near)) <= benches.EDGE_SPACING * 1.001
+        assert_edge_covered(edges, edge - benches.EDGE / 2)
 
 
 # solver
