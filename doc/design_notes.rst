@@ -30,6 +30,8 @@ Mirror drawn as units ran short
    3 um against MPDIODE's 2 um (1 to 1.5), which puts VBC back at 0.451 V: headroom 77.5, 57.3
    and 97.7 mV at tt, slow and fast on the extracted bias. MPOUT at 3.5 um would give 72.9 mV at
    slow, but the power bench then stopped at slow on the model's NaN, so 3 um was kept.
+   At the slow_res_low crossing (ss, 1.08 V, 0 C, rppd low) the unit's margin fell from 69.6 to
+   58.2 mV once the bias was drawn (``make crossings``, extracted).
 
 Shorted units kept by LVS
    The mirror rows first used the whole unit cell with the cascode shorted, and the column ends
@@ -50,6 +52,13 @@ VBC start-up
    (estimated, not simulated), all of it in the power-down current. A PMOS switch on VDDD with
    its gate on PD_N holds VBC at VDDD in triode and is fully off in operation. Wake-up at 0xFF
    is 28.4, 27.3 and 31 us at tt, slow and fast with no overshoot (schematic bias, pd bench).
+
+VBC held at VDDD
+   With VBC at VDDD in power-down, the reference cascodes, whose drains sit at VSS, drew 0.64 uA
+   of gate tunnelling current at ff and 85 C. When VDDD was the higher supply, VBC also sat
+   above VDDA, so MPOUT conducted backwards and VDDD fed VDDA. A diode-connected PMOS (MVBCDROP,
+   0.5u/0.5u) ahead of MVBCUP now holds VBC one threshold below VDDD, which keeps it below VDDA
+   too (design review, D1 and D2). Row pd_idd_reverse covers the reversed supplies.
 
 Operating point at 1.08 V on VDDD
    The pd deck's operating point failed at VDDA 1.32 V and VDDD 1.08 V, and also at 1.08 V on
@@ -106,6 +115,19 @@ Codes read while VBC recovered
    bench's settling. With the later start the INL is 0.031, 0.023 and 0.042 LSB at tt, slow and
    fast (CI run on commit 7398ab8), against 0.024, 0.017 and 0.030 before the switched supply;
    the rest of that difference is not traced.
+
+VSWH droops further in the mid-scale step
+   VSWH's droop in the 0x7F to 0x80 step is 4.83, 3.79 and 6.47 mV at tt, slow and fast (step
+   bench, extracted, CI run on commit 7398ab8), against 3.19, 2.68 and 3.66 mV before the
+   switched supply. The cause is not traced. The glitch row still reads at most 2.286 mV against
+   its 8 mV limit.
+
+Power-down deck carried the wake-up
+   The pd deck ran the power-down current and the wake-up in one 120.5 us transient with the
+   clock running, so each of its six runs took 9.3 to 9.7 minutes, 56.9 minutes in all in the
+   ``.ci/run`` on commit 2b6e66a. The deck now starts in power-down and runs three clock
+   periods, and the wake-up has a deck of its own at the three corners. In the run on commit
+   7398ab8 the six pd runs took 8.5 minutes and the three wake runs 10.2.
 
 Operating point at slow
    With the domain leaf in, the power bench's operating point at slow failed: Newton's first
@@ -426,6 +448,20 @@ Junction NaN traced to a decoder cell
    sign-off run that preceded it, the step bench also stopped at tt and fast at 4.9996 us and
    the power bench at slow at 1.4996 us on the newly drawn netlists; with the edge breakpoints
    they ran through.
+   The next sign-off run stopped codes at slow at 8.5 us on the drawn netlists, and the codes
+   stimulus now holds the step the same way.
+
+Robustness sweep in parts
+   ``make robustness`` has only been run in parts, on 2026-12-24. On commit 0e593c9 (every analog
+   block extracted, logic still on VDDD), power ended normally at all twelve points and pd at P1
+   to P3 (power-down current 0.20 to 0.39 uA, wake-up 29.4 to 30.9 us, no overshoot). The pd runs
+   at P4 to P6 were stopped unfinished to free the machine for CI, and P7 to P12 were not run.
+   Step, refstep, seqreset and the full-scale step ran at all twelve points on an earlier
+   netlist, with the power-down plumbing but before the bias, loads and driver row were drawn.
+   Refstep and seqreset ended normally in all 24 runs, and step and the full-scale step stopped
+   at P7 and P8 on the junction NaN (previous entry). With the step held at 0.1 ns across every
+   clock edge, both ended at all twelve points and at the three corners. Nothing in the sweep has
+   been run on the switched supply, and the wake deck not at all.
 
 Model
 -----

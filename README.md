@@ -9,29 +9,28 @@ switch. An element that is on sinks its current from OUTP, so the differential o
 V(OUTN) - V(OUTP) rises by 2 mV per code, from -255 mV at 0x00 to +255 mV at 0xFF.
 
 Firmware writes static codes, so the design is sized for DNL and INL under mismatch first. A
-production tester reads every element through the sequencer's test walk: when TEST rises, the
-sequencer holds all elements off, then each binary bit and each unary element alone on OUTP, and
-then steps the full code ramp. A Python model, fed with element currents, output resistances and
-noise from block simulations of the same netlists, gives the SFDR of a full-scale tone and follows
-the transistors' INL within 0.011 LSB.
+production tester reads every element through the sequencer's test walk (datasheet, "Test mode"),
+and a Python model fed with block simulations of the same netlists gives the SFDR of a full-scale
+tone.
 
-What sets the design apart is the switch drive. The switch gates do not swing to VDDD: the
-latch-drivers' output stage runs from VSWH, a rail that the bias makes as VDDA less seven
-load-sized rppd segments carrying a copy of the reference current. VSWH therefore tracks the
-output's low level over process, supply, temperature and sheet resistance, and the conducting
-switch keeps its saturation margin with short, small switches whose gate charge barely moves the
-output (a 2 mV glitch on the mid-scale step in place of the 65 mV of gates driven to VDDD).
+What sets the design apart is the switch drive. The switch gates do not swing to VDDD. The
+latch-drivers' output stage runs from VSWH, a rail that the bias makes as VDDA less seven load-sized
+rppd segments carrying a copy of the reference current. VSWH therefore tracks the output's low level
+over process, supply, temperature and sheet resistance, and the conducting switch keeps its
+saturation margin with short, small switches whose gate charge barely moves the output (a 2 mV
+glitch on the mid-scale step in place of the 65 mV of gates driven to VDDD).
 
-PD (high = off) powers the converter down: the bias lets go of VBN and pulls it to VSS, the
-drivers hold both switch gates at VSWH, which rises to VDDA, and a PMOS header switches off VDDL,
-the supply of the logic (clock gate, register, decoder, sequencer and the drivers' latches), so
-the logic's leakage stops. A few always-on cells on VDDD stay up: PD's input stage, the header's
-drive, two flops that make HOLD, and the gates that HOLD forces. HOLD is high while PD is high and
-until the second rising edge of CLK after PD falls. It resets the sequencer, clamps BUSY low and
-holds the drivers' NOR gates, so both switches of every pair conduct and the output rests at zero
-while VDDL comes back and the register takes D on the first edge. The code is not kept through
-power-down. VBC is held one PMOS threshold below VDDD while PD is high, so the reference cascodes
-conduct from the moment PD falls and VBN settles without overshoot.
+PD (high = off) powers the converter down. The bias lets go of VBN and pulls it to VSS, the drivers
+hold both switch gates at VSWH, which rises to VDDA, and a PMOS header switches off VDDL, the supply
+of the logic (clock gate, register, decoder, sequencer and the drivers' latches), so the logic's
+leakage stops. PD's input stage, the header's drive, two flops that make HOLD and the gates that
+HOLD forces stay up on VDDD. HOLD is high while PD is high and until the second rising edge of CLK
+after PD falls. It resets the sequencer, clamps BUSY low and holds the drivers' NOR gates, so both
+switches of every pair conduct and the output rests at zero while VDDL comes back and the register
+takes D on the first edge. The code is not kept through power-down. VBC is held one PMOS threshold
+below VDDD while PD is high, so the reference cascodes conduct from the moment PD falls and VBN
+settles without overshoot. PD must be high while the supplies ramp up, because with PD low VBC
+starts from VSS and the output overshoots full scale before it settles (datasheet, "Power-down").
 
 ```
                          |<------------------------ VDDL, switched ------------------------>|
@@ -49,22 +48,16 @@ conduct from the moment PD falls and VBN settles without overshoot.
 
 ## Results
 
-Every analog block is drawn in Magic: the array of unit sources and the row of switches, the bias,
-the loads with the VSWH segments (rload), the row of 19 latch-drivers and the switched-supply leaf
-(domain: the VDDL header, its decap and the always-on cells). Each is signed off with zero DRC
-errors and an LVS match in signoff/analog.toml, with rows on the block alone. Every transistor
-figure below is simulated on their extracted netlists, with the logic (inreg, decoder, the
-sequencer's synthesised netlist) as standard-cell netlists, in ngspice with the kit's PSP models.
-Model figures come from the Python model (taffeta/model.py), whose element currents, output
-resistances, loads and noise are block simulations of that same netlist at the row's corner and
-mismatch sample. The column "run" names the bench.
+Transistor figures are simulated in ngspice with the kit's PSP models on the extracted analog blocks
+and the standard-cell netlists of the logic. Model figures come from the Python model, fed with
+block simulations of the same netlists at the row's corner and mismatch sample. The datasheet gives
+the figures that no row judges.
 
-Every figure is from the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone with an empty
-HOME, on eight cores (commit 7398ab8). Both configurations ended SIGNOFF PASS: every row of the
-analog and the IP configurations was met and all five planted faults of the IP and the array's
-were caught. The one item in signoff/pending is the CI time (below). tt is 1.2 V and 27 C, slow is
-ss at 1.08 V and 0 C with rppd at its high extreme, fast is ff at 1.32 V and 85 C with rppd low.
-Rows over mismatch samples give the worst sample.
+The figures of both tables are from the sign-off in the `.ci/run` of 2026-12-24 on commit 7398ab8
+(fresh clone, empty HOME, eight cores). Both configurations ended SIGNOFF PASS, with every row met
+and every planted fault caught, and the one item left in signoff/pending is the CI time. tt is 1.2 V
+and 27 C, slow is ss at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low.
+Rows over mismatch samples give the worst sample, and the column "run" names the bench.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -75,7 +68,7 @@ Rows over mismatch samples give the worst sample.
 | fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.77 uA | 12.76 uA | 12.84 uA | fs |
 | idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 19.04 uA | | | power |
 | walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | 0.00094 LSB | | | walk |
-| sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | 67.19 dBc (slow sample 6; samples 67.19 to 67.55) | model |
+| sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | 67.19 dBc (slow sample 6; samples 67.19 to 67.55) | | | model |
 | model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0068 LSB (tt sample 4; samples 0.0062 to 0.0068) | | | agree |
 | seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | 0 | | | seqbench |
 | seq_reset: unknown outputs after reset in Icarus | 0 | 0 | | | seqbench |
@@ -92,7 +85,7 @@ Rows over mismatch samples give the worst sample.
 | walk_select (project): walk steps with the wrong switch gates | 0 | 0 | | | walk |
 | walk_exit (project): elements wrong after TEST falls in the U15 step | 0 | 0 | | | walk |
 | seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
-| model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | 0.1554 LSB (slow sample 4; samples 0.0432 to 0.1554) | model |
+| model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | 0.1554 LSB (slow sample 4; samples 0.0432 to 0.1554) | | | model |
 | probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | 0.00025 LSB (tt sample 3; samples 8.5e-05 to 0.00025) | | | agree |
 | pd_idd (project): VDDA + VDDD with PD high, CLK at 1 MHz | at most 1 uA | 0.0817 uA | 0.0353 uA | 0.8321 uA | pd |
 | pd_idd_split (project): the same, VDDA 1.32 V, VDDD 1.08 V | at most 1 uA | 0.0624 uA | | 0.6134 uA | pd |
@@ -106,7 +99,8 @@ Rows over mismatch samples give the worst sample.
 | hold_gates (project): any switch gate below VSWH until HOLD clears | at most 2 mV | 0.248 mV | 0.168 mV | 0.349 mV | wake |
 | vddl_droop (project): VDDL below VDDD, 0x00/0xFF at 1 MS/s | at most 60 mV | 43.53 mV | 37.40 mV | 51.66 mV | power |
 
-The drawn blocks' own rows (signoff/analog.toml, extracted, each block alone):
+Every analog block is drawn in Magic and signed off alone in signoff/analog.toml with zero DRC
+errors, an LVS match and the rows below (extracted):
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -122,100 +116,23 @@ The drawn blocks' own rows (signoff/analog.toml, extracted, each block alone):
 | vddl_cap: VDDL's capacitance, header off | at least 15 pF | 15.67 pF | 15.28 pF | 15.96 pF | domain |
 | hold_release: CLK rising edges from PD's fall until HOLD falls | exactly 2 | 2 | 2 | 2 | domain |
 
-The drawn areas are 17884 um2 for the bias (its 21 pF of MIM over its devices), 811 um2 for rload,
-2378 um2 for the driver row (116 by 20.5 um at the switch row's pitch, with a VDDL well for the
-latches and a VDDD well for the hold gates) and 2000 um2 for the domain leaf (45.1 by 44.4 um).
-doc/blocks.png shows the bias, rload and the driver row as drawn before the switched supply.
+### Runs outside CI
 
-In power-down VDDL sinks to about 10 mV. Of the 0.83 uA at fast, VDDA takes 0.27 uA (the output
-stages' NMOS stacks on VSWH) and VDDD 0.56 uA: the 38 NOR gates' pull-ups, the header's 43 nA,
-the always-on cells and the bias's VBC hold. The wake bench also prints VDDD's inrush peak when
-VDDL comes up (2.23, 1.30 and 3.54 mA at tt, slow and fast) and HOLD's release 1.50 us after PD
-falls, on CLK's second rising edge. Before the VBC drop was added, VBC held at VDDD in power-down
-put 0.64 uA of gate current into the reference cascodes at fast and fed VDDA backwards when VDDD
-was the higher supply (review D1 and D2). PD must be high while the supplies ramp (review D3).
+These runs are not part of the sign-off. They were made before the logic moved onto the switched
+supply, and none was rerun on the present netlists.
 
-The planted faults caught in that run: vbc_high (the VBC diode drawn long, schematic and layout)
-by headroom at slow (-7.1 mV), walk_skips_u15 (the ramp starting one step early) by seq_bench
-(780 failed checks), b3_unit_on_dummy (one B3 unit tied like the dummy) by model_dnl (1.12 LSB),
-pd_hold_left_out (the drivers' NOR gates given VSS in place of HOLD, schematic and layout) by
-pd_idda_split at fast (6.25 uA), header_left_on (the header's gate on VSS, schematic and layout)
-by pd_idd at fast (3.11 uA) and, in the analog configuration, unit_on_wrong_line by LVS. A
-missing unit keeps the model's SFDR near 54 dBc, above the 48 dBc limit, so the model's DNL
-carries that fault (design notes, "A missing unit passes SFDR and agreement").
-
-The 0x7F to 0x80 settle and glitch rows measure a 2 mV step against a 1 mV band and from the
-settled value, so they show the switching charge and the step itself; fs_settle gives the
-settling a user sees, set by the output pole (20 kOhm and 2 pF). The step bench also prints the
-glitch impulse against a first-order step (0.051, 0.043 and 0.052 nV s at tt, slow and fast; the
-datasheet gives its definition), the U8 element line's dip (0.67, 0.43 and 0.86 mV) and VSWH's
-droop (4.83, 3.79 and 6.47 mV; 3.19, 2.68 and 3.66 mV before the switched supply, not traced).
-
-The model also estimates the output noise in 500 kHz from .noise of the bias, array, switches and
-loads (ngspice has no periodic noise analysis and its devices are silent in transient, so this is
-an estimate from the linearised circuit at each code): 0.0169, 0.0133 and 0.0169 LSB rms at
-0x00, 0x80 and 0xFF at tt, 0.0167, 0.0127 and 0.0166 at slow, 0.0173, 0.0142 and 0.0173 at fast,
-against a budget of 0.05 LSB. With the drawn placement, a 1 % linear process gradient across the
-array (worst of 180 directions) leaves 0.0003 LSB of INL and a 1 % centre-to-corner quadratic one
-0.0148 LSB.
-
-The static transfer at tt with nominal devices (`make transfer`, run of 2026-12-23, before the
-bias, loads and driver row were drawn) gives DNL 0.0052 LSB, INL 0.0099 LSB and an LSB of
-2.0033 mV; doc/transfer.png is its plot, doc/step.png the 0x7F to 0x80 step at tt (`make
-step-plot`, same date), doc/spectrum.png the model's spectrum at tt, sample 1 (`make spectrum`,
-same date), doc/layout.png the drawn array and doc/blocks.png the drawn bias, loads and driver
-row. The sequencer routes to 226 cells and 3123 um2 of cells in the stock flow.
-
-### Range crossings, robustness, unit spread and the tester's source
-
-The runs in this section were made before the logic moved onto the switched supply, and none was
-rerun on the present netlists.
-
-Outside CI, `make crossings` runs each block's shortest bench at the crossings that the
-specification's ranges allow and the three sign-off corners leave out (sweeps/crossings.toml, run
-of 2026-12-24 on commit 0e593c9, every analog block extracted):
-
-| crossing | op headroom | step settle / glitch / race / hold | fs | refstep overshoot | seqreset |
-|---|---|---|---|---|---|
-| slow_cold_high: ss, 1.32 V, 0 C, rppd high | 66.1 mV (unit) | 6.21 ns / 2.28 mV / 0.0009 mV / 0.0011 mV | 12.776 uA | 0.0003 % | 0 off rail |
-| fast_hot_low: ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.95 ns / 1.90 mV / 0.0010 mV / 0.0014 mV | 12.809 uA | 0.0026 % | 0 off rail |
-| fast_res_high: ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 1.91 ns / 2.31 mV / 0.0010 mV / 0.0008 mV | 12.807 uA | 0.0029 % | 0 off rail |
-| slow_res_low: ss, 1.08 V, 0 C, rppd low | 58.2 mV (unit) | 1.99 ns / 1.88 mV / 0.0009 mV / 0.0014 mV | 12.762 uA | 0.0001 % | 0 off rail |
-
-Every row holds at every crossing and every run ended normally. The unit's margin at slow_res_low
-fell from 69.6 to 58.2 mV since the bias was drawn (its mirror as eight units, design notes).
-
-`make robustness` runs the transient benches at twelve points drawn with one fixed seed over
-process (tt, ss, ff, sf, fs), VDDA and VDDD each in 1.08 to 1.32 V, 0 to 85 C and rppd at either
-extreme (sweeps/robustness.toml, written by sweeps/robustness.py). It was run in parts on
-2026-12-24, and not yet whole on the final netlists. On commit 0e593c9 (every analog block
-extracted), power ended normally at all twelve points and pd at P1 to P3 (power-down current 0.20
-to 0.39 uA, wake-up 29.4 to 30.9 us, no overshoot); the pd runs at P4 to P6 were stopped unfinished
-to free the machine for CI, and P7 to P12 were not run. Step, refstep, seqreset and the full-scale
-step ran at all twelve points on an earlier netlist, with the power-down plumbing but before the
-bias, loads and driver row were drawn: refstep and seqreset ended normally at all 24 runs; step
-stopped at P7 (fs, 1.157 and 1.099 V, 9.8 C, at 4.4996 us) and the full-scale step at P8 (tt,
-1.182 V, 64.7 C, at 1.4996 us), both on IREF. That stop is a NaN inside the kit's junction model on
-a diverging Newton iterate at a clock edge (design notes, "Junction NaN traced to a decoder cell").
-With the step held at 0.1 ns across every clock edge both benches ended at all twelve points and
-at the three corners. The codes, step, power, pd and full-scale step benches now all hold that
-step; the sign-off run before it had stopped step at tt and fast, power at slow and, in the run
-after, codes at slow.
-
-`make unit-spread` runs 300 mismatch samples of one unit source of the extracted array with the
-bias: sigma(I)/I is 0.997 % at tt (mean 50.13 nA) and 1.077 % at slow (mean 50.13 nA), against the
-1.3 % the unit was sized for (run of 2026-12-23, with the bias still a schematic; not rerun).
-
-`make walk-tester` runs the walk with the tester's source at 1 Ohm and at 100 Ohm: the element
-error is 0.00093 LSB and 0.080 LSB (run of 2026-12-23), so a 100 Ohm source would use 80 % of the
-walk row's 0.1 LSB; the bench keeps a 1 Ohm force-and-sense tester (run before the bias, loads and
-driver row were drawn; not rerun).
+| run | result | made by |
+|---|---|---|
+| `make crossings`: each block's shortest bench at the four crossings of the ranges that the corners leave out (sweeps/crossings.toml) | every row held and every run ended normally, smallest headroom 58.2 mV (unit, ss at 1.08 V and 0 C, rppd low) | run of 2026-12-24 on commit 0e593c9, every analog block extracted |
+| `make unit-spread`: one unit source, 300 mismatch samples | sigma(I)/I 0.997 % at tt and 1.077 % at slow (mean 50.13 nA), against the 1.3 % the unit was sized for | run of 2026-12-23, bias still a schematic |
+| `make walk-tester`: the walk through a 1 Ohm and a 100 Ohm tester source | element error 0.00093 and 0.080 LSB, so the walk bench keeps a 1 Ohm force-and-sense tester | run of 2026-12-23, before the bias, loads and driver row were drawn |
+| `make robustness`: the transient benches at twelve points over the ranges (sweeps/robustness.toml) | run only in parts (design notes, "Robustness sweep in parts") | runs of 2026-12-24 |
 
 ### Run times
 
-Each run is one single-threaded process (ngspice, or Icarus and cocotb, or the flow on two
-threads for seqflow). The times are the wall time of each run in the `.ci/run` on commit 7398ab8,
-eight runs at a time on eight cores:
+The times are the wall time of each run in the `.ci/run` on commit 7398ab8, eight single-threaded
+runs at a time on eight cores (the flow of seqflow on two threads), and "minutes set" is each run's
+time-out.
 
 | bench | level | runs | time of one run | minutes set | all runs |
 |---|---|---|---|---|---|
@@ -237,67 +154,56 @@ eight runs at a time on eight cores:
 | seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.1 min | 2 | 0.1 min |
 | faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out, header_left_on | 5 | | | 4.7 min (wall) |
 
-The build and tests took 3 minutes and the analog configuration's sign-off 3 minutes. The IP's
-row checks took 30.4 minutes of wall time, set by the walk, which started first and ended last;
-the fault checks then took 4.7 minutes. The whole `.ci/run` took 38.3 minutes and 223
-CPU-minutes, over the specification's aim of 30 minutes (listed as ci_time in signoff/pending).
-The power-down current deck now starts in power-down and runs three clock periods (8.5 minutes
-for its six runs, against 56.9 before it was split from the wake-up). The whole-IP decks run on
-KLU, which took a third of the CPU of Sparse on the power bench once VDDL was a node of its own,
-and at a relative tolerance of 5e-5, which the walk and the full-scale step at slow needed on the
-switched supply (design notes). On a 2-core machine the same CPU time would take about two hours.
+The build, the tests and the analog sign-off took 6 minutes, the IP's row checks 30.4 minutes (set
+by the walk) and its fault checks 4.7 minutes more. The whole `.ci/run` took 38.3 minutes and 223
+CPU-minutes, over the specification's aim of 30 minutes (ci_time in signoff/pending). The same CPU
+time would take about two hours on a 2-core machine.
 
 ## Use
 
-The main job is the static transfer of the converter at typical, with its DNL and INL and a plot
-of the transfer (doc/transfer.png):
+`make` builds every netlist (xschem for the analog blocks, Yosys for the sequencer, Magic for the
+drawn blocks), the bench stimuli and the sequencer's Icarus image, and `make test` runs the tests of
+the measurement code and the model in a virtual environment under build/. The main job is the static
+transfer at typical, with its DNL, INL and plot (doc/transfer.png):
 
     make transfer
 
-The tests of the measurement code run with:
-
-    make test
-
-Both make a virtual environment under build/ from requirements.txt on first use. `make` alone
-builds every netlist (xschem for the analog blocks, Yosys for the sequencer, Magic for the drawn
-blocks), the bench stimuli and the sequencer's Icarus image. `make signoff` runs the whole
-sign-off; `make crossings`, `make robustness`, `make unit-spread` and `make walk-tester` run the
-records above, `make plots` remakes the datasheet's plots, `make doc/layout.png doc/blocks.png`
-the layout pictures, `make seqbench` runs the sequencer's cocotb bench and `make seqflow` takes
-the sequencer through the OpenROAD flow into build/seqflow.
-
-The model can be run on its own at any corner and sample, for example
-`signoff sim signoff/taffeta.toml model --corner slow --samples 8`; it prints the DNL, INL, SFDR,
-noise and gradient figures of each sample.
+`make signoff` runs the sign-off, `make plots` the datasheet's plots,
+`make doc/layout.png doc/blocks.png` the layout pictures, `make seqbench` the sequencer's cocotb
+bench and `make seqflow` its OpenROAD flow (into build/seqflow). The model runs alone at any corner
+and sample, for example `signoff sim signoff/taffeta.toml model --corner slow --samples 8`.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a command installed on the build machine:
-`signoff run signoff/analog.toml` for the drawn analog blocks and `signoff run signoff/taffeta.toml`
-for the whole IP. Only a run whose last line is SIGNOFF PASS is signed off. signoff/pending holds every row
-that is not met and every part of the specification that is not built yet, and `.ci/run` prints it.
+`signoff run signoff/analog.toml` signs off the drawn analog blocks and
+`signoff run signoff/taffeta.toml` the whole IP. Only a run whose last line is SIGNOFF PASS is
+signed off. signoff/pending holds every row that is not met and every part of the specification that
+is not built yet, and `.ci/run` prints it. Each planted fault (tests/faults) must fail the row named
+for it, and in the run on commit 7398ab8 every one did: vbc_high (the VBC diode drawn long) failed
+headroom at slow (-7.1 mV), walk_skips_u15 seq_bench (780 failed checks), b3_unit_on_dummy model_dnl
+(1.12 LSB), pd_hold_left_out (the NOR gates on VSS in place of HOLD) pd_idda_split at fast (6.25
+uA), header_left_on pd_idd at fast (3.11 uA) and unit_on_wrong_line the array's LVS.
 
-The tools the project needs are signoff, ngspice (with its OSDI and XSPICE code models), xschem,
-Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
-OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), the IHP SG13G2 PDK under
-`$PDK_ROOT`, GNU make and Python 3 with the packages in requirements.txt (numpy, matplotlib,
-pytest and cocotb). `.ci/run` checks for the
-tools, installs what is missing that it can, builds everything from source, runs the tests and
-then signs off every configuration in signoff/.
+The build needs signoff, ngspice (with its OSDI and XSPICE code models), xschem, Yosys (with
+read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (its ihp-sg13g2 platform), the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make and Python 3
+with the packages in requirements.txt. `.ci/run` checks for the tools, installs what is missing that
+it can, builds everything from source, runs the tests and signs off every configuration in signoff/.
 
 ## Files
 
-| folder | contents |
+| path | contents |
 |---|---|
-| xschem/ | analog blocks as drawn schematics: bias, array, switches, latchdrv, rload |
-| spice/drivers.spice | the row of 19 latch-drivers, drawn as one leaf |
-| spice/ | hand-written netlists: inreg (with the clock gate) and decoder of sg13g2 standard cells, the driver row, the switched-supply leaf (domain), and the analog, core, converter and taffeta levels |
+| xschem/ | analog blocks as schematics: bias, array, switches, latchdrv, rload |
+| spice/ | hand-written netlists: inreg (with the clock gate), decoder, the driver row (drivers), the switched-supply leaf (domain), and the analog, core, converter and taffeta levels |
 | rtl/, synth/ | the sequencer in SystemVerilog, its synthesis to a SPICE netlist and the functional cell copy for Icarus |
-| flow/ | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
-| layout/ | one Magic script a drawn block (array and switches, bias, rload, drivers, domain) with their shared procedures, the common-centroid placement table, the KLayout step that adds rppd's EXTBlock layer, the decks of the blocks' own rows and the picture script |
-| benches/ | ngspice decks of every bench |
-| taffeta/ | the model (model.py) and its block simulations (blocks.py), bench stimuli, figures and measurements, the sequencer's cocotb bench and the flow script |
+| flow/ | the sequencer's configuration, constraints, timing and step scripts for the stock OpenROAD flow |
+| layout/ | a Magic script per drawn block (array and switches, bias, rload, drivers, domain) and their shared procedures, the common-centroid placement table, the KLayout step that adds rppd's EXTBlock layer, the decks of the blocks' own rows and the picture script |
+| benches/ | ngspice decks of every bench and their shared fixtures |
+| taffeta/ | the model and its block simulations, bench stimuli, figures and measurements, plots, the sequencer's cocotb bench and the flow script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the range crossings run by `make crossings`, and the robustness points of `make robustness` with their generator |
+| sweeps/ | the range crossings, and the robustness points with their generator |
 | tests/ | tests of the measurement code and the model, report cases (tests/cases) and the planted faults (tests/faults) |
-| doc/ | datasheet, design notes, the design review table and plots |
+| doc/ | datasheet, design notes, design review, the plots transfer.png, step.png and spectrum.png (runs of 2026-12-23, before the bias, loads and driver row were drawn), layout.png (the drawn array) and blocks.png (bias, rload and driver row, as drawn before the switched supply) |
+| .ci/ | the CI script (run) |
+| Makefile, requirements.txt | build targets, and the Python packages |
