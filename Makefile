@@ -211,9 +211,11 @@ clean:
 	rm -rf $(BUILD)
 
 
-# Every bench that whole-converter transients use, at twelve points drawn over the specification's
-# ranges (sweeps/robustness.toml), then how each run ended. Runs outside CI.
-ROBUSTNESS_BENCHES := step,power,refstep,seqreset,pd,wake,fsstep
+# The converter's transient decks, longest first, at twelve points drawn over the specification's
+# ranges (sweeps/robustness.toml), then how each run ended. Runs outside CI. The walk, which the
+# specification sets at typical only, and the ramp, the analog core alone without a clock, are
+# left out.
+ROBUSTNESS_BENCHES := codes,power,wake,step,fsstep,pd,seqreset,refstep
 ROBUSTNESS_POINTS := P1,P2,P3,P4,P5,P6,P7,P8,P9,P10,P11,P12
 ROBUSTNESS_JOBS := 4
 ROBUSTNESS_RUNS := $(BUILD)/signoff/robustness.sim.$(subst $(comma),+,$(ROBUSTNESS_BENCHES))/spec
