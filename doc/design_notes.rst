@@ -463,6 +463,35 @@ Robustness sweep in parts
    clock edge, both ended at all twelve points and at the three corners. Nothing in the sweep has
    been run on the switched supply, and the wake deck not at all.
 
+Clock-edge breakpoints cost four time points each
+   ngspice starts the step after every breakpoint at a tenth of the interval to the next one and
+   at most doubles it from there, so breakpoints 0.1 ns apart took four time points each (0.01,
+   0.02, 0.04 ns and the rest). Over the 4 ns window of every CLK edge that was about 160 of the
+   240 points an edge cost in the walk. In the first 1.6 us of the walk at tt (26 edges, one
+   ngspice run per variant, 2026-12-24):
+
+   ======================================  ==========  ===========  =============
+   edge breakpoints                        iterations  time points  transient CPU
+   ======================================  ==========  ===========  =============
+   0.1 ns apart, 1 ns before to 3 ns after     17,671        6,297          375 s
+   0.25 ns apart, same window                  12,933        4,047          289 s
+   0.25 ns apart, 0.5 ns before to 2.5 after   11,968        3,616          256 s
+   0.5 ns apart, 1 ns before to 3 ns after     10,954        3,231          235 s
+   none                                        10,924        2,760          237 s
+   ======================================  ==========  ===========  =============
+
+   Breakpoints 0.25 ns apart still hold every step across an edge to 0.1 ns (0.025, 0.05, 0.1 ns
+   and the rest), which is what carried the junction NaN, so every clocked deck now uses them from
+   0.5 ns before each 2 ns edge starts to 0.5 ns after it ends. The whole walk at tt then took
+   23,060 time points in place of 43,205, with the same figures (element error 0.00093 LSB, no
+   selection or exit errors). Step, full-scale step, pd (with both split supplies) and wake ran
+   through at tt, slow and fast (``signoff sim``, extracted analog blocks), and every figure stayed
+   within a hundredth of its margin of the CI run on commit 7398ab8 (wake 28.17, 27.06 and 30.77 us
+   against 28.32, 27.07 and 30.99 us, fs_settle 263.1, 290.9 and 237.0 ns unchanged). The wall
+   times of those runs do not compare with the CI run's: with eight simulations of other work on
+   the machine the whole walk took 37.5 minutes, against 30.2 in the CI run with twice its time
+   points, so each run's time is taken from the next CI run.
+
 Model
 -----
 
