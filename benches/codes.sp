@@ -17,10 +17,12 @@
 
 .control
 save v(outp) v(outn)
-* Step limits of 50, 20 and 10 ns stopped the run at slow with the model's NaN (design notes).
-* The stimulus also holds the step below 0.1 ns across every CLK edge, after the run stopped at
-* slow on the drawn netlists at 8.5 us (design notes, "Junction NaN traced to a decoder cell").
-tran 5n $&codes_stop 0 5n
+* The stimulus holds the step below 0.1 ns across every CLK edge, after the run stopped at slow
+* on the drawn netlists at 8.5 us (design notes, "Junction NaN traced to a decoder cell"). Limits
+* of 50, 20 and 10 ns had stopped slow before those breakpoints and reltol 5e-5; with them, 40 ns
+* (the output pole's tau) ran through at every corner with INL as at 5 ns, and 22 % fewer
+* iterations at tt (design notes, "Codes with a longer step limit").
+tran 40n $&codes_stop 0 40n
 let vout = v(outn) - v(outp)
 wrdata codes.txt vout
 .endc

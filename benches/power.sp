@@ -24,10 +24,11 @@ Rpd pd 0 1k
 Cbusy busy 0 10f
 
 .control
-* A 20 ns step limit stopped the run at slow with 'timestep too small' on IREF as CLK fell at
-* 7 us. In 8 us runs, 10 ns ran through and read line_margin_mv within 0.06 mV of the 20 ns runs
-* without the 5 pF or with 20 pF at IREF (design notes).
-tran 10n $&power_stop 0 10n
+* A 20 ns step limit stopped the run at slow on IREF at 7 us, before the stimulus held the step
+* below 0.1 ns across every CLK edge and before reltol 5e-5. Now 20 and 40 ns run through at tt,
+* slow and fast with every figure within 0.01 mV and 0.01 uA of 10 ns, and 40 ns takes 6 % fewer
+* iterations (design notes).
+tran 40n $&power_stop 0 40n
 let celsius = 0 * time + $temp
 set wr_vecnames
 set wr_singlescale

@@ -342,6 +342,17 @@ Power stopped at slow by the reference pin
    (73.10 mV), and at reltol 1e-3 in 379 s but with line_margin 78.99 mV, 6 mV off, so the
    looser tolerance was not taken. The bench keeps the 5 pF and steps at most 10 ns, and runs
    three toggling periods in place of four (6 us), averaging the supply over the last two.
+   Once the stimulus held the step below 0.1 ns across every CLK edge (breakpoints 0.25 ns apart)
+   and the decks ran at reltol 5e-5, 20 and 40 ns ran through at tt, slow and fast (`signoff sim`,
+   2026-12-24, up to three runs of ours beside other runs on eight cores). Against 10 ns on the
+   same stimulus, 40 ns took 2510, 2642 and 2500 time points in place of 2896, 3022 and 2888 (tt,
+   slow, fast), 10,675, 11,303 and 10,721 iterations in place of 11,399, 12,041 and 11,515 (6 to
+   7 % fewer), and 397, 456 and 415 s of transient CPU in place of 534, 577 and 541 s (the load
+   varied, so the iterations are the firmer measure). 20 ns took 2627, 2759 and 2617 points and
+   10,899, 11,527 and 11,043 iterations. Every figure stayed put: idd 19.047 uA at 40 ns against
+   19.043 at 10 ns, line_margin 85.822 against 85.829 mV, vddl_droop 43.57, 37.38 and 51.72 mV at
+   all three limits. Most points lie inside the 16 clock edges, so the limit sets only the steps
+   between them. Power steps at most 40 ns.
 
 Codes with a longer step limit
    With the 5 pF at IREF, codes at tt and fast ran through at a 20 ns limit (INL 0.0228 and
@@ -353,6 +364,16 @@ Codes with a longer step limit
    log went to the shell's error stream and was not read, and the figures printed beside it were
    another run's. Codes keeps 5 ns. reltol 1e-3 with trtol 100, as the ramp uses, stopped slow at
    12.0 us and fast at 22.5 us, so codes keeps 1e-4 as well.
+   With the clock-edge breakpoints (0.25 ns apart across each edge) and reltol 5e-5, a 40 ns limit,
+   the output pole's time constant (20 kOhm and 2 pF), ran through at tt, slow and fast
+   (`signoff sim`, 2026-12-24, three runs at a time beside other runs on eight cores): INL 0.0306,
+   0.0225 and 0.0419 LSB, as in CI at 5 ns; 1253, 1343 and 1259 s of transient CPU; 12,994, 13,432
+   and 12,859 time points; 54,225, 57,495 and 53,194 iterations. A 5 ns run at tt on the same
+   stimulus took 1642 s, 20,778 points and 69,381 iterations (INL 0.0306 LSB), and every code's
+   level agreed with the 40 ns run within 0.00002 LSB. About 10,700 of the 40 ns run's points are
+   steps under 0.11 ns in the 82 clock edges, some 130 an edge, set by the truncation error rather
+   than by the breakpoints, and the limit sets only the 970 steps between them, so a longer limit
+   would save little more. Codes steps at most 40 ns.
 
 Walk run time
    The walk is the longest run (18.0 min in a sign-off run on the working tree, 15.5 min in CI)
