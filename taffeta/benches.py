@@ -509,8 +509,11 @@ def edge_breaks(edges, spacing=EDGE_SPACING):
 def fsstep_stimulus():
     codes = [code for _, code in FS_EVENTS]
     times = [time for time, _ in FS_EVENTS]
+    # D moves between clock edges here, and all eight bits at once stopped the run on the junction
+    # NaN at four points of the robustness sweep, so its edges are held like the clock's
+    data_edges = [time - EDGE / 2 for time in times[1:]]
     return (code_sources(codes, times) + converter_clock() + settle_breaks(fs_releases())
-            + edge_breaks(clock_edges(FS_END)) + f".csparam fsstep_stop = {FS_END:.6g}\n")
+            + edge_breaks(clock_edges(FS_END) + data_edges) + f".csparam fsstep_stop = {FS_END:.6g}\n")
 
 
 STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "walk": walk_stimulus,

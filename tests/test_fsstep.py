@@ -92,14 +92,16 @@ def test_fsstep_moves_d_between_clock_edges_and_breaks_both_windows():
     assert benches.FS_END > max(benches.fs_releases()) + benches.SETTLE_WINDOW
 
 
-def test_fsstep_breaks_every_clock_edge():
+def test_fsstep_breaks_every_clock_and_data_edge():
     text = benches.fsstep_stimulus()
     line = next(line for line in text.splitlines() if line.startswith("VEDGE"))
     times = np.array([float(word) for word in line[line.index("(") + 1:-1].split()[0::2]])
     period, edge = benches.CODE_PERIOD, benches.EDGE
     starts = np.arange(period / 2 - edge / 2, benches.FS_END, period / 2)
     assert len(starts) == 8
-    for start in starts:
+    data = [time - edge / 2 for time, _ in benches.FS_EVENTS[1:]]
+    assert data == pytest.approx([1.25e-6 - 1e-9, 3.25e-6 - 1e-9])
+    for start in list(starts) + data:
         before, after = benches.EDGE_WINDOW
         inside = times[(times >= start - before - 1e-15) & (times <= start + after + 1e-15)]
         assert inside.size >= 10 and max(np.diff(inside)) <= benches.EDGE_SPACING * 1.01

@@ -8,7 +8,7 @@ made it and is marked by its source:
 |---|---|
 | extracted | transistors in ngspice, with every analog block (array, switches, bias, rload, driver row, domain leaf) from its extracted netlist and the logic (inreg, decoder, the sequencer's synthesised netlist) as standard-cell netlists |
 | schematic | transistors or gates from schematics and netlists only |
-| model | the Python model, with element currents, output resistances, loads and noise from block simulations of the extracted array and switches at the same corner and mismatch sample |
+| model | the Python model, with element currents, output resistances, loads and noise from block simulations of the extracted bias, array, switches and rload at the same corner and mismatch sample |
 | routed | the sequencer's layout from the stock OpenROAD flow, timed with its own parasitics |
 | drawn | measured on the drawn layout |
 
