@@ -50,12 +50,12 @@ test: venv
 transfer: all venv
 	signoff sim signoff/taffeta.toml ramp --corner tt --samples 0
 	$(PYTHON) -m taffeta.plots transfer $(BUILD)/signoff/taffeta.sim.ramp/spec/ramp/tt doc/transfer.png \
-		"tt, nominal devices, extracted array and switches"
+		"tt, nominal devices, bias, array, switches, rload and drivers extracted"
 
 step-plot: all venv
 	signoff sim signoff/taffeta.toml step --corner tt
 	$(PYTHON) -m taffeta.plots step $(BUILD)/signoff/taffeta.sim.step/spec/step/tt doc/step.png \
-		"tt, extracted array and switches"
+		"tt, every analog block extracted, inreg and decoder as standard cells"
 
 spectrum: all venv
 	signoff sim signoff/taffeta.toml model --corner tt --samples 2

@@ -29,7 +29,7 @@ def transfer(folder, output, label):
     axes[2].set_xlabel("code")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    axes[0].set_title(f"Static transfer, {label}, LSB {lsb * 1e3:.3f} mV")
+    axes[0].set_title(f"Static transfer, LSB {lsb * 1e3:.3f} mV\n{label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
@@ -52,7 +52,7 @@ def step(folder, output, label):
     axis.plot((time[shown] - release) * 1e9, vout[shown] * 1e3)
     axis.set_xlabel("time from CLK falling (ns)")
     axis.set_ylabel("V(OUTN) - V(OUTP) (mV)")
-    axis.set_title(f"0x7F to 0x80, {label}")
+    axis.set_title(f"0x7F to 0x80\n{label}", fontsize=10)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
