@@ -159,12 +159,13 @@ against a budget of 0.05 LSB. With the drawn placement, a 1 % linear process gra
 array (worst of 180 directions) leaves 0.0003 LSB of INL and a 1 % centre-to-corner quadratic one
 0.0148 LSB.
 
-The static transfer at tt with nominal devices (`make transfer`, run of 2026-12-23, before the
-bias, loads and driver row were drawn) gives DNL 0.0052 LSB, INL 0.0099 LSB and an LSB of
-2.0033 mV; doc/transfer.png is its plot, doc/step.png the 0x7F to 0x80 step at tt (`make
-step-plot`, same date), doc/spectrum.png the model's spectrum at tt, sample 1 (`make spectrum`,
-same date), doc/layout.png the drawn array and doc/blocks.png the drawn bias, loads and driver
-row. The sequencer routes to 226 cells and 3123 um2 of cells in the stock flow.
+The static transfer at tt with nominal devices (`make transfer`, run of 2026-12-24, with the
+bias, array, switches, rload and driver row extracted) gives DNL 0.0050 LSB, INL 0.0070 LSB and
+an LSB of 2.0031 mV, and doc/transfer.png is its plot. doc/step.png is the 0x7F to 0x80 step at
+tt (`make step-plot`, same date, every analog block extracted), which settles in 1.29 ns with a
+peak excursion of 2.09 mV. doc/spectrum.png is the model's spectrum at tt, sample 1 (`make
+spectrum`, run of 2026-12-23), doc/layout.png the drawn array and doc/blocks.png the drawn bias,
+loads and driver row. The sequencer routes to 226 cells and 3123 um2 of cells in the stock flow.
 
 ### Range crossings, robustness, unit spread and the tester's source
 

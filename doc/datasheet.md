@@ -213,9 +213,9 @@ every row holds:
 
 ## Plots
 
-![Static transfer, DNL and INL at tt, nominal devices, extracted (make transfer, 2026-12-23)](transfer.png)
+![Static transfer, DNL and INL at tt, nominal devices, extracted (make transfer, 2026-12-24)](transfer.png)
 
-![The 0x7F to 0x80 step at tt, extracted (make step-plot, 2026-12-23)](step.png)
+![The 0x7F to 0x80 step at tt, extracted (make step-plot, 2026-12-24)](step.png)
 
 ![The model's spectrum at tt, sample 1, model (make spectrum, 2026-12-23)](spectrum.png)
 
