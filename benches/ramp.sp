@@ -51,6 +51,7 @@ Rhold hold 0 1k
 * before the next input edge starts, because the edge's first nanosecond already kicks the output
 * by 0.02 LSB through the latch-driver.
 .option reltol=1e-3 trtol=100
+.options klu
 
 .control
 save v(outp) v(outn)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from taffeta.benches import ramp_order
-from taffeta.figures import ramp_transfer, ramp_window
+from taffeta.figures import check_solver, ramp_transfer, ramp_window
 from taffeta.measure import ELEMENTS, MeasureError, linearity, pick, read_lines, read_named, window_mean
 from taffeta.model import (
     Converter, Side, elements_on, linear_gradient_inl, positions, quadratic_gradient_inl, read_placement,
@@ -277,6 +277,7 @@ def main(argv):
         deck = folder / "ramp_run.sp"
         deck.write_text(ramp_deck(Path.cwd(), header, netlist))
         simulate(deck)
+        check_solver(deck.with_suffix(".log"))
         return agree_figures(folder, converter)
 
     return report("blocks", compute)

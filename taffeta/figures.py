@@ -349,16 +349,16 @@ POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs"
 
 
 # decks that set KLU, whose run must say that ngspice used it
-KLU_BENCHES = {"codes", "step", "fsstep", "power", "pd", "wake", "walk"}
+KLU_BENCHES = {"ramp", "codes", "step", "fsstep", "power", "pd", "wake", "walk"}
 
 
-def check_solver(folder):
+def check_solver(log_path):
     try:
-        log = (folder / "run.log").read_text(errors="replace")
+        log = log_path.read_text(errors="replace")
     except OSError as error:
         raise MeasureError(f"no ngspice log to check the solver: {error}") from None
     if "Using KLU" not in log:
-        raise MeasureError("the run's log does not say 'Using KLU', so the deck ran on another solver")
+        raise MeasureError(f"{log_path.name} does not say 'Using KLU', so the deck ran on another solver")
 
 
 def print_figures(values):
@@ -374,7 +374,7 @@ def main(argv=None):
         return 2
     try:
         if argv[0] in KLU_BENCHES:
-            check_solver(Path(folder))
+            check_solver(Path(folder) / "run.log")
         values = POST[argv[0]](Path(folder))
     except MeasureError as error:
         print(f"figures: {error}", file=sys.stderr)

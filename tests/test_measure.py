@@ -569,6 +569,7 @@ def test_command_prints_figures(tmp_path, capsys):
     codes, volts = ramp_with_step(1)
     time, vout = ramp_run(volts)
     write_vectors(tmp_path / "ramp.txt", time, [vout])
+    (tmp_path / "run.log").write_text("Using KLU as Direct Linear Solver\n")
     assert main(["ramp", str(tmp_path)]) == 0
     assert "dnl_lsb = 0.29" in capsys.readouterr().out
 
@@ -576,6 +577,7 @@ def test_command_prints_figures(tmp_path, capsys):
 def test_command_fails_without_a_table(tmp_path, monkeypatch):
     from taffeta.figures import main
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    (tmp_path / "run.log").write_text("Using KLU as Direct Linear Solver\n")
     assert main(["ramp", str(tmp_path)]) == 1
     assert main(["ramp"]) == 2
     assert main(["nobench", str(tmp_path)]) == 2

@@ -321,3 +321,21 @@ def test_a_ramp_deck_without_the_core_is_refused(tmp_path):
     (tmp_path / "benches" / "ramp.sp").write_text(RAMP.replace(" analog\n", " core\n"))
     with pytest.raises(MeasureError):
         blocks.ramp_deck(tmp_path, "header.spice", tmp_path / "cells.spice")
+
+
+@pytest.mark.parametrize("log, status", [("Using KLU as Direct Linear Solver\n", 0),
+                                         ("Using SPARSE 1.3 as Direct Linear Solver\n", 1), (None, 1)])
+def test_the_agree_bench_refuses_a_ramp_run_that_did_not_use_klu(tmp_path, monkeypatch, capsys, log, status):
+    def fake_ramp_run(deck):
+        assert deck.name == "ramp_run.sp"
+        if log is not None:
+            deck.with_suffix(".log").write_text(log)
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setattr(blocks, "simulate_blocks", lambda folder, header, netlist: converter())
+    monkeypatch.setattr(blocks, "ramp_deck", lambda root, header, netlist: "* ramp\n.end\n")
+    monkeypatch.setattr(blocks, "simulate", fake_ramp_run)
+    monkeypatch.setattr(blocks, "agree_figures", lambda folder, model: {"inl_err_lsb": 0.006})
+    assert blocks.main(["agree"]) == status
+    assert ("inl_err_lsb = " in capsys.readouterr().out) == (status == 0)

@@ -4,10 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from taffeta import benches, figures
+from taffeta import benches, blocks, figures
 from taffeta.benches import ELEMENTS, PD_AVERAGE, PD_END, WAKE_CORE, WAKE_END, WAKE_RISES, WAKE_UP
 from taffeta.measure import MeasureError
-from test_measure import write_named
+from test_measure import ramp_run, ramp_with_step, write_named, write_vectors
 
 FULL = 0.51   # 0xFF on the nominal LSB
 VDD = 1.2
@@ -226,15 +226,27 @@ def test_every_deck_that_sets_klu_is_checked_and_no_other():
     root = Path(__file__).resolve().parent.parent
     setting = {deck.stem for deck in (root / "benches").glob("*.sp") if ".options klu" in deck.read_text()}
     assert setting == figures.KLU_BENCHES
-    # KLU breaks .noise, so the model's block simulations stay on Sparse
-    assert "klu" not in (root / "taffeta" / "blocks.py").read_text().lower()
+    assert "ramp" in setting
+    # KLU breaks .noise, so the model's and the agree bench's block simulations stay on Sparse
+    assert "noise " in blocks.block_deck("header.spice", "cells.spice")
+    assert "klu" not in blocks.block_deck("header.spice", "cells.spice").lower()
 
 
+def write_pd(folder):
+    write_named(folder / "pd.txt", pd_table())
+
+
+def write_ramp(folder):
+    time, vout = ramp_run(ramp_with_step(1)[1])
+    write_vectors(folder / "ramp.txt", time, [vout])
+
+
+@pytest.mark.parametrize("bench, write, figure", [("pd", write_pd, "idd_ua"), ("ramp", write_ramp, "dnl_lsb")])
 @pytest.mark.parametrize("log, status", [("Using KLU as Direct Linear Solver\n", 0),
                                          ("Using SPARSE 1.3 as Direct Linear Solver\n", 1), (None, 1)])
-def test_a_klu_run_must_say_so(tmp_path, capsys, log, status):
-    write_named(tmp_path / "pd.txt", pd_table())
+def test_a_klu_run_must_say_so(tmp_path, capsys, bench, write, figure, log, status):
+    write(tmp_path)
     if log is not None:
         (tmp_path / "run.log").write_text(log)
-    assert figures.main(["pd", str(tmp_path)]) == status
-    assert ("idd_ua = " in capsys.readouterr().out) == (status == 0)
+    assert figures.main([bench, str(tmp_path)]) == status
+    assert (f"{figure} = " in capsys.readouterr().out) == (status == 0)
