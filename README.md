@@ -168,6 +168,9 @@ transfer at typical, with its DNL, INL and plot (doc/transfer.png):
 
     make transfer
 
+Its run of 2026-12-24 (nominal devices, bias, array, switches, rload and driver row extracted) gives
+DNL 0.0050 LSB, INL 0.0070 LSB and an LSB of 2.0031 mV.
+
 `make signoff` runs the sign-off, `make plots` the datasheet's plots,
 `make doc/layout.png doc/blocks.png` the layout pictures, `make seqbench` the sequencer's cocotb
 bench and `make seqflow` its OpenROAD flow (into build/seqflow). The model runs alone at any corner
@@ -204,6 +207,6 @@ it can, builds everything from source, runs the tests and signs off every config
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the range crossings, and the robustness points with their generator |
 | tests/ | tests of the measurement code and the model, report cases (tests/cases) and the planted faults (tests/faults) |
-| doc/ | datasheet, design notes, design review, the plots transfer.png, step.png and spectrum.png (runs of 2026-12-23, before the bias, loads and driver row were drawn), layout.png (the drawn array) and blocks.png (bias, rload and driver row, as drawn before the switched supply) |
+| doc/ | datasheet, design notes, design review, the plots transfer.png and step.png (`make transfer` and `make step-plot`, runs of 2026-12-24 on the extracted blocks), spectrum.png (run of 2026-12-23), layout.png (the drawn array) and blocks.png (bias, rload and driver row, as drawn before the switched supply) |
 | .ci/ | the CI script (run) |
 | Makefile, requirements.txt | build targets, and the Python packages |
