@@ -484,6 +484,14 @@ Robustness sweep in parts
    clock edge, both ended at all twelve points and at the three corners. Nothing in the sweep has
    been run on the switched supply, and the wake deck not at all.
 
+Full-scale step stopped at its data edges
+   With the edge breakpoints 0.25 ns apart, ``make robustness`` stopped the full-scale step at
+   P4, P5, P7 (3.2496 us) and P12 (1.2496 us) with 'timestep too small' on IREF, each 0.4 ns into
+   an edge of D, where all eight bits move between clock edges. Only the clock's edges had
+   breakpoints. The deck now holds the step the same way across D's two edges, and it ended at all
+   twelve points (fs_settle 234.2 to 295.2 ns) and at the three corners. The other decks move D
+   on a clock edge, inside its window.
+
 Clock-edge breakpoints cost four time points each
    ngspice starts the step after every breakpoint at a tenth of the interval to the next one and
    at most doubles it from there, so breakpoints 0.1 ns apart took four time points each (0.01,

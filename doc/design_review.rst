@@ -342,9 +342,10 @@ whose test is not built yet says so.
      - A solver option in the configuration's spice options would also reach the model's
        ``.noise`` runs, which KLU breaks.
      - serious
-     - KLU is set in the whole-IP transient decks only (codes, step, full-scale step, power, pd,
-       wake, walk), and their figure scripts refuse a run whose log does not say "Using KLU".
-       The model's deck stays on Sparse.
+     - KLU is set in the transient decks only (codes, step, full-scale step, power, pd, wake,
+       walk and the ramp, which the agreement bench also runs), and their figure scripts and the
+       agreement command refuse a run whose log does not say "Using KLU". The model's deck stays
+       on Sparse.
      - a test that the decks which set KLU are exactly the checked ones and that the model's
        block simulations never set it; the model bench at three corners.
    * - T3
@@ -353,16 +354,21 @@ whose test is not built yet says so.
      - serious
      - pd is split into a power-down-current deck that starts in power-down and runs three
        clock periods, and a wake deck; both faults on power-down aim at the short deck. KLU is
-       in the whole-IP decks. The step limit between edges, the split codes and walk decks are
-       not built yet.
-     - the run-time table of the README; ``ci_time`` in signoff/pending until the budget is met.
+       in every transient deck. The clock-edge breakpoints are 0.25 ns apart in place of 0.1 ns,
+       which holds the step to 0.1 ns across each edge with about a third fewer iterations, and
+       codes and power step at most 40 ns between edges (22 % and 6 % fewer iterations). CI runs
+       the tests and both configurations at once.
+     - the run-time table of the README from the CI run; ``ci_time`` in signoff/pending while
+       the budget is not met.
    * - T4
      - Codes at slow takes about 21 minutes even with the levers, and the faults' reruns follow
        the rows, so one run sets the wall time.
      - serious
-     - Not built yet: codes and walk split into shorter decks. The lock lists the walk first,
-       and the project's rows follow.
-     - the run-time table; ``ci_time`` in signoff/pending.
+     - The lock lists the walk first and the project's rows follow, so the walk starts first.
+       The new edge breakpoints nearly halved the walk's time points (43,205 to 23,060), and the
+       40 ns limit took 22 % of codes' iterations, so neither deck is split.
+     - the run-time table of the README from the CI run; ``ci_time`` in signoff/pending while
+       the budget is not met.
    * - G1
      - A wake deck of 45 us that judges the output against its own end can never report more
        than 44 us, so the 100 us row cannot fail, and a bias that never wakes reads 0 us.
