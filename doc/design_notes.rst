@@ -537,10 +537,12 @@ A missing unit passes SFDR and agreement
    1.008 LSB at all three corners with nominal devices.
 
 Model and transistors differ by 0.01 LSB
-   With nominal devices the ramp's INL at tt is 0.0099 LSB and the model's 0.0003 LSB, and the
-   agreement figure sits near 0.01 LSB in every mismatch sample. The element currents themselves
-   agree within 0.0001 LSB (probe_agree), so the difference lies outside the elements. Its cause
-   is not traced. It uses a twentieth of the 0.2 LSB allowed.
+   With nominal devices the ramp's INL at tt was 0.0099 LSB and the model's 0.0003 LSB, and the
+   agreement figure sat near 0.01 LSB in every mismatch sample. The element currents themselves
+   agree within 0.0003 LSB (probe_agree), so the difference lies outside the elements. Its cause
+   is not traced. Since the bias, loads and driver row were drawn the ramp's nominal INL is
+   0.0070 LSB (``make transfer``, 2026-12-24) and the agreement 0.0063 to 0.0068 LSB over the
+   four samples, a thirtieth of the 0.2 LSB allowed.
 
 Layout
 ------
