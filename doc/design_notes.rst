@@ -484,6 +484,13 @@ Robustness sweep in parts
    clock edge, both ended at all twelve points and at the three corners. Nothing in the sweep has
    been run on the switched supply, and the wake deck not at all.
 
+Sign-off configurations side by side
+   To take the drawn blocks' three minutes off CI's wall time, CI once ran the tests and both
+   sign-off configurations at once. Beside the IP's eight simulations the domain leaf's bench ran
+   past its 2-minute time-out, and with time-outs of 6 minutes the domain and driver benches
+   still did, so the drawn blocks' sign-off failed twice. CI signs them off first again, alone,
+   as before.
+
 Full-scale step stopped at its data edges
    With the edge breakpoints 0.25 ns apart, ``make robustness`` stopped the full-scale step at
    P4, P5, P7 (3.2496 us) and P12 (1.2496 us) with 'timestep too small' on IREF, each 0.4 ns into
