@@ -528,6 +528,17 @@ Clock-edge breakpoints cost four time points each
    the machine the whole walk took 37.5 minutes, against 30.2 in the CI run with twice its time
    points, so each run's time is taken from the next CI run.
 
+Sign-off within the budget
+   The ``.ci/run`` on commit 7398ab8 took 38.3 minutes and 223 CPU-minutes on eight cores, with
+   the walk at 30.2 minutes and each codes run at 19 to 20. Four levers followed: KLU in every
+   transient deck (the ramp too, 9 % less CPU there), edge breakpoints 0.25 ns apart over a
+   window of 3 ns in place of 0.1 ns over 4 ns (the walk's time points 43,205 to 23,060), a step
+   limit of 40 ns between edges in codes and power (22 % and 6 % fewer iterations), and the walk
+   listed first so that it starts first. No figure moved by more than a hundredth of its margin.
+   The ``.ci/run`` on commit e2f9cf8 (fresh clone, empty HOME, 2026-12-24) took 24.0 minutes and
+   148 CPU-minutes: the walk 19.1 minutes, codes 10.5 to 11.4, the ramp's samples 1.6 to 1.8, and
+   the IP's rows 19.3 minutes in all. Neither codes nor the walk had to be split.
+
 Model
 -----
 

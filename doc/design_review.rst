@@ -356,10 +356,11 @@ whose test is not built yet says so.
        clock periods, and a wake deck; both faults on power-down aim at the short deck. KLU is
        in every transient deck. The clock-edge breakpoints are 0.25 ns apart in place of 0.1 ns,
        which holds the step to 0.1 ns across each edge with about a third fewer iterations, and
-       codes and power step at most 40 ns between edges (22 % and 6 % fewer iterations). CI runs
-       the tests and both configurations at once.
-     - the run-time table of the README from the CI run; ``ci_time`` in signoff/pending while
-       the budget is not met.
+       codes and power step at most 40 ns between edges (22 % and 6 % fewer iterations), and the
+       ramp runs on KLU too. Running both configurations at once timed out the drawn blocks'
+       benches, so CI signs them off first, alone.
+     - the run-time table of the README from the CI run on commit e2f9cf8: 24.0 minutes and 148
+       CPU-minutes on eight cores, so ``ci_time`` left signoff/pending.
    * - T4
      - Codes at slow takes about 21 minutes even with the levers, and the faults' reruns follow
        the rows, so one run sets the wall time.
@@ -367,8 +368,9 @@ whose test is not built yet says so.
      - The lock lists the walk first and the project's rows follow, so the walk starts first.
        The new edge breakpoints nearly halved the walk's time points (43,205 to 23,060), and the
        40 ns limit took 22 % of codes' iterations, so neither deck is split.
-     - the run-time table of the README from the CI run; ``ci_time`` in signoff/pending while
-       the budget is not met.
+     - the run-time table of the README from the CI run on commit e2f9cf8: the walk ran 19.1
+       minutes from the start of the IP's sign-off, the codes runs 10.5 to 11.4 minutes, and the
+       IP's rows took 19.3 minutes in all.
    * - G1
      - A wake deck of 45 us that judges the output against its own end can never report more
        than 44 us, so the 100 us row cannot fail, and a bias that never wakes reads 0 us.
@@ -391,7 +393,7 @@ whose test is not built yet says so.
      - minor
      - The pulses stay (four edges a run), because without them HOLD would clear inside the
        first measured codes. The budget is the sign-off budget's work.
-     - the run-time table; ``ci_time`` in signoff/pending.
+     - the run-time table of the README (CI run on commit e2f9cf8, 148 CPU-minutes).
    * - G4
      - With CLK stopped after PD falls, HOLD never clears, and once the bias is up the output
        sits at the switch pairs' offset (about 3 to 4 mV sigma by hand), not at zero. The

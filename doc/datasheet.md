@@ -53,8 +53,8 @@ with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
 |---|---|---|---|---|---|---|
 | VDDA | 15.76 | 15.68 | 15.93 | uA | extracted | power |
 | VDDD (VDDL's logic through the header, and the always-on cells) | 1.68 | 1.35 | 4.64 | uA | extracted | power |
-| VDDA + VDDD + IREF | 19.04 | 18.63 | 22.17 | uA | extracted | power |
-| VDDL's largest drop below VDDD | 43.5 | 37.4 | 51.7 | mV | extracted | power |
+| VDDA + VDDD + IREF | 19.05 | 18.63 | 22.17 | uA | extracted | power |
+| VDDL's largest drop below VDDD | 43.6 | 37.4 | 51.7 | mV | extracted | power |
 
 ## Power-down
 
@@ -77,19 +77,19 @@ and 0 C before it settles (review D3).
 
 | parameter | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
-| VDDA + VDDD current, PD high, CLK at 1 MHz | 0.0817 | 0.0353 | 0.8321 | uA | extracted | pd |
+| VDDA + VDDD current, PD high, CLK at 1 MHz | 0.0815 | 0.0345 | 0.8330 | uA | extracted | pd |
 | of which VDDA | 0.0152 | 0.0020 | 0.2744 | uA | extracted | pd |
-| same, VDDA 1.32 V and VDDD 1.08 V | 0.0624 | | 0.6134 | uA | extracted | pd |
-| same, VDDA 1.08 V and VDDD 1.32 V | 0.1126 | | | uA | extracted | pd |
+| same, VDDA 1.32 V and VDDD 1.08 V | 0.0636 | | 0.6131 | uA | extracted | pd |
+| same, VDDA 1.08 V and VDDD 1.32 V | 0.1121 | | | uA | extracted | pd |
 | VDDL in power-down | 9.3 | 8.1 | 9.8 | mV | extracted | pd |
 | VDDL at 90 % of VDDD after PD falls | 11.1 | 15.4 | 8.5 | ns | extracted | wake |
 | VDDD's inrush peak as VDDL comes up | 2.23 | 1.30 | 3.54 | mA | extracted | wake |
 | HOLD clears after PD falls (CLK's second rising edge at 1 MHz) | 1.50 | 1.50 | 1.50 | us | extracted | wake |
 | output until HOLD clears | 0.005 | 0.004 | 0.022 | mV | extracted | wake |
-| wake-up: PD falls with D at 0xFF, output within 0.5 LSB of its settled level | 28.32 | 27.07 | 30.99 | us | extracted | wake |
-| output's peak beyond that level during wake-up | 0.00001 | 0.00002 | 0.00001 | LSB | extracted | wake |
+| wake-up: PD falls with D at 0xFF, output within 0.5 LSB of its settled level | 28.16 | 27.06 | 30.77 | us | extracted | wake |
+| output's peak beyond that level during wake-up | 0.000003 | 0.000004 | 0.000009 | LSB | extracted | wake |
 
-The figures are from the sign-off in the `.ci/run` of 2026-12-24 on commit 7398ab8. The wake-up
+The figures are from the sign-off in the `.ci/run` of 2026-12-24 on commit e2f9cf8. The wake-up
 is mostly the reference charging VBN's gate capacitance from IREF: the output reaches half of its
 settled level about 9 us after PD falls and 90 % after 16 to 17 us (wake bench, the same run). The
 wake bench starts in power-down, so VDDL has fully collapsed and the inrush is the largest it can
@@ -111,7 +111,7 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit 7398ab8), whose
+From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit e2f9cf8), whose
 analog and IP configurations both ended SIGNOFF PASS, nominal devices unless samples are named.
 tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C
 with rppd low. A figure over mismatch samples is the worst sample.
@@ -128,10 +128,10 @@ with rppd low. A figure over mismatch samples is the worst sample.
 | INL, worst of 16 mismatch samples, 256 codes | 0.190 | | | LSB | extracted | ramp |
 | full-scale current (pin held, 0x00 to 0xFF) | 12.773 | 12.759 | 12.836 | uA | extracted | fs |
 | full-scale change for +-50 mV at the held pin | 0.00085 | 0.00095 | 0.00075 | % | extracted | fs |
-| settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | 263.2 | 290.9 | 237.0 | ns | extracted | fsstep |
-| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 1.29 | 10.71 | 0.66 | ns | extracted | step |
-| peak excursion of the 0x7F to 0x80 step | 2.09 | 2.29 | 1.92 | mV | extracted | step |
-| glitch impulse of the 0x7F to 0x80 step | 0.051 | 0.043 | 0.052 | nV s | extracted | step |
+| settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | 263.1 | 290.9 | 237.0 | ns | extracted | fsstep |
+| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 1.29 | 10.73 | 0.67 | ns | extracted | step |
+| peak excursion of the 0x7F to 0x80 step | 2.09 | 2.28 | 1.92 | mV | extracted | step |
+| glitch impulse of the 0x7F to 0x80 step | 0.051 | 0.043 | 0.051 | nV s | extracted | step |
 | VSWH droop in that step / U8 line dip | 4.83 / 0.67 | 3.79 / 0.43 | 6.47 / 0.86 | mV | extracted | step |
 | output movement before CLK falls, D on CLK's rising edge | 0.0008 | | 0.0011 | mV | extracted | step |
 | element line above the cascode's need, toggling | | 85.8 | | mV | extracted | power |
@@ -147,7 +147,7 @@ peak excursion is taken from the settled value from the register's edge on, so i
 step itself and only about 0.1 mV beyond it. The glitch impulse is the area of the output's
 departure from a first-order step: the settled step with the output pole's exponential from the
 releasing edge on, its time constant fitted to the step's tail 20 to 120 ns after the edge
-(37 to 46 ns over the corners), integrated in both directions to the end of the step's window.
+(35 to 46 ns over the corners), integrated in both directions to the end of the step's window.
 
 ### Model
 
@@ -175,7 +175,7 @@ CORNER --samples 0` (2026-12-23); the other model figures are from the sign-off 
 
 | parameter | value | unit | source | bench |
 |---|---|---|---|---|
-| element error in the test walk, 1 Ohm tester, tt | 0.00094 | LSB | extracted | walk |
+| element error in the test walk, 1 Ohm tester, tt | 0.00093 | LSB | extracted | walk |
 | walk LSB from the direct probes, tt | 50.08 | nA | extracted | walk |
 | element error with a 100 Ohm tester (`make walk-tester`, 2026-12-23, not rerun) | 0.080 | LSB | extracted | walk |
 | switch gates right after TEST falls in the U15 step | 3.98 | clocks | extracted | walk |
