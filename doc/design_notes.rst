@@ -472,17 +472,23 @@ Junction NaN traced to a decoder cell
    The next sign-off run stopped codes at slow at 8.5 us on the drawn netlists, and the codes
    stimulus now holds the step the same way.
 
-Robustness sweep in parts
-   ``make robustness`` has only been run in parts, on 2026-12-24. On commit 0e593c9 (every analog
-   block extracted, logic still on VDDD), power ended normally at all twelve points and pd at P1
-   to P3 (power-down current 0.20 to 0.39 uA, wake-up 29.4 to 30.9 us, no overshoot). The pd runs
-   at P4 to P6 were stopped unfinished to free the machine for CI, and P7 to P12 were not run.
-   Step, refstep, seqreset and the full-scale step ran at all twelve points on an earlier
-   netlist, with the power-down plumbing but before the bias, loads and driver row were drawn.
-   Refstep and seqreset ended normally in all 24 runs, and step and the full-scale step stopped
-   at P7 and P8 on the junction NaN (previous entry). With the step held at 0.1 ns across every
-   clock edge, both ended at all twelve points and at the three corners. Nothing in the sweep has
-   been run on the switched supply, and the wake deck not at all.
+Robustness sweep
+   ``make robustness`` was first run only in parts. On commit 0e593c9 (every analog block
+   extracted, logic still on VDDD), power ended normally at all twelve points and pd at P1 to P3.
+   Step, refstep, seqreset and the full-scale step ran at all twelve points on an earlier netlist,
+   where step and the full-scale step stopped at P7 and P8 on the junction NaN (previous entry)
+   until the step was held across every clock edge.
+
+   On the switched supply and the final decks (edge breakpoints 0.25 ns apart, KLU, 40 ns limits
+   in codes and power), the whole sweep ran on 2026-12-24 in three invocations of ``signoff sim``
+   on sweeps/robustness.toml: wake, step, pd, seqreset and refstep (60 runs), the full-scale step
+   (12 runs), and codes and power on commit e2f9cf8 (24 runs). The full-scale step first stopped
+   at four points on D's edges ("Full-scale step stopped at its data edges" below); once mended, all 96 runs ended normally and
+   every row held at every point: INL 0.025 to 0.039 LSB, idd 18.7 to 21.3 uA, line margin at
+   least 90.3 mV, VDDL droop at most 48.2 mV, settle at most 7.48 ns, glitch at most 2.32 mV,
+   fs_settle 234.2 to 295.2 ns, power-down current at most 0.660 uA (0.777 uA with VDDA at 1.08 V
+   and VDDD at 1.32 V), and wake-up 27.67 to 32.37 us. The walk and the ramp are left out of the
+   sweep: the walk takes 20 minutes a point, and the ramp's mismatch samples run at tt.
 
 Sign-off configurations side by side
    To take the drawn blocks' three minutes off CI's wall time, CI once ran the tests and both
