@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 SPICE_OUT := $(BUILD)/spice
-SYNTH_OUT := $(BUILD)/synth
+FLOW_OUT := $(BUILD)/flow
 STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 
 ANALOG := bias array switches latchdrv rload
@@ -21,9 +21,10 @@ NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spic
 
 STIMULI := $(BUILD)/stim/codes.spice $(BUILD)/stim/walk_top.spice
 COSIM := $(BUILD)/cosim/sequencer.vvp
+PINS := $(FLOW_OUT)/pins.txt
 
-.PHONY: all netlists stimuli cosim venv test plots transfer step-plot spectrum unit-spread walk-tester crossings seqbench signoff clean
-all: netlists stimuli cosim
+.PHONY: all netlists stimuli cosim pins venv test plots transfer step-plot spectrum unit-spread walk-tester crossings seqbench signoff clean
+all: netlists stimuli cosim pins
 
 venv: $(VENV)/done
 
@@ -38,7 +39,7 @@ stimuli: $(STIMULI)
 
 # the walk top is made from the levels and the block netlists, so it follows them
 $(STIMULI) &: taffeta/benches.py taffeta/measure.py $(LEVELS:%=spice/%.spice) $(BUILD)/extracted/array.spice \
-		$(SPICE_OUT)/switches.spice $(SPICE_OUT)/sequencer.spice $(SYNTH_OUT)/sequencer.v
+		$(SPICE_OUT)/switches.spice $(SPICE_OUT)/sequencer.spice $(FLOW_OUT)/sequencer/6_final.v
 	python3 -m taffeta.benches $(BUILD)
 
 cosim: $(COSIM)
@@ -89,10 +90,10 @@ seqbench: cosim venv
 signoff: all
 	signoff run signoff/taffeta.toml
 
-# the sequencer through the stock OpenROAD flow, reports in build/seqflow
+# the routed sequencer's timing at slow and fast, reports in build/flow/sequencer/timing
 .PHONY: seqflow
-seqflow:
-	python3 -m taffeta.seqflow $(BUILD)/seqflow
+seqflow: $(FLOW_OUT)/sequencer/6_final.v
+	python3 -m taffeta.seqflow
 
 
 # layout: one Magic script a drawn block, and the pictures
@@ -172,31 +173,49 @@ $(SPICE_OUT)/%.spice: xschem/%.sch
 		-o $(SPICE_OUT) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt $* into $@"; rm -f $@; exit 1; }
 
-# sequencer: Yosys to sg13g2 cells, then a subcircuit with supplies
+# logic: the sequencer and the register block through the stock OpenROAD flow, each from an
+# empty folder. Their final netlists are what every bench simulates.
+FLOW_COMMON := flow/common.mk flow/pdn.tcl flow/pins.tcl flow/tracks.tcl flow/fastroute.tcl flow/fill.tcl \
+	taffeta/seqflow.py
 SEQUENCER_PORTS := VDDL VSS CLK RST_N TEST T0 T1 T2 T3 T4 T5 T6 T7 TSEL ONEHOT BUSY
+KIT_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v
+KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 
-$(SYNTH_OUT)/sg13g2_stubs.v: synth/spice_netlist.py
-	@mkdir -p $(SYNTH_OUT)
-	python3 synth/spice_netlist.py stubs $(STDCELL)/spice/sg13g2_stdcell.spice $@
+$(FLOW_OUT)/sequencer/6_final.v: rtl/sequencer.sv flow/sequencer.mk flow/sequencer.sdc flow/keep_delay.tcl \
+		flow/release_delay.tcl $(FLOW_COMMON)
+	python3 -m taffeta.seqflow flow sequencer $(FLOW_OUT)/sequencer
 
-# abc needs a short TMPDIR
-$(SYNTH_OUT)/sequencer_cells.spice: rtl/sequencer.sv synth/sequencer.tcl $(SYNTH_OUT)/sg13g2_stubs.v
-	SYNTH_OUT=$(SYNTH_OUT) TMPDIR=/tmp yosys -q -l $(SYNTH_OUT)/sequencer.log -c synth/sequencer.tcl
+# The register block's source is made from the hand netlists, so its cells are listed once.
+$(FLOW_OUT)/register_decoder.sv: spice/inreg.spice spice/decoder.spice taffeta/flownet.py
+	@mkdir -p $(FLOW_OUT)
+	python3 -m taffeta.flownet source $(KIT_VERILOG) $(KIT_SPICE) spice/inreg.spice spice/decoder.spice $@
 
-$(SYNTH_OUT)/sequencer.v: $(SYNTH_OUT)/sequencer_cells.spice
+$(FLOW_OUT)/register_decoder/6_final.v: $(FLOW_OUT)/register_decoder.sv flow/register_decoder.mk \
+		flow/register_decoder.sdc flow/hold_cells.tcl flow/release_cells.tcl $(FLOW_COMMON)
+	python3 -m taffeta.seqflow flow register_decoder $(FLOW_OUT)/register_decoder
 
-$(SPICE_OUT)/sequencer.spice: $(SYNTH_OUT)/sequencer_cells.spice synth/spice_netlist.py
+$(SPICE_OUT)/sequencer.spice: $(FLOW_OUT)/sequencer/6_final.v taffeta/flownet.py
 	@mkdir -p $(SPICE_OUT)
-	python3 synth/spice_netlist.py wrap $(STDCELL)/spice/sg13g2_stdcell.spice $< $@ \
-		--top sequencer --ports "$(SEQUENCER_PORTS)"
+	python3 -m taffeta.flownet sequencer $(KIT_SPICE) $< $@ --ports "$(SEQUENCER_PORTS)"
 
-# The walk runs the synthesised sequencer in Icarus through d_cosim, on a functional copy of the
+# fails if the flow added, removed or changed a cell of the register or decoder
+$(SPICE_OUT)/inreg.spice $(SPICE_OUT)/decoder.spice &: $(FLOW_OUT)/register_decoder/6_final.v \
+		spice/inreg.spice spice/decoder.spice taffeta/flownet.py
+	@mkdir -p $(SPICE_OUT)
+	python3 -m taffeta.flownet split $(KIT_VERILOG) $(KIT_SPICE) $< spice/inreg.spice spice/decoder.spice $(SPICE_OUT)
+
+pins: $(PINS)
+
+$(PINS): $(FLOW_OUT)/sequencer/6_final.v $(FLOW_OUT)/register_decoder/6_final.v flow/pins_report.tcl
+	python3 -m taffeta.seqflow pins $@
+
+# The walk runs the routed sequencer in Icarus through d_cosim, on a functional copy of the
 # kit's cell Verilog (its specify blocks are not accepted by Icarus).
-$(BUILD)/cosim/sg13g2_functional.v: synth/functional_cells.py $(STDCELL)/verilog/sg13g2_stdcell.v
+$(BUILD)/cosim/sg13g2_functional.v: synth/functional_cells.py $(KIT_VERILOG)
 	@mkdir -p $(BUILD)/cosim
-	python3 synth/functional_cells.py $(STDCELL)/verilog/sg13g2_stdcell.v $@
+	python3 synth/functional_cells.py $(KIT_VERILOG) $@
 
-$(COSIM): $(BUILD)/cosim/sg13g2_functional.v $(STDCELL)/verilog/sg13g2_udp.v $(SYNTH_OUT)/sequencer.v
+$(COSIM): $(BUILD)/cosim/sg13g2_functional.v $(STDCELL)/verilog/sg13g2_udp.v $(FLOW_OUT)/sequencer/6_final.v
 	iverilog -g2012 -o $@ $^
 
 $(SPICE_OUT)/%.spice: spice/%.spice

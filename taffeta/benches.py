@@ -536,7 +536,7 @@ def write_walk_top(build):
     root = Path(__file__).resolve().parent.parent
     spice = {name: (root / "spice" / f"{name}.spice").read_text() for name in ("analog", "core", "converter", "taffeta")}
     built = {name: (build / "spice" / f"{name}.spice").read_text() for name in ("array", "switches", "sequencer")}
-    verilog = (build / "synth" / "sequencer.v").read_text()
+    verilog = (build / "flow" / "sequencer" / "6_final.v").read_text()
     text = "* walk top, written by taffeta/benches.py\n" + walk_top(spice, built, verilog)
     (build / "stim" / "walk_top.spice").write_text(text)
 

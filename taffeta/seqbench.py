@@ -18,7 +18,7 @@ from taffeta.seqcheck import ResultsError, check_trace, count_unknown, read_resu
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sequencer.sv"
-SYNTHESISED = ROOT / "build" / "synth" / "sequencer.v"
+SYNTHESISED = ROOT / "build" / "flow" / "sequencer" / "6_final.v"
 FUNCTIONAL_CELLS = ROOT / "build" / "cosim" / "sg13g2_functional.v"
 TIMEOUT_S = 60
 

@@ -1,13 +1,15 @@
-"""The sequencer through the stock OpenROAD flow, timed alone at the slow and the fast corner.
+"""The logic blocks through the stock OpenROAD flow, and the routed sequencer's timing.
 
-Run from the project's root as python3 -m taffeta.seqflow [WORK]. The flow works in WORK, by
-default $SIGNOFF_DIR/seqflow under the sign-off and build/seqflow otherwise.
+Run from the project's root:
+    python3 -m taffeta.seqflow flow BLOCK FOLDER   the flow of BLOCK from an empty FOLDER/orfs
+    python3 -m taffeta.seqflow pins FILE           edge pins of both routed blocks into FILE
+    python3 -m taffeta.seqflow [WORK]              the build's routed sequencer judged, reports in WORK
+WORK is $SIGNOFF_DIR/seqflow under the sign-off and build/flow/sequencer/timing otherwise.
 """
 
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -16,6 +18,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
+BUILT = ROOT / "build" / "flow"
+BLOCKS = ("sequencer", "register_decoder")
+FINAL_VIEWS = ("6_final.v", "6_final.gds", "6_final.def", "6_final.odb", "6_final.spef")
 CORNER_LIBS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -94,54 +99,98 @@ def run(command: list[str], log: Path, work: Path, env: dict) -> None:
         raise ReportError(f"{command[0]} failed with {result.returncode} (log {log}):\n" + "\n".join(tail))
 
 
-def main(argv: list[str]) -> int:
-    if len(argv) > 1:
-        work = Path(argv[1]).resolve()
-    elif os.environ.get("SIGNOFF_DIR"):
-        work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "seqflow"
-    else:
-        work = ROOT / "build" / "seqflow"
-
+def flow_env() -> dict:
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")
-    flow_home = Path(env.setdefault("FLOW_HOME", "/opt/orfs/flow"))
-    kit_lib = Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    env.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    return env
+
+
+def block_paths(folder: Path, block: str) -> tuple[Path, Path]:
+    """The flow's results and logs of block under folder."""
+    orfs = folder / "orfs"
+    return (orfs / "results/ihp-sg13g2" / block / "base", orfs / "logs/ihp-sg13g2" / block / "base")
+
+
+def run_flow(block: str, folder: Path) -> None:
+    """The flow of block from an empty folder, its final views copied up into folder."""
+    if block not in BLOCKS:
+        raise ReportError(f"no flow for block {block}")
+    env = flow_env()
 
     # The flow tracks files, not its settings, so every run starts from an empty folder.
-    orfs = work / "orfs"
-    shutil.rmtree(orfs, ignore_errors=True)
-    orfs.mkdir(parents=True)
-    reports = work / "timing"
-    reports.mkdir(exist_ok=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "orfs").mkdir(parents=True)
+    run(["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"), f"DESIGN_CONFIG={FLOW / f'{block}.mk'}",
+         f"WORK_HOME={folder / 'orfs'}", f"NUM_CORES={THREADS}", "finish"], folder / "flow.log", folder, env)
 
-    try:
-        start = time.monotonic()
-        run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-             f"WORK_HOME={orfs}", f"NUM_CORES={THREADS}", "finish"], work / "flow.log", work, env)
-        results = orfs / "results/ihp-sg13g2/sequencer/base"
-        logs = orfs / "logs/ihp-sg13g2/sequencer/base"
+    results, logs = block_paths(folder, block)
+    violations = route_violations(read(logs / "5_2_route.log"))
+    if violations:
+        raise ReportError(f"{block}: {violations} violations left after detailed routing")
+    for view in FINAL_VIEWS:
+        shutil.copyfile(results / view, folder / view)
 
-        slacks = {}
-        for corner, liberty in CORNER_LIBS.items():
-            report = reports / f"{corner}.rpt"
-            report.unlink(missing_ok=True)
-            sta_env = dict(env, SEQFLOW_LIB=str(kit_lib / liberty), SEQFLOW_ODB=str(results / "6_final.odb"),
-                           SEQFLOW_SDC=str(FLOW / "sequencer.sdc"), SEQFLOW_SPEF=str(results / "6_final.spef"),
-                           SEQFLOW_REPORT=str(report))
-            run(["openroad", "-exit", "-no_init", "-threads", str(THREADS), str(FLOW / "sta.tcl")],
-                reports / f"{corner}.log", work, sta_env)
-            slacks[corner] = worst_slacks(read(report))
-        wall = time.monotonic() - start
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-        violations = route_violations(read(logs / "5_2_route.log"))
-        cells, area = cell_usage(read(logs / "6_report.log"))
-        missing = missing_kit_cells(read(results / "6_final.v"))
-        if missing:
-            raise ReportError("kit cells lost in the flow: " + ", ".join(missing))
-    except ReportError as error:
-        print(f"seqflow: {error}", file=sys.stderr)
-        return 1
+def write_pins(output: Path) -> None:
+    """Edge pins of both routed blocks, in die coordinates, from their final databases."""
+    env = flow_env()
+    output.write_text("block pin layer x y width height\n")
+    for block in BLOCKS:
+        pins_env = dict(env, PINS_BLOCK=block, PINS_ODB=str(read_path(BUILT / block / "6_final.odb")),
+                        PINS_REPORT=str(output))
+        run(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "pins_report.tcl")],
+            output.parent / f"pins_{block}.log", output.parent, pins_env)
+    rows = pin_rows(read(output))
+    for block in BLOCKS:
+        if not any(row[0] == block for row in rows):
+            raise ReportError(f"{output} has no pins of {block}")
+
+
+def pin_rows(text: str) -> list[tuple[str, str, str, float, float, float, float]]:
+    """Rows (block, pin, layer, x, y, width, height) of a pin table, whose other lines are the
+    heading and comments."""
+    rows = []
+    for line in text.splitlines()[1:]:
+        if line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            block, pin, layer, *numbers = words
+            x, y, width, height = (float(number) for number in numbers)
+            rows.append((block, pin, layer, x, y, width, height))
+        except ValueError:
+            raise ReportError(f"unreadable pin row: {line}") from None
+    if not rows:
+        raise ReportError("the pin table is empty")
+    return rows
+
+
+def judge(work: Path) -> int:
+    """The build's routed sequencer: route violations, slack at slow and fast, kit cells kept."""
+    env = flow_env()
+    kit_lib = Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    folder = BUILT / "sequencer"
+    work.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+
+    _, logs = block_paths(folder, "sequencer")
+    violations = route_violations(read(logs / "5_2_route.log"))
+    cells, area = cell_usage(read(logs / "6_report.log"))
+    missing = missing_kit_cells(read(folder / "6_final.v"))
+    if missing:
+        raise ReportError("kit cells lost in the flow: " + ", ".join(missing))
+
+    slacks = {}
+    for corner, liberty in CORNER_LIBS.items():
+        report = work / f"{corner}.rpt"
+        report.unlink(missing_ok=True)
+        sta_env = dict(env, SEQFLOW_LIB=str(kit_lib / liberty), SEQFLOW_ODB=str(read_path(folder / "6_final.odb")),
+                       SEQFLOW_SDC=str(FLOW / "sequencer.sdc"), SEQFLOW_SPEF=str(read_path(folder / "6_final.spef")),
+                       SEQFLOW_REPORT=str(report))
+        run(["openroad", "-exit", "-no_init", "-threads", str(THREADS), str(FLOW / "sta.tcl")],
+            work / f"{corner}.log", work, sta_env)
+        slacks[corner] = worst_slacks(read(report))
 
     print(f"route_violations = {violations}")
     for corner, (setup, hold) in slacks.items():
@@ -150,9 +199,38 @@ def main(argv: list[str]) -> int:
         print(f"hold_{corner}_ns = {hold:.4f}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.0f}")
-    print(f"seqflow: wall {wall:.0f} s, CPU {usage.ru_utime + usage.ru_stime:.0f} s, reports in {work}",
-          file=sys.stderr)
+    print(f"seqflow: timed in {time.monotonic() - start:.0f} s, reports in {work}", file=sys.stderr)
     return 0
+
+
+def read_path(path: Path) -> Path:
+    if not path.is_file():
+        raise ReportError(f"missing {path} (make the flow first)")
+    return path
+
+
+def main(argv: list[str]) -> int:
+    try:
+        if len(argv) > 1 and argv[1] == "flow":
+            if len(argv) != 4:
+                raise ReportError("usage: seqflow flow BLOCK FOLDER")
+            run_flow(argv[2], Path(argv[3]).resolve())
+            return 0
+        if len(argv) > 1 and argv[1] == "pins":
+            if len(argv) != 3:
+                raise ReportError("usage: seqflow pins FILE")
+            write_pins(Path(argv[2]).resolve())
+            return 0
+        if len(argv) > 1:
+            work = Path(argv[1]).resolve()
+        elif os.environ.get("SIGNOFF_DIR"):
+            work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "seqflow"
+        else:
+            work = BUILT / "sequencer" / "timing"
+        return judge(work)
+    except ReportError as error:
+        print(f"seqflow: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from taffeta.seqflow import ReportError, cell_usage, main, missing_kit_cells, read, route_violations, worst_slacks
+import taffeta.seqflow as seqflow
+from taffeta.seqflow import (ReportError, cell_usage, main, missing_kit_cells, pin_rows, read, route_violations,
+                             worst_slacks)
 
 CASES = Path(__file__).parent / "cases" / "seqflow"
 
@@ -75,6 +77,23 @@ def test_resized_delay_is_reported():
     assert missing_kit_cells(case("final_resized.v")) == ["u_hold_delay (sg13g2_dlygate4sd3_1)"]
 
 
+# pins
+
+def test_pin_rows_read_centre_and_size():
+    rows = pin_rows(case("pins.txt"))
+    assert rows[0] == ("sequencer", "CLK", "Metal2", 71.52, 90.32, 0.2, 0.8)
+    assert ("register_decoder", "U15", "Metal2", 113.76, 16.4, 0.2, 0.8) in rows
+    assert len(rows) == 4
+
+
+@pytest.mark.parametrize("text", ["block pin layer x y width height\n",
+                                  "block pin layer x y width height\nsequencer CLK Metal2 71.52 x 0.2 0.8\n",
+                                  "block pin layer x y width height\nsequencer CLK Metal2 71.52\n"])
+def test_empty_or_garbled_pin_table_fails(text):
+    with pytest.raises(ReportError):
+        pin_rows(text)
+
+
 # the flow itself
 
 def test_failing_flow_exits_non_zero(tmp_path, monkeypatch, capsys):
@@ -82,7 +101,18 @@ def test_failing_flow_exits_non_zero(tmp_path, monkeypatch, capsys):
     flow_home.mkdir()
     (flow_home / "Makefile").write_text("finish:\n\t@echo no flow here; exit 3\n")
     monkeypatch.setenv("FLOW_HOME", str(flow_home))
-    assert main(["seqflow", str(tmp_path / "work")]) == 1
+    assert main(["seqflow", "flow", "sequencer", str(tmp_path / "work")]) == 1
+    assert "make failed with 2" in capsys.readouterr().err
+    assert not (tmp_path / "work" / "6_final.v").exists()
+
+
+def test_judging_without_a_routed_block_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(seqflow, "BUILT", tmp_path / "flow")
+    assert main(["seqflow", str(tmp_path / "timing")]) == 1
     captured = capsys.readouterr()
     assert "route_violations" not in captured.out
-    assert "make failed with 2" in captured.err
+    assert "missing" in captured.err
+
+
+def test_unknown_block_fails(tmp_path):
+    assert main(["seqflow", "flow", "adder", str(tmp_path / "work")]) == 1
