@@ -18,6 +18,8 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_ANTENNA_REPAIR = 1
 
 # floorplan: 120 um wide under the driver row, four rows
-export DIE_AREA = 0 0 120.0 16.80
-export CORE_AREA = 1.92 0.0 118.08 15.12
+# Rows start on whole row heights from the die's origin, so the space below the rows is one row
+# high. With none, the bottom rail's via stacks and cells reached 0.63 um below the die.
+export DIE_AREA = 0 0 120.0 20.58
+export CORE_AREA = 1.92 3.78 118.08 18.90
 export PLACE_DENSITY = 0.80
