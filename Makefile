@@ -19,7 +19,7 @@ LEVELS := analog core converter taffeta
 NETLISTS := $(ANALOG:%=$(SPICE_OUT)/%.spice) $(HANDWRITTEN:%=$(SPICE_OUT)/%.spice) \
 	$(SPICE_OUT)/sequencer.spice $(LEVELS:%=$(SPICE_OUT)/%.spice)
 
-STIMULI := $(BUILD)/stim/codes.spice $(BUILD)/stim/walk_top.spice
+STIMULI := $(BUILD)/stim/codes.spice $(BUILD)/stim/walk_top.spice $(BUILD)/stim/macrostep.spice
 COSIM := $(BUILD)/cosim/sequencer.vvp
 
 .PHONY: all netlists stimuli cosim venv test plots transfer step-plot spectrum unit-spread walk-tester crossings seqbench signoff clean
@@ -146,6 +146,35 @@ $(LAYOUT_OUT)/domain.gds: layout/domain.tcl layout/common.tcl $(SPICE_OUT)/domai
 	@rm -f $@
 	LAYOUT_OUT=$(LAYOUT_OUT) DOMAIN_NETLIST=$(SPICE_OUT)/domain.spice $(MAGIC) layout/domain.tcl </dev/null >$(LAYOUT_OUT)/domain.log 2>&1
 	@test -s $@ || { tail -5 $(LAYOUT_OUT)/domain.log; exit 1; }
+
+# The macro: the drawn leaves and the two routed logic blocks, placed and joined by one Magic
+# script that reads the blocks' pin table. Its LEF comes from the same run.
+MACRO_FLOW := $(BUILD)/flow
+MACRO_BLOCKS := register_decoder sequencer
+MACRO_LEAVES := array drivers bias rload domain
+
+.PHONY: macro
+all: macro
+macro: $(LAYOUT_OUT)/taffeta.gds $(SPICE_OUT)/taffeta_lvs.spice
+
+$(LAYOUT_OUT)/taffeta.gds $(LAYOUT_OUT)/taffeta.lef &: layout/taffeta.tcl layout/common.tcl \
+		$(MACRO_LEAVES:%=$(LAYOUT_OUT)/%.gds) $(MACRO_BLOCKS:%=$(MACRO_FLOW)/%/6_final.v) $(MACRO_FLOW)/pins.txt
+	@mkdir -p $(LAYOUT_OUT)
+	@rm -f $(LAYOUT_OUT)/taffeta.gds $(LAYOUT_OUT)/taffeta.lef
+	LAYOUT_OUT=$(LAYOUT_OUT) FLOW_OUT=$(MACRO_FLOW) $(MAGIC) layout/taffeta.tcl </dev/null >$(LAYOUT_OUT)/taffeta.log 2>&1
+	@for view in gds lef; do test -s $(LAYOUT_OUT)/taffeta.$$view || { tail -5 $(LAYOUT_OUT)/taffeta.log; exit 1; }; done
+
+# The macro's LVS netlist is the IP's without the estimated wire loads (cwire_*), which stand for
+# wiring that the macro draws. Any other element outside a subcircuit instance would be ideal.
+MACRO_NETLISTS := bias array switches rload drivers domain inreg decoder sequencer analog core converter taffeta
+
+$(SPICE_OUT)/taffeta_lvs.spice: $(MACRO_NETLISTS:%=$(SPICE_OUT)/%.spice)
+	grep -h -v -i '^cwire_' $^ >$@.tmp
+	@if grep -i -E '^[^*.x+[:space:]]' $@.tmp; then echo "$@: elements other than instances"; rm -f $@.tmp; exit 1; fi
+	mv $@.tmp $@
+
+doc/macro.png: $(LAYOUT_OUT)/taffeta.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd cell=taffeta -rd png=$@ -rd size=1500x450
 
 # The power bench probes the unit drains by the names that the extracted array gives them, the
 # netlist that the sign-off simulates.

@@ -380,6 +380,19 @@ def step_stimulus():
             + edge_breaks(clock_edges(STEP_END)) + f".csparam step_stop = {STEP_END:.6g}\n")
 
 
+# macro step bench: the 0x7F to 0x80 step alone on the extracted macro, ending with its settling
+# window, since the whole macro costs several times the converter's CPU a clock edge
+MACRO_STEP_EVENTS = STEP_EVENTS[:2]
+MACRO_STEP_END = STEP_AT + CODE_PERIOD + SETTLE_WINDOW + 20e-9
+
+
+def macrostep_stimulus():
+    codes = [code for _, code in MACRO_STEP_EVENTS]
+    times = [time for time, _ in MACRO_STEP_EVENTS]
+    return (code_sources(codes, times) + converter_clock() + settle_breaks([STEP_AT + CODE_PERIOD])
+            + edge_breaks(clock_edges(MACRO_STEP_END)) + f".csparam macrostep_stop = {MACRO_STEP_END:.6g}\n")
+
+
 def unit_drains(array):
     """Unit drain nets under each element line, from the array's netlist: every device with its gate
     on VBC is a cascode, its drain an element port and its source the drain of the unit below."""
@@ -517,7 +530,8 @@ def fsstep_stimulus():
 
 
 STIMULI = {"ramp": ramp_stimulus, "codes": codes_stimulus, "step": step_stimulus, "walk": walk_stimulus,
-           "refstep": refstep_stimulus, "pd": pd_stimulus, "wake": wake_stimulus, "fsstep": fsstep_stimulus}
+           "refstep": refstep_stimulus, "pd": pd_stimulus, "wake": wake_stimulus, "fsstep": fsstep_stimulus,
+           "macrostep": macrostep_stimulus}
 
 
 def write_stimuli(folder, array):

@@ -65,13 +65,10 @@ STEP_LINE = "xdut.xcore.xanalog.line_u8"
 STEP_VSWH = "xdut.xcore.vswh"
 
 
-def step_figures(folder):
-    """Settling and glitch of 0x7F to 0x80, the code race and hold, the common-source dip and the
-    droop of the switch drivers' rail."""
-    vectors = read_named(folder / "step.txt")
-    time = vectors["scale"]
-    vout = pick(vectors, "outn") - pick(vectors, "outp")
-    clk, line = pick(vectors, "clk"), pick(vectors, STEP_LINE)
+def released_step(time, vout, clk):
+    """The step registered on CLK's first rise after STEP_AT and released on its next fall: the
+    register and release times, the end of the window, the settled level, the settling time to
+    BAND and the peak excursion from the settled level after the register's edge."""
     vddd = float(clk.max())
     register = crossing(time, clk, vddd / 2, STEP_AT, rising=True)
     release = crossing(time, clk, vddd / 2, register, rising=False)
@@ -80,6 +77,19 @@ def step_figures(folder):
     settled = window_mean(time, vout, stop - SETTLE_WINDOW / 10, stop)
     inside = (time >= register) & (time <= stop)
     glitch = float(np.max(np.abs(vout[inside] - settled)))
+    return register, release, stop, settled, settle, glitch
+
+
+def step_figures(folder):
+    """Settling and glitch of 0x7F to 0x80, the code race and hold, the common-source dip and the
+    droop of the switch drivers' rail."""
+    vectors = read_named(folder / "step.txt")
+    time = vectors["scale"]
+    vout = pick(vectors, "outn") - pick(vectors, "outp")
+    clk, line = pick(vectors, "clk"), pick(vectors, STEP_LINE)
+    vddd = float(clk.max())
+    register, release, stop, settled, settle, glitch = released_step(time, vout, clk)
+    inside = (time >= register) & (time <= stop)
 
     race_edge = crossing(time, clk, vddd / 2, RACE_AT - CODE_PERIOD / 4, rising=True)
     race_release = crossing(time, clk, vddd / 2, race_edge, rising=False)
@@ -103,6 +113,15 @@ def step_figures(folder):
     return {"settle_ns": settle * 1e9, "glitch_mv": glitch * 1e3, "early_mv": early * 1e3,
             "hold_mv": abs(after - before) * 1e3, "cs_dip_mv": dip * 1e3, "vswh_droop_mv": droop * 1e3,
             "glitch_nvs": impulse * 1e9, "tau_ns": tau * 1e9}
+
+
+def macrostep_figures(folder):
+    """Settling and glitch of 0x7F to 0x80 on the extracted macro, read at its pins."""
+    vectors = read_named(folder / "macrostep.txt")
+    time = vectors["scale"]
+    vout = pick(vectors, "outn") - pick(vectors, "outp")
+    _, _, _, _, settle, glitch = released_step(time, vout, pick(vectors, "clk"))
+    return {"settle_ns": settle * 1e9, "glitch_mv": glitch * 1e3}
 
 
 def fs_figures(folder):
@@ -345,11 +364,12 @@ def fsstep_figures(folder):
 
 POST = {"ramp": ramp_figures, "codes": codes_figures, "step": step_figures, "fs": fs_figures,
         "power": power_figures, "walk": lambda folder: {**walk_figures(folder), **walkexit_figures(folder)},
-        "refstep": refstep_figures, "pd": pd_figures, "wake": wake_figures, "fsstep": fsstep_figures}
+        "refstep": refstep_figures, "pd": pd_figures, "wake": wake_figures, "fsstep": fsstep_figures,
+        "macrostep": macrostep_figures}
 
 
 # decks that set KLU, whose run must say that ngspice used it
-KLU_BENCHES = {"ramp", "codes", "step", "fsstep", "power", "pd", "wake", "walk"}
+KLU_BENCHES = {"ramp", "codes", "step", "fsstep", "power", "pd", "wake", "walk", "macrostep"}
 
 
 def check_solver(log_path):
