@@ -13,7 +13,7 @@ source $here/common.tcl
 
 set elements {B0 B1 B2 B3 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15}
 
-# centre and box of a pin label in a leaf, in the leaf's own frame
+# the box of a pin label in a leaf, in the leaf's own frame
 proc pin_box {cell name} {
     load $cell
     box values 0 0 0 0
@@ -26,11 +26,6 @@ proc pin_box {cell name} {
 proc pin_x {cell name} {
     lassign [pin_box $cell $name] x1 y1 x2 y2
     expr {($x1 + $x2) / 2}
-}
-
-proc pin_y {cell name} {
-    lassign [pin_box $cell $name] x1 y1 x2 y2
-    expr {($y1 + $y2) / 2}
 }
 
 # wires by their centre lines
@@ -133,6 +128,9 @@ foreach net {VSS VDDD VDDL PD PD_N CLK HOLD RST_N SEQRST_N BUSYL BUSY} { set dom
 load drivers
 select top cell
 lassign [box values] driver_left - - driver_height
+load steering
+select top cell
+lassign [box values] array_left
 
 cellname create taffeta
 load taffeta
@@ -141,21 +139,21 @@ load taffeta
 # The driver row sits under the switch row with a 2.5 um channel for the gate jogs, the bias
 # under the array's left part and the loads beside it. A channel between the array and the bias
 # carries OUTP and OUTN between VSS shields and VSWH on metal 4 below them.
-set channel 2.5
+set channel 2.5               ;# two metal 2 jogs a pair, 0.3 um wide, with room above and below
 set driver_y [expr {$gate_bottom - $channel - $driver_height}]
-set bias_top -43.0
+set bias_top -43.0            ;# 5.8 um under the array for the channel and the VBN and VBC risers
 load bias
 select top cell
 lassign [box values] bias_x1 bias_y1 bias_x2 bias_y2
 load taffeta
-set bias_dx [expr {-3.9 - $bias_x1}]
+set bias_dx [expr {$array_left - $bias_x1}]
 set bias_dy [expr {$bias_top - $bias_y2}]
-set rload_dx 152.0
+set rload_dx 152.0            ;# right of the bias, its outputs under their channel
 set rload_dy -41.8
-set domain_dx 311.0
+set domain_dx 311.0           ;# flipped, its rails facing the supply verticals at x 312 to 315.5
 set domain_dy -119.0
-set left -8.0
-set bottom -165.0
+set left -8.0                 ;# room for the 2 um VSS spine left of the array's ring
+set bottom -165.0             ;# under the bias's buses, until the logic blocks set it
 
 # The register block sits under the driver row, the sequencer under the register block; the
 # gaps hold the jogs onto the driver row's inputs and the straight runs between the blocks. The
@@ -226,6 +224,8 @@ edge_pin OUTN m3 $left [expr {$outn_y - 0.25}] [expr {$left + 1.0}] [expr {$outn
 edge_pin OUTP m3 $left [expr {$outp_y - 0.25}] [expr {$left + 1.0}] [expr {$outp_y + 0.25}] signal output
 
 # ---- VSS at the left edge: a metal 4 spine that is also the pin ----
+# The supplies carry tens of uA between clock edges, whose charge comes from the decap and the
+# MIM, so a 0.3 um bus is ample for VDDA; the spines are 0.5 to 2 um for low resistance.
 set spine_x [expr {$left + 1.0}]
 lassign [at bias_pin VSS $bias_dx $bias_dy] - bias_vss_y
 lassign [at bias_pin IREF $bias_dx $bias_dy] - iref_y
