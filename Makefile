@@ -83,11 +83,13 @@ CROSSINGS := slow_cold_high,fast_hot_low,fast_res_high,slow_res_low
 crossings: all
 	signoff sim -j 4 sweeps/crossings.toml op fs refstep step seqreset --corner $(CROSSINGS)
 
-# the sequencer's cocotb bench on the RTL and the synthesised netlist
+# the sequencer's cocotb bench on the RTL and the routed netlist
 seqbench: cosim venv
 	$(PYTHON) -m taffeta.seqbench --dir $(BUILD)/seqbench
 
 signoff: all
+	signoff run signoff/analog.toml
+	signoff run signoff/macro.toml
 	signoff run signoff/taffeta.toml
 
 # the routed sequencer's timing at slow and fast, reports in build/flow/sequencer/timing

@@ -633,3 +633,67 @@ Driver row ends
    by 0 um (NW.e asks 0.24 um). The top cell carries both n-wells 0.3 um past the row's ends.
    The 1 um output PMOS also narrowed at the contact 0.19 um past their gates (Act.c asks
    0.23 um); their wide parts now reach 0.24 um past the gates.
+
+Logic blocks
+------------
+
+Register block and the clock tree
+   With a clock declared on CLK, the clock tree builder tried to rewire the held flops' clock pins
+   and stopped (ODB-0370). The register block's constraints declare no clock, so the flow only
+   places and routes its cells, and its timing is judged on transistors (code_race, code_hold).
+
+Register block floorplan
+   Rows start at whole row heights from the die's origin (IFP-0028), so a 1.68 um margin below the
+   rows left three rows and placement stopped at 105 % utilisation (GPL-0301). With no margin the
+   bottom rail's via stacks and cells reached 0.63 um below the die. The block now has one row
+   height below its rows and 1.68 um above them, and is 120 by 20.58 um.
+
+Pin script variables
+   The flow sources the pin constraints inside a procedure, so a variable set at the script's top
+   level was invisible to the script's own procedures and the floorplan stopped. The script now
+   passes literal values.
+
+Pin table
+   OpenROAD could not read a second database in one session, so the pin table is written by one
+   OpenROAD run per block, each appending to it.
+
+Element pins off the track grid
+   The driver row's 6 um input pitch is 12.5 Metal2 tracks of 0.48 um, so the register block's
+   element pins alternate 0.10 um right and 0.14 um left of the driver inputs. The top joins each
+   offset under 0.5 um with one wider wire.
+
+Macro
+-----
+
+Analog nets and their shields
+   OUTP and OUTN leave the switch row on Metal3 and run in a channel between the array and the
+   bias to the left edge, with a VSS shield on the far side of each and VSWH on Metal4 below them.
+   VBN and VBC rise on Metal5 over the array, which uses Metal1 to Metal4 only, above the bias and
+   220 um from the logic. IREF stays inside the bias at the left edge. The logic, HOLD, CLK and the
+   supply verticals all lie right of the bias and below the driver row, and the clock comes no
+   nearer the analog channel than CLKL inside the driver row, about 30 um below it.
+
+Bias pins left open
+   The bias's bounding box lies 0.2 um above its pins' tops, so wires drawn from the box edge left
+   VBN and VBC open and made M2.b and M3.b notches. Wires now start from each pin's own shape.
+
+Supply stubs shorted
+   Metal1 stubs into the sequencer's rails overlapped the domain leaf's VDDL stub and the VDDD via
+   stack, and LVS found VDDD shorted to VSS. The register block's VSS stripes also lie 0.2 um from
+   the sequencer's VDDL stripes, so no vertical strap can join the blocks. The rails are now fed
+   from the left, and a stub is left out where it would come within 1 um of another stub or track
+   (26 of the 28 rails are fed).
+
+TopMetal1 spacing
+   The register block's TopMetal1 stripes reach 0.63 um below its die and came within 1.64 um of
+   the sequencer's (TM1.b). The blocks are now 3 um apart.
+
+Via ends and pads
+   A Via2 at the end of a 0.26 um wire broke V2.c1, and PD_N's via pad came 0.17 um from PD's wire.
+   Stack pads are now 0.5 um long along the wire and 0.26 um wide on Metal2 runs.
+
+Area above its target
+   The macro is 760.6 by 228.9 um, 0.174 mm^2 against the 0.2 mm^2 limit and the 0.15 mm^2 target.
+   The sequencer under the register block sets its height, while the array's right half has
+   nothing below it. Placing the sequencer beside the register block would bring the macro to
+   about 0.10 to 0.12 mm^2, with its pins moved to the side that faces the register block.

@@ -296,9 +296,13 @@ whose test is not built yet says so.
      - With the sequencer, register and decoder merged flat, the walk loses either its
        transistor decoder or its simulator.
      - serious
-     - The sequencer stays a module of its own through the flow.
-     - Not built yet: the logic goes through the flow with the top-level assembly. The walk
-       still runs the project's own synthesis of the sequencer in Icarus.
+     - The sequencer is a flow block of its own, and the input register and decoder another, whose
+       kit cells the flow places and routes without changing. The sequencer's final netlist is
+       both its SPICE netlist and the walk's Icarus image, and the register block's final netlist
+       is split back into the inreg and decoder subcircuits; the build fails if the flow added,
+       removed, resized or rewired a cell.
+     - rows ``walk``, ``walk_select`` and ``walk_exit`` on the flows' netlists (IP sign-off), and
+       the flow-netlist tests (tests/test_flownet.py).
    * - P5
      - With the VSWH segments in rload, the bias alone has no VSWH drop to measure.
      - minor

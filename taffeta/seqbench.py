@@ -1,4 +1,4 @@
-"""The sequencer's cocotb bench on Icarus, on the RTL and on the synthesised netlist.
+"""The sequencer's cocotb bench on Icarus, on the RTL and on the routed netlist.
 
 Run as `python3 -m taffeta.seqbench` (in $SIGNOFF_DIR) or with --dir FOLDER.
 """

@@ -1,4 +1,4 @@
-"""cocotb tests of the sequencer, run by taffeta.seqbench on the RTL and the synthesised netlist."""
+"""cocotb tests of the sequencer, run by taffeta.seqbench on the RTL and the routed netlist."""
 
 import os
 

@@ -163,8 +163,8 @@ same CPU time would take about 75 minutes on a 2-core machine.
 
 ## Use
 
-`make` builds every netlist (xschem for the analog blocks, Yosys for the sequencer, Magic for the
-drawn blocks), the bench stimuli and the sequencer's Icarus image, and `make test` runs the tests of
+`make` builds every netlist (xschem for the analog blocks, the stock OpenROAD flow for the two logic
+blocks, Magic for the drawn blocks and the macro), the bench stimuli and the sequencer's Icarus image, and `make test` runs the tests of
 the measurement code and the model in a virtual environment under build/. The main job is the static
 transfer at typical, with its DNL, INL and plot (doc/transfer.png):
 
@@ -173,15 +173,17 @@ transfer at typical, with its DNL, INL and plot (doc/transfer.png):
 Its run of 2026-12-24 (nominal devices, bias, array, switches, rload and driver row extracted) gives
 DNL 0.0050 LSB, INL 0.0070 LSB and an LSB of 2.0031 mV.
 
-`make signoff` runs the sign-off, `make plots` the datasheet's plots,
-`make doc/layout.png doc/blocks.png` the layout pictures, `make seqbench` the sequencer's cocotb
-bench and `make seqflow` its OpenROAD flow (into build/seqflow). The model runs alone at any corner
-and sample, for example `signoff sim signoff/taffeta.toml model --corner slow --samples 8`.
+`make signoff` runs the sign-off, `make plots` the datasheet's plots, `make doc/layout.png
+doc/blocks.png doc/macro.png` the layout pictures, `make seqbench` the sequencer's cocotb bench and
+`make seqflow` the routed sequencer's timing at slow and fast (into build/flow/sequencer). The model
+runs alone at any corner and sample, for example `signoff sim signoff/taffeta.toml model --corner
+slow --samples 8`.
 
 ## Sign-off
 
-`signoff run signoff/analog.toml` signs off the drawn analog blocks and
-`signoff run signoff/taffeta.toml` the whole IP. Only a run whose last line is SIGNOFF PASS is
+`signoff run signoff/analog.toml` signs off the drawn analog blocks, `signoff run signoff/macro.toml`
+the assembled macro (DRC, LVS against the IP's netlist, its LEF, its area and the mid-scale step on
+its extracted netlist) and `signoff run signoff/taffeta.toml` the whole IP. Only a run whose last line is SIGNOFF PASS is
 signed off. signoff/pending holds every row that is not met and every part of the specification that
 is not built yet, and `.ci/run` prints it. Each planted fault (tests/faults) must fail the row named
 for it, and in the run on commit e2f9cf8 every one did: vbc_high (the VBC diode drawn long) failed
@@ -200,15 +202,15 @@ it can, builds everything from source, runs the tests and signs off every config
 | path | contents |
 |---|---|
 | xschem/ | analog blocks as schematics: bias, array, switches, latchdrv, rload |
-| spice/ | hand-written netlists: inreg (with the clock gate), decoder, the driver row (drivers), the switched-supply leaf (domain), and the analog, core, converter and taffeta levels |
-| rtl/, synth/ | the sequencer in SystemVerilog, its synthesis to a SPICE netlist and the functional cell copy for Icarus |
-| flow/ | the sequencer's configuration, constraints, timing and step scripts for the stock OpenROAD flow |
-| layout/ | a Magic script per drawn block (array and switches, bias, rload, drivers, domain) and their shared procedures, the common-centroid placement table, the KLayout step that adds rppd's EXTBlock layer, the decks of the blocks' own rows and the picture script |
+| spice/ | hand-written netlists: inreg (with the clock gate) and decoder, whose cells the register block's flow places, the driver row (drivers), the switched-supply leaf (domain), and the analog, core, converter and taffeta levels |
+| rtl/, synth/ | the sequencer in SystemVerilog, and the functional cell copy for Icarus |
+| flow/ | configurations, constraints, power grid, pin placement and step scripts of the two logic blocks (sequencer, register_decoder) in the stock OpenROAD flow, and the timing script |
+| layout/ | a Magic script per drawn block (array and switches, bias, rload, drivers, domain) and the macro's (taffeta), their shared procedures, the common-centroid placement table, the KLayout step that adds rppd's EXTBlock layer, the decks of the blocks' own rows and the picture script |
 | benches/ | ngspice decks of every bench and their shared fixtures |
-| taffeta/ | the model and its block simulations, bench stimuli, figures and measurements, plots, the sequencer's cocotb bench and the flow script |
+| taffeta/ | the model and its block simulations, bench stimuli, figures and measurements, plots, the sequencer's cocotb bench, the flow script and the flow-netlist conversion (flownet) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the range crossings, and the robustness points with their generator |
 | tests/ | tests of the measurement code and the model, report cases (tests/cases) and the planted faults (tests/faults) |
-| doc/ | datasheet, design notes, design review, the plots transfer.png and step.png (`make transfer` and `make step-plot`, runs of 2026-12-24 on the extracted blocks), spectrum.png (run of 2026-12-23), layout.png (the drawn array) and blocks.png (bias, rload and driver row, as drawn before the switched supply) |
+| doc/ | datasheet, design notes, design review, the plots transfer.png and step.png (`make transfer` and `make step-plot`, runs of 2026-12-24 on the extracted blocks), spectrum.png (run of 2026-12-23), layout.png (the drawn array), macro.png (the macro as drawn) and blocks.png (bias, rload and driver row, as drawn before the switched supply) |
 | .ci/ | the CI script (run) |
 | Makefile, requirements.txt | build targets, and the Python packages |

@@ -6,10 +6,10 @@ made it and is marked by its source:
 
 | source | meaning |
 |---|---|
-| extracted | transistors in ngspice, with every analog block (array, switches, bias, rload, driver row, domain leaf) from its extracted netlist and the logic (inreg, decoder, the sequencer's synthesised netlist) as standard-cell netlists |
+| extracted | transistors in ngspice, with every analog block (array, switches, bias, rload, driver row, domain leaf) from its extracted netlist and the logic (inreg, decoder and sequencer) as the standard-cell netlists of their routed blocks |
 | schematic | transistors or gates from schematics and netlists only |
 | model | the Python model, with element currents, output resistances, loads and noise from block simulations of the extracted bias, array, switches and rload at the same corner and mismatch sample |
-| routed | the sequencer's layout from the stock OpenROAD flow, timed with its own parasitics |
+| routed | the logic blocks' layout from the stock OpenROAD flow, the sequencer timed with its own parasitics |
 | drawn | measured on the drawn layout |
 
 ## Pins
@@ -210,6 +210,36 @@ every row holds:
 | ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.95 ns / 1.90 mV | 12.809 uA |
 | ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 1.91 ns / 2.31 mV | 12.807 uA |
 | ss, 1.08 V, 0 C, rppd low | 58.2 mV (unit) | 1.99 ns / 1.88 mV | 12.762 uA |
+
+## Layout
+
+taffeta is one hard macro of 760.63 by 228.93 um (0.174 mm^2, drawn), assembled in Magic from the
+drawn analog blocks and the two logic blocks that the stock OpenROAD flow places and routes. The
+array spans the top, with the switch row, the driver row, the register block and the sequencer
+stacked under its middle, and the bias, the loads and the domain leaf under its left half. Every pin is on metal at the macro's left or bottom edge. Positions are from the LEF
+abstract, with the origin at the macro's lower left corner.
+
+| pin | direction | layer | edge | position (um) |
+|---|---|---|---|---|
+| OUTN | output | Metal3 | left | y 158.25 to 158.75 |
+| OUTP | output | Metal3 | left | y 157.25 to 157.75 |
+| IREF | input | Metal3 | left | y 54.40 to 54.70 |
+| VDDA | supply | Metal3 | left | y 42.40 to 42.70 |
+| VSS | supply | Metal4 | left | y 40.05 to 42.05 |
+| BUSY | output | Metal2 | bottom | x 281.32 to 281.58 |
+| RST_N | input | Metal2 | bottom | x 285.31 to 285.57 |
+| CLK | input | Metal2 | bottom | x 306.87 to 307.13 |
+| PD | input | Metal2 | bottom | x 318.40 to 318.66 |
+| VDDD | supply | Metal4 | bottom | x 322.50 to 323.50 |
+| D0 to D7 | input | Metal2 | bottom | x 334.43 + 2.88 k to 334.69 + 2.88 k (D0 at k = 0, D7 at k = 7) |
+| TEST | input | Metal2 | bottom | x 380.03 to 380.29 |
+
+OUTP and OUTN run to the left edge on Metal3 between the array and the bias, each with a VSS
+shield on its far side and VSWH on Metal4 below. VBN and VBC reach the array on Metal5, over the
+array's left half and 220 um from the logic. The clock and the logic stay right of the bias and
+below the driver row.
+
+![The macro as drawn (make doc/macro.png)](macro.png)
 
 ## Plots
 
