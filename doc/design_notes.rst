@@ -662,6 +662,14 @@ Element pins off the track grid
    element pins alternate 0.10 um right and 0.14 um left of the driver inputs. The top joins each
    offset under 0.5 um with one wider wire.
 
+Routed sequencer on VDDL
+   With the flow's final netlist in place of the synthesised one, the power bench's VDDD current
+   at fast rose from 4.64 to 5.31 uA and VDDL's droop from 51.7 to 55.4 mV against 60 mV (CI runs
+   on commits e2f9cf8 and ac02ea1), and the power, wake and seqreset runs took 20 to 90 % longer.
+   The flow's netlist has 221 cells against 226, but with a clock tree and cells that repair
+   sized; we did not split the rise between them. The other rows moved by less than a tenth of
+   their margins.
+
 Macro
 -----
 

@@ -53,10 +53,9 @@ and the standard-cell netlists of the logic. Model figures come from the Python 
 block simulations of the same netlists at the row's corner and mismatch sample. The datasheet gives
 the figures that no row judges.
 
-The figures of both tables are from the sign-off in the `.ci/run` of 2026-12-24 on commit e2f9cf8
-(fresh clone, empty HOME, eight cores). Both configurations ended SIGNOFF PASS, with every row met
-and every planted fault caught. The one item in signoff/pending was the CI time, which this run
-met (Run times below), so the list is now empty. tt is 1.2 V and 27 C, slow is ss
+The figures of the three tables are from the sign-off in the `.ci/run` of 2026-12-24 on commit
+ac02ea1 (fresh clone, empty HOME, eight cores). All three configurations ended SIGNOFF PASS, with
+every row met and every planted fault caught, and signoff/pending was empty. tt is 1.2 V and 27 C, slow is ss
 at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low.
 Rows over mismatch samples give the worst sample, and the column "run" names the bench.
 
@@ -67,14 +66,14 @@ Rows over mismatch samples give the worst sample, and the column "run" names the
 | inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | 0.1898 LSB (tt sample 16; samples 0.0661 to 0.1898) | | | ramp |
 | settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 1.288 ns | 10.73 ns | 0.6658 ns | step |
 | fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.77 uA | 12.76 uA | 12.84 uA | fs |
-| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 19.05 uA | | | power |
+| idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 19.23 uA | | | power |
 | walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | 0.00093 LSB | | | walk |
 | sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | 67.19 dBc (slow sample 6; samples 67.19 to 67.55) | | | model |
 | model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0068 LSB (tt sample 4; samples 0.0062 to 0.0068) | | | agree |
 | seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | 0 | | | seqbench |
 | seq_reset: unknown outputs after reset in Icarus | 0 | 0 | | | seqbench |
 | seq_route: violations after detailed routing | 0 | 0 | | | seqflow |
-| seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.3635 ns (hold) | 0.1255 ns (hold) | seqflow |
+| seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.3775 ns (hold) | 0.1304 ns (hold) | seqflow |
 | headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | 77.46 mV | 57.27 mV | 97.67 mV | op |
 | glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | 2.089 mV | 2.284 mV | 1.922 mV | step |
 | fs_settle (project): 0x00 to 0xFF and back into 2 pF a side, to 0.5 LSB, the slower | at most 400 ns | 263.1 ns | 290.9 ns | 237.0 ns | fsstep |
@@ -88,17 +87,17 @@ Rows over mismatch samples give the worst sample, and the column "run" names the
 | seq_spice_reset (project): sequencer outputs off the rails after reset | 0 | 0 | 0 | 0 | seqreset |
 | model_dnl (project): model DNL, 8 mismatch samples | at most 0.5 LSB | 0.1554 LSB (slow sample 4; samples 0.0432 to 0.1554) | | | model |
 | probe_agree (project): element currents in the ramp's run against the block simulation, 4 samples | at most 0.01 LSB | 0.00025 LSB (tt sample 3; samples 8.5e-05 to 0.00025) | | | agree |
-| pd_idd (project): VDDA + VDDD with PD high, CLK at 1 MHz | at most 1 uA | 0.0815 uA | 0.0345 uA | 0.8330 uA | pd |
-| pd_idd_split (project): the same, VDDA 1.32 V, VDDD 1.08 V | at most 1 uA | 0.0636 uA | | 0.6131 uA | pd |
+| pd_idd (project): VDDA + VDDD with PD high, CLK at 1 MHz | at most 1 uA | 0.0815 uA | 0.0345 uA | 0.8332 uA | pd |
+| pd_idd_split (project): the same, VDDA 1.32 V, VDDD 1.08 V | at most 1 uA | 0.0636 uA | | 0.6132 uA | pd |
 | pd_idd_reverse (project): the same, VDDA 1.08 V, VDDD 1.32 V | at most 1 uA | 0.1121 uA | | | pd |
 | pd_idda (project): VDDA alone with PD high | at most 0.5 uA | 0.0152 uA | 0.0020 uA | 0.2744 uA | pd |
 | pd_idda_split (project): VDDA alone, VDDA 1.32 V, VDDD 1.08 V | at most 0.5 uA | 0.0154 uA | | 0.2672 uA | pd |
-| wake (project): PD falls at 0xFF, CLK rising three times after it; output within 0.5 LSB of its settled level | at most 100 us | 28.16 us | 27.06 us | 30.77 us | wake |
-| wake_overshoot (project): output's peak beyond that level during wake-up | at most 25 LSB | 2.8e-06 LSB | 4.2e-06 LSB | 8.6e-06 LSB | wake |
-| vddl_rise (project): PD's fall to VDDL at 90 % of VDDD | at most 100 ns | 11.07 ns | 15.40 ns | 8.54 ns | wake |
-| hold_zero (project): output from PD's fall until HOLD clears | at most 1 mV | 0.0053 mV | 0.0038 mV | 0.0223 mV | wake |
-| hold_gates (project): any switch gate below VSWH until HOLD clears | at most 2 mV | 0.248 mV | 0.166 mV | 0.346 mV | wake |
-| vddl_droop (project): VDDL below VDDD, 0x00/0xFF at 1 MS/s | at most 60 mV | 43.57 mV | 37.38 mV | 51.72 mV | power |
+| wake (project): PD falls at 0xFF, CLK rising three times after it; output within 0.5 LSB of its settled level | at most 100 us | 28.35 us | 27.35 us | 30.75 us | wake |
+| wake_overshoot (project): output's peak beyond that level during wake-up | at most 25 LSB | 5.2e-06 LSB | 1.7e-05 LSB | 7.6e-06 LSB | wake |
+| vddl_rise (project): PD's fall to VDDL at 90 % of VDDD | at most 100 ns | 11.44 ns | 15.79 ns | 8.90 ns | wake |
+| hold_zero (project): output from PD's fall until HOLD clears | at most 1 mV | 0.0053 mV | 0.0038 mV | 0.0211 mV | wake |
+| hold_gates (project): any switch gate below VSWH until HOLD clears | at most 2 mV | 0.237 mV | 0.166 mV | 0.341 mV | wake |
+| vddl_droop (project): VDDL below VDDD, 0x00/0xFF at 1 MS/s | at most 60 mV | 46.69 mV | 40.09 mV | 55.36 mV | power |
 
 Every analog block is drawn in Magic and signed off alone in signoff/analog.toml with zero DRC
 errors, an LVS match and the rows below (extracted):
@@ -117,6 +116,16 @@ errors, an LVS match and the rows below (extracted):
 | vddl_cap: VDDL's capacitance, header off | at least 15 pF | 15.67 pF | 15.28 pF | 15.96 pF | domain |
 | hold_release: CLK rising edges from PD's fall until HOLD falls | exactly 2 | 2 | 2 | 2 | domain |
 
+The whole IP is one macro, assembled in Magic from the drawn blocks and the two logic blocks that
+the stock OpenROAD flow places and routes, and signed off in signoff/macro.toml with zero DRC errors,
+an LVS match against the IP's netlist, its LEF abstract and these rows (drawn and extracted):
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| area (project): the macro's outline, 760.6 x 228.9 um | at most 200000 um2 (target 150000) | 174032 um2 | | | drawn layout |
+| settle (project): 0x7F to 0x80 into 2 pF a side, to 1 mV, extracted macro | at most 400 ns | 1.229 ns | | | macrostep |
+| glitch (project): peak excursion of that step, extracted macro | at most 8 mV | 2.217 mV | | | macrostep |
+
 ### Runs outside CI
 
 These runs are not part of the sign-off. All but the robustness sweep were made before the logic
@@ -131,35 +140,39 @@ moved onto the switched supply, and were not rerun on the present netlists.
 
 ### Run times
 
-The times are the wall time of each run in the `.ci/run` on commit e2f9cf8, eight single-threaded
-runs at a time on eight cores (the flow of seqflow on two threads), and "minutes set" is each run's
-time-out.
+The times are the wall time of each run in the `.ci/run` on commit ac02ea1, eight single-threaded
+runs at a time on eight cores, and "minutes set" is each run's time-out.
 
 | bench | level | runs | time of one run | minutes set | all runs |
 |---|---|---|---|---|---|
-| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 19.1 min | 60 | 19.1 min |
-| codes | converter, 47 us at 1 MS/s | 3 | 11.0 (tt), 11.4 (slow), 10.5 (fast) min | 40 | 32.9 min |
-| ramp | analog core and driver row, 256 us | 16 samples at tt | 1.6 to 1.8 min | 10 | 27.1 min |
-| power | whole IP, 6 us | 3 | 3.7 to 4.6 min | 25 | 12.5 min |
-| agree | block simulations and the ramp in one run | 4 samples at tt | 2.1 to 2.2 min | 10 | 8.8 min |
-| step | converter, 7.5 us | 3 | 2.6 to 2.7 min | 10 | 8.0 min |
-| wake | whole IP, 111 us from power-down | 3 | 2.2 to 2.5 min | 15 | 7.0 min |
-| fsstep | converter, 4.5 us | 3 | 1.9 to 2.2 min | 10 | 6.4 min |
-| pd | whole IP, 3 us in power-down | 6 (tt, slow, fast, and split supplies) | 0.6 to 0.7 min | 10 | 4.1 min |
-| model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.2 min | 2 | 3.5 min |
-| seqreset | sequencer, 4 us | 3 | 0.7 min | 10 | 2.1 min |
-| fs | analog core, operating points | 3 | 0.4 to 0.7 min | 10 | 1.6 min |
-| seqflow | stock OpenROAD flow and timing at two corners | 1 | 1.3 min | 6 | 1.3 min |
+| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 19.3 min | 60 | 19.3 min |
+| codes | converter, 47 us at 1 MS/s | 3 | 10.8 (tt), 11.6 (slow), 10.5 (fast) min | 40 | 33.0 min |
+| ramp | analog core and driver row, 256 us | 16 samples at tt | 1.5 to 2.0 min | 10 | 28.1 min |
+| power | whole IP, 6 us | 3 | 5.4 to 6.2 min | 25 | 17.5 min |
+| wake | whole IP, 111 us from power-down | 3 | 3.2 to 3.5 min | 15 | 10.0 min |
+| agree | block simulations and the ramp in one run | 4 samples at tt | 1.9 to 2.0 min | 10 | 7.6 min |
+| step | converter, 7.5 us | 3 | 2.5 min | 10 | 7.4 min |
+| fsstep | converter, 4.5 us | 3 | 1.9 to 2.0 min | 10 | 5.9 min |
+| pd | whole IP, 3 us in power-down | 6 (tt, slow, fast, and split supplies) | 0.7 to 0.8 min | 10 | 4.6 min |
+| seqreset | sequencer, 4 us | 3 | 1.3 to 1.6 min | 10 | 4.3 min |
+| macrostep | extracted macro, 2.47 us (macro configuration) | 1 (tt) | 3.5 min | 20 | 3.5 min |
+| model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.2 min | 2 | 2.8 min |
+| fs | analog core, operating points | 3 | 0.4 to 0.6 min | 10 | 1.5 min |
 | refstep | analog core, 45 us | 3 | 0.3 min | 2 | 0.9 min |
-| op | analog core, operating points | 3 | 0.2 to 0.3 min | 10 | 0.7 min |
+| op | analog core, operating points | 3 | 0.2 min | 10 | 0.6 min |
 | seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.1 min | 2 | 0.1 min |
-| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out, header_left_on | 5 | | | 2.6 min (wall) |
+| seqflow | timing of the built sequencer at two corners | 1 | under 0.1 min | 6 | under 0.1 min |
+| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out, header_left_on | 5 | | | 3.3 min (wall) |
 
-The build, the tests and the analog sign-off took 2.1 minutes, the IP's row checks 19.3 minutes
-(set by the walk, which starts first) and its fault checks 2.6 minutes more. The whole `.ci/run`
-took 24.0 minutes and 148 CPU-minutes, within the specification's 30 minutes and 180 CPU-minutes
-and its targets of 25 and 150. Two builds of other work ran beside it at the lowest priority. The
-same CPU time would take about 75 minutes on a 2-core machine.
+The build (with both logic blocks through the flow, 1.8 minutes) took 2.0 minutes, the tests and
+the drawn blocks' sign-off 2.3 minutes, the IP's row checks 20.5 minutes (set by the walk, which
+starts first) and its fault checks 3.3 minutes more. The macro's sign-off ran beside the IP's and
+took 4.2 minutes. The whole `.ci/run` took 28.1 minutes and 164 CPU-minutes, within the
+specification's 30 minutes and 180 CPU-minutes but over its targets of 25 and 150. The macro's
+checks and the routed logic netlists (more cells on VDDL in the whole-IP benches) added about 4
+minutes and 16 CPU-minutes to the run on commit e2f9cf8 (24.0 minutes and 148 CPU-minutes). Three
+other jobs ran beside it at the lowest priority, editing and building. The same CPU time would take
+about 85 minutes on a 2-core machine.
 
 ## Use
 
@@ -186,16 +199,19 @@ the assembled macro (DRC, LVS against the IP's netlist, its LEF, its area and th
 its extracted netlist) and `signoff run signoff/taffeta.toml` the whole IP. Only a run whose last line is SIGNOFF PASS is
 signed off. signoff/pending holds every row that is not met and every part of the specification that
 is not built yet, and `.ci/run` prints it. Each planted fault (tests/faults) must fail the row named
-for it, and in the run on commit e2f9cf8 every one did: vbc_high (the VBC diode drawn long) failed
+for it, and in the run on commit ac02ea1 every one did: vbc_high (the VBC diode drawn long) failed
 headroom at slow (-7.1 mV), walk_skips_u15 seq_bench (780 failed checks), b3_unit_on_dummy model_dnl
 (1.12 LSB), pd_hold_left_out (the NOR gates on VSS in place of HOLD) pd_idda_split at fast (6.25
-uA), header_left_on pd_idd at fast (3.11 uA) and unit_on_wrong_line the array's LVS.
+uA), header_left_on pd_idd at fast (3.57 uA), unit_on_wrong_line the array's LVS and
+crossed_element_inputs (B0 and B1 crossed between the register block and the driver row) the
+macro's LVS.
 
 The build needs signoff, ngspice (with its OSDI and XSPICE code models), xschem, Yosys (with
 read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME` (its ihp-sg13g2 platform), the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make and Python 3
 with the packages in requirements.txt. `.ci/run` checks for the tools, installs what is missing that
-it can, builds everything from source, runs the tests and signs off every configuration in signoff/.
+it can, builds everything from source, runs the tests and signs off every configuration in signoff/:
+the drawn blocks first and alone, then the macro beside the IP.
 
 ## Files
 

@@ -52,9 +52,9 @@ with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
 | supply current at 1 MS/s, 0x00 and 0xFF alternating | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
 | VDDA | 15.76 | 15.68 | 15.93 | uA | extracted | power |
-| VDDD (VDDL's logic through the header, and the always-on cells) | 1.68 | 1.35 | 4.64 | uA | extracted | power |
-| VDDA + VDDD + IREF | 19.05 | 18.63 | 22.17 | uA | extracted | power |
-| VDDL's largest drop below VDDD | 43.6 | 37.4 | 51.7 | mV | extracted | power |
+| VDDD (VDDL's logic through the header, and the always-on cells) | 1.87 | 1.50 | 5.31 | uA | extracted | power |
+| VDDA + VDDD + IREF | 19.23 | 18.79 | 22.84 | uA | extracted | power |
+| VDDL's largest drop below VDDD | 46.7 | 40.1 | 55.4 | mV | extracted | power |
 
 ## Power-down
 
@@ -65,7 +65,7 @@ current meets the logic's leakage. HOLD is set at once: the drivers' NOR gates h
 gates of every pair at VSWH, which rises to VDDA, so OUTP and OUTN rest at VDDA (differential
 output zero), BUSY is held low and the sequencer is held in reset. The test walk needs PD low.
 
-The code is not kept through power-down. After PD falls, VDDL is up within about 15 ns, and CLK
+The code is not kept through power-down. After PD falls, VDDL is up within about 16 ns, and CLK
 must give two rising edges with D valid: the register takes D on the first, and HOLD clears on
 the second, when the output moves to the code. With CLK stopped after PD falls, the output rests
 at mid-scale (differential zero within the switch pairs' offset, about 3 to 4 mV sigma by hand
@@ -77,19 +77,19 @@ and 0 C before it settles (review D3).
 
 | parameter | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
-| VDDA + VDDD current, PD high, CLK at 1 MHz | 0.0815 | 0.0345 | 0.8330 | uA | extracted | pd |
+| VDDA + VDDD current, PD high, CLK at 1 MHz | 0.0815 | 0.0345 | 0.8332 | uA | extracted | pd |
 | of which VDDA | 0.0152 | 0.0020 | 0.2744 | uA | extracted | pd |
-| same, VDDA 1.32 V and VDDD 1.08 V | 0.0636 | | 0.6131 | uA | extracted | pd |
+| same, VDDA 1.32 V and VDDD 1.08 V | 0.0636 | | 0.6132 | uA | extracted | pd |
 | same, VDDA 1.08 V and VDDD 1.32 V | 0.1121 | | | uA | extracted | pd |
-| VDDL in power-down | 9.3 | 8.1 | 9.8 | mV | extracted | pd |
-| VDDL at 90 % of VDDD after PD falls | 11.1 | 15.4 | 8.5 | ns | extracted | wake |
-| VDDD's inrush peak as VDDL comes up | 2.23 | 1.30 | 3.54 | mA | extracted | wake |
+| VDDL in power-down | 7.4 | 7.1 | 7.8 | mV | extracted | pd |
+| VDDL at 90 % of VDDD after PD falls | 11.4 | 15.8 | 8.9 | ns | extracted | wake |
+| VDDD's inrush peak as VDDL comes up | 2.24 | 1.30 | 3.54 | mA | extracted | wake |
 | HOLD clears after PD falls (CLK's second rising edge at 1 MHz) | 1.50 | 1.50 | 1.50 | us | extracted | wake |
-| output until HOLD clears | 0.005 | 0.004 | 0.022 | mV | extracted | wake |
-| wake-up: PD falls with D at 0xFF, output within 0.5 LSB of its settled level | 28.16 | 27.06 | 30.77 | us | extracted | wake |
-| output's peak beyond that level during wake-up | 0.000003 | 0.000004 | 0.000009 | LSB | extracted | wake |
+| output until HOLD clears | 0.005 | 0.004 | 0.021 | mV | extracted | wake |
+| wake-up: PD falls with D at 0xFF, output within 0.5 LSB of its settled level | 28.35 | 27.35 | 30.75 | us | extracted | wake |
+| output's peak beyond that level during wake-up | 0.000005 | 0.000017 | 0.000008 | LSB | extracted | wake |
 
-The figures are from the sign-off in the `.ci/run` of 2026-12-24 on commit e2f9cf8. The wake-up
+The figures are from the sign-off in the `.ci/run` of 2026-12-24 on commit ac02ea1. The wake-up
 is mostly the reference charging VBN's gate capacitance from IREF: the output reaches half of its
 settled level about 9 us after PD falls and 90 % after 16 to 17 us (wake bench, the same run). The
 wake bench starts in power-down, so VDDL has fully collapsed and the inrush is the largest it can
@@ -111,8 +111,8 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit e2f9cf8), whose
-analog and IP configurations both ended SIGNOFF PASS, nominal devices unless samples are named.
+From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit ac02ea1), whose
+analog, macro and IP configurations all ended SIGNOFF PASS, nominal devices unless samples are named.
 tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C
 with rppd low. A figure over mismatch samples is the worst sample.
 
@@ -183,8 +183,8 @@ CORNER --samples 0` (2026-12-23); the other model figures are from the sign-off 
 | unknown outputs after reset in Icarus | 0 | | schematic | seqbench |
 | sequencer outputs off the rails after reset, at tt, slow and fast | 0 | | schematic | seqreset |
 | violations after detailed routing | 0 | | routed | seqflow |
-| worst slack at slow / fast Liberty corner, 5 % derate (both hold) | 0.364 / 0.126 | ns | routed | seqflow |
-| sequencer cells and their area | 226 / 3123 | - / um2 | routed | seqflow |
+| worst slack at slow / fast Liberty corner, 5 % derate (both hold) | 0.378 / 0.130 | ns | routed | seqflow |
+| sequencer cells and their area | 221 / 3065 | - / um2 | routed | seqflow |
 
 The sequencer is constrained at 10 MHz, ten times the converter's clock.
 
