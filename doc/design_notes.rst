@@ -665,7 +665,8 @@ Element pins off the track grid
 Routed sequencer on VDDL
    With the flow's final netlist in place of the synthesised one, the power bench's VDDD current
    at fast rose from 4.64 to 5.31 uA and VDDL's droop from 51.7 to 55.4 mV against 60 mV (CI runs
-   on commits e2f9cf8 and ac02ea1), and the power, wake and seqreset runs took 20 to 90 % longer.
+   on commits e2f9cf8 and ac02ea1), and the runs took longer (power 5.4 to 6.2 minutes against 3.7
+   to 4.6, seqreset 1.3 to 1.6 against 0.7).
    The flow's netlist has 221 cells against 226, but with a clock tree and cells that repair
    sized; we did not split the rise between them. The other rows moved by less than a tenth of
    their margins.
