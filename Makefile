@@ -23,7 +23,7 @@ STIMULI := $(BUILD)/stim/codes.spice $(BUILD)/stim/walk_top.spice $(BUILD)/stim/
 COSIM := $(BUILD)/cosim/sequencer.vvp
 PINS := $(FLOW_OUT)/pins.txt
 
-.PHONY: all netlists stimuli cosim pins venv test plots transfer step-plot spectrum unit-spread walk-tester crossings seqbench signoff clean
+.PHONY: all netlists stimuli cosim pins venv test plots transfer step-plot spectrum unit-spread walk-tester crossings seqbench behave signoff clean
 all: netlists stimuli cosim pins
 
 venv: $(VENV)/done
@@ -86,6 +86,10 @@ crossings: all
 # the sequencer's cocotb bench on the RTL and the routed netlist
 seqbench: cosim venv
 	$(PYTHON) -m taffeta.seqbench --dir $(BUILD)/seqbench
+
+# the behavioural model's cocotb bench, against the Python model and the sequencer's RTL
+behave: venv
+	$(PYTHON) -m taffeta.behave --dir $(BUILD)/behave
 
 signoff: all
 	signoff run signoff/analog.toml
