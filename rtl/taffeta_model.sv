@@ -1,15 +1,12 @@
-// Behavioural model of the taffeta macro. VOUT is V(OUTN) - V(OUTP) in volts, from the element
-// currents and the two loads, with ideal switches and no settling. The supplies and IREF are left
-// out: the model assumes them in range and IREF at 1.6 uA.
-//
-// The element currents are nominal unless CURRENT_FILE names a text file of 19 currents in amps,
-// in the order B0 to B3, U1 to U15, which is how a bench brings in a mismatch sample. The file
-// name is an untyped parameter because Icarus cannot bind a string-typed parameter to a value
-// passed down from a parent's parameter.
+// The supplies and IREF are left out: the model takes them to be in range, with IREF at 1.6 uA.
+// Switches are ideal and the output settles at once.
 module taffeta_model #(
   parameter real UNIT_CURRENT = 50e-9,
   parameter real LOAD_P = 20e3,
   parameter real LOAD_N = 20e3,
+  // A text file of the 19 element currents in amps, B0 to B3 then U1 to U15, for a mismatch
+  // sample; empty for nominal elements. It is untyped because Icarus cannot bind a string-typed
+  // parameter to a value passed down from a parent's parameter.
   parameter CURRENT_FILE = ""
 ) (
   input  logic       CLK,
@@ -18,7 +15,7 @@ module taffeta_model #(
   input  logic [7:0] D,
   input  logic       PD,
   output logic       BUSY,
-  output real        VOUT
+  output real        VOUT    // V(OUTN) - V(OUTP)
 );
 
   localparam int ELEMENTS = 19;
