@@ -1,4 +1,5 @@
 import json
+import subprocess
 import math
 
 import pytest
@@ -171,3 +172,55 @@ def test_empty_traces_fail(tmp_path):
     path.write_text(json.dumps({"tests": {name: {"start": START, "records": []} for name in behave.TESTS}}))
     with pytest.raises(TraceError):
         behave.judge(path)
+
+
+# the model itself in Icarus: full scale after wake-up, from nominal and from given currents
+CHECK_TOP = """
+module model_check #(parameter CURRENT_FILE = "") ();
+  logic CLK = 0, RST_N = 0, TEST = 0, PD = 1, BUSY;
+  logic [7:0] D = 8'hFF;
+  real VOUT;
+  taffeta_model #(.CURRENT_FILE(CURRENT_FILE)) model (.CLK, .RST_N, .TEST, .D, .PD, .BUSY, .VOUT);
+  initial begin
+    #10 PD = 0;
+    repeat (3) begin #10 CLK = 1; #10 CLK = 0; end
+    $display("VOUT %.9e", VOUT);
+    $finish;
+  end
+endmodule
+"""
+
+
+def run_model(folder, current_file=None):
+    top = folder / "model_check.sv"
+    top.write_text(CHECK_TOP)
+    command = ["iverilog", "-g2012", "-o", str(folder / "check.vvp")]
+    if current_file is not None:
+        command.append(f'-Pmodel_check.CURRENT_FILE="{current_file}"')
+    subprocess.run(command + [str(behave.MODEL), str(top)], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(folder / "check.vvp")], capture_output=True, text=True)
+    values = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("VOUT ")]
+    if result.returncode != 0 or len(values) != 1:
+        raise RuntimeError(result.stdout + result.stderr)
+    return float(values[0])
+
+
+def test_model_full_scale_nominal(tmp_path):
+    assert run_model(tmp_path) == pytest.approx(0.255, abs=1e-12)
+
+
+def test_model_full_scale_from_current_file(tmp_path):
+    path = tmp_path / "currents.txt"
+    path.write_text("\n".join(repr(2 * current) for current in nominal_currents()))
+    assert run_model(tmp_path, path) == pytest.approx(0.510, abs=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["missing", "short", "text"])
+def test_model_refuses_bad_current_file(tmp_path, garble):
+    path = tmp_path / "currents.txt"
+    if garble == "short":
+        path.write_text("\n".join(repr(current) for current in nominal_currents()[:-1]))
+    if garble == "text":
+        path.write_text("B0 5e-8\n" * 19)
+    with pytest.raises(RuntimeError):
+        run_model(tmp_path, path)
