@@ -706,3 +706,17 @@ Area above its target
    The sequencer under the register block sets its height, while the array's right half has
    nothing below it. Placing the sequencer beside the register block would bring the macro to
    about 0.10 to 0.12 mm^2, with its pins moved to the side that faces the register block.
+
+Behavioural model
+-----------------
+
+Element currents as a parameter
+   Icarus 13 refuses unpacked array parameters and default values on input ports, so the element
+   currents could not be a parameter array with a nominal default. The model reads its 19 currents
+   from a text file named by CURRENT_FILE and takes nominal elements when the name is empty.
+   CURRENT_FILE is an untyped parameter, because Icarus 13 could not bind a string-typed one to a
+   value passed down from the parent.
+
+Instance names in the bench
+   ``tagged`` is a SystemVerilog keyword, and an instance of that name gave a bare syntax error in
+   Icarus. The bench's instances are named with a ``_model`` suffix.

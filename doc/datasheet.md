@@ -211,6 +211,32 @@ every row holds:
 | ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 1.91 ns / 2.31 mV | 12.807 uA |
 | ss, 1.08 V, 0 C, rppd low | 58.2 mV (unit) | 1.99 ns / 1.88 mV | 12.762 uA |
 
+## Behavioural model
+
+The release holds a behavioural SystemVerilog model of the macro, `taffeta_model`
+(rtl/taffeta_model.sv), which gives the output as a real number so that an SoC bench can run the
+converter with its own logic. It has the macro's logic pins and one real output, and leaves out the
+supplies, IREF and all timing. D is registered on CLK's rising edge and reaches the output on the
+falling edge. PD clears the code and holds the output at zero until CLK's second rising edge after
+PD falls, and TEST runs the element walk with BUSY as on the macro. The output is computed from the
+element currents and the two loads, nominal by default (50 nA units, 20 kOhm), and a bench can give
+a mismatch sample as a file of 19 currents. The output reads NaN while the register holds no code,
+for example when CLK has not run since power-down or D was unknown.
+
+| port or parameter | kind | function |
+|---|---|---|
+| CLK, RST_N, TEST, D[7:0], PD | input | as the macro's pins |
+| BUSY | output | as the macro's pin |
+| VOUT | output, real | V(OUTN) - V(OUTP) in volts: 0 in power-down and under HOLD with equal loads, NaN for an unknown code |
+| UNIT_CURRENT | parameter, real | unit current, 50e-9 A |
+| LOAD_P, LOAD_N | parameter, real | loads on OUTP and OUTN, 20e3 Ohm each |
+| CURRENT_FILE | parameter | text file of 19 element currents in amps, B0 to B3 then U1 to U15; empty for nominal elements |
+
+The model's cocotb bench (bench `behave`, row `behave_bench`) holds it to the Python model at every
+code, with nominal, mismatched and tagged element currents, and to the sequencer's RTL in every walk
+step, with TEST, PD and RST_N changing in every phase: 0 failed checks of 118,320 in its run of
+2026-12-24 (model).
+
 ## Layout
 
 taffeta is one hard macro of 760.63 by 228.93 um (0.174 mm^2, drawn), assembled in Magic from the
