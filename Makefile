@@ -275,3 +275,44 @@ robustness: all
 	-signoff sim -j $(ROBUSTNESS_JOBS) sweeps/robustness.toml $(subst $(comma), ,$(ROBUSTNESS_BENCHES)) \
 		--corner $(ROBUSTNESS_POINTS)
 	python3 -m taffeta.robustness $(ROBUSTNESS_RUNS) $(ROBUSTNESS_BENCHES) $(ROBUSTNESS_POINTS)
+
+
+# The model's worst DNL and INL over 300 mismatch samples at each corner, their mean, sigma and
+# mean + 3 sigma against the limits and the unit's spread, and the datasheet's histogram. Runs
+# outside CI: 900 block simulations take about 45 minutes on three cores.
+YIELD_CORNERS := tt,slow,fast
+YIELD_SAMPLES := 300
+YIELD_JOBS := 3
+YIELD_RUNS := $(BUILD)/signoff/taffeta.sim.model/spec/model
+# one unit's sigma(I)/I, 0.997 % at tt in make unit-spread
+UNIT_SIGMA_PCT := 1.0
+
+.PHONY: yield
+yield: all venv
+	signoff sim -j $(YIELD_JOBS) signoff/taffeta.toml model --corner $(YIELD_CORNERS) \
+		--samples $(YIELD_SAMPLES) >$(BUILD)/yield_sim.log
+	$(PYTHON) -m taffeta.yieldstats $(YIELD_RUNS) --corners $(YIELD_CORNERS) --samples $(YIELD_SAMPLES) \
+		--limits signoff/taffeta.limits.toml --unit-sigma-pct $(UNIT_SIGMA_PCT) --plot doc/yield.png \
+		--label "model, $(YIELD_SAMPLES) mismatch samples a corner (make yield, $$(date -u +%F), commit $$(git rev-parse --short HEAD))" \
+		>$(BUILD)/yield.md; status=$$?; cat $(BUILD)/yield.md; exit $$status
+
+# The views of a release, copied into build/release. The plots are the ones that the datasheet
+# shows, and the behavioural model is committed, so a missing one stops the rule here.
+RELEASE := $(BUILD)/release
+BEHAVIOURAL_MODEL := rtl/taffeta_model.sv
+DATASHEET_PLOTS := $(addprefix doc/,$(sort $(shell grep -o '[A-Za-z0-9_-]*\.png' doc/datasheet.md)))
+RELEASE_VIEWS := $(LAYOUT_OUT)/taffeta.gds $(LAYOUT_OUT)/taffeta.lef $(SPICE_OUT)/taffeta_lvs.spice \
+	$(MACRO_BLOCKS:%=$(FLOW_OUT)/%/6_final.v) doc/datasheet.md $(DATASHEET_PLOTS)
+
+.PHONY: release
+release: macro
+	@test -f $(BEHAVIOURAL_MODEL) || { echo "release: the behavioural model $(BEHAVIOURAL_MODEL) is missing"; exit 1; }
+	@missing=0; for view in $(RELEASE_VIEWS); do \
+		test -s $$view || { echo "release: $$view is missing or empty"; missing=1; }; \
+	done; exit $$missing
+	@rm -rf $(RELEASE)
+	@mkdir -p $(RELEASE)/doc
+	@cp $(LAYOUT_OUT)/taffeta.gds $(LAYOUT_OUT)/taffeta.lef $(SPICE_OUT)/taffeta_lvs.spice $(BEHAVIOURAL_MODEL) $(RELEASE)
+	@for block in $(MACRO_BLOCKS); do cp $(FLOW_OUT)/$$block/6_final.v $(RELEASE)/$$block.v; done
+	@cp doc/datasheet.md $(DATASHEET_PLOTS) $(RELEASE)/doc
+	@cd $(RELEASE) && find . -type f | sed 's|^\./||' | sort

@@ -1,0 +1,115 @@
+import math
+
+import pytest
+
+from taffeta.measure import MeasureError
+from taffeta.yieldstats import corner_values, main, predicted, read_limits, statistics_of
+
+LIMITS = """
+[[spec]]
+name = "dnl"
+max = 0.5
+
+[[spec]]
+name = "inl"
+max = 1.0
+"""
+
+
+def write_samples(folder, corner, pairs):
+    for sample, (dnl, inl) in enumerate(pairs, 1):
+        run = folder / f"{corner}_sample_{sample}"
+        run.mkdir()
+        (run / "run.log").write_text(f"dnl_lsb = {dnl}\ndnl_signed_lsb = -{dnl}\ninl_lsb = {inl}\nsfdr_dbc = 67\n")
+
+
+def arguments(folder, corners="tt", samples=3):
+    limits = folder / "limits.toml"
+    limits.write_text(LIMITS)
+    return [str(folder), "--corners", corners, "--samples", str(samples), "--limits", str(limits),
+            "--unit-sigma-pct", "1.0"]
+
+
+def test_statistics_of_known_values():
+    row = statistics_of([0.1, 0.2, 0.3])
+    assert row["mean"] == pytest.approx(0.2)
+    assert row["sigma"] == pytest.approx(0.1)
+    assert row["three_sigma"] == pytest.approx(0.5)
+    assert row["worst"] == pytest.approx(0.3)
+
+
+def test_samples_are_read_per_corner(tmp_path):
+    write_samples(tmp_path, "tt", [(0.10, 0.20), (0.12, 0.22), (0.14, 0.24)])
+    write_samples(tmp_path, "slow", [(0.30, 0.40), (0.32, 0.42), (0.34, 0.44)])
+    values = corner_values(tmp_path, "slow", 3)
+    assert values["dnl"] == [0.30, 0.32, 0.34]
+    assert values["inl"] == [0.40, 0.42, 0.44]
+
+
+def test_command_prints_the_table(tmp_path, capsys):
+    write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4), (0.3, 0.5)])
+    assert main(arguments(tmp_path)) == 0
+    out = capsys.readouterr().out
+    assert "| tt | 3 | DNL | 0.2000 | 0.1000 | 0.5000 | 0.3000 | 0.5 |" in out
+    assert "| tt | 3 | INL | 0.4000 | 0.1000 | 0.7000 | 0.5000 | 1 |" in out
+
+
+def test_three_sigma_over_the_limit_fails(tmp_path, capsys):
+    write_samples(tmp_path, "tt", [(0.1, 0.3), (0.3, 0.4), (0.5, 0.5)])
+    assert main(arguments(tmp_path)) == 1
+    assert "DNL at tt" in capsys.readouterr().err
+
+
+def test_missing_sample_fails(tmp_path, capsys):
+    write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4), (0.3, 0.5)])
+    (tmp_path / "tt_sample_2" / "run.log").unlink()
+    with pytest.raises(MeasureError):
+        corner_values(tmp_path, "tt", 3)
+    with pytest.raises(MeasureError, match="missing"):
+        corner_values(tmp_path, "tt", 4)
+    assert main(arguments(tmp_path, corners="tt,fast")) == 1
+
+
+def test_extra_samples_fail(tmp_path):
+    write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4), (0.3, 0.5)])
+    with pytest.raises(MeasureError, match="beyond"):
+        corner_values(tmp_path, "tt", 2)
+
+
+@pytest.mark.parametrize("text", ["dnl_lsb = 0.1\n", "dnl_lsb = abc\ninl_lsb = 0.2\n",
+                                  "dnl_lsb = 0.1\ndnl_lsb = 0.1\ninl_lsb = 0.2\n", "dnl_lsb = nan\ninl_lsb = 0.2\n",
+                                  "dnl_lsb = -0.1\ninl_lsb = 0.2\n", ""])
+def test_garbled_sample_fails(tmp_path, text):
+    write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4)])
+    (tmp_path / "tt_sample_2" / "run.log").write_text(text)
+    with pytest.raises(MeasureError):
+        corner_values(tmp_path, "tt", 2)
+
+
+def test_limits_are_the_locked_rows(tmp_path):
+    assert read_limits("signoff/taffeta.limits.toml") == {"dnl": 0.5, "inl": 1.0}
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "dnl"\nmax = 0.5\n')
+    with pytest.raises(MeasureError, match="inl"):
+        read_limits(path)
+    with pytest.raises(MeasureError):
+        read_limits(tmp_path / "none.toml")
+
+
+def test_prediction_from_the_unit_spread():
+    figures, carry = predicted(0.01, draws=4000)
+    assert carry == pytest.approx(math.sqrt(31) * 0.01)
+    # the worst of the fifteen major carries lies near two of their sigmas
+    assert 1.5 * carry < figures["dnl"]["mean"] < 2.5 * carry
+    doubled, _ = predicted(0.02, draws=4000)
+    assert doubled["dnl"]["mean"] == pytest.approx(2 * figures["dnl"]["mean"], rel=0.05)
+    assert doubled["inl"]["mean"] == pytest.approx(2 * figures["inl"]["mean"], rel=0.05)
+    with pytest.raises(MeasureError):
+        predicted(0.0)
+
+
+def test_histogram_is_written(tmp_path):
+    write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4), (0.3, 0.5)])
+    picture = tmp_path / "yield.png"
+    assert main(arguments(tmp_path) + ["--plot", str(picture), "--label", "test"]) == 0
+    assert picture.stat().st_size > 1000
