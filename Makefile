@@ -296,8 +296,9 @@ yield: all venv
 		--label "model, $(YIELD_SAMPLES) mismatch samples a corner (make yield, $$(date -u +%F), commit $$(git rev-parse --short HEAD))" \
 		>$(BUILD)/yield.md; status=$$?; cat $(BUILD)/yield.md; exit $$status
 
-# The views of a release, copied into build/release. The plots are the ones that the datasheet
-# shows, and the behavioural model is committed, so a missing one stops the rule here.
+# The views of a release, gathered in build/release. The plots are those that the datasheet shows.
+# The behavioural model, the datasheet and its plots are committed rather than built, so the rule
+# checks every view and stops on a missing one.
 RELEASE := $(BUILD)/release
 BEHAVIOURAL_MODEL := rtl/taffeta_model.sv
 DATASHEET_PLOTS := $(addprefix doc/,$(sort $(shell grep -o '[A-Za-z0-9_-]*\.png' doc/datasheet.md)))
@@ -306,11 +307,11 @@ RELEASE_VIEWS := $(LAYOUT_OUT)/taffeta.gds $(LAYOUT_OUT)/taffeta.lef $(SPICE_OUT
 
 .PHONY: release
 release: macro
+	@rm -rf $(RELEASE)
 	@test -f $(BEHAVIOURAL_MODEL) || { echo "release: the behavioural model $(BEHAVIOURAL_MODEL) is missing"; exit 1; }
 	@missing=0; for view in $(RELEASE_VIEWS); do \
 		test -s $$view || { echo "release: $$view is missing or empty"; missing=1; }; \
 	done; exit $$missing
-	@rm -rf $(RELEASE)
 	@mkdir -p $(RELEASE)/doc
 	@cp $(LAYOUT_OUT)/taffeta.gds $(LAYOUT_OUT)/taffeta.lef $(SPICE_OUT)/taffeta_lvs.spice $(BEHAVIOURAL_MODEL) $(RELEASE)
 	@for block in $(MACRO_BLOCKS); do cp $(FLOW_OUT)/$$block/6_final.v $(RELEASE)/$$block.v; done
