@@ -292,7 +292,7 @@ yield: all venv
 	signoff sim -j $(YIELD_JOBS) signoff/taffeta.toml model --corner $(YIELD_CORNERS) \
 		--samples $(YIELD_SAMPLES) >$(BUILD)/yield_sim.log
 	$(PYTHON) -m taffeta.yieldstats $(YIELD_RUNS) --corners $(YIELD_CORNERS) --samples $(YIELD_SAMPLES) \
-		--limits signoff/taffeta.limits.toml --unit-sigma-pct $(UNIT_SIGMA_PCT) --plot doc/yield.png \
+		--limits signoff/taffeta.limits.toml --unit-sigma-pct $(UNIT_SIGMA_PCT) --carries --plot doc/yield.png \
 		--label "model, $(YIELD_SAMPLES) mismatch samples a corner (make yield, $$(date -u +%F), commit $$(git rev-parse --short HEAD))" \
 		>$(BUILD)/yield.md; status=$$?; cat $(BUILD)/yield.md; exit $$status
 

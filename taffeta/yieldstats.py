@@ -10,10 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
-from taffeta.measure import MeasureError
-from taffeta.model import WEIGHTS, elements_on
+from taffeta.blocks import read_blocks
+from taffeta.measure import MeasureError, linearity
+from taffeta.model import WEIGHTS, elements_on, transfer
 
 FIGURES = {"dnl": "dnl_lsb", "inl": "inl_lsb"}
+
+# a command bench's figures go to its log, not to run.log
+LOG = "command.log"
+
+# the codes where B0..B3 hand over to the next unary element
+CARRIES = [16 * major for major in range(1, 16)]
 
 # draws of the unit-spread prediction, with a fixed seed
 PREDICTION_DRAWS = 20000
@@ -36,7 +43,8 @@ def read_figure(log, figure):
 
 
 def corner_values(runs, corner, samples):
-    """DNL and INL of samples 1 to `samples` at one corner; every one of them must be there."""
+    """DNL and INL of samples 1 to `samples` at one corner; every one of them must be there, and
+    samples past the last are left to a longer summary."""
     runs = Path(runs)
     folders = {int(path.name.rsplit("_", 1)[1]) for path in runs.glob(f"{corner}_sample_*")
                if path.name.rsplit("_", 1)[1].isdigit()}
@@ -44,12 +52,25 @@ def corner_values(runs, corner, samples):
     if missing:
         shown = " ".join(str(sample) for sample in missing[:10])
         raise MeasureError(f"{runs}: {len(missing)} of {samples} samples at {corner} are missing ({shown})")
-    extra = sorted(folders - set(range(1, samples + 1)))
-    if extra:
-        raise MeasureError(f"{runs}: samples at {corner} beyond {samples}: {' '.join(map(str, extra[:10]))}")
-    return {name: [read_figure(runs / f"{corner}_sample_{sample}" / "run.log", figure)
+    return {name: [read_figure(runs / f"{corner}_sample_{sample}" / LOG, figure)
                    for sample in range(1, samples + 1)]
             for name, figure in FIGURES.items()}
+
+
+def carry_dnl(converter):
+    """DNL at the 15 major carries of one converter's transfer."""
+    dnl = linearity(range(256), transfer(converter))[0]
+    return [dnl[code] for code in CARRIES]
+
+
+def carry_sigma(runs, corner, samples):
+    """Sigma of the carries' DNL over the samples' block simulations, each carry about its own mean,
+    pooled over the 15 carries."""
+    table = np.array([carry_dnl(read_blocks(Path(runs) / f"{corner}_sample_{sample}"))
+                      for sample in range(1, samples + 1)])
+    if table.shape[0] < 2:
+        raise MeasureError("a spread needs two or more samples")
+    return float(np.sqrt(np.var(table, axis=0, ddof=1).mean()))
 
 
 def statistics_of(values):
@@ -98,7 +119,7 @@ def predicted(unit_sigma, draws=PREDICTION_DRAWS, seed=PREDICTION_SEED):
 
 # table and histogram
 
-def table(results, limits, prediction, carry_sigma, unit_sigma):
+def table(results, limits, prediction, unit_sigma, carries):
     lines = ["| corner | samples | figure | mean | sigma | mean + 3 sigma | worst sample | limit |",
              "|---|---|---|---|---|---|---|---|"]
     for corner, (count, figures) in results.items():
@@ -106,13 +127,16 @@ def table(results, limits, prediction, carry_sigma, unit_sigma):
             row = figures[name]
             lines.append(f"| {corner} | {count} | {name.upper()} | {row['mean']:.4f} | {row['sigma']:.4f} | "
                          f"{row['three_sigma']:.4f} | {row['worst']:.4f} | {limits[name]:g} |")
+    figures, predicted_carry = prediction
     for name in FIGURES:
-        row = prediction[name]
+        row = figures[name]
         lines.append(f"| units alone, {100 * unit_sigma:g} % | {PREDICTION_DRAWS} | {name.upper()} | "
-                     f"{row['mean']:.4f} | {row['sigma']:.4f} | {row['three_sigma']:.4f} | | {limits[name]:g} |")
+                     f"{row['mean']:.4f} | {row['sigma']:.4f} | {row['three_sigma']:.4f} | {row['worst']:.4f} | "
+                     f"{limits[name]:g} |")
     lines.append("")
-    lines.append(f"sigma of one major carry's DNL from the unit's spread: sqrt(31) x {100 * unit_sigma:g} % "
-                 f"= {carry_sigma:.4f} LSB")
+    lines.append(f"sigma of a major carry's DNL, sqrt(31) x {100 * unit_sigma:g} %: {predicted_carry:.4f} LSB")
+    for corner, sigma in carries.items():
+        lines.append(f"sigma of a major carry's DNL at {corner}, model: {sigma:.4f} LSB")
     return "\n".join(lines)
 
 
@@ -146,6 +170,8 @@ def main(argv):
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--limits", required=True)
     parser.add_argument("--unit-sigma-pct", type=float, required=True)
+    parser.add_argument("--carries", action="store_true",
+                        help="also the carries' DNL from each sample's block simulations")
     parser.add_argument("--plot")
     parser.add_argument("--label", default="")
     args = parser.parse_args(argv)
@@ -158,12 +184,13 @@ def main(argv):
         samples = {corner: corner_values(args.runs, corner, args.samples) for corner in corners}
         results = {corner: (args.samples, {name: statistics_of(values[name]) for name in FIGURES})
                    for corner, values in samples.items()}
-        prediction, carry_sigma = predicted(args.unit_sigma_pct / 100)
+        carries = {corner: carry_sigma(args.runs, corner, args.samples) for corner in corners} if args.carries else {}
+        prediction = predicted(args.unit_sigma_pct / 100)
     except MeasureError as error:
         print(f"yieldstats: {error}", file=sys.stderr)
         return 1
 
-    print(table(results, limits, prediction, carry_sigma, args.unit_sigma_pct / 100))
+    print(table(results, limits, prediction, args.unit_sigma_pct / 100, carries))
     if args.plot:
         histogram(results, samples, limits, args.plot, args.label)
 

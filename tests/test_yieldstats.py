@@ -1,9 +1,14 @@
 import math
 
+import numpy as np
 import pytest
 
+from taffeta import yieldstats
 from taffeta.measure import MeasureError
-from taffeta.yieldstats import corner_values, main, predicted, read_limits, statistics_of
+from taffeta.model import WEIGHTS, Converter, Side
+from taffeta.yieldstats import carry_dnl, carry_sigma, corner_values, main, predicted, read_limits, statistics_of
+
+UNIT = 50e-9
 
 LIMITS = """
 [[spec]]
@@ -20,7 +25,7 @@ def write_samples(folder, corner, pairs):
     for sample, (dnl, inl) in enumerate(pairs, 1):
         run = folder / f"{corner}_sample_{sample}"
         run.mkdir()
-        (run / "run.log").write_text(f"dnl_lsb = {dnl}\ndnl_signed_lsb = -{dnl}\ninl_lsb = {inl}\nsfdr_dbc = 67\n")
+        (run / "command.log").write_text(f"dnl_lsb = {dnl}\ndnl_signed_lsb = -{dnl}\ninl_lsb = {inl}\nsfdr_dbc = 67\n")
 
 
 def arguments(folder, corners="tt", samples=3):
@@ -62,7 +67,7 @@ def test_three_sigma_over_the_limit_fails(tmp_path, capsys):
 
 def test_missing_sample_fails(tmp_path, capsys):
     write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4), (0.3, 0.5)])
-    (tmp_path / "tt_sample_2" / "run.log").unlink()
+    (tmp_path / "tt_sample_2" / "command.log").unlink()
     with pytest.raises(MeasureError):
         corner_values(tmp_path, "tt", 3)
     with pytest.raises(MeasureError, match="missing"):
@@ -70,10 +75,9 @@ def test_missing_sample_fails(tmp_path, capsys):
     assert main(arguments(tmp_path, corners="tt,fast")) == 1
 
 
-def test_extra_samples_fail(tmp_path):
+def test_the_first_samples_are_summarised(tmp_path):
     write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4), (0.3, 0.5)])
-    with pytest.raises(MeasureError, match="beyond"):
-        corner_values(tmp_path, "tt", 2)
+    assert corner_values(tmp_path, "tt", 2)["dnl"] == [0.1, 0.2]
 
 
 @pytest.mark.parametrize("text", ["dnl_lsb = 0.1\n", "dnl_lsb = abc\ninl_lsb = 0.2\n",
@@ -81,7 +85,7 @@ def test_extra_samples_fail(tmp_path):
                                   "dnl_lsb = -0.1\ninl_lsb = 0.2\n", ""])
 def test_garbled_sample_fails(tmp_path, text):
     write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4)])
-    (tmp_path / "tt_sample_2" / "run.log").write_text(text)
+    (tmp_path / "tt_sample_2" / "command.log").write_text(text)
     with pytest.raises(MeasureError):
         corner_values(tmp_path, "tt", 2)
 
@@ -113,3 +117,30 @@ def test_histogram_is_written(tmp_path):
     picture = tmp_path / "yield.png"
     assert main(arguments(tmp_path) + ["--plot", str(picture), "--label", "test"]) == 0
     assert picture.stat().st_size > 1000
+
+
+def converter_with(u1_extra_lsb):
+    """Ideal elements and loads, with U1 off its 16 units by the given fraction of an LSB."""
+    currents = np.array(WEIGHTS, dtype=float) * UNIT
+    currents[4] += u1_extra_lsb * UNIT
+    side = Side(current=currents, resistance=np.full(len(WEIGHTS), np.inf), load=20e3)
+    return Converter(vdda=1.2, v0=1.07, p=side, n=side)
+
+
+def test_carry_dnl_of_a_long_unary_element():
+    dnl = carry_dnl(converter_with(0.1))
+    assert dnl[0] == pytest.approx(0.1, abs=1e-3)
+    assert max(abs(value) for value in dnl[1:]) < 1e-3
+
+
+def test_carry_sigma_pools_the_carries(tmp_path, monkeypatch):
+    drawn = {"tt_sample_1": 0.1, "tt_sample_2": -0.1}
+    monkeypatch.setattr(yieldstats, "read_blocks", lambda folder: converter_with(drawn[folder.name]))
+    assert carry_sigma(tmp_path, "tt", 2) == pytest.approx(np.sqrt(0.02 / 15), rel=0.02)
+
+
+def test_carry_sigma_needs_the_block_runs(tmp_path):
+    write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4)])
+    with pytest.raises(MeasureError):
+        carry_sigma(tmp_path, "tt", 2)
+    assert main(arguments(tmp_path, samples=2) + ["--carries"]) == 1
