@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from taffeta.blocks import read_blocks
-from taffeta.measure import MeasureError, linearity
+from taffeta.measure import MeasureError, linearity, pick, read_named
 from taffeta.model import WEIGHTS, elements_on, transfer
 
 FIGURES = {"dnl": "dnl_lsb", "inl": "inl_lsb"}
@@ -21,6 +21,9 @@ LOG = "command.log"
 
 # the codes where B0..B3 hand over to the next unary element
 CARRIES = [16 * major for major in range(1, 16)]
+
+# sweep points at one held voltage agree to some ppm in a sound run
+SWEEP_AGREEMENT = 1e-3
 
 # draws of the unit-spread prediction, with a fixed seed
 PREDICTION_DRAWS = 20000
@@ -42,9 +45,13 @@ def read_figure(log, figure):
     return value
 
 
-def corner_values(runs, corner, samples):
-    """DNL and INL of samples 1 to `samples` at one corner; every one of them must be there, and
-    samples past the last are left to a longer summary."""
+def kept(corner, samples, left_out):
+    return [sample for sample in range(1, samples + 1) if (corner, sample) not in left_out]
+
+
+def corner_values(runs, corner, samples, left_out=()):
+    """DNL and INL of samples 1 to `samples` at one corner but those left out; every one of them must
+    be there, and samples past the last are left to a longer summary."""
     runs = Path(runs)
     folders = {int(path.name.rsplit("_", 1)[1]) for path in runs.glob(f"{corner}_sample_*")
                if path.name.rsplit("_", 1)[1].isdigit()}
@@ -53,8 +60,27 @@ def corner_values(runs, corner, samples):
         shown = " ".join(str(sample) for sample in missing[:10])
         raise MeasureError(f"{runs}: {len(missing)} of {samples} samples at {corner} are missing ({shown})")
     return {name: [read_figure(runs / f"{corner}_sample_{sample}" / LOG, figure)
-                   for sample in range(1, samples + 1)]
+                   for sample in kept(corner, samples, left_out)]
             for name, figure in FIGURES.items()}
+
+
+def check_sweeps(folder):
+    """Each element line's current must be the same at sweep points that hold its output at the
+    same voltage. A first point that settled elsewhere would otherwise pass as a low output
+    resistance, and the model's INL would take it for mismatch."""
+    for table, side in (("blocks_ff.txt", "p"), ("blocks_00.txt", "n")):
+        path = Path(folder) / table
+        vectors = read_named(path)
+        held = np.round(pick(vectors, f"v(out{side})"), 6)
+        lines = [name for name in vectors if name.startswith("i(vline_")]
+        if not lines:
+            raise MeasureError(f"{path}: no element lines")
+        for level in np.unique(held):
+            for name in lines:
+                currents = vectors[name][held == level]
+                spread = float(np.ptp(currents)) / abs(float(np.mean(currents)))
+                if spread > SWEEP_AGREEMENT:
+                    raise MeasureError(f"{path}: {name} differs by {100 * spread:.2g} % at out{side} = {level:g} V")
 
 
 def carry_dnl(converter):
@@ -63,11 +89,15 @@ def carry_dnl(converter):
     return [dnl[code] for code in CARRIES]
 
 
-def carry_sigma(runs, corner, samples):
+def carry_sigma(runs, corner, samples, left_out=()):
     """Sigma of the carries' DNL over the samples' block simulations, each carry about its own mean,
     pooled over the 15 carries."""
-    table = np.array([carry_dnl(read_blocks(Path(runs) / f"{corner}_sample_{sample}"))
-                      for sample in range(1, samples + 1)])
+    table = []
+    for sample in kept(corner, samples, left_out):
+        folder = Path(runs) / f"{corner}_sample_{sample}"
+        check_sweeps(folder)
+        table.append(carry_dnl(read_blocks(folder)))
+    table = np.array(table)
     if table.shape[0] < 2:
         raise MeasureError("a spread needs two or more samples")
     return float(np.sqrt(np.var(table, axis=0, ddof=1).mean()))
@@ -119,7 +149,7 @@ def predicted(unit_sigma, draws=PREDICTION_DRAWS, seed=PREDICTION_SEED):
 
 # table and histogram
 
-def table(results, limits, prediction, unit_sigma, carries):
+def table(results, limits, prediction, unit_sigma, carries, left_out=()):
     lines = ["| corner | samples | figure | mean | sigma | mean + 3 sigma | worst sample | limit |",
              "|---|---|---|---|---|---|---|---|"]
     for corner, (count, figures) in results.items():
@@ -137,6 +167,8 @@ def table(results, limits, prediction, unit_sigma, carries):
     lines.append(f"sigma of a major carry's DNL, sqrt(31) x {100 * unit_sigma:g} %: {predicted_carry:.4f} LSB")
     for corner, sigma in carries.items():
         lines.append(f"sigma of a major carry's DNL at {corner}, model: {sigma:.4f} LSB")
+    for corner, sample in left_out:
+        lines.append(f"left out: {corner} sample {sample}")
     return "\n".join(lines)
 
 
@@ -163,6 +195,16 @@ def histogram(results, samples, limits, output, label):
     figure.savefig(output, dpi=80)
 
 
+def parse_left_out(text, corners, samples):
+    left_out = []
+    for word in filter(None, text.split(",")):
+        corner, _, sample = word.partition(":")
+        if corner not in corners or not sample.isdigit() or not 1 <= int(sample) <= samples:
+            raise MeasureError(f"not a sample of this summary: {word}")
+        left_out.append((corner, int(sample)))
+    return left_out
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m taffeta.yieldstats")
     parser.add_argument("runs", help="the model bench's run folder, holding CORNER_sample_N")
@@ -171,7 +213,8 @@ def main(argv):
     parser.add_argument("--limits", required=True)
     parser.add_argument("--unit-sigma-pct", type=float, required=True)
     parser.add_argument("--carries", action="store_true",
-                        help="also the carries' DNL from each sample's block simulations")
+                        help="also check each sample's block sweeps and take the carries' DNL from them")
+    parser.add_argument("--leave-out", default="", help="CORNER:SAMPLE,... whose runs are known unsound")
     parser.add_argument("--plot")
     parser.add_argument("--label", default="")
     args = parser.parse_args(argv)
@@ -179,18 +222,20 @@ def main(argv):
     try:
         limits = read_limits(args.limits)
         corners = [corner for corner in args.corners.split(",") if corner]
+        left_out = parse_left_out(args.leave_out, corners, args.samples)
         if not corners or args.samples < 2:
             raise MeasureError("give one or more corners and two or more samples")
-        samples = {corner: corner_values(args.runs, corner, args.samples) for corner in corners}
-        results = {corner: (args.samples, {name: statistics_of(values[name]) for name in FIGURES})
+        samples = {corner: corner_values(args.runs, corner, args.samples, left_out) for corner in corners}
+        results = {corner: (len(values["dnl"]), {name: statistics_of(values[name]) for name in FIGURES})
                    for corner, values in samples.items()}
-        carries = {corner: carry_sigma(args.runs, corner, args.samples) for corner in corners} if args.carries else {}
+        carries = ({corner: carry_sigma(args.runs, corner, args.samples, left_out) for corner in corners}
+                   if args.carries else {})
         prediction = predicted(args.unit_sigma_pct / 100)
     except MeasureError as error:
         print(f"yieldstats: {error}", file=sys.stderr)
         return 1
 
-    print(table(results, limits, prediction, args.unit_sigma_pct / 100, carries))
+    print(table(results, limits, prediction, args.unit_sigma_pct / 100, carries, left_out))
     if args.plot:
         histogram(results, samples, limits, args.plot, args.label)
 

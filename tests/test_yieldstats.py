@@ -6,7 +6,7 @@ import pytest
 from taffeta import yieldstats
 from taffeta.measure import MeasureError
 from taffeta.model import WEIGHTS, Converter, Side
-from taffeta.yieldstats import carry_dnl, carry_sigma, corner_values, main, predicted, read_limits, statistics_of
+from taffeta.yieldstats import carry_dnl, carry_sigma, check_sweeps, corner_values, main, predicted, read_limits, statistics_of
 
 UNIT = 50e-9
 
@@ -136,6 +136,7 @@ def test_carry_dnl_of_a_long_unary_element():
 def test_carry_sigma_pools_the_carries(tmp_path, monkeypatch):
     drawn = {"tt_sample_1": 0.1, "tt_sample_2": -0.1}
     monkeypatch.setattr(yieldstats, "read_blocks", lambda folder: converter_with(drawn[folder.name]))
+    monkeypatch.setattr(yieldstats, "check_sweeps", lambda folder: None)
     assert carry_sigma(tmp_path, "tt", 2) == pytest.approx(np.sqrt(0.02 / 15), rel=0.02)
 
 
@@ -144,3 +145,39 @@ def test_carry_sigma_needs_the_block_runs(tmp_path):
     with pytest.raises(MeasureError):
         carry_sigma(tmp_path, "tt", 2)
     assert main(arguments(tmp_path, samples=2) + ["--carries"]) == 1
+
+
+def write_sweep(path, side, first_point_factor=1.0):
+    rows = []
+    for index, (v_p, v_n) in enumerate([(1.08, 1.08), (0.82, 1.08), (1.08, 0.82), (0.82, 0.82)]):
+        held = v_p if side == "p" else v_n
+        current = (800e-9 + (held - 0.95) * 1e-10) * (first_point_factor if index == 0 else 1.0)
+        rows.append(f"{index} {v_p} {v_n} {current:.9e} {current / 16:.9e}")
+    path.write_text(" v-sweep v(outp) v(outn) i(vline_u8) i(vline_b0)\n" + "\n".join(rows) + "\n")
+
+
+def test_sound_sweeps_pass(tmp_path):
+    write_sweep(tmp_path / "blocks_ff.txt", "p")
+    write_sweep(tmp_path / "blocks_00.txt", "n")
+    check_sweeps(tmp_path)
+
+
+def test_a_first_point_that_settled_elsewhere_fails(tmp_path):
+    write_sweep(tmp_path / "blocks_ff.txt", "p", first_point_factor=1.046)
+    write_sweep(tmp_path / "blocks_00.txt", "n")
+    with pytest.raises(MeasureError, match="i\\(vline_u8\\)"):
+        check_sweeps(tmp_path)
+    (tmp_path / "blocks_00.txt").unlink()
+    write_sweep(tmp_path / "blocks_ff.txt", "p")
+    with pytest.raises(MeasureError):
+        check_sweeps(tmp_path)
+
+
+def test_a_sample_left_out_is_named(tmp_path, capsys):
+    write_samples(tmp_path, "tt", [(0.1, 0.3), (0.2, 0.4), (0.3, 0.5), (0.9, 0.9)])
+    assert main(arguments(tmp_path, samples=4) + ["--leave-out", "tt:4"]) == 0
+    out = capsys.readouterr().out
+    assert "| tt | 3 | DNL | 0.2000 | 0.1000 | 0.5000 | 0.3000 | 0.5 |" in out
+    assert "left out: tt sample 4" in out
+    assert main(arguments(tmp_path, samples=4) + ["--leave-out", "tt:5"]) == 1
+    assert main(arguments(tmp_path, samples=4) + ["--leave-out", "slow:1"]) == 1
