@@ -5,6 +5,7 @@ import math
 import re
 import statistics
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -177,7 +178,7 @@ def histogram(results, samples, limits, output, label):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.9))
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.1))
     for axis, name in zip(axes, FIGURES):
         top = max(max(values[name]) for values in samples.values())
         bins = np.linspace(0, top * 1.05, 31)
@@ -190,7 +191,7 @@ def histogram(results, samples, limits, output, label):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("samples")
     axes[0].legend(fontsize=8)
-    figure.suptitle(label, fontsize=9)
+    figure.suptitle(textwrap.fill(label, 80), fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
