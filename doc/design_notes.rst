@@ -707,6 +707,21 @@ Area above its target
    nothing below it. Placing the sequencer beside the register block would bring the macro to
    about 0.10 to 0.12 mm^2, with its pins moved to the side that faces the register block.
 
+First operating point of a block sweep
+   In slow sample 171 of ``make yield`` the model's block deck reported "Dynamic gmin stepping
+   failed", and its first DC point (both outputs at VDDA) settled with every element current 4.5 %
+   high (U8 839.7 nA against 802.8 nA at a later point that holds OUTP at the same voltage). The
+   line fit read this as 10 MOhm output resistances, and the sample gave INL 0.72 LSB and SFDR
+   51.8 dBc. The yield summary now refuses any sample whose currents differ by more than 0.1 % at
+   one held voltage, so ``make yield`` fails on that sample. The block deck itself is not mended
+   yet: it needs an operating point before its sweeps, or its reader the same check
+   (signoff/pending). The sign-off's eight samples a corner did not meet it.
+
+Parallel build into the flow
+   ``make -j 2 all`` stopped in the sequencer's flow with "No rule to make target
+   2_1_floorplan.sdc", most likely because the outer make's jobs reach the flow's own make through
+   MAKEFLAGS. The build runs without -j, as CI does.
+
 Behavioural model
 -----------------
 

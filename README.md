@@ -136,6 +136,7 @@ moved onto the switched supply, and were not rerun on the present netlists.
 | `make crossings`: each block's shortest bench at the four crossings of the ranges that the corners leave out (sweeps/crossings.toml) | every row held and every run ended normally, smallest headroom 58.2 mV (unit, ss at 1.08 V and 0 C, rppd low) | run of 2026-12-24 on commit 0e593c9, every analog block extracted |
 | `make unit-spread`: one unit source, 300 mismatch samples | sigma(I)/I 0.997 % at tt and 1.077 % at slow (mean 50.13 nA), against the 1.3 % the unit was sized for | run of 2026-12-23, bias still a schematic |
 | `make walk-tester`: the walk through a 1 Ohm and a 100 Ohm tester source | element error 0.00093 and 0.080 LSB, so the walk bench keeps a 1 Ohm force-and-sense tester | run of 2026-12-23, before the bias, loads and driver row were drawn |
+| `make yield`: the model's worst DNL and INL over 300 mismatch samples at tt, slow and fast | mean + 3 sigma at most 0.203 LSB DNL and 0.286 LSB INL (slow), against 0.5 and 1 LSB; slow sample 171 left out for an unsound block simulation, so `make yield` as committed fails on it (design notes) | run of 2026-12-24 on commit 1ba5e2d, model |
 | `make robustness`: the transient benches (all but walk and ramp) at twelve points over the ranges (sweeps/robustness.toml) | all 96 runs ended normally and every row held at every point (design notes, "Robustness sweep") | runs of 2026-12-24 on the final decks, codes and power on commit e2f9cf8 |
 
 ### Run times

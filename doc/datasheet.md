@@ -211,6 +211,29 @@ every row holds:
 | ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 1.91 ns / 2.31 mV | 12.807 uA |
 | ss, 1.08 V, 0 C, rppd low | 58.2 mV (unit) | 1.99 ns / 1.88 mV | 12.762 uA |
 
+### Yield
+
+The model bench ran over 300 mismatch samples at each corner (`make yield`, run of 2026-12-24 on
+commit 1ba5e2d), with element currents and loads from block simulations of the extracted blocks.
+Each figure is the worst of the 256 codes in one sample, and the columns give its spread over the
+samples.
+
+| parameter | tt | slow | fast | unit | source |
+|---|---|---|---|---|---|
+| DNL, mean / sigma / mean + 3 sigma | 0.101 / 0.029 / 0.187 | 0.109 / 0.031 / 0.203 | 0.087 / 0.025 / 0.161 | LSB | model |
+| INL, mean / sigma / mean + 3 sigma | 0.140 / 0.042 / 0.265 | 0.151 / 0.045 / 0.286 | 0.120 / 0.036 / 0.228 | LSB | model |
+| sigma of one major carry's DNL | 0.054 | 0.058 | 0.046 | LSB | model |
+
+At a major carry the four binary elements (15 units) turn off and one unary element of 16 units
+turns on, so the step's error has a sigma of sqrt(31) times the unit's, 0.056 LSB for 1 % units.
+Converters drawn from independent 1 % units give a worst DNL of 0.103 / 0.030 / 0.192 LSB (mean /
+sigma / mean + 3 sigma) and a worst INL of 0.141 / 0.042 / 0.267 LSB, so the array's mismatch sets
+the yield almost alone. The slow column has 299 samples: in sample 171 the block simulation's first
+operating point settled with every element current 4.5 % high, and that sample is left out (design
+notes, "First operating point of a block sweep").
+
+![The model's worst DNL and INL over 300 mismatch samples a corner, model (make yield, 2026-12-24)](yield.png)
+
 ## Behavioural model
 
 The release holds a behavioural SystemVerilog model of the macro, `taffeta_model`
