@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from taffeta.benches import EDGE, code_sources, edge_breaks, pwl, thermometer
+from taffeta.benches import (EDGE, WAKE_SUPPLY_SPAN, WAKE_SUPPLY_STEP, code_sources, edge_breaks, pwl,
+                             thermometer)
 from taffeta.measure import ELEMENTS, MeasureError, pick, read_named
 from taffeta.operating import report, signoff_paths, simulate
 
@@ -134,6 +135,14 @@ def timeline(values):
     return transitions, events, pd_fall, checks, stop
 
 
+def wake_breaks(pd_fall):
+    """Breakpoints that hold the step fine while VDDL comes up, as in the wake bench. Without them
+    the slow corner stopped on 'timestep too small' at CLK some 10 ns after PD fell."""
+    points = [(pd_fall - EDGE + index * WAKE_SUPPLY_STEP, 0)
+              for index in range(round(WAKE_SUPPLY_SPAN / WAKE_SUPPLY_STEP) + 1)]
+    return "* time-step limit while VDDL comes up\n" + pwl("VBREAK", "breaks", [(0, 0)] + points) + "RBREAK breaks 0 1k\n"
+
+
 def stimulus(values):
     transitions, events, pd_fall, checks, stop = timeline(values)
     starts = [time - EDGE / 2 for time, _ in transitions] + [time - EDGE / 2 for time, _ in events[1:]]
@@ -141,7 +150,7 @@ def stimulus(values):
     text = (code_sources([code for _, code in events], [time for time, _ in events])
             + pwl("VCLK", "clk_drive", clock_points(transitions))
             + pwl("VPD", "pd_drive", [(0, "{vddd}"), (pd_fall - EDGE / 2, "{vddd}"), (pd_fall + EDGE / 2, 0)])
-            + edge_breaks(starts) + f".csparam pintime_stop = {stop:.6g}\n")
+            + edge_breaks(starts) + wake_breaks(pd_fall) + f".csparam pintime_stop = {stop:.6g}\n")
     return text, checks
 
 
