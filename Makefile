@@ -23,7 +23,7 @@ STIMULI := $(BUILD)/stim/codes.spice $(BUILD)/stim/walk_top.spice $(BUILD)/stim/
 COSIM := $(BUILD)/cosim/sequencer.vvp
 PINS := $(FLOW_OUT)/pins.txt
 
-.PHONY: all netlists stimuli cosim pins venv test plots transfer step-plot spectrum unit-spread walk-tester crossings seqbench behave signoff clean
+.PHONY: all netlists stimuli cosim pins venv test plots transfer step-plot spectrum unit-spread walk-tester crossings pintime seqbench behave signoff clean
 all: netlists stimuli cosim pins
 
 venv: $(VENV)/done
@@ -82,6 +82,10 @@ CROSSINGS := slow_cold_high,fast_hot_low,fast_res_high,slow_res_low
 
 crossings: all
 	signoff sim -j 4 sweeps/crossings.toml op fs refstep step seqreset --corner $(CROSSINGS)
+
+# pin timing by bisection on transistors at the three sign-off corners (sweeps/pintime.toml)
+pintime: all
+	signoff sim -j 3 sweeps/pintime.toml pintime --corner tt,slow,fast
 
 # the sequencer's cocotb bench on the RTL and the routed netlist
 seqbench: cosim venv

@@ -13,6 +13,7 @@ import numpy as np
 
 from taffeta.benches import (EDGE, WAKE_SUPPLY_SPAN, WAKE_SUPPLY_STEP, code_sources, edge_breaks, pwl,
                              thermometer)
+from taffeta.figures import check_solver
 from taffeta.measure import ELEMENTS, MeasureError, pick, read_named
 from taffeta.operating import report, signoff_paths, simulate
 
@@ -243,9 +244,7 @@ def run(root, folder, header, netlist):
                         + f".include {header}\n.include {netlist}\n" + text + saves()
                         + body.replace("pintime.txt", f"pintime_{count[0]}.txt"))
         simulate(deck)
-        log = deck.with_suffix(".log").read_text(errors="replace")
-        if "Using KLU" not in log:
-            raise MeasureError(f"{deck.with_suffix('.log').name} does not say 'Using KLU'")
+        check_solver(deck.with_suffix(".log"))
         return judge(read_named(folder / f"pintime_{count[0]}.txt"), checks)
 
     brackets = {name: (low, low + SPAN) for name, low in BRACKETS.items()}

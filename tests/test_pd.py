@@ -225,7 +225,9 @@ def test_converter_benches_clear_hold_before_the_first_code(make):
 def test_every_deck_that_sets_klu_is_checked_and_no_other():
     root = Path(__file__).resolve().parent.parent
     setting = {deck.stem for deck in (root / "benches").glob("*.sp") if ".options klu" in deck.read_text()}
-    assert setting == figures.KLU_BENCHES
+    # the pin timing command checks each of its own runs with the same check
+    assert setting == figures.KLU_BENCHES | {"pintime"}
+    assert "check_solver(" in (root / "taffeta" / "pintime.py").read_text()
     assert "ramp" in setting
     # KLU breaks .noise, so the model's and the agree bench's block simulations stay on Sparse
     assert "noise " in blocks.block_deck("header.spice", "cells.spice")

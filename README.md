@@ -72,6 +72,7 @@ Rows over mismatch samples give the worst sample, and the column "run" names the
 | model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0068 LSB (tt sample 4; samples 0.0062 to 0.0068) | | | agree |
 | seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | 0 | | | seqbench |
 | seq_reset: unknown outputs after reset in Icarus | 0 | 0 | | | seqbench |
+| behave_bench (project): failed checks of the behavioural model's cocotb bench | 0 | 0 (of 118,320) | | | behave |
 | seq_route: violations after detailed routing | 0 | 0 | | | seqflow |
 | seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.3775 ns (hold) | 0.1304 ns (hold) | seqflow |
 | headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | 77.46 mV | 57.27 mV | 97.67 mV | op |
@@ -192,6 +193,16 @@ doc/blocks.png doc/macro.png` the layout pictures, `make seqbench` the sequencer
 `make seqflow` the routed sequencer's timing at slow and fast (into build/flow/sequencer). The model
 runs alone at any corner and sample, for example `signoff sim signoff/taffeta.toml model --corner
 slow --samples 8`.
+
+## Release
+
+`make release` gathers a release in build/release/ and prints its list of files. A release holds
+the macro's GDS (taffeta.gds) and LEF abstract (taffeta.lef), the netlist that the macro's LVS
+matches (taffeta_lvs.spice), the gate netlists of the two routed logic blocks as the flow wrote
+them (register_decoder.v and sequencer.v), the behavioural model (taffeta_model.sv), and the
+datasheet with its plots under doc/. The rule stops on any view that is missing or empty. Its run
+of 2026-12-24 on commit b01598e listed 16 files: these seven views, the datasheet and its eight
+plots. Only a tree whose sign-off ends SIGNOFF PASS for every configuration is a release.
 
 ## Sign-off
 

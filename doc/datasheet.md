@@ -131,6 +131,7 @@ with rppd low. A figure over mismatch samples is the worst sample.
 | settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | 263.1 | 290.9 | 237.0 | ns | extracted | fsstep |
 | settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 1.29 | 10.73 | 0.67 | ns | extracted | step |
 | peak excursion of the 0x7F to 0x80 step | 2.09 | 2.28 | 1.92 | mV | extracted | step |
+| settling / peak excursion of that step on the whole extracted macro (macro configuration) | 1.23 / 2.22 | | | ns / mV | extracted | macrostep |
 | glitch impulse of the 0x7F to 0x80 step | 0.051 | 0.043 | 0.051 | nV s | extracted | step |
 | VSWH droop in that step / U8 line dip | 4.83 / 0.67 | 3.79 / 0.43 | 6.47 / 0.86 | mV | extracted | step |
 | output movement before CLK falls, D on CLK's rising edge | 0.0008 | | 0.0011 | mV | extracted | step |
