@@ -712,10 +712,37 @@ First operating point of a block sweep
    failed", and its first DC point (both outputs at VDDA) settled with every element current 4.5 %
    high (U8 839.7 nA against 802.8 nA at a later point that holds OUTP at the same voltage). The
    line fit read this as 10 MOhm output resistances, and the sample gave INL 0.72 LSB and SFDR
-   51.8 dBc. The yield summary now refuses any sample whose currents differ by more than 0.1 % at
-   one held voltage, so ``make yield`` fails on that sample. The block deck itself is not mended
-   yet: it needs an operating point before its sweeps, or its reader the same check
-   (signoff/pending). The sign-off's eight samples a corner did not meet it.
+   51.8 dBc.
+
+   The point was a false solution, not a second operating point. ngspice solves the first point
+   of each outer step of the nested sweep afresh, and here Newton's iteration, gmin stepping and
+   source stepping all failed, so it took the state at the end of its transient start, 10 us by
+   default. VBC and the
+   VSWH replica had not settled by then (sample 171 rerun alone, first point against the third,
+   which holds OUTP at the same voltage):
+
+   ==========  ==========  ==========
+   node        first (V)   third (V)
+   ==========  ==========  ==========
+   VBN         0.3238      0.3177
+   VBC         0.3782      0.4825
+   VSWH        1.0015      0.8336
+   mirror      0.4638      0.4705
+   IREF        0.3229      0.3177
+   ==========  ==========  ==========
+
+   More current into the VBC diode at a lower VBC cannot hold in DC. Newton's iteration started
+   from every node voltage of the first point went straight to the third point's values (U8
+   802.9 nA) with no stepping, so the bias, cascodes and VSWH replica have one operating point
+   here.
+
+   The block deck now sets the transient start to 1 ms in 10 us steps, and Newton's iteration,
+   gmin and source stepping stay as they were. Rerun alone, sample 171 took the transient start
+   again and its points at one held voltage now agree to 0.1 ppm, with DNL 0.094 LSB, INL 0.21 LSB
+   and SFDR 66.4 dBc. The eight samples at slow gave the same figures to the last digit before and
+   after, and none of them took the transient start. The model bench also refuses a sweep whose
+   element currents differ by more than 0.1 % between points that hold the output at one level,
+   and the yield summary uses the same check. ``make yield`` was not rerun.
 
 Parallel build into the flow
    ``make -j 2 all`` stopped in the sequencer's flow with "No rule to make target

@@ -23,6 +23,12 @@ PLACEMENT = Path("layout/placement.txt")
 # Each output is held VDDA - HOLD_DROPS[i] for the currents and loads. The drops span the output's
 # swing, and V0 of the model is their middle.
 HOLD_DROPS = (0.0, 0.26)
+
+# The hold resistors drop some tens of uV, so a point further than this from its hold level is
+# refused. Element currents at one hold level agree to some ppm in a converged sweep.
+HOLD_MATCH = 1e-3
+SWEEP_AGREEMENT = 1e-3
+
 NOISE_CODES = {"00": 0x00, "80": 0x80, "ff": 0xFF}
 NOISE_BAND = (1.0, 500e3)
 IREF = 1.6e-6
@@ -90,7 +96,10 @@ def block_deck(header, netlist):
     low, high = HOLD_DROPS
     sweep = f"dc vdrop_p {low} {high} {high - low} vdrop_n {low} {high} {high - low}"
     start, stop = NOISE_BAND
-    text += ("\n.control\nset wr_vecnames\nset wr_singlescale\n"
+    # ngspice solves the first point of each outer step afresh. When Newton, gmin and source
+    # stepping all fail there, it takes the point from a transient, 10 us long by default, which
+    # ends before VBC and VSWH have settled. A 1 ms transient in 10 us steps settles them.
+    text += ("\n.control\nset wr_vecnames\nset wr_singlescale\noptran 1 1 1 10u 1m 0\n"
              f"{sweep}\nwrdata blocks_ff.txt {' '.join(sensed())}\n"
              f"{gate_alters(0x00)}{sweep}\nwrdata blocks_00.txt {' '.join(sensed())}\n"
              f"alter rhold_p {TIE_OFF}\nalter rhold_n {TIE_OFF}\n")
@@ -113,9 +122,33 @@ def fit_line(x, y):
     return float(slope), float(intercept)
 
 
+def check_sweep(path, vectors, side):
+    """Every element line must sink the same current at the points that hold its output at one
+    level. A point that settled elsewhere would otherwise pass for a low output resistance."""
+    drops = pick(vectors, "v(vdda)") - pick(vectors, f"v(out{side})")
+    levels = np.array(HOLD_DROPS)
+    nearest = np.argmin(np.abs(drops[:, None] - levels), axis=1)
+    if not np.all(np.abs(drops - levels[nearest]) <= HOLD_MATCH):
+        raise MeasureError(f"{path}: out{side} is not held at the sweep's levels")
+    lines = [name for name in vectors if name.startswith("i(vline_")]
+    if not lines:
+        raise MeasureError(f"{path}: no element lines")
+    for level in range(len(levels)):
+        points = nearest == level
+        if points.sum() < 2:
+            raise MeasureError(f"{path}: out{side} is held at VDDA - {levels[level]:g} V at fewer than two points")
+        for name in lines:
+            currents = vectors[name][points]
+            spread = float(np.ptp(currents)) / abs(float(np.mean(currents)))
+            if not spread <= SWEEP_AGREEMENT:
+                raise MeasureError(f"{path}: {name} differs by {100 * spread:.2g} % "
+                                   f"at out{side} = VDDA - {levels[level]:g} V")
+
+
 def read_side(path, side, v0):
     """Element currents and load of one output, from the sweep with every element steered to it."""
     vectors = read_named(path)
+    check_sweep(path, vectors, side)
     volts = pick(vectors, f"v(out{side})")
     currents, resistances = [], []
     for line in nets("line"):

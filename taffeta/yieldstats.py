@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from taffeta.blocks import read_blocks
-from taffeta.measure import MeasureError, linearity, pick, read_named
+from taffeta.blocks import check_sweep, read_blocks
+from taffeta.measure import MeasureError, linearity, read_named
 from taffeta.model import WEIGHTS, elements_on, transfer
 
 FIGURES = {"dnl": "dnl_lsb", "inl": "inl_lsb"}
@@ -22,9 +22,6 @@ LOG = "command.log"
 
 # the codes where B0..B3 hand over to the next unary element
 CARRIES = [16 * major for major in range(1, 16)]
-
-# sweep points at one held voltage agree to some ppm in a sound run
-SWEEP_AGREEMENT = 1e-3
 
 # draws of the unit-spread prediction, with a fixed seed
 PREDICTION_DRAWS = 20000
@@ -66,22 +63,10 @@ def corner_values(runs, corner, samples, left_out=()):
 
 
 def check_sweeps(folder):
-    """Each element line's current must be the same at sweep points that hold its output at the
-    same voltage. A first point that settled elsewhere would otherwise pass as a low output
-    resistance, and the model's INL would take it for mismatch."""
+    """Both block sweeps of a sample must give each element line one current at each hold level."""
     for table, side in (("blocks_ff.txt", "p"), ("blocks_00.txt", "n")):
         path = Path(folder) / table
-        vectors = read_named(path)
-        held = np.round(pick(vectors, f"v(out{side})"), 6)
-        lines = [name for name in vectors if name.startswith("i(vline_")]
-        if not lines:
-            raise MeasureError(f"{path}: no element lines")
-        for level in np.unique(held):
-            for name in lines:
-                currents = vectors[name][held == level]
-                spread = float(np.ptp(currents)) / abs(float(np.mean(currents)))
-                if spread > SWEEP_AGREEMENT:
-                    raise MeasureError(f"{path}: {name} differs by {100 * spread:.2g} % at out{side} = {level:g} V")
+        check_sweep(path, read_named(path), side)
 
 
 def carry_dnl(converter):

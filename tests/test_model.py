@@ -278,12 +278,70 @@ def test_a_load_that_rises_with_its_current_is_refused(tmp_path):
         blocks.read_blocks(tmp_path)
 
 
+def scale_point(path, point, factor):
+    """Scale every element current at one point of a written sweep."""
+    head, *rows = path.read_text().splitlines()
+    words = rows[point].split()
+    for index, name in enumerate(head.split()):
+        if name.startswith("i(vline_"):
+            words[index] = f"{float(words[index]) * factor:.12e}"
+    rows[point] = " ".join(words)
+    path.write_text("\n".join([head] + rows) + "\n")
+
+
+@pytest.mark.parametrize("table, point, factor", [
+    ("blocks_ff.txt", 0, 1.046),
+    ("blocks_ff.txt", 2, 1.046),
+    ("blocks_ff.txt", 0, 0.998),
+    ("blocks_00.txt", 3, 1.002),
+    ("blocks_00.txt", 1, 0.998),
+])
+def test_a_point_that_settled_elsewhere_is_refused(tmp_path, table, point, factor):
+    block_run(tmp_path)
+    scale_point(tmp_path / table, point, factor)
+    with pytest.raises(MeasureError, match="i\\(vline_b0\\) differs"):
+        blocks.read_blocks(tmp_path)
+
+
+def test_a_first_point_off_by_the_yield_runs_amount_is_named(tmp_path):
+    block_run(tmp_path)
+    scale_point(tmp_path / "blocks_ff.txt", 0, 839.7 / 802.8)
+    with pytest.raises(MeasureError, match="differs by 4.5 % at outp = VDDA - 0 V"):
+        blocks.read_blocks(tmp_path)
+
+
+def test_a_spread_within_the_limit_is_read(tmp_path):
+    currents, _ = block_run(tmp_path)
+    scale_point(tmp_path / "blocks_ff.txt", 0, 1.0005)
+    read = blocks.read_blocks(tmp_path)
+    assert read.p.current == pytest.approx(currents * 1.000125, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda path: path.write_text(path.read_text().replace("1.200000000000e+00 1.200000000000e+00 1.200000000000e+00",
+                                                          "1.200000000000e+00 1.190000000000e+00 1.200000000000e+00", 1)),
+    lambda path: path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n"),
+    lambda path: scale_point(path, 1, math.nan),
+])
+def test_a_sweep_that_cannot_be_checked_is_refused(tmp_path, damage):
+    block_run(tmp_path)
+    damage(tmp_path / "blocks_ff.txt")
+    with pytest.raises(MeasureError):
+        blocks.read_blocks(tmp_path)
+
+
 def test_the_block_deck_places_the_core_first_in_its_order():
     deck = blocks.block_deck("header.spice", "cells.spice")
     lines = [line.split()[0] for line in deck.splitlines() if line[:1] and line[:1] in "xXvViIrR"]
     assert [name for name in lines if name[0] in "xX"] == ["xbias", "xarray", "xswitches", "xrload"]
     assert lines.index("xbias") < min(index for index, name in enumerate(lines) if name[0] in "rR" and name != "Riref")
     assert deck.count("alter rgp0_vswh") == 4
+
+
+def test_the_block_deck_lets_a_transient_operating_point_settle():
+    deck = blocks.block_deck("header.spice", "cells.spice")
+    assert "\noptran 1 1 1 10u 1m 0\n" in deck
+    assert deck.index("optran") < deck.index("\ndc ")
 
 
 RAMP = """* ramp

@@ -152,8 +152,8 @@ def write_sweep(path, side, first_point_factor=1.0):
     for index, (v_p, v_n) in enumerate([(1.08, 1.08), (0.82, 1.08), (1.08, 0.82), (0.82, 0.82)]):
         held = v_p if side == "p" else v_n
         current = (800e-9 + (held - 0.95) * 1e-10) * (first_point_factor if index == 0 else 1.0)
-        rows.append(f"{index} {v_p} {v_n} {current:.9e} {current / 16:.9e}")
-    path.write_text(" v-sweep v(outp) v(outn) i(vline_u8) i(vline_b0)\n" + "\n".join(rows) + "\n")
+        rows.append(f"{index} 1.08 {v_p} {v_n} {current:.9e} {current / 16:.9e}")
+    path.write_text(" v-sweep v(vdda) v(outp) v(outn) i(vline_u8) i(vline_b0)\n" + "\n".join(rows) + "\n")
 
 
 def test_sound_sweeps_pass(tmp_path):
