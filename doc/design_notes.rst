@@ -762,3 +762,29 @@ Element currents as a parameter
 Instance names in the bench
    ``tagged`` is a SystemVerilog keyword, and an instance of that name gave a bare syntax error in
    Icarus. The bench's instances are named with a ``_model`` suffix.
+
+Pin timing
+----------
+
+Slow corner stopped as VDDL came up
+   The first slow run of the pin timing bench stopped with "timestep too small" at CLK about
+   10 ns after PD fell, while VDDL was still rising. The bench now holds the step at 0.2 ns over
+   the 40 ns after PD falls with breakpoints, as the wake bench does, and every run at tt, slow
+   and fast went through.
+
+Run time
+   Each of the eleven bisection runs at a corner clocks the whole logic, the domain leaf and the
+   driver row through fifteen periods, and each run has some 6,000 time points, about 130 in
+   every input edge, with most of the CPU time spent loading the PSP devices. In `make pintime`
+   (2026-12-24, three runs at a time beside a yield run) the runs took 150 to 212 s each, 1730,
+   1806 and 1817 s at tt, slow and fast, 89 CPU-minutes in all. The sign-off took 164
+   CPU-minutes of CI's 180 before the bench was written, so its rows are judged by `make pintime`
+   outside CI and stand in signoff/pending. A looser tolerance does not close the gap: the first
+   tt run took 91 s at reltol 1e-3 and 122 s at 2e-4, against 151 s at the sign-off's 5e-5, and
+   the whole-circuit decks stopped with "timestep too small" at tolerances above 5e-5 before.
+
+CLK high and low
+   Both least widths come out within 20 ps of each other at every corner (0.38 and 0.40 ns at
+   tt). A pulse narrower than the 2 ns edge does not reach full swing, so we read both as the
+   width at which the pulse through 1 kOhm still crosses the clock input's threshold rather than
+   a limit of the register or the drivers' latches. The bench does not separate the two.

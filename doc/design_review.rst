@@ -35,7 +35,9 @@ whose test is not built yet says so.
      - serious
      - inreg registers the code on CLKL's rising edge, the net that closes the latches.
      - step bench, second half: D switches at CLK's rising 50 % point and ``early_mv`` must stay
-       below 1 mV until CLK falls (row ``code_race``, tt and fast).
+       below 1 mV until CLK falls (row ``code_race``, tt and fast). D's setup and hold are in the
+       datasheet from the pin timing bench (``make pintime``, outside CI, rows ``d_setup`` and
+       ``d_hold``).
    * - R2
      - TEST falls during the unary walk and ONEHOT outlives TSEL, so firmware's code is decoded
        one-hot (19 LSB instead of 195).

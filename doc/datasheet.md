@@ -43,11 +43,36 @@ edge, so a code written at edge n appears half a period later and holds for one 
 output is V(OUTN) - V(OUTP). An element that is on sinks its current from OUTP, so the output rises
 with the code, from -255 mV at 0x00 to +255 mV at 0xFF at 20 kOhm.
 
-| parameter | value | condition |
+An SoC that meets the timing below gets the code right at every corner.
+
+| requirement | min | unit |
 |---|---|---|
-| D setup to CLK rising | not characterised | the benches present D half a period before the edge |
-| D hold after CLK rising | 0.3 ns | step bench, row ``code_hold`` at tt and fast, extracted |
-| CLK high and low time | not characterised | codes, step and power run at 500 ns; the walk runs at 62.5 ns (8 MHz) |
+| D setup to CLK rising | 5 | ns |
+| D hold after CLK rising | 1 | ns |
+| CLK high time | 50 | ns |
+| CLK low time | 50 | ns |
+| PD falling to CLK's first rising edge | 100 | ns |
+
+The circuit needs far less. The pin timing bench found each least time by bisection to 20 ps,
+with every pin driven through 1 kOhm with 2 ns edges and the times taken between the driving
+source's mid-swing points. A setup or hold time is the worst of all eight bits, each moving both
+ways. A time counts as enough when every switch pair steers as the code says at the end of the
+phase that shows it.
+
+| least time that still gives the right code | tt | slow | fast | unit | source | bench |
+|---|---|---|---|---|---|---|
+| D setup to CLK rising | -0.02 | -0.04 | 0.02 | ns | extracted | pintime |
+| D hold after CLK rising | 0.08 | 0.10 | 0.04 | ns | extracted | pintime |
+| CLK high | 0.38 | 0.72 | 0.26 | ns | extracted | pintime |
+| CLK low | 0.40 | 0.72 | 0.28 | ns | extracted | pintime |
+| PD falling to CLK's first rising edge | 4.88 | 11.2 | 2.14 | ns | extracted | pintime |
+
+The figures are from `make pintime` (run of 2026-12-24 on the netlists of commit b01598e), which
+runs outside CI. A CLK pulse shorter than the 2 ns edge does not reach full swing, and the least
+high and low times come out nearly equal, most likely set by where the pulse still crosses the
+clock input's threshold. PD's least setup is VDDL's rise, and the 100 ns in the requirement is
+the limit that VDDL's rise is held to. The step bench also holds the output still with D moving
+0.3 ns after CLK rises (row ``code_hold``, tt and fast, extracted).
 
 | supply current at 1 MS/s, 0x00 and 0xFF alternating | tt | slow | fast | unit | source | bench |
 |---|---|---|---|---|---|---|
@@ -69,7 +94,8 @@ The code is not kept through power-down. After PD falls, VDDL is up within about
 must give two rising edges with D valid: the register takes D on the first, and HOLD clears on
 the second, when the output moves to the code. With CLK stopped after PD falls, the output rests
 at mid-scale (differential zero within the switch pairs' offset, about 3 to 4 mV sigma by hand
-from the kit's matching) and follows no code. PD's timing against CLK is not characterised.
+from the kit's matching) and follows no code. PD must fall at least 100 ns before the first CLK
+rising edge (see Operation).
 
 PD must be high while the supplies ramp up, and power-up is then the wake-up below. With PD low
 during the ramp, VBC starts from VSS and the output can overshoot full scale by up to 28 LSB at ss
