@@ -4,18 +4,15 @@ Run as `python3 -m taffeta.behave` (in $SIGNOFF_DIR) or with --dir FOLDER.
 """
 
 import argparse
-import importlib.util
 import os
-import shutil
-import signal
-import subprocess
 import sys
 import time
 from pathlib import Path
 
+from taffeta import cocotbrun
 from taffeta.behavecheck import INSTANCES, TraceError, check_trace, coverage_failures, read_results
+from taffeta.cocotbrun import ROOT, BenchError
 
-ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "rtl" / "taffeta_model.sv"
 SEQUENCER = ROOT / "rtl" / "sequencer.sv"
 TOP = ROOT / "taffeta" / "behave_top.sv"
@@ -26,20 +23,8 @@ TIMEOUT_S = 60
 TESTS = ["codes", "walk", "test_falls", "pd_in_walk", "pd_normal", "reset"]
 
 
-class BenchError(Exception):
-    pass
-
-
 def check_tools():
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} not found")
-    for module in ("cocotb", "cocotb_tools.runner"):
-        if importlib.util.find_spec(module.split(".")[0]) is None or importlib.util.find_spec(module) is None:
-            raise BenchError(f"python module {module} not found for {sys.executable}")
-    for source in SOURCES:
-        if not source.is_file():
-            raise BenchError(f"{source} missing")
+    cocotbrun.check_tools(SOURCES)
 
 
 def write_currents(folder):
@@ -57,45 +42,13 @@ def write_currents(folder):
 
 
 def simulate(folder):
-    from cocotb_tools.runner import get_runner
-
-    runner = get_runner("icarus")
-    runner.build(
-        sources=SOURCES,
-        hdl_toplevel="behave_top",
-        build_dir=folder,
-        parameters=write_currents(folder),
-        timescale=("1ns", "1ps"),
-        always=True,
-        log_file=folder / "build.log",
-    )
-    path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-    runner.test(
-        test_module="taffeta.behavetests",
-        hdl_toplevel="behave_top",
-        build_dir=folder,
-        test_dir=folder,
-        results_xml="cocotb.xml",
-        log_file=folder / "sim.log",
-        extra_env={"PYTHONPATH": path, "BEHAVE_RESULTS": str(folder / "results.json")},
-    )
+    cocotbrun.build_and_test(SOURCES, "behave_top", folder, "taffeta.behavetests", parameters=write_currents(folder),
+                             extra_env={"BEHAVE_RESULTS": str(folder / "results.json")})
 
 
 def run_simulation(folder, timeout=TIMEOUT_S):
-    """The simulation in a child process group, so that a hung vvp can be ended with it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "results.json").unlink(missing_ok=True)
     command = [sys.executable, "-m", "taffeta.behave", "--dir", str(folder), "--simulate"]
-    with open(folder / "run.log", "w") as log:
-        child = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
-        try:
-            code = child.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(child.pid, signal.SIGKILL)
-            child.wait()
-            raise BenchError(f"simulation timed out after {timeout} s ({folder / 'run.log'})")
-    if code != 0:
-        raise BenchError(f"simulation failed with exit code {code} ({folder / 'run.log'})")
+    cocotbrun.run_child(command, folder, timeout)
 
 
 def judge(path):

@@ -4,19 +4,16 @@ Run as `python3 -m taffeta.seqbench` (in $SIGNOFF_DIR) or with --dir FOLDER.
 """
 
 import argparse
-import importlib.util
 import os
 import re
-import shutil
-import signal
-import subprocess
 import sys
 import time
 from pathlib import Path
 
+from taffeta import cocotbrun
+from taffeta.cocotbrun import ROOT, BenchError
 from taffeta.seqcheck import ResultsError, check_trace, count_unknown, read_results
 
-ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sequencer.sv"
 SYNTHESISED = ROOT / "build" / "flow" / "sequencer" / "6_final.v"
 FUNCTIONAL_CELLS = ROOT / "build" / "cosim" / "sg13g2_functional.v"
@@ -35,10 +32,6 @@ TESTS = [
     "drop_ramp",
     "short_pulse",
 ]
-
-
-class BenchError(Exception):
-    pass
 
 
 def kit_udp():
@@ -62,67 +55,19 @@ def rtl_hold(path=RTL):
 
 
 def check_tools():
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} not found")
-    for module in ("cocotb", "cocotb_tools.runner"):
-        if importlib.util.find_spec(module.split(".")[0]) is None or importlib.util.find_spec(module) is None:
-            raise BenchError(f"python module {module} not found for {sys.executable}")
-    for sources in netlists().values():
-        for source in sources:
-            if not source.is_file():
-                raise BenchError(f"{source} missing (make all)")
+    cocotbrun.check_tools([source for sources in netlists().values() for source in sources], " (make all)")
 
 
 def simulate(sources, folder, hold):
     """Build and run one simulation in folder, in a process of its own."""
-    from cocotb_tools.runner import get_runner
-
-    runner = get_runner("icarus")
-    runner.build(
-        sources=sources,
-        hdl_toplevel="sequencer",
-        build_dir=folder,
-        timescale=("1ns", "1ps"),
-        always=True,
-        log_file=folder / "build.log",
-    )
-    path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-    runner.test(
-        test_module="taffeta.seqtests",
-        hdl_toplevel="sequencer",
-        build_dir=folder,
-        test_dir=folder,
-        results_xml="cocotb.xml",
-        log_file=folder / "sim.log",
-        extra_env={
-            "PYTHONPATH": path,
-            "SEQBENCH_HOLD": str(hold),
-            "SEQBENCH_RESULTS": str(folder / "results.json"),
-        },
-    )
+    cocotbrun.build_and_test(sources, "sequencer", folder, "taffeta.seqtests",
+                             extra_env={"SEQBENCH_HOLD": str(hold), "SEQBENCH_RESULTS": str(folder / "results.json")})
 
 
 def run_simulation(sources, folder, hold, timeout=TIMEOUT_S):
-    """The simulation in a child process group, so that a hung vvp can be ended with it."""
-    name = folder.name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "results.json").unlink(missing_ok=True)
     command = [sys.executable, "-m", "taffeta.seqbench", "--dir", str(folder), "--hold", str(hold)]
     command += ["--simulate", *map(str, sources)]
-    with open(folder / "run.log", "w") as log:
-        child = subprocess.Popen(
-            command,
-            cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, start_new_session=True,
-        )
-        try:
-            code = child.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(child.pid, signal.SIGKILL)
-            child.wait()
-            raise BenchError(f"{name}: simulation timed out after {timeout} s ({folder / 'run.log'})")
-    if code != 0:
-        raise BenchError(f"{name}: simulation failed with exit code {code} ({folder / 'run.log'})")
+    cocotbrun.run_child(command, folder, timeout, label=folder.name)
 
 
 def judge(path, hold):
