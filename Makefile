@@ -195,7 +195,7 @@ $(BUILD)/extracted/array.spice: $(LAYOUT_OUT)/array.gds $(SPICE_OUT)/array.spice
 doc/layout.png: $(LAYOUT_OUT)/array.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_OUT)/steering.gds -rd cell=steering -rd png=$@ -rd size=1800x360
 
-DRAWN_BLOCKS := bias rload drivers
+DRAWN_BLOCKS := bias rload drivers domain
 comma := ,
 empty :=
 space := $(empty) $(empty)

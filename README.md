@@ -241,6 +241,6 @@ the drawn blocks first and alone, then the macro beside the IP.
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the range crossings, and the robustness points with their generator |
 | tests/ | tests of the measurement code and the model, report cases (tests/cases) and the planted faults (tests/faults) |
-| doc/ | datasheet, design notes, design review, the plots transfer.png and step.png (`make transfer` and `make step-plot`, runs of 2026-12-24 on the extracted blocks), spectrum.png (run of 2026-12-23), layout.png (the drawn array), macro.png (the macro as drawn) and blocks.png (bias, rload and driver row, as drawn before the switched supply) |
+| doc/ | datasheet, design notes, design review, the plots transfer.png and step.png (`make transfer` and `make step-plot`, runs of 2026-12-24 on the extracted blocks), spectrum.png (run of 2026-12-23), layout.png (the drawn array), macro.png (the macro as drawn) and blocks.png (bias, rload, driver row and domain leaf, as drawn) |
 | .ci/ | the CI script (run) |
 | Makefile, requirements.txt | build targets, and the Python packages |

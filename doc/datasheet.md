@@ -327,4 +327,4 @@ below the driver row.
 
 ![Layout of the array and switches, drawn](layout.png)
 
-![Layout of the bias, the loads with the VSWH segments and the driver row, drawn](blocks.png)
+![Layout of, from the left, the bias, the loads with the VSWH segments, the driver row on its VDDD and VDDL rails, and the domain leaf (VDDL's header, decap and always-on cells), drawn (make doc/blocks.png, 2026-12-24)](blocks.png)
