@@ -742,7 +742,9 @@ First operating point of a block sweep
    and SFDR 66.4 dBc. The eight samples at slow gave the same figures to the last digit before and
    after, and none of them took the transient start. The model bench also refuses a sweep whose
    element currents differ by more than 0.1 % between points that hold the output at one level,
-   and the yield summary uses the same check. ``make yield`` was not rerun.
+   and the yield summary uses the same check. ``make yield`` rerun on commit 330a0d1 ran all 300
+   samples at each corner through that check, slow sample 171 among them (DNL mean + 3 sigma
+   0.202 LSB and INL 0.286 LSB at slow, against 0.203 and 0.286 LSB without sample 171).
 
 Parallel build into the flow
    ``make -j 2 all`` stopped in the sequencer's flow with "No rule to make target

@@ -225,29 +225,29 @@ The sequencer is constrained at 10 MHz, ten times the converter's clock.
 | area of the bias (with 21 pF of MIM over it) / loads / driver row / domain leaf | 17884 / 811 / 2378 / 2000 | | | um2 | drawn | layout |
 
 The unit spread and the mismatch run of the op bench were run before the bias, loads and driver
-row were drawn, and were not rerun. The crossings below were run before the logic moved onto
-the switched supply, and were not rerun either.
+row were drawn, and were not rerun.
 
-At the crossings of the specification's ranges (`make crossings`, run of 2026-12-24, extracted)
-every row holds:
+At the crossings of the specification's ranges (`make crossings`, run of 2026-12-24 on commit
+330a0d1, with the logic on the switched supply; analog blocks extracted, the register, decoder and
+sequencer as schematics) every row holds:
 
 | crossing | smallest headroom | settle / glitch | full scale |
 |---|---|---|---|
-| ss, 1.32 V, 0 C, rppd high | 66.1 mV (unit) | 6.21 ns / 2.28 mV | 12.776 uA |
-| ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.95 ns / 1.90 mV | 12.809 uA |
-| ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 1.91 ns / 2.31 mV | 12.807 uA |
-| ss, 1.08 V, 0 C, rppd low | 58.2 mV (unit) | 1.99 ns / 1.88 mV | 12.762 uA |
+| ss, 1.32 V, 0 C, rppd high | 66.1 mV (unit) | 5.86 ns / 2.28 mV | 12.776 uA |
+| ff, 1.08 V, 85 C, rppd low | 74.7 mV (switch) | 0.97 ns / 1.90 mV | 12.809 uA |
+| ff, 1.08 V, 85 C, rppd high | 64.9 mV (switch) | 1.82 ns / 2.31 mV | 12.807 uA |
+| ss, 1.08 V, 0 C, rppd low | 58.2 mV (unit) | 1.97 ns / 1.88 mV | 12.762 uA |
 
 ### Yield
 
-The model bench ran over 300 mismatch samples at each corner (`make yield`, run of 2026-12-24 on
-commit 1ba5e2d), with element currents and loads from block simulations of the extracted blocks.
+The model bench ran over 300 mismatch samples at each corner (`make yield`, run of 2026-12-25 on
+commit 330a0d1), with element currents and loads from block simulations of the extracted blocks.
 Each figure is the worst of the 256 codes in one sample, and the columns give its spread over the
 samples.
 
 | parameter | tt | slow | fast | unit | source |
 |---|---|---|---|---|---|
-| DNL, mean / sigma / mean + 3 sigma | 0.101 / 0.029 / 0.187 | 0.109 / 0.031 / 0.203 | 0.087 / 0.025 / 0.161 | LSB | model |
+| DNL, mean / sigma / mean + 3 sigma | 0.101 / 0.029 / 0.187 | 0.109 / 0.031 / 0.202 | 0.087 / 0.025 / 0.161 | LSB | model |
 | INL, mean / sigma / mean + 3 sigma | 0.140 / 0.042 / 0.265 | 0.151 / 0.045 / 0.286 | 0.120 / 0.036 / 0.228 | LSB | model |
 | sigma of one major carry's DNL | 0.054 | 0.058 | 0.046 | LSB | model |
 
@@ -255,11 +255,10 @@ At a major carry the four binary elements (15 units) turn off and one unary elem
 turns on, so the step's error has a sigma of sqrt(31) times the unit's, 0.056 LSB for 1 % units.
 Converters drawn from independent 1 % units give a worst DNL of 0.103 / 0.030 / 0.192 LSB (mean /
 sigma / mean + 3 sigma) and a worst INL of 0.141 / 0.042 / 0.267 LSB, so the array's mismatch sets
-the yield almost alone. The slow column has 299 samples: in sample 171 the block simulation's first
-operating point settled with every element current 4.5 % high, and that sample is left out (design
-notes, "First operating point of a block sweep").
+the yield almost alone. Every sample at every corner ran through; the worst single samples were
+0.230 LSB DNL and 0.295 LSB INL, both at slow.
 
-![The model's worst DNL and INL over 300 mismatch samples a corner, model (make yield, 2026-12-24)](yield.png)
+![The model's worst DNL and INL over 300 mismatch samples a corner, model (make yield, 2026-12-25)](yield.png)
 
 ## Behavioural model
 
