@@ -104,7 +104,7 @@ whose test is not built yet says so.
      - serious for the stretch row
      - Unit W 1 um, L 40 um.
      - ``make unit-spread`` runs 300 samples of one unit at tt and slow on the extracted
-       array: 0.997 % and 1.077 % (run of 2026-12-23, README).
+       array and bias: 0.950 % and 1.024 % (run of 2026-12-25, README).
    * - R10
      - A wide switch leaves VDS of 0.04 to 0.12 V at fast against 4 UT.
      - minor

@@ -129,15 +129,13 @@ an LVS match against the IP's netlist, its LEF abstract and these rows (drawn an
 
 ### Runs outside CI
 
-These runs are not part of the sign-off. The crossings, the unit spread and the walk through a
-100 Ohm tester were made before the logic moved onto the switched supply, and were not rerun on
-the present netlists.
+These runs are not part of the sign-off. Each names the commit whose netlists it ran.
 
 | run | result | made by |
 |---|---|---|
 | `make crossings`: each block's shortest bench at the four crossings of the ranges that the corners leave out (sweeps/crossings.toml) | every row held and every run ended normally, smallest headroom 58.2 mV (unit, ss at 1.08 V and 0 C, rppd low) | run of 2026-12-24 on commit 330a0d1, logic on the switched supply; every analog block extracted, the logic as schematics |
-| `make unit-spread`: one unit source, 300 mismatch samples | sigma(I)/I 0.997 % at tt and 1.077 % at slow (mean 50.13 nA), against the 1.3 % the unit was sized for | run of 2026-12-23, bias still a schematic |
-| `make walk-tester`: the walk through a 1 Ohm and a 100 Ohm tester source | element error 0.00093 and 0.080 LSB, so the walk bench keeps a 1 Ohm force-and-sense tester | run of 2026-12-23, before the bias, loads and driver row were drawn |
+| `make unit-spread`: one unit source, 300 mismatch samples | sigma(I)/I 0.950 % at tt and 1.024 % at slow (mean 50.11 nA), against the 1.3 % the unit was sized for | run of 2026-12-25 on commit 0f0f8d8, array and bias extracted |
+| `make walk-tester`: the walk through a 1 Ohm and a 100 Ohm tester source | element error 0.00093 and 0.080 LSB (limit 0.1 LSB), so the walk bench keeps a 1 Ohm force-and-sense tester | run of 2026-12-25 on commit 0f0f8d8, logic on the switched supply; analog blocks extracted, the register and decoder as schematics |
 | `make yield`: the model's worst DNL and INL over 300 mismatch samples at tt, slow and fast | mean + 3 sigma at most 0.202 LSB DNL and 0.286 LSB INL (slow), against 0.5 and 1 LSB; all 900 samples ran through, worst single sample 0.230 LSB DNL and 0.295 LSB INL (slow) | run of 2026-12-25 on commit 330a0d1, model |
 | `make pintime`: pin timing by bisection to 20 ps on the logic, domain leaf, driver row and switch row (sweeps/pintime.toml), rows d_setup (at most 5 ns), d_hold (at most 1 ns), clk_high and clk_low (at most 50 ns) | met at every corner: setup -0.02 / -0.04 / 0.02 ns, hold 0.08 / 0.10 / 0.04 ns, CLK high 0.38 / 0.72 / 0.26 ns, CLK low 0.40 / 0.72 / 0.28 ns, PD setup 4.88 / 11.2 / 2.14 ns (tt / slow / fast); 33 runs, 89 CPU-minutes, 30 minutes on three cores, so the rows stay out of CI (signoff/pending) | run of 2026-12-24 on the netlists of commit b01598e, extracted |
 | `make robustness`: the transient benches (all but walk and ramp) at twelve points over the ranges (sweeps/robustness.toml) | all 96 runs ended normally and every row held at every point (design notes, "Robustness sweep") | runs of 2026-12-24 on the final decks, codes and power on commit e2f9cf8 |

@@ -219,13 +219,14 @@ The sequencer is constrained at 10 MHz, ten times the converter's clock.
 
 | parameter | tt | slow | fast | unit | source | run |
 |---|---|---|---|---|---|---|
-| unit current sigma/mean, 300 samples (`make unit-spread`) | 0.997 | 1.077 | | % | extracted | unit |
+| unit current sigma/mean, 300 samples (`make unit-spread`, 2026-12-25) | 0.950 | 1.024 | | % | extracted | unit |
 | smallest VDS - VDSAT, fast at 1.08 V, worst of 16 samples | | | 70.4 | mV | extracted | op, 2026-12-23 |
 | area of array and switches | 51838 | | | um2 | drawn | layout |
 | area of the bias (with 21 pF of MIM over it) / loads / driver row / domain leaf | 17884 / 811 / 2378 / 2000 | | | um2 | drawn | layout |
 
-The unit spread and the mismatch run of the op bench were run before the bias, loads and driver
-row were drawn, and were not rerun.
+The mismatch run of the op bench was made before the bias, loads and driver row were drawn, and
+was not rerun. The unit spread is from `make unit-spread` on commit 0f0f8d8, with the array and
+the bias extracted (0.997 % and 1.077 % on 2026-12-23, with the bias still a schematic).
 
 At the crossings of the specification's ranges (`make crossings`, run of 2026-12-24 on commit
 330a0d1, with the logic on the switched supply; analog blocks extracted, the register, decoder and
