@@ -53,9 +53,10 @@ and the standard-cell netlists of the logic. Model figures come from the Python 
 block simulations of the same netlists at the row's corner and mismatch sample. The datasheet gives
 the figures that no row judges.
 
-The figures of the three tables are from the sign-off in the `.ci/run` of 2026-12-24 on commit
-ac02ea1 (fresh clone, empty HOME, eight cores). All three configurations ended SIGNOFF PASS, with
-every row met and every planted fault caught, and signoff/pending was empty. tt is 1.2 V and 27 C, slow is ss
+The figures of the three tables are from the sign-off in the `.ci/run` of 2026-12-25 on commit
+34f1c86 (fresh clone, empty HOME, eight cores); they are the same as in the run on commit ac02ea1.
+All three configurations ended SIGNOFF PASS, with every row in CI met and every planted fault
+caught, and signoff/pending held one item, the pin timing rows, which run outside CI. tt is 1.2 V and 27 C, slow is ss
 at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low.
 Rows over mismatch samples give the worst sample, and the column "run" names the bench.
 
@@ -142,39 +143,38 @@ These runs are not part of the sign-off. Each names the commit whose netlists it
 
 ### Run times
 
-The times are the wall time of each run in the `.ci/run` on commit ac02ea1, eight single-threaded
-runs at a time on eight cores, and "minutes set" is each run's time-out.
+The times are the wall time of each run in the `.ci/run` on commit 34f1c86 (a clean clone, 2026-12-25),
+eight single-threaded runs at a time on eight cores, with nothing else running, and "minutes set" is
+each run's time-out.
 
 | bench | level | runs | time of one run | minutes set | all runs |
 |---|---|---|---|---|---|
-| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 19.3 min | 60 | 19.3 min |
-| codes | converter, 47 us at 1 MS/s | 3 | 10.8 (tt), 11.6 (slow), 10.5 (fast) min | 40 | 33.0 min |
-| ramp | analog core and driver row, 256 us | 16 samples at tt | 1.5 to 2.0 min | 10 | 28.1 min |
-| power | whole IP, 6 us | 3 | 5.4 to 6.2 min | 25 | 17.5 min |
-| wake | whole IP, 111 us from power-down | 3 | 3.2 to 3.5 min | 15 | 10.0 min |
-| agree | block simulations and the ramp in one run | 4 samples at tt | 1.9 to 2.0 min | 10 | 7.6 min |
-| step | converter, 7.5 us | 3 | 2.5 min | 10 | 7.4 min |
-| fsstep | converter, 4.5 us | 3 | 1.9 to 2.0 min | 10 | 5.9 min |
-| pd | whole IP, 3 us in power-down | 6 (tt, slow, fast, and split supplies) | 0.7 to 0.8 min | 10 | 4.6 min |
-| seqreset | sequencer, 4 us | 3 | 1.3 to 1.6 min | 10 | 4.3 min |
-| macrostep | extracted macro, 2.47 us (macro configuration) | 1 (tt) | 3.5 min | 20 | 3.5 min |
+| walk | whole IP, sequencer in Icarus, 11.25 us at 8 MHz | 1 (tt) | 19.4 min | 60 | 19.4 min |
+| codes | converter, 47 us at 1 MS/s | 3 | 11.2 (tt), 11.9 (slow), 11.3 (fast) min | 40 | 34.4 min |
+| ramp | analog core and driver row, 256 us | 16 samples at tt | 1.7 to 2.1 min | 10 | 29.9 min |
+| power | whole IP, 6 us | 3 | 5.3 to 6.0 min | 25 | 17.1 min |
+| wake | whole IP, 111 us from power-down | 3 | 3.1 to 3.4 min | 15 | 9.8 min |
+| step | converter, 7.5 us | 3 | 2.5 to 2.6 min | 10 | 7.7 min |
+| agree | block simulations and the ramp in one run | 4 samples at tt | 1.9 min | 10 | 7.6 min |
+| fsstep | converter, 4.5 us | 3 | 1.8 to 1.9 min | 10 | 5.6 min |
+| pd | whole IP, 3 us in power-down | 6 (tt, slow, fast, and split supplies) | 0.7 to 0.8 min | 10 | 4.3 min |
+| seqreset | sequencer, 4 us | 3 | 1.3 to 1.6 min | 10 | 4.2 min |
+| macrostep | extracted macro, 2.47 us (macro configuration) | 1 (tt) | 3.7 min | 20 | 3.7 min |
 | model | block operating points and .noise | 8 samples at tt, slow and fast | 0.1 to 0.2 min | 2 | 2.8 min |
-| fs | analog core, operating points | 3 | 0.4 to 0.6 min | 10 | 1.5 min |
-| refstep | analog core, 45 us | 3 | 0.3 min | 2 | 0.9 min |
+| fs | analog core, operating points | 3 | 0.3 to 0.7 min | 10 | 1.5 min |
+| refstep | analog core, 45 us | 3 | 0.2 to 0.3 min | 2 | 0.7 min |
 | op | analog core, operating points | 3 | 0.2 min | 10 | 0.6 min |
-| seqbench | cocotb on Icarus, RTL and netlist | 1 | 0.1 min | 2 | 0.1 min |
+| behave | behavioural model, cocotb on Icarus | 1 | 0.1 min | 2 | 0.1 min |
+| seqbench | cocotb on Icarus, RTL and netlist | 1 | under 0.1 min | 2 | under 0.1 min |
 | seqflow | timing of the built sequencer at two corners | 1 | under 0.1 min | 6 | under 0.1 min |
-| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out, header_left_on | 5 | | | 3.3 min (wall) |
+| faults | vbc_high, walk_skips_u15, b3_unit_on_dummy, pd_hold_left_out, header_left_on, model_walk_swaps_b1_b2 | 6 | | | 3.2 min (wall) |
 
-The build (with both logic blocks through the flow, 1.8 minutes) took 2.0 minutes, the tests and
-the drawn blocks' sign-off 2.3 minutes, the IP's row checks 20.5 minutes (set by the walk, which
-starts first) and its fault checks 3.3 minutes more. The macro's sign-off ran beside the IP's and
-took 4.2 minutes. The whole `.ci/run` took 28.1 minutes and 164 CPU-minutes, within the
-specification's 30 minutes and 180 CPU-minutes but over its targets of 25 and 150. The macro's
-checks and the routed logic netlists (more cells on VDDL in the whole-IP benches) added about 4
-minutes and 16 CPU-minutes to the run on commit e2f9cf8 (24.0 minutes and 148 CPU-minutes). Three
-other jobs ran beside it at the lowest priority, editing and building. The same CPU time would take
-about 85 minutes on a 2-core machine.
+The build (with both logic blocks through the flow) took 2.1 minutes, the tests and the drawn
+blocks' sign-off 2.4 minutes, the IP's row checks 20.8 minutes (set by the walk, which starts
+first) and its fault checks 3.2 minutes more. The macro's sign-off ran beside the IP's and took 4.4
+minutes. The whole `.ci/run` took 28.7 minutes and 166 CPU-minutes (time -v, user and system),
+within the specification's 30 minutes and 180 CPU-minutes but over its targets of 25 and 150. The
+same CPU time would take about 83 minutes on a 2-core machine.
 
 ## Use
 
@@ -211,10 +211,11 @@ the assembled macro (DRC, LVS against the IP's netlist, its LEF, its area and th
 its extracted netlist) and `signoff run signoff/taffeta.toml` the whole IP. Only a run whose last line is SIGNOFF PASS is
 signed off. signoff/pending holds every row that is not met and every part of the specification that
 is not built yet, and `.ci/run` prints it. Each planted fault (tests/faults) must fail the row named
-for it, and in the run on commit ac02ea1 every one did: vbc_high (the VBC diode drawn long) failed
+for it, and in the run on commit 34f1c86 every one did: vbc_high (the VBC diode drawn long) failed
 headroom at slow (-7.1 mV), walk_skips_u15 seq_bench (780 failed checks), b3_unit_on_dummy model_dnl
 (1.12 LSB), pd_hold_left_out (the NOR gates on VSS in place of HOLD) pd_idda_split at fast (6.25
-uA), header_left_on pd_idd at fast (3.57 uA), unit_on_wrong_line the array's LVS and
+uA), header_left_on pd_idd at fast (3.57 uA), model_walk_swaps_b1_b2 (the behavioural model's walk
+with two elements swapped) behave_bench (1677 failed checks), unit_on_wrong_line the array's LVS and
 crossed_element_inputs (B0 and B1 crossed between the register block and the driver row) the
 macro's LVS.
 

@@ -139,6 +139,7 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit ac02ea1), whose
 analog, macro and IP configurations all ended SIGNOFF PASS, nominal devices unless samples are named.
+The `.ci/run` of 2026-12-25 on commit 34f1c86 gave the same row figures and also ended SIGNOFF PASS.
 tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C
 with rppd low. A figure over mismatch samples is the worst sample.
 
