@@ -254,7 +254,9 @@ whose test is not built yet says so.
        ``signoff sim signoff/taffeta.toml op --corner fast --samples 16 --at vdd=1.08 --at
        vddd=1.08``, 2026-12-23, extracted array and switches): the smallest margin is 70.4 mV,
        on a switch, with a sigma of 1.98 mV across samples (nominal 74.7 mV), so a 3 sigma
-       shift leaves about 68 mV. Not part of CI, because the headroom row holds nominal devices.
+       shift leaves about 68 mV. Rerun on commit 8e7c110 with every analog block extracted
+       (2026-12-25): 70.2 mV smallest, sigma 1.85 mV, 69.1 mV at 3 sigma below nominal. Not part
+       of CI, because the headroom row holds nominal devices.
    * - V6
      - A walk top generated from the levels has nowhere to put the sense sources if the array
        and switches are extracted as one cell.

@@ -221,12 +221,13 @@ The sequencer is constrained at 10 MHz, ten times the converter's clock.
 | parameter | tt | slow | fast | unit | source | run |
 |---|---|---|---|---|---|---|
 | unit current sigma/mean, 300 samples (`make unit-spread`, 2026-12-25) | 0.950 | 1.024 | | % | extracted | unit |
-| smallest VDS - VDSAT, fast at 1.08 V, worst of 16 samples | | | 70.4 | mV | extracted | op, 2026-12-23 |
+| smallest VDS - VDSAT, fast at 1.08 V, worst of 16 samples | | | 70.2 | mV | extracted | op, 2026-12-25 |
 | area of array and switches | 51838 | | | um2 | drawn | layout |
 | area of the bias (with 21 pF of MIM over it) / loads / driver row / domain leaf | 17884 / 811 / 2378 / 2000 | | | um2 | drawn | layout |
 
-The mismatch run of the op bench was made before the bias, loads and driver row were drawn, and
-was not rerun. The unit spread is from `make unit-spread` on commit 0f0f8d8, with the array and
+The mismatch run of the op bench (16 samples at fast with VDDA and VDDD at 1.08 V) ran on commit
+8e7c110 with every analog block extracted: the smallest margin is 70.2 mV, on a switch, against
+74.7 mV with nominal devices, with a sigma of 1.85 mV across samples. The unit spread is from `make unit-spread` on commit 0f0f8d8, with the array and
 the bias extracted (0.997 % and 1.077 % on 2026-12-23, with the bias still a schematic).
 
 At the crossings of the specification's ranges (`make crossings`, run of 2026-12-24 on commit
