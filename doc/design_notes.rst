@@ -781,7 +781,9 @@ Run time
    (2026-12-24, three runs at a time beside a yield run) the runs took 150 to 212 s each, 1730,
    1806 and 1817 s at tt, slow and fast, 89 CPU-minutes in all. The sign-off took 164
    CPU-minutes of CI's 180 before the bench was written (166 in the run on commit 34f1c86), so
-   its rows are judged by `make pintime` outside CI and stand in signoff/pending. A looser tolerance does not close the gap: the first
+   its rows are judged by `make pintime` outside CI and stand in signoff/pending. The wall time
+   rules it out as well: each step of the bisection needs the one before it, so a corner's
+   eleven runs take about 29 minutes one after another, against CI's 30 minutes with the build. A looser tolerance does not close the gap: the first
    tt run took 91 s at reltol 1e-3 and 122 s at 2e-4, against 151 s at the sign-off's 5e-5, and
    the whole-circuit decks stopped with "timestep too small" at tolerances above 5e-5 before.
 
