@@ -487,8 +487,17 @@ Robustness sweep
    every row held at every point: INL 0.025 to 0.039 LSB, idd 18.7 to 21.3 uA, line margin at
    least 90.3 mV, VDDL droop at most 48.2 mV, settle at most 7.48 ns, glitch at most 2.32 mV,
    fs_settle 234.2 to 295.2 ns, power-down current at most 0.660 uA (0.777 uA with VDDA at 1.08 V
-   and VDDD at 1.32 V), and wake-up 27.67 to 32.37 us. The walk and the ramp are left out of the
-   sweep: the walk takes 20 minutes a point, and the ramp's mismatch samples run at tt.
+   and VDDD at 1.32 V), and wake-up 27.67 to 32.37 us.
+
+   Once the two logic blocks came from the stock flow, the whole sweep ran again in one
+   invocation (``make robustness ROBUSTNESS_JOBS=6`` on commit c4d2336, 2026-12-25, every analog
+   block extracted and the logic as the flow's gate netlists, 72 minutes on six cores). All 96
+   runs ended normally and every row held at every point: INL 0.025 to 0.039 LSB, idd 18.9 to
+   21.9 uA, line margin at least 90.3 mV, VDDL droop 41.6 to 51.7 mV (at most 60 mV; 48.2 mV
+   before), settle at most 7.48 ns, glitch at most 2.32 mV, fs_settle 234.2 to 295.2 ns,
+   power-down current at most 0.660 uA (0.777 uA with VDDA at 1.08 V and VDDD at 1.32 V), VDDL up
+   9.9 to 15.0 ns after PD falls, and wake-up 27.25 to 32.83 us. The walk and the ramp are left
+   out of the sweep: the walk takes 20 minutes a point, and the ramp's mismatch samples run at tt.
 
 Sign-off configurations side by side
    To take the drawn blocks' three minutes off CI's wall time, CI once ran the tests and both

@@ -368,7 +368,9 @@ whose test is not built yet says so.
        ramp runs on KLU too. Running both configurations at once timed out the drawn blocks'
        benches, so CI signs them off first, alone.
      - the run-time table of the README from the CI run on commit e2f9cf8: 24.0 minutes and 148
-       CPU-minutes on eight cores, so ``ci_time`` left signoff/pending.
+       CPU-minutes on eight cores, so ``ci_time`` left signoff/pending. With the macro's
+       configuration and the behavioural model's bench added, the CI run on commit 34f1c86 took
+       28.7 minutes and 166 CPU-minutes: within 30 and 180, over the targets of 25 and 150.
    * - T4
      - Codes at slow takes about 21 minutes even with the levers, and the faults' reruns follow
        the rows, so one run sets the wall time.
@@ -378,7 +380,8 @@ whose test is not built yet says so.
        40 ns limit took 22 % of codes' iterations, so neither deck is split.
      - the run-time table of the README from the CI run on commit e2f9cf8: the walk ran 19.1
        minutes from the start of the IP's sign-off, the codes runs 10.5 to 11.4 minutes, and the
-       IP's rows took 19.3 minutes in all.
+       IP's rows took 19.3 minutes in all; in the CI run on commit 34f1c86 the walk took 19.4
+       minutes, the codes runs 11.2 to 11.9 minutes and the IP's rows 20.8 minutes.
    * - G1
      - A wake deck of 45 us that judges the output against its own end can never report more
        than 44 us, so the 100 us row cannot fail, and a bias that never wakes reads 0 us.
@@ -401,7 +404,8 @@ whose test is not built yet says so.
      - minor
      - The pulses stay (four edges a run), because without them HOLD would clear inside the
        first measured codes. The budget is the sign-off budget's work.
-     - the run-time table of the README (CI run on commit e2f9cf8, 148 CPU-minutes).
+     - the run-time table of the README (CI run on commit e2f9cf8, 148 CPU-minutes; CI run on
+       commit 34f1c86, 166 CPU-minutes with the macro's configuration).
    * - G4
      - With CLK stopped after PD falls, HOLD never clears, and once the bias is up the output
        sits at the switch pairs' offset (about 3 to 4 mV sigma by hand), not at zero. The
@@ -415,9 +419,11 @@ whose test is not built yet says so.
      - The views of a release (behavioural model, its cocotb bench, the datasheet) follow
        revision 2, where the code returns after power-down.
      - minor
-     - The datasheet follows revision 3. The behavioural model is not built yet and must lose
-       the code in power-down.
-     - Not built yet: the behavioural model's bench.
+     - The datasheet follows revision 3. The behavioural model follows it too: PD sets its
+       HOLD, which clears on CLK's second rising edge after PD falls, the code is lost in
+       power-down and the output is zero while PD is high.
+     - row ``behave_bench`` (the model's cocotb bench, PD in every phase of the walk, PD before
+       HOLD clears and with CLK stopped); planted fault model_walk_swaps_b1_b2.
 
 The review of revision 3 also noted minor points, each now covered: the 38 NOR gates' pull-ups
 leak through their off HOLD device once VDDL has collapsed (in ``pd_idd`` at fast);

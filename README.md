@@ -139,7 +139,7 @@ These runs are not part of the sign-off. Each names the commit whose netlists it
 | `make walk-tester`: the walk through a 1 Ohm and a 100 Ohm tester source | element error 0.00093 and 0.080 LSB (limit 0.1 LSB), so the walk bench keeps a 1 Ohm force-and-sense tester | run of 2026-12-25 on commit 0f0f8d8, logic on the switched supply; analog blocks extracted, the register and decoder as schematics |
 | `make yield`: the model's worst DNL and INL over 300 mismatch samples at tt, slow and fast | mean + 3 sigma at most 0.202 LSB DNL and 0.286 LSB INL (slow), against 0.5 and 1 LSB; all 900 samples ran through, worst single sample 0.230 LSB DNL and 0.295 LSB INL (slow) | run of 2026-12-25 on commit 330a0d1, model |
 | `make pintime`: pin timing by bisection to 20 ps on the logic, domain leaf, driver row and switch row (sweeps/pintime.toml), rows d_setup (at most 5 ns), d_hold (at most 1 ns), clk_high and clk_low (at most 50 ns) | met at every corner: setup -0.02 / -0.04 / 0.02 ns, hold 0.08 / 0.10 / 0.04 ns, CLK high 0.38 / 0.72 / 0.26 ns, CLK low 0.40 / 0.72 / 0.28 ns, PD setup 4.88 / 11.2 / 2.14 ns (tt / slow / fast); 33 runs, 89 CPU-minutes, 30 minutes on three cores, so the rows stay out of CI (signoff/pending) | run of 2026-12-24 on the netlists of commit b01598e, extracted |
-| `make robustness`: the transient benches (all but walk and ramp) at twelve points over the ranges (sweeps/robustness.toml) | all 96 runs ended normally and every row held at every point (design notes, "Robustness sweep") | runs of 2026-12-24 on the final decks, codes and power on commit e2f9cf8 |
+| `make robustness`: the transient benches (all but walk and ramp) at twelve points over the ranges (sweeps/robustness.toml) | all 96 runs ended normally and every row held at every point, VDDL droop at most 51.7 mV (design notes, "Robustness sweep") | run of 2026-12-25 on commit c4d2336, analog blocks extracted, logic as the flow's gate netlists |
 
 ### Run times
 
