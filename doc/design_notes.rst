@@ -554,6 +554,18 @@ Sign-off within the budget
    148 CPU-minutes: the walk 19.1 minutes, codes 10.5 to 11.4, the ramp's samples 1.6 to 1.8, and
    the IP's rows 19.3 minutes in all. Neither codes nor the walk had to be split.
 
+Sign-off on a slower host
+   With the macro's configuration and the behavioural model's bench, the ``.ci/run`` on commit
+   34f1c86 took 28.7 minutes and 166 CPU-minutes. The same decks and netlists (commit ee1f6d4,
+   which changed only documents) took 35.2 minutes and 206 CPU-minutes on another host on
+   2026-12-25, with the same verdicts and row figures: each run took about a fifth longer (walk
+   19.4 to 24.0 minutes, codes 11.2 to 11.9 against 13.7 to 15.0, step at tt 2.5 against 3.1),
+   and the step at tt alone, with nothing else running, took 186 s. The run is CPU-bound, so the
+   budget of 30 minutes and 180 CPU-minutes holds only on the faster host, and ci_time stands in
+   signoff/pending with these figures. To fit the budget on such a host the run needs
+   about 26 CPU-minutes less and the walk about 6 minutes less; the ramp's sixteen samples (38
+   CPU-minutes here), codes (43) and the walk (24) are where they would come from.
+
 Model
 -----
 

@@ -56,7 +56,9 @@ the figures that no row judges.
 The figures of the three tables are from the sign-off in the `.ci/run` of 2026-12-25 on commit
 34f1c86 (fresh clone, empty HOME, eight cores); they are the same as in the run on commit ac02ea1.
 All three configurations ended SIGNOFF PASS, with every row in CI met and every planted fault
-caught, and signoff/pending held one item, the pin timing rows, which run outside CI. tt is 1.2 V and 27 C, slow is ss
+caught, and signoff/pending held one item, the pin timing rows, which run outside CI. The run on
+commit ee1f6d4 (2026-12-25, a slower host) gave the same row figures and verdicts, but took longer than
+CI's budget (Run times), so ci_time stands in signoff/pending too. tt is 1.2 V and 27 C, slow is ss
 at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low.
 Rows over mismatch samples give the worst sample, and the column "run" names the bench.
 
@@ -175,6 +177,12 @@ first) and its fault checks 3.2 minutes more. The macro's sign-off ran beside th
 minutes. The whole `.ci/run` took 28.7 minutes and 166 CPU-minutes (time -v, user and system),
 within the specification's 30 minutes and 180 CPU-minutes but over its targets of 25 and 150. The
 same CPU time would take about 83 minutes on a 2-core machine.
+
+On another host the `.ci/run` of commit ee1f6d4 (the same decks and netlists, a clean clone, 2026-12-25)
+took 35.2 minutes and 206 CPU-minutes, over the budget: every run took about a fifth longer (walk
+24.0 minutes, codes 13.7 to 15.0, ramp samples 2.1 to 2.7, the IP's rows 25.6 and its fault checks
+3.6), and the step at tt took 186 s there with nothing else running. ci_time stands in
+signoff/pending with these figures.
 
 ## Use
 
