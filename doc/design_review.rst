@@ -370,7 +370,9 @@ whose test is not built yet says so.
      - the run-time table of the README from the CI run on commit e2f9cf8: 24.0 minutes and 148
        CPU-minutes on eight cores, so ``ci_time`` left signoff/pending. With the macro's
        configuration and the behavioural model's bench added, the CI run on commit 34f1c86 took
-       28.7 minutes and 166 CPU-minutes: within 30 and 180, over the targets of 25 and 150.
+       28.7 minutes and 166 CPU-minutes: within 30 and 180, over the targets of 25 and 150. The
+       same decks on a slower host (CI run on commit ee1f6d4) took 35.2 minutes and 206
+       CPU-minutes, so ``ci_time`` stands in signoff/pending again.
    * - T4
      - Codes at slow takes about 21 minutes even with the levers, and the faults' reruns follow
        the rows, so one run sets the wall time.
