@@ -558,7 +558,8 @@ Sign-off on a slower host
    With the macro's configuration and the behavioural model's bench, the ``.ci/run`` on commit
    34f1c86 took 28.7 minutes and 166 CPU-minutes. The same decks and netlists (commit ee1f6d4,
    which changed only documents) took 35.2 minutes and 206 CPU-minutes on another host on
-   2026-12-25, with the same verdicts and row figures: each run took about a fifth longer (walk
+   2026-12-25, with the same verdicts, and each row's worst figure in its report appears in the
+   README's table at the printed precision. Each run took about a fifth longer (walk
    19.4 to 24.0 minutes, codes 11.2 to 11.9 against 13.7 to 15.0, step at tt 2.5 against 3.1),
    and the step at tt alone, with nothing else running, took 186 s. The run is CPU-bound, so the
    budget of 30 minutes and 180 CPU-minutes holds only on the faster host, and ci_time stands in
@@ -804,9 +805,10 @@ Run time
    CPU-minutes of CI's 180 before the bench was written (166 in the run on commit 34f1c86), so
    its rows are judged by `make pintime` outside CI and stand in signoff/pending. The wall time
    rules it out as well: each step of the bisection needs the one before it, so a corner's
-   eleven runs take about 29 minutes one after another, against CI's 30 minutes with the build. A looser tolerance does not close the gap: the first
-   tt run took 91 s at reltol 1e-3 and 122 s at 2e-4, against 151 s at the sign-off's 5e-5, and
-   the whole-circuit decks stopped with "timestep too small" at tolerances above 5e-5 before.
+   eleven runs take about 29 minutes one after another, against CI's 30 minutes with the build.
+   A looser tolerance does not close the gap: the first tt run took 91 s at reltol 1e-3 and
+   122 s at 2e-4, against 151 s at the sign-off's 5e-5, and the whole-circuit decks stopped with
+   "timestep too small" at tolerances above 5e-5 before.
 
 CLK high and low
    Both least widths come out within 20 ps of each other at every corner (0.38 and 0.40 ns at

@@ -57,8 +57,9 @@ The figures of the three tables are from the sign-off in the `.ci/run` of 2026-1
 34f1c86 (fresh clone, empty HOME, eight cores); they are the same as in the run on commit ac02ea1.
 All three configurations ended SIGNOFF PASS, with every row in CI met and every planted fault
 caught, and signoff/pending held one item, the pin timing rows, which run outside CI. The run on
-commit ee1f6d4 (2026-12-25, a slower host) gave the same row figures and verdicts, but took longer than
-CI's budget (Run times), so ci_time stands in signoff/pending too. tt is 1.2 V and 27 C, slow is ss
+commit ee1f6d4 (2026-12-25, a slower host) gave the same verdicts, and each row's worst figure in
+its reports appears in these tables at the printed precision, but it took longer than CI's budget
+(Run times), so ci_time stands in signoff/pending too. tt is 1.2 V and 27 C, slow is ss
 at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low.
 Rows over mismatch samples give the worst sample, and the column "run" names the bench.
 
