@@ -424,14 +424,14 @@ Walk exit a clock late
 
 Probes lost in extraction
    The extracted array and switches number their devices afresh (X0 to X511) and drop the
-   trailing underscore of bus nets (TAIL_0_ becomes tail_0), so the op bench's device probes and
+   trailing underscore of bus nets (``TAIL_0_`` becomes ``tail_0``), so the op bench's device probes and
    the power bench's unit drains vanished. The op bench is now a command that finds the devices
    by their connections in the netlist being simulated, and the power bench takes its unit drains
    from the extracted array, which the Makefile writes with ``signoff extract``.
 
 Bus names break probes
    xschem writes vector instances as XMC[0], and ngspice reads the brackets as a vector index in
-   @device[parameter] and node names. The netlister now replaces them (XMC_0_).
+   @device[parameter] and node names. The netlister now replaces them (``XMC_0_``).
 
 Instance-port probes ignored
    ngspice 45 ignores ``.probe i(instance,port)`` on an instance inside a subcircuit ("will be
@@ -521,15 +521,15 @@ Clock-edge breakpoints cost four time points each
    240 points an edge cost in the walk. In the first 1.6 us of the walk at tt (26 edges, one
    ngspice run per variant, 2026-12-24):
 
-   ======================================  ==========  ===========  =============
-   edge breakpoints                        iterations  time points  transient CPU
-   ======================================  ==========  ===========  =============
-   0.1 ns apart, 1 ns before to 3 ns after     17,671        6,297          375 s
-   0.25 ns apart, same window                  12,933        4,047          289 s
-   0.25 ns apart, 0.5 ns before to 2.5 after   11,968        3,616          256 s
-   0.5 ns apart, 1 ns before to 3 ns after     10,954        3,231          235 s
-   none                                        10,924        2,760          237 s
-   ======================================  ==========  ===========  =============
+   ==========================================  ==========  ===========  =============
+   edge breakpoints                            iterations  time points  transient CPU
+   ==========================================  ==========  ===========  =============
+   0.1 ns apart, 1 ns before to 3 ns after         17,671        6,297          375 s
+   0.25 ns apart, same window                      12,933        4,047          289 s
+   0.25 ns apart, 0.5 ns before to 2.5 after       11,968        3,616          256 s
+   0.5 ns apart, 1 ns before to 3 ns after         10,954        3,231          235 s
+   none                                            10,924        2,760          237 s
+   ==========================================  ==========  ===========  =============
 
    Breakpoints 0.25 ns apart still hold every step across an edge to 0.1 ns (0.025, 0.05, 0.1 ns
    and the rest), which is what carried the junction NaN, so every clocked deck now uses them from
