@@ -71,11 +71,35 @@ set column_pitch [expr {$unit_length + 3 * $tie_gap + $tie_width}]
 set track_pitch 1.0
 set bus_pitch 1.5
 
+# substrate ties between the rows, under the middle of the sink sheet
+# The rows are too many for the ring to reach the middle of a 40 um channel within 20 um (LU.b), so
+# every gap between rows holds a tie island in a hole of the sheet. The island's pSD keeps 0.30 um
+# from the gates on either side (pSD.j), which sets its height, and the hole keeps poly 0.08 um from it.
+set island_height 0.34
+set island_width 1.84
+set hole_margin 0.08
+set notch [expr {$island_height / 2 + $hole_margin}]
+set sink_middle [expr {($sink_start + $sink_end) / 2}]
+
 # unit cell, as in the array: one strip, source | sink | tail | cascode | drain along x
+# Its sink poly has a notch at both edges, half of the holes that the rows around it share.
 cellname rename (UNNAMED) bias_unit
 set half [expr {($row_pitch - $unit_width) / 2}]
 set top_edge [expr {$unit_width + $half}]
 proc local {d} { global unit_length; expr {$unit_length - $d} }
+
+proc cut {layer x1 y1 x2 y2} {
+    box values [f $x1] [f $y1] [f $x2] [f $y2]
+    erase $layer
+}
+
+proc tie_notches {} {
+    global sink_middle island_width hole_margin notch half top_edge
+    set a [expr {[local $sink_middle] - $island_width / 2 - $hole_margin}]
+    set b [expr {[local $sink_middle] + $island_width / 2 + $hole_margin}]
+    cut poly $a -$half $b [expr {-$half + $notch}]
+    cut poly $a [expr {$top_edge - $notch}] $b $top_edge
+}
 rect ndiff 0 0 $unit_length $unit_width
 rect poly [local [expr {$cascode_start + $cascode_length}]] -$half [local $cascode_start] $top_edge
 rect poly [local $sink_end] -$half [local $sink_start] $top_edge
@@ -85,6 +109,7 @@ rect ndc [local [expr {$tail_middle + 0.08}]] 0.1 [local [expr {$tail_middle - 0
 rect m1 [local [expr {$tail_middle + 0.15}]] 0.03 [local [expr {$tail_middle - 0.15}]] 0.35
 rect ndc 0.07 0.07 0.27 [expr {$unit_width - 0.07}]
 rect m1 0.02 0.07 0.32 [expr {$unit_width - 0.07}]
+tie_notches
 save bias_unit
 
 # mirror unit: the same strip cut short after the tail, whose contact is then its drain
@@ -100,6 +125,7 @@ rect ndc [local [expr {$tail_middle + 0.08}]] 0.1 [local [expr {$tail_middle - 0
 rect m1 [local [expr {$tail_middle + 0.15}]] 0.03 [local [expr {$tail_middle - 0.15}]] 0.35
 rect ndc 0.07 0.07 0.27 [expr {$unit_width - 0.07}]
 rect m1 0.02 0.07 0.32 [expr {$unit_width - 0.07}]
+tie_notches
 save bias_sink
 
 # row order
@@ -200,6 +226,25 @@ for {set column 0} {$column < $columns} {incr column} {
     rect psd $x [expr {-$half + 0.2}] [expr {$x + $tie_width}] [expr {$top_row + $half - 0.2}]
     rect psc [expr {$x + 0.07}] [expr {-$half + 0.27}] [expr {$x + $tie_width - 0.07}] [expr {$top_row + $half - 0.27}]
     rect m1 [expr {$x - 0.05}] $ring_bottom [expr {[column_x $column] + 0.32}] $ring_top
+}
+
+# tie islands in the gaps, joined by a metal 1 line from the ring to the top dummy's VSS stub
+# The outermost notches face no other row, so they are filled again.
+for {set column 0} {$column < $columns} {incr column} {
+    set x [from_drain $column $sink_middle]
+    set a [expr {$x - $island_width / 2 - $hole_margin}]
+    set b [expr {$x + $island_width / 2 + $hole_margin}]
+    rect poly $a -$half $b [expr {-$half + $notch}]
+    rect poly $a [expr {$top_row + $half - $notch}] $b [expr {$top_row + $half}]
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        set y [expr {$row * $row_pitch + $unit_width + $half}]
+        rect psd [expr {$x - $island_width / 2}] [expr {$y - $island_height / 2}] \
+            [expr {$x + $island_width / 2}] [expr {$y + $island_height / 2}]
+        rect psc [expr {$x - 0.7}] [expr {$y - 0.1}] [expr {$x + 0.7}] [expr {$y + 0.1}]
+        rect m1 [expr {$x - 0.75}] [expr {$y - 0.1}] [expr {$x + 0.75}] [expr {$y + 0.1}]
+    }
+    set stub_top [expr {($rows - 1) * $row_pitch + $stub_offset + 0.15}]
+    rect m1 [expr {$x - 0.15}] $ring_bottom [expr {$x + 0.15}] $stub_top
 }
 
 # buses on metal 3 below the ring, top first
