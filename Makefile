@@ -184,6 +184,14 @@ $(SPICE_OUT)/taffeta_lvs.spice: $(MACRO_NETLISTS:%=$(SPICE_OUT)/%.spice)
 	@if grep -i -E '^[^*.x+[:space:]]' $@.tmp; then echo "$@: elements other than instances"; rm -f $@.tmp; exit 1; fi
 	mv $@.tmp $@
 
+# LU.b read strictly: all N+ Activ within 20 um of a tie, in each block that draws any and the macro
+LATCHUP_CELLS := bias drivers domain array switches taffeta
+
+.PHONY: latchup
+latchup: $(LAYOUT_OUT)/array.gds $(LAYOUT_OUT)/bias.gds $(LAYOUT_OUT)/drivers.gds $(LAYOUT_OUT)/domain.gds \
+		$(LAYOUT_OUT)/taffeta.gds
+	python3 -m taffeta.latchup $(foreach cell,$(LATCHUP_CELLS),$(LAYOUT_OUT)/$(cell).gds $(cell))
+
 doc/macro.png: $(LAYOUT_OUT)/taffeta.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd cell=taffeta -rd png=$@ -rd size=1500x450
 
