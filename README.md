@@ -199,7 +199,8 @@ DNL 0.0050 LSB, INL 0.0070 LSB and an LSB of 2.0031 mV.
 
 `make signoff` runs the sign-off, `make plots` the datasheet's plots, `make doc/layout.png
 doc/blocks.png doc/macro.png` the layout pictures, `make seqbench` the sequencer's cocotb bench and
-`make seqflow` the routed sequencer's timing at slow and fast (into build/flow/sequencer). The model
+`make seqflow` the routed sequencer's timing at slow and fast (into build/flow/sequencer), and `make
+latchup` the latch-up rule LU.b on the drawn blocks and the macro (Sign-off). The model
 runs alone at any corner and sample, for example `signoff sim signoff/taffeta.toml model --corner
 slow --samples 8`.
 
@@ -228,6 +229,15 @@ with two elements swapped) behave_bench (1677 failed checks), unit_on_wrong_line
 crossed_element_inputs (B0 and B1 crossed between the register block and the driver row) the
 macro's LVS.
 
+The kit's KLayout deck, which the sign-off runs, flags a shape of N+ Activ under LU.b only when no
+part of it comes within 20 um of a substrate tie, so the middle of a long strip tied at its ends
+passes there. `make latchup` (taffeta/latchup.py) applies the rule to every part of N+ Activ
+outside NWell and gives each cell's largest distance to a tie, and `.ci/run` runs it after the
+tests. On commit 6c71bae (2026-12-26, drawn layouts) the largest distances were 13.75 um in the
+bias, 18.75 um in the array and the macro, 2.30 um in the switches, 1.64 um in the domain leaf and
+0.98 um in the driver row, against 20 um. rload draws no N+ Activ, so it is judged within the
+macro.
+
 The build needs signoff, ngspice (with its OSDI and XSPICE code models), xschem, Yosys (with
 read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME` (its ihp-sg13g2 platform), the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make and Python 3
@@ -245,7 +255,7 @@ the drawn blocks first and alone, then the macro beside the IP.
 | flow/ | configurations, constraints, power grid, pin placement and step scripts of the two logic blocks (sequencer, register_decoder) in the stock OpenROAD flow, and the timing script |
 | layout/ | a Magic script per drawn block (array and switches, bias, rload, drivers, domain) and the macro's (taffeta), their shared procedures, the common-centroid placement table, the KLayout step that adds rppd's EXTBlock layer, the decks of the blocks' own rows and the picture script |
 | benches/ | ngspice decks of every bench and their shared fixtures |
-| taffeta/ | the model and its block simulations, bench stimuli, figures and measurements, plots, the sequencer's cocotb bench, the flow script and the flow-netlist conversion (flownet) |
+| taffeta/ | the model and its block simulations, bench stimuli, figures and measurements, plots, the sequencer's cocotb bench, the flow script, the flow-netlist conversion (flownet) and the latch-up check (latchup) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the range crossings, and the robustness points with their generator |
 | tests/ | tests of the measurement code and the model, report cases (tests/cases) and the planted faults (tests/faults) |
