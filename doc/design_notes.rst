@@ -657,13 +657,14 @@ Driver row ends
    0.23 um); their wide parts now reach 0.24 um past the gates.
 
 Substrate ties inside the bias rows
-   Each bias column holds 38 rows of 1 by 40 um sinks, so with ties only at the strips' ends and
-   in the ring the middles of the inner rows were up to 24.6 um from a tie, against the 20 um of
-   LU.b. The kit's deck judges LU.b per shape and passed them, because every strip's ends are
-   close to a tie. Every gap between two rows now holds a tie island in a hole of the sink sheet,
-   whose pSD keeps the 0.30 um of pSD.j from the gates on both sides, and a Metal1 line joins a
-   column's islands to the ring. The largest distance is now 13.75 um, and ``make latchup``
-   checks every part of N+ Activ in the drawn blocks and the macro.
+   Each bias column holds 38 rows of 1 by 40 um sinks, too many for the ring and the column ties
+   at the strips' ends to bring the middle of every channel within the 20 um of LU.b. Every gap
+   between two rows holds a tie island in a hole of the sink sheet. The island's pSD keeps the
+   0.30 um of pSD.j from the gates on both sides, and a Metal1 line joins a column's islands to
+   the ring. The largest distance from N+ Activ to a tie is 13.75 um (drawn, ``make latchup`` in
+   the ``.ci/run`` of commit 24cd94d). The kit's deck judges LU.b per shape and would pass a strip
+   whose ends are close to a tie, so ``make latchup`` checks every part of N+ Activ in the drawn
+   blocks and the macro.
 
 Logic blocks
 ------------

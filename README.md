@@ -53,13 +53,11 @@ and the standard-cell netlists of the logic. Model figures come from the Python 
 block simulations of the same netlists at the row's corner and mismatch sample. The datasheet gives
 the figures that no row judges.
 
-The figures of the three tables are from the sign-off in the `.ci/run` of 2026-12-25 on commit
-34f1c86 (fresh clone, empty HOME, eight cores); they are the same as in the run on commit ac02ea1.
-All three configurations ended SIGNOFF PASS, with every row in CI met and every planted fault
-caught, and signoff/pending held one item, the pin timing rows, which run outside CI. The run on
-commit ee1f6d4 (2026-12-25, a slower host) gave the same verdicts, and each row's worst figure in
-its reports appears in these tables at the printed precision, but it took longer than CI's budget
-(Run times), so ci_time stands in signoff/pending too. tt is 1.2 V and 27 C, slow is ss
+The figures of the three tables are from the sign-off in the `.ci/run` of 2026-12-26 on commit
+24cd94d (fresh clone, empty HOME, eight cores). All three configurations ended SIGNOFF PASS, with
+every row in CI met and every planted fault caught. signoff/pending held two items, the pin timing
+rows, which run outside CI, and ci_time, because the run took longer than CI's budget (Run
+times). tt is 1.2 V and 27 C, slow is ss
 at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C with rppd low.
 Rows over mismatch samples give the worst sample, and the column "run" names the bench.
 
@@ -68,22 +66,22 @@ Rows over mismatch samples give the worst sample, and the column "run" names the
 | function_tt, function: INL over 38 codes at 1 MS/s, whole converter, nominal devices | at most 1 LSB | 0.0306 LSB | 0.0225 LSB | 0.0419 LSB | codes |
 | dnl: worst DNL of 256 codes, 16 mismatch samples | at most 0.5 LSB (stretch 0.25) | 0.1448 LSB (tt sample 4; samples 0.0468 to 0.1448) | | | ramp |
 | inl: worst INL of 256 codes, 16 mismatch samples | at most 1 LSB | 0.1898 LSB (tt sample 16; samples 0.0661 to 0.1898) | | | ramp |
-| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 1.288 ns | 10.73 ns | 0.6658 ns | step |
+| settle: 0x7F to 0x80 into 2 pF a side, to 1 mV | at most 400 ns | 1.288 ns | 10.67 ns | 0.6658 ns | step |
 | fullscale: pin current change 0x00 to 0xFF, pin held | 11.73 to 13.77 uA | 12.77 uA | 12.76 uA | 12.84 uA | fs |
 | idd: VDDA + VDDD + IREF, 0x00 and 0xFF alternating at 1 MS/s | at most 40 uA | 19.23 uA | | | power |
 | walk: element error in the test walk, 1 Ohm tester | at most 0.1 LSB | 0.00093 LSB | | | walk |
 | sfdr: model, 127 cycles in 4096 samples, 8 mismatch samples | at least 48 dBc (stretch 56) | 67.19 dBc (slow sample 6; samples 67.19 to 67.55) | | | model |
-| model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0068 LSB (tt sample 4; samples 0.0062 to 0.0068) | | | agree |
+| model_agree: model INL against the ramp's at every code, 4 samples | at most 0.2 LSB | 0.0068 LSB (tt sample 4; samples 0.0063 to 0.0068) | | | agree |
 | seq_bench: failed checks of the sequencer's cocotb bench, RTL and netlist | 0 | 0 | | | seqbench |
 | seq_reset: unknown outputs after reset in Icarus | 0 | 0 | | | seqbench |
 | behave_bench (project): failed checks of the behavioural model's cocotb bench | 0 | 0 (of 118,320) | | | behave |
 | seq_route: violations after detailed routing | 0 | 0 | | | seqflow |
 | seq_slack_slow, seq_slack_fast: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.3775 ns (hold) | 0.1304 ns (hold) | seqflow |
 | headroom (project): smallest VDS - VDSAT of switch, cascode and unit at 0x00 and 0xFF | at least 50 mV | 77.46 mV | 57.27 mV | 97.67 mV | op |
-| glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | 2.089 mV | 2.284 mV | 1.922 mV | step |
+| glitch (project): peak excursion of the 0x7F to 0x80 step | at most 8 mV | 2.089 mV | 2.283 mV | 1.922 mV | step |
 | fs_settle (project): 0x00 to 0xFF and back into 2 pF a side, to 0.5 LSB, the slower | at most 400 ns | 263.1 ns | 290.9 ns | 237.0 ns | fsstep |
 | line_margin (project): element line above the cascode's need, 0x00/0xFF at 1 MS/s | at least 50 mV | | 85.82 mV | | power |
-| ref_overshoot (project): output current overshoot, IREF stepped up 10 % | at most 10 % | 0.00064 % | 0.00024 % | 0.0027 % | refstep |
+| ref_overshoot (project): output current overshoot, IREF stepped up 10 % | at most 10 % | 0.00054 % | 0.00034 % | 0.0027 % | refstep |
 | code_race (project): output movement before CLK falls, D on CLK's rising edge | at most 1 mV | 0.00083 mV | | 0.0011 mV | step |
 | code_hold (project): output change, D moving 0.3 ns after CLK rises | at most 1 mV | 0.0010 mV | | 0.0028 mV | step |
 | fs_hold (project): full scale against the hold voltage, +-50 mV | at most 0.1 % | 0.00085 % | 0.00094 % | 0.00075 % | fs |
@@ -97,8 +95,8 @@ Rows over mismatch samples give the worst sample, and the column "run" names the
 | pd_idd_reverse (project): the same, VDDA 1.08 V, VDDD 1.32 V | at most 1 uA | 0.1121 uA | | | pd |
 | pd_idda (project): VDDA alone with PD high | at most 0.5 uA | 0.0152 uA | 0.0020 uA | 0.2744 uA | pd |
 | pd_idda_split (project): VDDA alone, VDDA 1.32 V, VDDD 1.08 V | at most 0.5 uA | 0.0154 uA | | 0.2672 uA | pd |
-| wake (project): PD falls at 0xFF, CLK rising three times after it; output within 0.5 LSB of its settled level | at most 100 us | 28.35 us | 27.35 us | 30.75 us | wake |
-| wake_overshoot (project): output's peak beyond that level during wake-up | at most 25 LSB | 5.2e-06 LSB | 1.7e-05 LSB | 7.6e-06 LSB | wake |
+| wake (project): PD falls at 0xFF, CLK rising three times after it; output within 0.5 LSB of its settled level | at most 100 us | 28.35 us | 27.34 us | 30.75 us | wake |
+| wake_overshoot (project): output's peak beyond that level during wake-up | at most 25 LSB | 1.7e-06 LSB | 1.7e-05 LSB | 9.3e-06 LSB | wake |
 | vddl_rise (project): PD's fall to VDDL at 90 % of VDDD | at most 100 ns | 11.44 ns | 15.79 ns | 8.90 ns | wake |
 | hold_zero (project): output from PD's fall until HOLD clears | at most 1 mV | 0.0053 mV | 0.0038 mV | 0.0211 mV | wake |
 | hold_gates (project): any switch gate below VSWH until HOLD clears | at most 2 mV | 0.237 mV | 0.166 mV | 0.341 mV | wake |
@@ -182,8 +180,9 @@ same CPU time would take about 83 minutes on a 2-core machine.
 On another host the `.ci/run` of commit ee1f6d4 (the same decks and netlists, a clean clone, 2026-12-25)
 took 35.2 minutes and 206 CPU-minutes, over the budget: every run took about a fifth longer (walk
 24.0 minutes, codes 13.7 to 15.0, ramp samples 2.1 to 2.7, the IP's rows 25.6 and its fault checks
-3.6), and the step at tt took 186 s there with nothing else running. ci_time stands in
-signoff/pending with these figures.
+3.6), and the step at tt took 186 s there with nothing else running. The `.ci/run` of commit
+24cd94d (a clean clone, empty HOME, 2026-12-26) took 31.9 minutes and 186.5 CPU-minutes (time -v),
+also over the budget. ci_time stands in signoff/pending with these figures.
 
 ## Use
 
@@ -221,7 +220,7 @@ the assembled macro (DRC, LVS against the IP's netlist, its LEF, its area and th
 its extracted netlist) and `signoff run signoff/taffeta.toml` the whole IP. Only a run whose last line is SIGNOFF PASS is
 signed off. signoff/pending holds every row that is not met and every part of the specification that
 is not built yet, and `.ci/run` prints it. Each planted fault (tests/faults) must fail the row named
-for it, and in the run on commit 34f1c86 every one did: vbc_high (the VBC diode drawn long) failed
+for it, and in the run on commit 24cd94d every one did: vbc_high (the VBC diode drawn long) failed
 headroom at slow (-7.1 mV), walk_skips_u15 seq_bench (780 failed checks), b3_unit_on_dummy model_dnl
 (1.12 LSB), pd_hold_left_out (the NOR gates on VSS in place of HOLD) pd_idda_split at fast (6.25
 uA), header_left_on pd_idd at fast (3.57 uA), model_walk_swaps_b1_b2 (the behavioural model's walk
@@ -233,7 +232,7 @@ The kit's KLayout deck, which the sign-off runs, flags a shape of N+ Activ under
 part of it comes within 20 um of a substrate tie, so the middle of a long strip tied at its ends
 passes there. `make latchup` (taffeta/latchup.py) applies the rule to every part of N+ Activ
 outside NWell and gives each cell's largest distance to a tie, and `.ci/run` runs it after the
-tests. On commit 6c71bae (2026-12-26, drawn layouts) the largest distances were 13.75 um in the
+tests. In the `.ci/run` of commit 24cd94d (drawn layouts) the largest distances were 13.75 um in the
 bias, 18.75 um in the array and the macro, 2.30 um in the switches, 1.64 um in the domain leaf and
 0.98 um in the driver row, against 20 um. rload draws no N+ Activ, so it is judged within the
 macro.

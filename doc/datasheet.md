@@ -112,10 +112,10 @@ and 0 C before it settles (review D3).
 | VDDD's inrush peak as VDDL comes up | 2.24 | 1.30 | 3.54 | mA | extracted | wake |
 | HOLD clears after PD falls (CLK's second rising edge at 1 MHz) | 1.50 | 1.50 | 1.50 | us | extracted | wake |
 | output until HOLD clears | 0.005 | 0.004 | 0.021 | mV | extracted | wake |
-| wake-up: PD falls with D at 0xFF, output within 0.5 LSB of its settled level | 28.35 | 27.35 | 30.75 | us | extracted | wake |
-| output's peak beyond that level during wake-up | 0.000005 | 0.000017 | 0.000008 | LSB | extracted | wake |
+| wake-up: PD falls with D at 0xFF, output within 0.5 LSB of its settled level | 28.35 | 27.34 | 30.75 | us | extracted | wake |
+| output's peak beyond that level during wake-up | 0.000002 | 0.000017 | 0.000009 | LSB | extracted | wake |
 
-The figures are from the sign-off in the `.ci/run` of 2026-12-24 on commit ac02ea1. The wake-up
+The figures are from the sign-off in the `.ci/run` of 2026-12-26 on commit 24cd94d. The wake-up
 is mostly the reference charging VBN's gate capacitance from IREF: the output reaches half of its
 settled level about 9 us after PD falls and 90 % after 16 to 17 us (wake bench, the same run). The
 wake bench starts in power-down, so VDDL has fully collapsed and the inrush is the largest it can
@@ -137,9 +137,8 @@ TSEL and ONEHOT fall within three clocks of TEST falling, and the code from D re
 
 ## Characteristics
 
-From the sign-off in the `.ci/run` of 2026-12-24 on a fresh clone (commit ac02ea1), whose
+From the sign-off in the `.ci/run` of 2026-12-26 on a fresh clone (commit 24cd94d), whose
 analog, macro and IP configurations all ended SIGNOFF PASS, nominal devices unless samples are named.
-The `.ci/run` of 2026-12-25 on commit 34f1c86 gave the same row figures and also ended SIGNOFF PASS.
 tt is 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with rppd high, fast is ff at 1.32 V and 85 C
 with rppd low. A figure over mismatch samples is the worst sample.
 
@@ -154,9 +153,9 @@ with rppd low. A figure over mismatch samples is the worst sample.
 | DNL, worst of 16 mismatch samples, 256 codes | 0.145 | | | LSB | extracted | ramp |
 | INL, worst of 16 mismatch samples, 256 codes | 0.190 | | | LSB | extracted | ramp |
 | full-scale current (pin held, 0x00 to 0xFF) | 12.773 | 12.759 | 12.836 | uA | extracted | fs |
-| full-scale change for +-50 mV at the held pin | 0.00085 | 0.00095 | 0.00075 | % | extracted | fs |
+| full-scale change for +-50 mV at the held pin | 0.00085 | 0.00094 | 0.00075 | % | extracted | fs |
 | settling, 0x00 to 0xFF and 0xFF to 0x00 into 2 pF a side, to 0.5 LSB (1 mV), the slower | 263.1 | 290.9 | 237.0 | ns | extracted | fsstep |
-| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 1.29 | 10.73 | 0.67 | ns | extracted | step |
+| settling, 0x7F to 0x80 into 2 pF a side, to 1 mV | 1.29 | 10.67 | 0.67 | ns | extracted | step |
 | peak excursion of the 0x7F to 0x80 step | 2.09 | 2.28 | 1.92 | mV | extracted | step |
 | settling / peak excursion of that step on the whole extracted macro (macro configuration) | 1.23 / 2.22 | | | ns / mV | extracted | macrostep |
 | glitch impulse of the 0x7F to 0x80 step | 0.051 | 0.043 | 0.051 | nV s | extracted | step |
@@ -164,7 +163,7 @@ with rppd low. A figure over mismatch samples is the worst sample.
 | output movement before CLK falls, D on CLK's rising edge | 0.0008 | | 0.0011 | mV | extracted | step |
 | element line above the cascode's need, toggling | | 85.8 | | mV | extracted | power |
 | smallest VDS - VDSAT of a switch / cascode / unit | 174 / 264 / 77 | 228 / 111 / 57 | 98 / 391 / 106 | mV | extracted | op |
-| output current overshoot, IREF stepped up 10 % | 0.0006 | 0.0002 | 0.0027 | % | extracted | refstep |
+| output current overshoot, IREF stepped up 10 % | 0.0005 | 0.0003 | 0.0027 | % | extracted | refstep |
 | output current settling after that step, to 1 % of the step | 17.0 | 15.7 | 20.1 | us | extracted | refstep |
 
 The 0x7F to 0x80 rows measure what their definitions say, and a user should read them with the
@@ -187,7 +186,7 @@ releasing edge on, its time constant fitted to the step's tail 20 to 120 ns afte
 | INL, worst of 8 samples | 0.155 | 0.166 | 0.132 | LSB | model | model |
 | model INL against the ramp's at every code, worst of 4 samples | 0.0068 | | | LSB | model and extracted | agree |
 | element currents, block simulation against the ramp's run, worst of 4 samples | 0.00025 | | | LSB | model and extracted | agree |
-| output noise in 1 Hz to 500 kHz at 0x00 / 0x80 / 0xFF, estimate from .noise | 0.0169 / 0.0133 / 0.0169 | 0.0167 / 0.0127 / 0.0166 | 0.0173 / 0.0142 / 0.0173 | LSB rms | model | model |
+| output noise in 1 Hz to 500 kHz at 0x00 / 0x80 / 0xFF, estimate from .noise | 0.0169 / 0.0133 / 0.0169 | 0.0166 / 0.0127 / 0.0166 | 0.0173 / 0.0142 / 0.0173 | LSB rms | model | model |
 | INL from a 1 % linear process gradient, worst direction, drawn placement | 0.0003 | | | LSB | model | model |
 | INL from a 1 % centre-to-corner quadratic gradient, drawn placement | 0.0148 | | | LSB | model | model |
 
