@@ -93,10 +93,15 @@ proc cut {layer x1 y1 x2 y2} {
     erase $layer
 }
 
+# the hole's x span around an island centred at x
+proc hole_span {x} {
+    global island_width hole_margin
+    list [expr {$x - $island_width / 2 - $hole_margin}] [expr {$x + $island_width / 2 + $hole_margin}]
+}
+
 proc tie_notches {} {
-    global sink_middle island_width hole_margin notch half top_edge
-    set a [expr {[local $sink_middle] - $island_width / 2 - $hole_margin}]
-    set b [expr {[local $sink_middle] + $island_width / 2 + $hole_margin}]
+    global sink_middle notch half top_edge
+    lassign [hole_span [local $sink_middle]] a b
     cut poly $a -$half $b [expr {-$half + $notch}]
     cut poly $a [expr {$top_edge - $notch}] $b $top_edge
 }
@@ -232,8 +237,7 @@ for {set column 0} {$column < $columns} {incr column} {
 # The outermost notches face no other row, so they are filled again.
 for {set column 0} {$column < $columns} {incr column} {
     set x [from_drain $column $sink_middle]
-    set a [expr {$x - $island_width / 2 - $hole_margin}]
-    set b [expr {$x + $island_width / 2 + $hole_margin}]
+    lassign [hole_span $x] a b
     rect poly $a -$half $b [expr {-$half + $notch}]
     rect poly $a [expr {$top_row + $half - $notch}] $b [expr {$top_row + $half}]
     for {set row 0} {$row < $rows - 1} {incr row} {
